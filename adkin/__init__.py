@@ -1,0 +1,1 @@
+"""ASAP7 sequential cell characterisation with ngspice."""

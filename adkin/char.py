@@ -1,0 +1,248 @@
+import itertools
+import shutil
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from functools import partial
+from pathlib import Path
+
+from . import decks, kit
+from .conditions import DEFAULT_SLEW_PS, STATED_LOAD_FF, ConditionSet
+from .measure import DELAY_SLEW_NAMES, PIN_CAP_NAMES, MeasureError, clock_to_q, greatest, pin_capacitance
+from .sim.cache import Cache
+from .sim.pool import DeckJob, run_jobs
+
+CELL_DIR = Path(__file__).parent / "cells"
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+# CELL DESCRIPTIONS
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str
+    pins: dict
+    arcs: list
+    ff: dict = field(default_factory=dict)
+    initial_state: dict = field(default_factory=dict)
+    window: dict = field(default_factory=dict)
+
+    @property
+    def inputs(self):
+        return [pin for pin, spec in self.pins.items() if spec["direction"] == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin, spec in self.pins.items() if spec["direction"] == "output"]
+
+    @property
+    def clock_pin(self):
+        clocks = [pin for pin, spec in self.pins.items() if spec.get("clock")]
+        return clocks[0] if clocks else None
+
+    def ic_levels(self):
+        return {node: "{vdd}" if level == "vdd" else level for node, level in self.initial_state.items()}
+
+
+def load_cell(cell, cell_dir=CELL_DIR):
+    short = kit.full_name(cell).removesuffix(kit.CELL_SUFFIX)
+    path = Path(cell_dir) / f"{short}.toml"
+    if not path.is_file():
+        raise CharError(f"no cell description {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+    try:
+        spec = CellSpec(name=data["name"], kind=data["kind"], pins=data["pins"], arcs=data["arcs"],
+                        ff=data.get("ff", {}), initial_state=data.get("initial_state", {}),
+                        window=data.get("window", {}))
+    except KeyError as missing:
+        raise CharError(f"{path}: missing {missing}") from None
+    if spec.name != kit.full_name(cell):
+        raise CharError(f"{path} describes {spec.name}, not {kit.full_name(cell)}")
+    return spec
+
+
+# DECK JOBS
+@dataclass(frozen=True)
+class Setup:
+    conditions: ConditionSet
+    netlist: Path
+    models: Path
+    ports: list
+
+
+def _render_delay(spec, arc, setup, grid_points, init, points):
+    chosen = [grid_points[index] for index in points]
+    return decks.render(
+        "delay_slew", cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
+        data_pin=arc["data_pin"], conditions=setup.conditions, data_slew_ps=DEFAULT_SLEW_PS,
+        window=spec.window, models=setup.models, netlist=setup.netlist, ties={}, ports=setup.ports,
+        init=init, ic=spec.ic_levels(), points=chosen, names=DELAY_SLEW_NAMES)
+
+
+def delay_jobs(spec, arc, setup, index_1, index_2):
+    """One deck per index_1 row, so the rows of a table spread over the workers."""
+    grid_points = {}
+    for i, slew_ps in enumerate(index_1):
+        for j, load_ff in enumerate(index_2):
+            point = setup.conditions.at(clock_slew_ps=slew_ps, load_ff=load_ff)
+            index = i * len(index_2) + j
+            grid_points[index] = dict(index=index, clock_slew_ps=point.clock_slew_ps, load_ff=point.load_ff)
+    jobs = []
+    for i in range(len(index_1)):
+        points = [i * len(index_2) + j for j in range(len(index_2))]
+        jobs.append(DeckJob(
+            name=f"{spec.name}.{setup.conditions.name}.delay_slew.{arc['related_pin']}_{arc['pin']}.s{i}",
+            render=partial(_render_delay, spec, arc, setup, grid_points),
+            points=points, names=list(DELAY_SLEW_NAMES),
+            includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()]))
+    return jobs, grid_points
+
+
+def side_states(spec):
+    """Each input in turn is measured while the others take every combination of levels."""
+    states = []
+    for pin in spec.inputs:
+        others = [other for other in spec.inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            modes = dict(zip(others, levels))
+            modes[pin] = 2
+            states.append(dict(index=len(states), pin=pin, modes=modes))
+    return states
+
+
+def _render_pin_cap(spec, setup, states, init, points):
+    return decks.render(
+        "pin_cap", cell=spec.name, conditions=setup.conditions, slew_ps=DEFAULT_SLEW_PS,
+        models=setup.models, netlist=setup.netlist, inputs=spec.inputs, outputs=spec.outputs,
+        clock_pin=spec.clock_pin, load_ff=STATED_LOAD_FF, ties={}, ports=setup.ports, init=init,
+        ic=spec.ic_levels(), points=[states[index] for index in points], names=PIN_CAP_NAMES)
+
+
+def pin_cap_job(spec, setup):
+    states = side_states(spec)
+    job = DeckJob(name=f"{spec.name}.{setup.conditions.name}.pin_cap",
+                  render=partial(_render_pin_cap, spec, setup, states),
+                  points=[state["index"] for state in states], names=list(PIN_CAP_NAMES),
+                  includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()])
+    return job, states
+
+
+# RESULTS TO TABLES
+@dataclass
+class CellResult:
+    spec: CellSpec
+    area_um2: float
+    tables: dict = field(default_factory=dict)      # (pin, related_pin) -> {table kind: rows}
+    capacitance: dict = field(default_factory=dict)  # pin -> (capacitance, rise, fall) in fF
+    missing: list = field(default_factory=list)     # tables left out, with the reason
+
+
+def delay_tables(values_by_point, errors, index_1, index_2, vdd):
+    """Four tables of one arc; a table with any failed point is not written."""
+    rows = {kind: [[None] * len(index_2) for _ in index_1] for kind in DELAY_TABLES}
+    problems = dict(errors)
+    for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
+        index = i * len(index_2) + j
+        if index in problems:
+            continue
+        try:
+            values = values_by_point[index]
+            for name, wanted in (("point_slew_ps", index_1[i]), ("point_load_ff", index_2[j])):
+                if abs(values[name] - wanted) > 1e-6 * wanted:
+                    raise MeasureError(f"deck ran {name} {values[name]:g}, the grid asks {wanted:g}")
+            edges = clock_to_q(values, vdd)
+        except (MeasureError, KeyError) as error:
+            problems[index] = f"point {index}: {error}"
+            continue
+        rows["cell_rise"][i][j] = edges.cell_rise.delay_ps
+        rows["rise_transition"][i][j] = edges.cell_rise.transition_ps
+        rows["cell_fall"][i][j] = edges.cell_fall.delay_ps
+        rows["fall_transition"][i][j] = edges.cell_fall.transition_ps
+    return rows, problems
+
+
+def pin_capacitances(values_by_point, errors, states, vdd):
+    """Rise and fall capacitance of each pin: the greatest over the side states."""
+    rise, fall, problems = {}, {}, {}
+    for state in states:
+        index, pin = state["index"], state["pin"]
+        if index in errors:
+            problems[pin] = errors[index]
+            continue
+        try:
+            rise_ff, fall_ff = pin_capacitance(values_by_point[index], vdd)
+        except MeasureError as error:
+            problems[pin] = f"point {index}: {error}"
+            continue
+        rise.setdefault(pin, {})[index] = rise_ff
+        fall.setdefault(pin, {})[index] = fall_ff
+    capacitance = {}
+    for pin in {state["pin"] for state in states} - set(problems):
+        rise_ff, _ = greatest(rise[pin], f"{pin} rise_capacitance")
+        fall_ff, _ = greatest(fall[pin], f"{pin} fall_capacitance")
+        capacitance[pin] = (max(rise_ff, fall_ff), rise_ff, fall_ff)
+    return capacitance, problems
+
+
+# CONDITION SET
+def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cache_dir=None,
+                 workers=None, retries=1):
+    work_dir = Path(work_dir)
+    if work_dir.exists():
+        shutil.rmtree(work_dir)
+    models = kit.model_file(conditions)
+
+    plans = []
+    for cell in cells:
+        spec = load_cell(cell)
+        netlist = kit.prepare_netlist(spec.name, netlist_dir).resolve()
+        setup = Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))
+        arc_jobs = []
+        for arc in spec.arcs:
+            jobs, _ = delay_jobs(spec, arc, setup, index_1, index_2)
+            arc_jobs.append((arc, jobs))
+        cap_job, states = pin_cap_job(spec, setup)
+        plans.append((spec, arc_jobs, cap_job, states))
+
+    all_jobs = [job for _, arc_jobs, cap_job, _ in plans
+                for job in [j for _, jobs in arc_jobs for j in jobs] + [cap_job]]
+    cache = Cache(cache_dir) if cache_dir else None
+    results = run_jobs(all_jobs, work_dir, cache=cache, retries=retries, workers=workers)
+
+    cell_results = []
+    for spec, arc_jobs, cap_job, states in plans:
+        outcome = CellResult(spec, kit.cell_area_um2(spec.name))
+        for arc, jobs in arc_jobs:
+            values, errors = {}, {}
+            for job in jobs:
+                values.update(results[job.name].values)
+                errors.update(results[job.name].errors)
+            rows, problems = delay_tables(values, errors, index_1, index_2, conditions.vdd)
+            key = (arc["pin"], arc["related_pin"])
+            if problems:
+                for kind in DELAY_TABLES:
+                    outcome.missing.append(f"{spec.name} {arc['related_pin']}->{arc['pin']} {kind}: "
+                                           f"{len(problems)} failed points, first {min(problems.items())[1]}")
+            else:
+                outcome.tables[key] = rows
+        cap = results[cap_job.name]
+        outcome.capacitance, problems = pin_capacitances(cap.values, dict(cap.errors), states, conditions.vdd)
+        for pin, reason in problems.items():
+            outcome.missing.append(f"{spec.name} pin {pin} capacitance: {reason}")
+        cell_results.append(outcome)
+    return cell_results
+
+
+def report_missing(cell_results, stream=sys.stderr):
+    missing = [line for result in cell_results for line in result.missing]
+    for line in missing:
+        print(f"not written: {line}", file=stream)
+    return missing

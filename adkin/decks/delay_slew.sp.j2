@@ -1,0 +1,124 @@
+* {{ cell }} {{ related_pin }} to {{ pin }} delay and slew, {{ conditions.name }}, init {{ init }}
+* One transient per point: {{ data_pin }} rises, {{ related_pin }} rises ({{ pin }} falls), {{ data_pin }} falls, {{ related_pin }} rises ({{ pin }} rises).
+
+.param vdd={{ conditions.vdd }}
+.param data_slew={{ data_slew_ps }}p
+.param window_base={{ window.base_ps }}p
+.param window_per_ramp={{ window.per_ramp }}
+.param window_per_ff={{ window.per_ff_ps }}p
+.temp {{ conditions.temp_c }}
+.option klu
+
+.include "{{ models }}"
+.include "{{ netlist }}"
+
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+v{{ related_pin|lower }} {{ related_pin }} 0 pwl(0 0 1p 0)
+v{{ data_pin|lower }} {{ data_pin }} 0 pwl(0 0 1p 0)
+{% for name, value in ties.items() -%}
+v{{ name|lower }} {{ name }} 0 {{ value }}
+{% endfor -%}
+xdut {{ ports|join(' ') }} {{ cell }}
+cload {{ pin }} 0 1f
+{% if init == "ic" and ic %}
+* stored {{ pin }} high before the first edge
+.ic {% for node, level in ic.items() %}v(xdut.{{ node }})={{ level }} {% endfor +%}
+{% endif %}
+
+.control
+save v({{ related_pin|lower }}) v({{ pin|lower }})
+let vdd = {{ conditions.vdd }}
+let vmid = vdd/2
+let data_ramp = {{ data_slew_ps }}e-12/0.8
+* a one-entry vector is a scalar that ngspice cannot index, so every list ends in an unused 0
+compose index values {% for p in points %}{{ p.index }} {% endfor %}0
+compose slew_ps values {% for p in points %}{{ p.clock_slew_ps }} {% endfor %}0
+compose load_ff values {% for p in points %}{{ p.load_ff }} {% endfor %}0
+let k = 0
+
+while k < length(index) - 1
+  * STIMULUS
+  let point = index[k]
+  let clock_ramp = slew_ps[k]*1e-12/0.8
+  let window = {{ window.base_ps }}e-12 + {{ window.per_ramp }}*clock_ramp + {{ window.per_ff_ps }}e-12*load_ff[k]
+{% if init == "ic" %}
+  let t0 = 0
+{% else %}
+  * write cycle from power-up: {{ data_pin }} low, one {{ related_pin }} pulse stores {{ pin }} high,
+  * then one window for {{ pin }} to settle under its load
+  let t0 = 225e-12 + window
+{% endif %}
+  let td1 = t0 + 10e-12
+  let td1e = td1 + data_ramp
+  let tc1 = td1e + 60e-12
+  let tc1e = tc1 + clock_ramp
+  let tw1 = tc1 + clock_ramp/2 + window
+  let tw1e = tw1 + clock_ramp
+  let td2 = tw1e + 20e-12
+  let td2e = td2 + data_ramp
+  let tc2 = td2e + 60e-12
+  let tc2e = tc2 + clock_ramp
+  let tstop = tc2 + clock_ramp/2 + window
+  let tsettled = tstop - 1e-12
+  alter cload = load_ff[k]*1e-15
+{% if init == "ic" %}
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 0 $&tc1 0 $&tc1e $&vdd $&tw1 $&vdd $&tw1e 0 $&tc2 0 $&tc2e $&vdd ]
+{% else %}
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 0 100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 $&tc1 0 $&tc1e $&vdd $&tw1 $&vdd $&tw1e 0 $&tc2 0 $&tc2e $&vdd ]
+{% endif %}
+  alter @v{{ data_pin|lower }}[pwl] = [ 0 0 $&td1 0 $&td1e $&vdd $&td2 $&vdd $&td2e 0 ]
+
+  * RUN
+  let tend = 0
+{% if init == "ic" %}
+  tran 0.5p $&tstop
+{% else %}
+  tran 0.5p $&tstop uic
+{% endif %}
+  let tend = time[length(time)-1]
+  * tstop reaches tran rounded to 6 digits
+  if tend ge tstop*(1 - 1e-5)
+    echo "adkin point $&point status ok"
+  else
+    echo "adkin point $&point status short"
+  end
+
+  * FIRST EDGE, {{ pin }} FALLS
+  meas tran t_clk_rise_1_50 when v({{ related_pin|lower }})=$&vmid rise=1 from=$&tc1
+  meas tran t_out_fall_50 when v({{ pin|lower }})=$&vmid fall=1 from=$&t0
+  meas tran v_before_fall find v({{ pin|lower }}) at=$&tc1
+  meas tran v_after_fall find v({{ pin|lower }}) at=$&tw1
+  let fall_hi = v_before_fall
+  let fall_lo = v_after_fall
+  let fall_90 = fall_lo + 0.9*(fall_hi - fall_lo)
+  let fall_10 = fall_lo + 0.1*(fall_hi - fall_lo)
+  meas tran t_out_fall_90 when v({{ pin|lower }})=$&fall_90 fall=1 from=$&t0
+  meas tran t_out_fall_10 when v({{ pin|lower }})=$&fall_10 fall=1 from=$&t0
+
+  * SECOND EDGE, {{ pin }} RISES
+  meas tran t_clk_rise_2_50 when v({{ related_pin|lower }})=$&vmid rise=1 from=$&tc2
+  meas tran t_out_rise_50 when v({{ pin|lower }})=$&vmid rise=1 from=$&t0
+  meas tran v_before_rise find v({{ pin|lower }}) at=$&tc2
+  meas tran v_after_rise find v({{ pin|lower }}) at=$&tsettled
+  let rise_lo = v_before_rise
+  let rise_hi = v_after_rise
+  let rise_10 = rise_lo + 0.1*(rise_hi - rise_lo)
+  let rise_90 = rise_lo + 0.9*(rise_hi - rise_lo)
+  meas tran t_out_rise_10 when v({{ pin|lower }})=$&rise_10 rise=1 from=$&t0
+  meas tran t_out_rise_90 when v({{ pin|lower }})=$&rise_90 rise=1 from=$&t0
+
+  * REPORT
+  let t_window_1_end = tw1
+  let t_window_2_end = tstop
+  let point_slew_ps = slew_ps[k]
+  let point_load_ff = load_ff[k]
+{% for name in names %}
+  echo "adkin meas $&point {{ name }} $&{{ name }}"
+{% endfor %}
+  destroy all
+  let k = k + 1
+end
+.endc
+
+.end

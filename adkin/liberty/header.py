@@ -1,0 +1,195 @@
+from __future__ import annotations
+
+import math
+import numbers
+import os
+import re
+from pathlib import Path
+from typing import Iterable
+
+from adkin.liberty.model import (
+    ComplexAttribute, Group, LibertyError, SimpleAttribute, format_number, group,
+)
+from adkin.liberty.parse import parse_text, read_text
+
+DEFAULT_FLOW_HOME = "/opt/orfs/flow"
+NLDM_DIRECTORY = "platforms/asap7/lib/NLDM"
+CORNERS = ("TT", "FF", "SS")
+
+# KEPT ITEMS
+SIMPLE_ITEMS = (
+    "delay_model",
+    "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "slew_derate_from_library",
+    "nom_process", "nom_temperature", "nom_voltage",
+    "default_operating_conditions",
+)
+COMPLEX_ITEMS = ("capacitive_load_unit",)
+REPEATED_ITEMS = ("voltage_map",)
+
+# MEASUREMENT CONVENTIONS
+DELAY_THRESHOLDS = (
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+)
+SLEW_LOWER_THRESHOLDS = ("slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise")
+SLEW_UPPER_THRESHOLDS = ("slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
+
+FIRST_CELL = re.compile(r"^[ \t]*(cell)[ \t]*\(", re.MULTILINE)
+
+
+def shipped_seq_lib(corner: str, flow_home: str | Path | None = None) -> Path:
+    if corner not in CORNERS:
+        raise LibertyError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    home = Path(flow_home or os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME)
+    return home / NLDM_DIRECTORY / f"asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib"
+
+
+# READING
+
+def _kept(item, templates: set[str]) -> bool:
+    if isinstance(item, SimpleAttribute):
+        return item.name in SIMPLE_ITEMS
+    if isinstance(item, ComplexAttribute):
+        return item.name in COMPLEX_ITEMS or item.name in REPEATED_ITEMS
+    if item.kind == "lu_table_template":
+        return item.name in templates
+    return item.kind == "operating_conditions"
+
+
+def _require(library: Group, path: Path, templates: list[str]) -> None:
+    for name in SIMPLE_ITEMS + COMPLEX_ITEMS:
+        found = library.attributes(name)
+        if not found:
+            raise LibertyError(f"{path}: the header has no {name} attribute")
+        if len(found) > 1:
+            raise LibertyError(f"{path}: the header has {len(found)} {name} attributes, expected one")
+        shape = SimpleAttribute if name in SIMPLE_ITEMS else ComplexAttribute
+        if not isinstance(found[0], shape):
+            form = f"{name} : value;" if shape is SimpleAttribute else f"{name} (...);"
+            raise LibertyError(f"{path}: {name} is not written as '{form}'")
+
+    if not library.attributes("voltage_map"):
+        raise LibertyError(f"{path}: the header has no voltage_map")
+
+    conditions = library.groups("operating_conditions")
+    if len(conditions) != 1:
+        raise LibertyError(
+            f"{path}: the header has {len(conditions)} operating_conditions groups, expected one")
+
+    for name in templates:
+        count = len(library.groups("lu_table_template", name))
+        if count == 0:
+            raise LibertyError(f"{path}: the header has no lu_table_template ({name})")
+        if count > 1:
+            raise LibertyError(
+                f"{path}: the header has {count} lu_table_template ({name}) groups, expected one")
+
+
+def read_header(lib_path: str | Path, templates: Iterable[str], library_name: str) -> Group:
+    path = Path(lib_path)
+    if isinstance(templates, str):
+        raise LibertyError(f"templates must be a list of lu_table_template names, got {templates!r}")
+    templates = list(templates)
+    text = read_text(path)
+
+    # Cut at the first cell and let the parser close the library group there.
+    cell = FIRST_CELL.search(text)
+    if cell:
+        library = parse_text(text[:cell.start(1)], str(path), close_library=True)
+    else:
+        library = parse_text(text, str(path))
+
+    _require(library, path, templates)
+    wanted = set(templates)
+    return group("library", library_name, items=[
+        item for item in library.items if _kept(item, wanted)
+    ])
+
+
+# CHECKING
+
+def _number(owner: Group, name: str) -> float:
+    text = owner.value(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{owner.title}: {name} is {text!r}, not a number") from None
+
+
+def _same(a: float, b: float) -> bool:
+    return math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12)
+
+
+def _expect(label: str, found: float, wanted: float, source: str) -> None:
+    if not _same(found, wanted):
+        raise LibertyError(
+            f"{label} is {format_number(found)} in the header, but {source} is {format_number(wanted)}")
+
+
+def _condition(label: str, x) -> float:
+    if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
+        raise LibertyError(f"{label} must be a finite number, got {x!r}")
+    return float(x)
+
+
+def check_header(header: Group, vdd: float, temp_c: float) -> None:
+    vdd = _condition("vdd", vdd)
+    temp_c = _condition("temp_c", temp_c)
+
+    # Corner voltage and temperature
+    _expect("nom_voltage", _number(header, "nom_voltage"), vdd, "the condition's vdd")
+    _expect("nom_temperature", _number(header, "nom_temperature"), temp_c, "the condition's temp_c")
+
+    supplies = [item for item in header.attributes("voltage_map")
+                if isinstance(item, ComplexAttribute) and item.texts[:1] == ("VDD",)]
+    if len(supplies) != 1:
+        raise LibertyError(f"the header has {len(supplies)} voltage_map entries for VDD, expected one")
+    if len(supplies[0].values) != 2:
+        raise LibertyError(f"voltage_map {supplies[0].texts} must hold a supply name and a voltage")
+    try:
+        supply = float(supplies[0].values[1].text)
+    except ValueError:
+        raise LibertyError(f"voltage_map (VDD, {supplies[0].values[1].text}) has no number") from None
+    _expect("voltage_map (VDD)", supply, vdd, "the condition's vdd")
+
+    conditions = header.group("operating_conditions")
+    label = f"operating_conditions ({conditions.name})"
+    _expect(f"{label} voltage", _number(conditions, "voltage"), vdd, "the condition's vdd")
+    _expect(f"{label} temperature", _number(conditions, "temperature"), temp_c,
+            "the condition's temp_c")
+    default = header.value("default_operating_conditions")
+    if default != conditions.name:
+        raise LibertyError(
+            f"default_operating_conditions is {default}, but the header holds {label}")
+
+    # Measurement units
+    time_unit = header.value("time_unit")
+    if time_unit != "1ps":
+        raise LibertyError(f"time_unit is {time_unit!r} in the header, but delays are measured in '1ps'")
+    load_unit = header.values("capacitive_load_unit")
+    try:
+        scale = float(load_unit[0]) if len(load_unit) == 2 else math.nan
+    except ValueError:
+        scale = math.nan
+    if len(load_unit) != 2 or load_unit[1] != "ff" or not _same(scale, 1.0):
+        raise LibertyError(
+            f"capacitive_load_unit is ({','.join(load_unit)}) in the header, "
+            f"but loads are measured in (1,ff)")
+
+    # Measurement thresholds
+    for name in DELAY_THRESHOLDS:
+        _expect(name, _number(header, name), 50, "the measurement threshold")
+    for name in SLEW_LOWER_THRESHOLDS:
+        _expect(name, _number(header, name), 10, "the measurement threshold")
+    for name in SLEW_UPPER_THRESHOLDS:
+        _expect(name, _number(header, name), 90, "the measurement threshold")
+
+    # Slews are written exactly as measured from 10 % to 90 %, so the library
+    # must not scale them.
+    _expect("slew_derate_from_library", _number(header, "slew_derate_from_library"), 1,
+            "the measured slew scale")

@@ -1,0 +1,178 @@
+Design review table
+===================
+
+Each row is one finding against the plan: the case that fails, how bad it is,
+what the project does about it, and the test, run or pending row that covers
+it. Rows 1 to 15 come from the first review of the plan (design review of the
+ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
+(issue 6, cases from a second review of the plan). A part that is not built
+yet names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A swapped CLK to QN scaled table, or a ps/ns slip, makes the scaled
+       table miss its bound, so it is listed instead of written and no
+       passing item fails.
+     - high
+     - Each of faults 1 and 2 gets an own test that rebuilds one named table
+       (per-point method, DFFHQNx1 CLK to QN at ff_0p77v_0c) which passes on
+       a clean copy; scaled libraries are rebuilt in CI under ``[[rebuilt]]``.
+     - Not built: ``plan:fault:1``, ``plan:fault:2``.
+   * - 2
+     - A bisection that takes its direction from whichever end passes hides
+       an inverted pass test (fault 3) inside one step.
+     - high
+     - Direction fixed by the arc, bracket ends judged by the settled-level
+       test of ``verify.py``, two-sided constraint verification.
+     - Not built: ``plan:constraints:*``, ``plan:fault:3``.
+   * - 3
+     - One pass window per constraint table either never passes at 320 ps
+       clock slew or accepts a large push-out at 5 ps.
+     - high
+     - Per-point reference run and window of 1.1 times its settle time, at
+       the stated load of 1.44 fF.
+     - Not built: ``plan:constraints:*``.
+   * - 4
+     - The path check cannot map a QN-only flop without an inverter and a
+       combinational cell.
+     - high
+     - INVx1 and BUFx2 are characterised with the flops and listed in the
+       signoff cells.
+     - Not built: ``adkin:liberty:INVx1_ASAP7_75t_R/tt_0p70v_25c/present``,
+       ``adkin:liberty:BUFx2_ASAP7_75t_R/tt_0p70v_25c/present``,
+       ``plan:paths:flop_to_port``.
+   * - 5
+     - Characterising and signing off everything inside CI does not fit 60
+       minutes.
+     - high
+     - CI characterises the fixed sample (DFFHQNx1 at TT, 7x7 delay grid)
+       afresh and signs it off whole with every fault and rebuilt view; the
+       committed libraries are made outside CI and signed off whole in CI.
+     - ``.ci/run`` timed on 2 cores, figures in ``reports/ci_timing.md``.
+   * - 6
+     - A transient that aborts inside a control loop leaves a partial plot,
+       ngspice exits 0, a measurement still finds a crossing, and the point
+       is cached and written.
+     - high
+     - Every point prints its index, its status (end time reached) and each
+       measurement; the parser rejects a missing or short status and missing,
+       doubled, unexpected or garbled names; only fully ok decks are cached;
+       a failed point is retried once with the write-cycle initial state and
+       then has no value, and its table is not written.
+     - ``tests/test_sim_ngspice.py`` and ``tests/test_sim_pool.py`` on the
+       outputs in ``tests/cases/sim/`` (one point short, one measurement
+       dropped, doubled name, short status, garbled value, empty output).
+   * - 7
+     - 68 constraint tables of 16 points at 12 transients each is 19 to 60
+       core-hours per condition set.
+     - high
+     - Budgets as counts, unconditioned tables as the worst of the ``when``
+       tables, ``.ic`` initial state, 3x3 constraint grids grown only where
+       the unseen-point gate misses.
+     - Seconds per transient and transients per table at TT are in
+       ``reports/ci_timing.md``; the bisection counts come with
+       ``plan:constraints:*``.
+   * - 8
+     - FF, SS and the six held-out conditions are several sessions of
+       simulation.
+     - medium
+     - An issue delivers the code path and a proof on one cell or condition;
+       long runs are batch jobs whose finished condition sets are committed
+       and skipped on a rerun.
+     - Not built: ``plan:corner:*``.
+   * - 9
+     - The first training grid was 445,000 transients and extrapolated past
+       -40 C and 125 C.
+     - medium
+     - 27 training sets (0.60, 0.70, 0.80 V at -40, 25, 125 C per process),
+       disjoint from the held-out list.
+     - ``tests/test_conditions.py`` (27 sets, none held out); the run is
+       ``plan:scaling:training_samples``.
+   * - 10
+     - ngspice keeps every plot of a control loop, so a long deck grows to
+       gigabytes.
+     - medium
+     - Decks ``save`` only the measured nodes and ``destroy all`` after each
+       point's measurements; workers are min(cores, free memory / measured
+       peak).
+     - ``reports/ci_timing.md`` gives the peak resident size of the 49-point
+       decks; ``tests/test_sim_pool.py`` covers the worker count.
+   * - 11
+     - Direct setup and hold were held to 3 ps at unseen points, the bound
+       of scaled tables.
+     - medium
+     - Direct constraint tables are held to 5 % or 2 ps.
+     - Not built: ``plan:constraints:*``.
+   * - 12
+     - A constraint table written in the wrong axis order reads back
+       unchanged through our own parser.
+     - medium
+     - Axis order follows the shipped template; a test reads an asymmetric
+       table back through OpenSTA.
+     - Not built: ``plan:constraints:*``.
+   * - 13
+     - Our own off-grid delay and slew runs would repeat signoff's
+       between-point runs.
+     - medium
+     - Delay and slew off the grid are left to signoff's ``arcs`` check.
+     - Nothing to test; ``signoff run`` covers it.
+   * - 14
+     - Timed paths were held to 5 % or 3 ps; the bound is 10 % per path.
+     - medium
+     - 10 % per whole path.
+     - Not built: ``plan:paths:playback``.
+   * - 15
+     - A correct near-zero setup or hold can fail signoff's check that
+       disturbs it 30 % short, because the disturbance is below a step.
+     - low
+     - Watched; a 'tool:' row with what was seen if it happens.
+     - Not built: ``plan:constraints:*``.
+   * - R2-1
+     - ``signoff/adkin.toml`` takes its corners from the locked file, which
+       has TT only, so a committed FF, SS, held-out or scaled library with
+       swapped tables would never be re-simulated.
+     - high
+     - Each committed library must sit under a signoff corner at its own
+       process, supply and temperature; a library under no judged corner
+       fails CI. Today only TT is committed and the locked TT corner judges
+       it; the corner entry of each further condition set is added with its
+       library.
+     - ``python -m adkin corners`` in ``make test``;
+       ``tests/test_checks.py`` plants an SS library under no corner.
+   * - R2-2
+     - ICGx1 disable constraints (ENA falls before CLK rises, GCLK stays
+       low) have no output edge, so there is no reference, window or
+       bracket, and a runt pulse on GCLK passes the pass test.
+     - high
+     - For an edge that must keep GCLK low, a step passes only if GCLK stays
+       below a stated fraction of vdd through the whole CLK high phase; the
+       bracket comes from the enabling edge, and ``verify.py`` uses the same
+       limit.
+     - Not built: ``adkin:liberty:ICGx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+   * - R2-3
+     - In a transparent latch the output follows D before the closing edge,
+       so clock-to-output of the reference run is negative and depends on
+       where D was placed, and hold passes even when the latch then loses
+       the value.
+     - high
+     - For latches the reference and window come from the D to Q delay, and
+       a step passes only if Q still holds the new value a stated time after
+       the closing edge; the bracket comes from the D to Q delay and slews.
+     - Not built: ``adkin:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``,
+       ``adkin:liberty:DLLx2_ASAP7_75t_R/tt_0p70v_25c/present``.
+   * - R2-4
+     - Running the own constraint gates on every committed library in CI
+       takes about twice the 60-minute limit at nine corners.
+     - medium
+     - Open until the gates exist; the suggested way is to run them in full
+       when a library is made, commit the results keyed to library, netlist
+       and code digests, and re-simulate a fixed subset in CI.
+     - Not built: ``plan:budget:own_gates_in_ci``.

@@ -1,0 +1,9 @@
+library (adkin_case) {
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    area : 0.2916;
+    pin (D) {
+      direction : input;
+      capacitance : 0.5 # 0.6;
+    }
+  }
+}

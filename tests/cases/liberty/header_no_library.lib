@@ -1,0 +1,4 @@
+/* cells only */
+cell (DFFHQNx1_ASAP7_75t_R) {
+  area : 0.2916;
+}

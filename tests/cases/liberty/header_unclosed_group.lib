@@ -1,0 +1,19 @@
+library (adkin_case) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  time_unit : "1ps";
+  voltage_map (VDD, 0.7);
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    area : 0.2916;
+  }
+}

@@ -1,0 +1,3 @@
+library (adkin_case) {
+  comment : "ÿ";
+}

@@ -1,0 +1,7 @@
+library (adkin_case) {
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    pin (QN) {
+      function : "IQN;
+    }
+  }
+}

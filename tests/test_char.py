@@ -1,0 +1,128 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from adkin import kit
+from adkin.char import (DELAY_TABLES, CharError, CellSpec, Setup, delay_jobs, delay_tables, load_cell,
+                        pin_cap_job, pin_capacitances, side_states)
+from adkin.conditions import TT, ConditionError
+from adkin.measure import PIN_CAP_NAMES
+from adkin.sim.ngspice import run_deck
+
+CASES = Path(__file__).parent / "cases" / "char"
+INDEX_1 = [5, 40, 320]
+INDEX_2 = [0.72, 5.76, 46.08]
+PS = 1e-12
+
+
+def _setup(cell="DFFHQNx1", netlist=None):
+    netlist = netlist or Path("build/netlists") / f"{kit.full_name(cell)}.sp"
+    return Setup(TT, Path(netlist), kit.model_file(TT), ["VSS", "VDD", "CLK", "D", "QN"])
+
+
+def _point_values(delay_ps, slew_ps, load_ff):
+    return {
+        "point_slew_ps": slew_ps, "point_load_ff": load_ff,
+        "t_clk_rise_1_50": 100 * PS, "t_out_fall_50": (100 + delay_ps) * PS, "t_out_fall_90": 120 * PS,
+        "t_out_fall_10": 140 * PS, "v_before_fall": 0.7, "v_after_fall": 0.0, "t_window_1_end": 900 * PS,
+        "t_clk_rise_2_50": 1000 * PS, "t_out_rise_50": (1000 + delay_ps + 1) * PS, "t_out_rise_10": 1010 * PS,
+        "t_out_rise_90": 1030 * PS, "v_before_rise": 0.0, "v_after_rise": 0.7, "t_window_2_end": 1900 * PS,
+    }
+
+
+def test_cell_descriptions_load():
+    spec = load_cell("DFFHQNx1")
+    assert spec.inputs == ["CLK", "D"] and spec.outputs == ["QN"] and spec.clock_pin == "CLK"
+    assert spec.ic_levels()["n_m3_d"] == "{vdd}"
+
+
+def test_missing_cell_description_fails():
+    with pytest.raises(CharError, match="no cell description"):
+        load_cell("NOCELLx1")
+
+
+def test_garbled_cell_description_fails(tmp_path):
+    (tmp_path / "DFFHQNx1.toml").write_text('name = "DFFHQNx1_ASAP7_75t_R"\nkind = \n')
+    with pytest.raises(CharError, match="DFFHQNx1.toml"):
+        load_cell("DFFHQNx1", tmp_path)
+
+
+def test_delay_deck_reads_like_a_hand_deck():
+    spec = load_cell("DFFHQNx1")
+    jobs, _ = delay_jobs(spec, spec.arcs[0], _setup(), INDEX_1, INDEX_2)
+    assert len(jobs) == len(INDEX_1) and jobs[1].points == [3, 4, 5]
+    deck = jobs[1].render("ic", jobs[1].points)
+    assert deck.splitlines()[0].startswith("* DFFHQNx1_ASAP7_75t_R CLK to QN delay and slew, tt_0p70v_25c")
+    assert ".param vdd=0.7" in deck and ".temp 25" in deck
+    assert "compose slew_ps values 40 40 40" in deck and "compose load_ff values 0.72 5.76 46.08" in deck
+    assert ".ic v(xdut.n_m3_d)={vdd}" in deck and " uic" not in deck
+    assert "save v(clk) v(qn)" in deck and "destroy all" in deck
+    written = jobs[1].render("write", [4])
+    assert ".ic " not in written and "uic" in written and "compose index values 4" in written
+
+
+def test_slew_index_beyond_the_table_fails():
+    spec = load_cell("DFFHQNx1")
+    with pytest.raises(ConditionError, match="clock slew 320.1 ps is outside"):
+        delay_jobs(spec, spec.arcs[0], _setup(), [5, 320.1], INDEX_2)
+
+
+def test_failed_point_leaves_the_table_out():
+    values = {index: _point_values(40 + index, INDEX_1[index // 3], INDEX_2[index % 3]) for index in range(9)}
+    rows, problems = delay_tables(values, {}, INDEX_1, INDEX_2, 0.7)
+    assert not problems
+    assert rows["cell_fall"][1][2] == pytest.approx(45) and rows["cell_rise"][2][0] == pytest.approx(47)
+    assert set(rows) == set(DELAY_TABLES)
+
+    values[4]["v_after_fall"] = 0.2
+    rows, problems = delay_tables(values, {7: "point 7: status 'short'"}, INDEX_1, INDEX_2, 0.7)
+    assert sorted(problems) == [4, 7] and "not within 2%" in problems[4]
+
+
+def test_point_run_at_another_grid_value_fails():
+    values = {index: _point_values(40 + index, INDEX_1[index // 3], INDEX_2[index % 3]) for index in range(9)}
+    values[5]["point_load_ff"] = 5.76
+    _, problems = delay_tables(values, {}, INDEX_1, INDEX_2, 0.7)
+    assert list(problems) == [5] and "point_load_ff 5.76, the grid asks 46.08" in problems[5]
+
+
+def test_side_states_cover_every_level_of_the_other_inputs():
+    states = side_states(load_cell("DFFHQNx1"))
+    assert [(s["pin"], s["modes"]) for s in states] == [
+        ("CLK", {"D": 0, "CLK": 2}), ("CLK", {"D": 1, "CLK": 2}),
+        ("D", {"CLK": 0, "D": 2}), ("D", {"CLK": 1, "D": 2})]
+
+
+@pytest.mark.parametrize("first, second", [(0.49e-15, 0.42e-15), (0.42e-15, 0.49e-15)])
+def test_pin_capacitance_takes_the_greatest_state_in_both_orders(first, second):
+    states = side_states(load_cell("DFFHQNx1"))
+    values = {0: {"q_rise": -first * 0.7, "q_fall": second * 0.7},
+              1: {"q_rise": -second * 0.7, "q_fall": first * 0.7},
+              2: {"q_rise": -0.5e-15 * 0.7, "q_fall": 0.5e-15 * 0.7},
+              3: {"q_rise": -0.5e-15 * 0.7, "q_fall": 0.5e-15 * 0.7}}
+    capacitance, problems = pin_capacitances(values, {}, states, 0.7)
+    assert not problems
+    assert capacitance["CLK"] == (pytest.approx(0.49), pytest.approx(0.49), pytest.approx(0.49))
+
+
+def test_failed_pin_state_leaves_the_pin_out():
+    states = side_states(load_cell("DFFHQNx1"))
+    values = {index: {"q_rise": -0.35e-15, "q_fall": 0.35e-15} for index in (0, 1, 2)}
+    capacitance, problems = pin_capacitances(values, {3: "point 3: no status line"}, states, 0.7)
+    assert set(capacitance) == {"CLK"} and "no status line" in problems["D"]
+
+
+@pytest.mark.ngspice
+def test_pin_capacitance_deck_on_a_1ff_capacitor(tmp_path):
+    spec = CellSpec(name="CAP1F_ASAP7_75t_R", kind="test", arcs=[],
+                    pins={"A": {"direction": "input"}, "Y": {"direction": "output"}})
+    setup = Setup(TT, (CASES / "CAP1F_ASAP7_75t_R.sp").resolve(), kit.model_file(TT), ["VSS", "VDD", "A", "Y"])
+    job, states = pin_cap_job(spec, setup)
+    result = run_deck(job.render("ic", job.points), tmp_path / "run", job.points, list(PIN_CAP_NAMES),
+                      osdi=[kit.osdi_file()])
+    assert not result.failed
+    capacitance, problems = pin_capacitances({i: p.values for i, p in result.points.items()}, {}, states, 0.7)
+    assert not problems
+    total, rise, fall = capacitance["A"]
+    assert rise == pytest.approx(1.0, rel=2e-3) and fall == pytest.approx(1.0, rel=2e-3)
