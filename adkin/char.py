@@ -45,8 +45,9 @@ class CellSpec:
         clocks = [pin for pin, spec in self.pins.items() if spec.get("clock")]
         return clocks[0] if clocks else None
 
-    def ic_levels(self):
-        return {node: "{vdd}" if level == "vdd" else level for node, level in self.initial_state.items()}
+    def ic_levels(self, vdd):
+        """ngspice leaves a {vdd} expression on an .ic line unevaluated, so the level is written as a number."""
+        return {node: vdd if level == "vdd" else level for node, level in self.initial_state.items()}
 
 
 def load_cell(cell, cell_dir=CELL_DIR):
@@ -84,7 +85,7 @@ def _render_delay(spec, arc, setup, grid_points, init, points):
         "delay_slew", cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
         data_pin=arc["data_pin"], conditions=setup.conditions, data_slew_ps=DEFAULT_SLEW_PS,
         window=spec.window, models=setup.models, netlist=setup.netlist, ties={}, ports=setup.ports,
-        init=init, ic=spec.ic_levels(), points=chosen, names=DELAY_SLEW_NAMES)
+        init=init, ic=spec.ic_levels(setup.conditions.vdd), points=chosen, names=DELAY_SLEW_NAMES)
 
 
 def delay_jobs(spec, arc, setup, index_1, index_2):
@@ -123,7 +124,7 @@ def _render_pin_cap(spec, setup, states, init, points):
         "pin_cap", cell=spec.name, conditions=setup.conditions, slew_ps=DEFAULT_SLEW_PS,
         models=setup.models, netlist=setup.netlist, inputs=spec.inputs, outputs=spec.outputs,
         clock_pin=spec.clock_pin, load_ff=STATED_LOAD_FF, ties={}, ports=setup.ports, init=init,
-        ic=spec.ic_levels(), points=[states[index] for index in points], names=PIN_CAP_NAMES)
+        ic=spec.ic_levels(setup.conditions.vdd), points=[states[index] for index in points], names=PIN_CAP_NAMES)
 
 
 def pin_cap_job(spec, setup):

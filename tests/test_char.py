@@ -34,7 +34,7 @@ def _point_values(delay_ps, slew_ps, load_ff):
 def test_cell_descriptions_load():
     spec = load_cell("DFFHQNx1")
     assert spec.inputs == ["CLK", "D"] and spec.outputs == ["QN"] and spec.clock_pin == "CLK"
-    assert spec.ic_levels()["n_m3_d"] == "{vdd}"
+    assert spec.ic_levels(0.7)["n_m3_d"] == 0.7
 
 
 def test_missing_cell_description_fails():
@@ -56,7 +56,7 @@ def test_delay_deck_reads_like_a_hand_deck():
     assert deck.splitlines()[0].startswith("* DFFHQNx1_ASAP7_75t_R CLK to QN delay and slew, tt_0p70v_25c")
     assert ".param vdd=0.7" in deck and ".temp 25" in deck
     assert "compose slew_ps values 40 40 40" in deck and "compose load_ff values 0.72 5.76 46.08" in deck
-    assert ".ic v(xdut.n_m3_d)={vdd}" in deck and " uic" not in deck
+    assert ".ic v(xdut.n_m3_d)=0.7 v(xdut.n_m6_d)=0 " in deck and " uic" not in deck
     assert "save v(clk) v(qn)" in deck and "destroy all" in deck
     written = jobs[1].render("write", [4])
     assert ".ic " not in written and "uic" in written and "compose index values 4" in written

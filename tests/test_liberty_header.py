@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from adkin.liberty.header import check_header, read_header, shipped_seq_lib
+from adkin import kit
+from adkin.conditions import condition_set
+from adkin.liberty.header import check_header, read_header
 from adkin.liberty.model import ComplexAttribute, Group, LibertyError, SimpleAttribute, Value
 from adkin.liberty.parse import LibertySyntaxError
 
@@ -37,6 +39,13 @@ KEPT_TT = [
     "lu_table_template (constraint_template_7x7)",
     "lu_table_template (delay_template_7x7)",
 ]
+
+CORNER_SETS = {"TT": "tt_0p70v_25c", "FF": "ff_0p77v_0c", "SS": "ss_0p63v_100c"}
+
+
+def shipped_seq_lib(corner):
+    return kit.shipped_liberty(condition_set(CORNER_SETS[corner]))
+
 
 
 def _label(item) -> str:
@@ -95,16 +104,6 @@ def test_absent_template():
 def test_templates_given_as_one_string():
     with pytest.raises(LibertyError, match="templates must be a list"):
         read_header(shipped_seq_lib("TT"), "delay_template_7x7", "adkin_seq_tt")
-
-
-def test_shipped_paths(monkeypatch):
-    monkeypatch.delenv("FLOW_HOME", raising=False)
-    assert shipped_seq_lib("SS") == Path(
-        "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib")
-    monkeypatch.setenv("FLOW_HOME", "/nokit")
-    assert str(shipped_seq_lib("FF")).startswith("/nokit/platforms/asap7/")
-    with pytest.raises(LibertyError, match="corner 'XX'"):
-        shipped_seq_lib("XX")
 
 
 @pytest.mark.parametrize("corner, vdd, temp_c", [("TT", 0.7, 25), ("FF", 0.77, 0), ("SS", 0.63, 100)])

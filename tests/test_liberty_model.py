@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adkin.liberty.header import read_header, shipped_seq_lib
+from adkin import kit
+from adkin.conditions import TT
+from adkin.liberty.header import read_header
 from adkin.liberty.model import (
     Group, LibertyError, Value, complex_attribute, format_number, group, quoted,
     simple_attribute, table, table_one_axis,
@@ -215,7 +217,7 @@ def test_write_refuses_bad_top_and_comment():
 # OPENSTA
 
 def _dff_library() -> Group:
-    library = read_header(shipped_seq_lib("TT"), ["delay_template_7x7"], "adkin_case_tt")
+    library = read_header(kit.shipped_liberty(TT), ["delay_template_7x7"], "adkin_case_tt")
     cell = library.add(group("cell", "DFFHQNx1_ASAP7_75t_R"))
     cell.add(simple_attribute("area", 0.2916))
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):

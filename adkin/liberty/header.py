@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import math
 import numbers
-import os
 import re
 from pathlib import Path
 from typing import Iterable
@@ -11,10 +10,6 @@ from adkin.liberty.model import (
     ComplexAttribute, Group, LibertyError, SimpleAttribute, format_number, group,
 )
 from adkin.liberty.parse import parse_text, read_text
-
-DEFAULT_FLOW_HOME = "/opt/orfs/flow"
-NLDM_DIRECTORY = "platforms/asap7/lib/NLDM"
-CORNERS = ("TT", "FF", "SS")
 
 # KEPT ITEMS
 SIMPLE_ITEMS = (
@@ -40,13 +35,6 @@ SLEW_LOWER_THRESHOLDS = ("slew_lower_threshold_pct_fall", "slew_lower_threshold_
 SLEW_UPPER_THRESHOLDS = ("slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
 
 FIRST_CELL = re.compile(r"^[ \t]*(cell)[ \t]*\(", re.MULTILINE)
-
-
-def shipped_seq_lib(corner: str, flow_home: str | Path | None = None) -> Path:
-    if corner not in CORNERS:
-        raise LibertyError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    home = Path(flow_home or os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME)
-    return home / NLDM_DIRECTORY / f"asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib"
 
 
 # READING

@@ -1,0 +1,86 @@
+# ADKIN
+
+```
+make char    # characterise DFFHQNx1 at tt_0p70v_25c into build/liberty/ (the embedded default)
+make test    # everything .ci/run runs: pytest, the CI sample afresh, signoff on both configurations
+```
+
+ADKIN characterises the sequential cells of the ASAP7 7 nm kit (R flavour) with
+ngspice and writes Liberty that OpenSTA and Yosys read. A condition record
+(process, supply, temperature, load, clock slew, data slew) fills one SPICE deck
+template per measurement; each deck is an ngspice control loop over the points
+of one table. Measurements become Liberty tables, tables become `cell` groups,
+and the cells of one condition set are written under a header read from the
+shipped ASAP7 Liberty of that corner.
+
+Both commands set up what they need: the first run makes a Python 3.11 venv in
+`build/venv` from the pinned `requirements.txt`. The machine must provide
+Python 3.11, ngspice 45 (with OSDI), OpenSTA (`sta`), Yosys, `signoff`, the
+ASAP7 PDK in `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts in
+`$FLOW_HOME` (default `/opt/orfs/flow`).
+
+## Sign-off
+
+The project needs the `signoff` tool. It re-simulates what we write and judges
+it; only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means everything that failed stands on `signoff/pending`, the list of figures
+the plan still owes.
+
+| configuration | judges | run by |
+|---|---|---|
+| `signoff/adkin.toml` | every committed library under `liberty/<condition>/` | `make signoff-lib` |
+| `signoff/adkin-ci.toml` | the CI sample, characterised afresh into `build/samples/ci/`, its `[[rebuilt]]` twin in `liberty/samples/ci/` and every planted fault | `make signoff-ci` |
+
+The `*.limits.toml` files are locked copies and are never edited here.
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
+| `make library` | DFFHQNx1 and DFFHQNx3 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
+| `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
+| `make signoff` | both signoff configurations, whole |
+| `make corners` | fails if a committed library belongs to no corner that signoff judges |
+| `make pending` | prints `signoff/pending`; fails if a row names an accuracy gate |
+
+## Method
+
+- **Netlist.** The cell and its `PM_<cell>%` parasitic sub-circuits are cut from
+  `asap7sc7p5t_28_R.sp`; devices are renamed `M<n>` to `NM<n>` (OSDI devices must
+  start with N) and `W=` is dropped (BSIM-CMG rejects it). Every `L`, `nfin`, R and
+  C is kept. Signoff simulates the same file.
+- **Stimulus.** Inputs are straight ramps whose 10-90 % time is the index slew.
+  The clock-to-QN deck stores QN high with `.ic` on the four storage nodes, then
+  makes QN fall on one rising CLK edge and rise on the next, so both output edges
+  come from one transient. The output window after each clock edge grows with the
+  clock ramp and the load, and the output must have settled within 2 % of its rail
+  at the window's end or the point fails.
+- **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
+  from 10 % to 90 % of the settled swing (levels taken just before the edge and at
+  the window's end).
+- **Pin capacitance.** The charge from the pin's source over a full swing, including
+  the settling after the ramp, divided by vdd, for rise and fall in every level of
+  the other inputs; the greatest is written.
+- **Runs.** One deck per run folder and one thread per ngspice run; workers are
+  min(cores, free memory / measured peak). Every point prints its index, its status
+  and each measurement; a point with a missing or short status or a missing,
+  doubled or garbled value fails, is retried once with a write cycle from power-up
+  in place of `.ic`, and then has no value, so its table is not written. Only decks
+  whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the
+  filled deck, the included files, the OSDI model and the ngspice version).
+
+## Notes
+
+- The shipped header's `normalized_driver_waveform` is not copied, because our
+  decks drive straight ramps and signoff would otherwise drive the shipped
+  waveform.
+- Signoff compares pin capacitance only roughly. Its charge-over-swing range for
+  D is lower than ours (0.469 to 0.513 fF against 0.561 fF in run
+  `signoff run signoff/adkin.toml`, 2026-12-19); ours includes the charge
+  delivered while the internal nodes settle after the ramp. The method is checked
+  against a plain 1 fF capacitor in `tests/test_char.py`.
+- Of the client's libraries, the package imports numpy, jinja2 and lark, and the
+  tests pytest; scipy, pandas, scikit-learn and matplotlib join when the scaling
+  and report code that uses them is written.
