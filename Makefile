@@ -39,11 +39,11 @@ sample-commit: sample
 # SIGN-OFF
 signoff-ci: venv netlists
 	signoff run signoff/adkin-ci.toml | tee build/signoff-ci.txt
-	tail -n 1 build/signoff-ci.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff-ci.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 signoff-lib: venv netlists
 	signoff run signoff/adkin.toml | tee build/signoff-lib.txt
-	tail -n 1 build/signoff-lib.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff-lib.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 signoff: signoff-ci signoff-lib
 

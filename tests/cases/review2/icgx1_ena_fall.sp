@@ -78,17 +78,19 @@ while s < 3
     end
 
     * GCLK 50 % crossings, relative to the CLK 50 % point
-    let rise_ps = 0
-    let fall_ps = 0
+    set rise_ps = none
+    set fall_ps = none
     if gclk_peak_v gt vmid
       meas tran t_rise when v(gclk)=$&vmid rise=1 from=$&clk_rise_mid
-      let rise_ps = (t_rise - clk_rise_mid)*1e12
+      let rise = (t_rise - clk_rise_mid)*1e12
+      set rise_ps = "$&rise"
       if gclk_end_v lt vmid
         meas tran t_fall when v(gclk)=$&vmid fall=1 from=$&t_rise
-        let fall_ps = (t_fall - clk_rise_mid)*1e12
+        let fall = (t_fall - clk_rise_mid)*1e12
+        set fall_ps = "$&fall"
       end
     end
-    echo "point $&offset_ps $&gclk_peak_v $&gclk_end_v $shape $&rise_ps $&fall_ps"
+    echo "point $&offset_ps $&gclk_peak_v $&gclk_end_v $shape $rise_ps $fall_ps"
 
     destroy all
     let k = k + 1

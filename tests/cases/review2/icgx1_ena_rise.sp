@@ -47,9 +47,9 @@ destroy all
 * SWEEP
 * Offsets are start - step*k with positive starts, so no negative literal reaches
 * compose. The 0.1 ps and 0.005 ps rows bracket the switching point of the 2 ps row.
-compose seg_start values 60 0 0
+compose seg_start values 60 38 37.72
 compose seg_step values 2 0.1 0.005
-compose seg_count values 61 0 0
+compose seg_count values 61 21 25
 echo "columns: ena_rise_offset_ps gclk_peak_v gclk_end_v shape gclk_rise_50_ps gclk_fall_50_ps"
 let s = 0
 while s < 3
@@ -78,17 +78,19 @@ while s < 3
     end
 
     * GCLK 50 % crossings, relative to the CLK 50 % point
-    let rise_ps = 0
-    let fall_ps = 0
+    set rise_ps = none
+    set fall_ps = none
     if gclk_peak_v gt vmid
       meas tran t_rise when v(gclk)=$&vmid rise=1 from=$&clk_rise_mid
-      let rise_ps = (t_rise - clk_rise_mid)*1e12
+      let rise = (t_rise - clk_rise_mid)*1e12
+      set rise_ps = "$&rise"
       if gclk_end_v lt vmid
         meas tran t_fall when v(gclk)=$&vmid fall=1 from=$&t_rise
-        let fall_ps = (t_fall - clk_rise_mid)*1e12
+        let fall = (t_fall - clk_rise_mid)*1e12
+        set fall_ps = "$&fall"
       end
     end
-    echo "point $&offset_ps $&gclk_peak_v $&gclk_end_v $shape $&rise_ps $&fall_ps"
+    echo "point $&offset_ps $&gclk_peak_v $&gclk_end_v $shape $rise_ps $fall_ps"
 
     destroy all
     let k = k + 1
