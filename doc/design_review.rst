@@ -153,10 +153,17 @@ yet names the pending row that holds it.
        bracket, and a runt pulse on GCLK passes the pass test.
      - high
      - For an edge that must keep GCLK low, a step passes only if GCLK stays
-       below a stated fraction of vdd through the whole CLK high phase; the
-       bracket comes from the enabling edge, and ``verify.py`` uses the same
-       limit.
-     - Not built: ``adkin:liberty:ICGx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+       below a stated fraction of vdd through the whole CLK high phase, and
+       for an enabling edge only if GCLK rises and stays high until CLK
+       falls. The bracket comes from the enabling edge, and ``verify.py``
+       uses the same limits.
+     - Probe ``tests/cases/review2/icgx1_ena_fall.sp`` and
+       ``icgx1_ena_rise.sp`` (``reports/review2_probes.md``): the disabling
+       edge leaves GCLK within 1 mV, so it has no reference. Near the
+       enabling boundary ENA rising 37.710 ps before CLK gives a full pulse
+       that falls back, and 37.705 to 37.660 ps give runts of 0.43 to
+       0.08 V, all ending low. Not built:
+       ``adkin:liberty:ICGx1_ASAP7_75t_R/tt_0p70v_25c/present``.
    * - R2-3
      - In a transparent latch the output follows D before the closing edge,
        so clock-to-output of the reference run is negative and depends on
@@ -166,7 +173,12 @@ yet names the pending row that holds it.
      - For latches the reference and window come from the D to Q delay, and
        a step passes only if Q still holds the new value a stated time after
        the closing edge; the bracket comes from the D to Q delay and slews.
-     - Not built: ``adkin:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``,
+     - Probe ``tests/cases/review2/dhlx1_d_clk.sp`` and ``dllx2_d_clk.sp``
+       (``reports/review2_probes.md``): clock-to-Q of the setup reference is
+       -270.4 ps and moves with D, and Q keeps its new value at the closing
+       edge yet loses it up to 78.8 ps later. The stated time after closing
+       must cover that, and a dip through 50 % that recovers must count.
+       Not built: ``adkin:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``,
        ``adkin:liberty:DLLx2_ASAP7_75t_R/tt_0p70v_25c/present``.
    * - R2-4
      - Running the own constraint gates on every committed library in CI

@@ -21,11 +21,10 @@ x1 VSS VDD CLK D Q DHLx1_ASAP7_75t_R
 cload Q 0 1.44f
 
 .control
+* The control block cannot read .param values, so it keeps its own copies.
 save v(clk) v(d) v(q)
 let vdd = 0.7
 let vmid = vdd/2
-let v10 = 0.1*vdd
-let v90 = 0.9*vdd
 let d_ramp = 20e-12/0.8
 let clk_close = 600e-12
 let t_after = clk_close + 200e-12
@@ -73,43 +72,60 @@ let d1_start = clk_close - 300e-12 - d_ramp/2
 let d1_end = d1_start + d_ramp
 * q_worst_after_v is the minimum after CLK falls for a falling D and the maximum for a rising D.
 echo "columns: d_edge hold_ps q_at_close_v q_worst_after_v q_at_close_plus_200_v q_end_v q_lost_50_ps"
-let k = 0
-while k < 31
-  let hold_ps = 2*k - 20
-  let d2_start = clk_close + hold_ps*1e-12 - d_ramp/2
-  let d2_end = d2_start + d_ramp
+* Each row of the sweep has a first hold_ps, a step, a count and the D edges it runs.
+* The 0.1 ps row brackets the last lost rising-D point of the 2 ps row.
+* A negative first value is set after compose, which reads "0 -20" as a subtraction.
+compose seg_first values 0 2
+let seg_first[0] = 0 - 20
+compose seg_step values 2 0.1
+compose seg_count values 31 21
+compose seg_fall values 1 0
+compose seg_rise values 1 1
+let s = 0
+while s < 2
+  let k = 0
+  while k < seg_count[s]
+    let hold_ps = seg_first[s] + seg_step[s]*k
+    let d2_start = clk_close + hold_ps*1e-12 - d_ramp/2
+    let d2_end = d2_start + d_ramp
 
-  alter @vd[pwl] = [ 0 0 $&d1_start 0 $&d1_end $&vdd $&d2_start $&vdd $&d2_end 0 ]
-  tran 0.5p $&tstop 0 1p
-  meas tran q_close find v(q) at=$&clk_close
-  meas tran q_min min v(q) from=$&clk_close to=$&t_last
-  meas tran q_after find v(q) at=$&t_after
-  meas tran q_end find v(q) at=$&t_last
-  set lost_ps = none
-  if q_end lt vmid
-    meas tran t_lost when v(q)=$&vmid fall=1 from=$&clk_close
-    let lost = (t_lost - clk_close)*1e12
-    set lost_ps = "$&lost"
+    if seg_fall[s] gt 0
+      alter @vd[pwl] = [ 0 0 $&d1_start 0 $&d1_end $&vdd $&d2_start $&vdd $&d2_end 0 ]
+      tran 0.5p $&tstop 0 1p
+      meas tran q_close find v(q) at=$&clk_close
+      meas tran q_min min v(q) from=$&clk_close to=$&t_last
+      meas tran q_after find v(q) at=$&t_after
+      meas tran q_end find v(q) at=$&t_last
+      set lost_ps = none
+      if q_end lt vmid
+        meas tran t_lost when v(q)=$&vmid fall=1 from=$&clk_close
+        let lost = (t_lost - clk_close)*1e12
+        set lost_ps = "$&lost"
+      end
+      echo "hold fall $&hold_ps $&q_close $&q_min $&q_after $&q_end $lost_ps"
+      destroy all
+    end
+
+    if seg_rise[s] gt 0
+      alter @vd[pwl] = [ 0 $&vdd $&d1_start $&vdd $&d1_end 0 $&d2_start 0 $&d2_end $&vdd ]
+      tran 0.5p $&tstop 0 1p
+      meas tran q_close find v(q) at=$&clk_close
+      meas tran q_max max v(q) from=$&clk_close to=$&t_last
+      meas tran q_after find v(q) at=$&t_after
+      meas tran q_end find v(q) at=$&t_last
+      set lost_ps = none
+      if q_end gt vmid
+        meas tran t_lost when v(q)=$&vmid rise=1 from=$&clk_close
+        let lost = (t_lost - clk_close)*1e12
+        set lost_ps = "$&lost"
+      end
+      echo "hold rise $&hold_ps $&q_close $&q_max $&q_after $&q_end $lost_ps"
+      destroy all
+    end
+
+    let k = k + 1
   end
-  echo "hold fall $&hold_ps $&q_close $&q_min $&q_after $&q_end $lost_ps"
-  destroy all
-
-  alter @vd[pwl] = [ 0 $&vdd $&d1_start $&vdd $&d1_end 0 $&d2_start 0 $&d2_end $&vdd ]
-  tran 0.5p $&tstop 0 1p
-  meas tran q_close find v(q) at=$&clk_close
-  meas tran q_max max v(q) from=$&clk_close to=$&t_last
-  meas tran q_after find v(q) at=$&t_after
-  meas tran q_end find v(q) at=$&t_last
-  set lost_ps = none
-  if q_end gt vmid
-    meas tran t_lost when v(q)=$&vmid rise=1 from=$&clk_close
-    let lost = (t_lost - clk_close)*1e12
-    set lost_ps = "$&lost"
-  end
-  echo "hold rise $&hold_ps $&q_close $&q_max $&q_after $&q_end $lost_ps"
-  destroy all
-
-  let k = k + 1
+  let s = s + 1
 end
 .endc
 

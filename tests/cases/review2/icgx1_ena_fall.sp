@@ -23,6 +23,7 @@ x1 VSS VDD ENA SE CLK GCLK ICGx1_ASAP7_75t_R
 cload GCLK 0 1.44f
 
 .control
+* The control block cannot read .param values, so it keeps its own copies.
 save v(clk) v(ena) v(gclk)
 let vdd = 0.7
 let vmid = vdd/2
@@ -46,13 +47,13 @@ destroy all
 
 * SWEEP
 * Offsets are start - step*k with positive starts, so no negative literal reaches
-* compose. The 0.1 ps and 0.005 ps rows bracket the switching point of the 2 ps row.
-compose seg_start values 60 36 34.6
-compose seg_step values 2 0.1 0.005
-compose seg_count values 61 21 21
+* compose. The finer rows bracket the switching point of the row before.
+compose seg_start values 60 36 34.6 34.575
+compose seg_step values 2 0.1 0.005 0.001
+compose seg_count values 61 21 21 6
 echo "columns: ena_fall_offset_ps gclk_peak_v gclk_end_v shape gclk_rise_50_ps gclk_fall_50_ps"
 let s = 0
-while s < 3
+while s < 4
   let k = 0
   while k < seg_count[s]
     let offset_ps = seg_step[s]*k - seg_start[s]

@@ -23,6 +23,7 @@ x1 VSS VDD ENA SE CLK GCLK ICGx1_ASAP7_75t_R
 cload GCLK 0 1.44f
 
 .control
+* The control block cannot read .param values, so it keeps its own copies.
 save v(clk) v(ena) v(gclk)
 let vdd = 0.7
 let vmid = vdd/2
@@ -46,7 +47,7 @@ destroy all
 
 * SWEEP
 * Offsets are start - step*k with positive starts, so no negative literal reaches
-* compose. The 0.1 ps and 0.005 ps rows bracket the switching point of the 2 ps row.
+* compose. The finer rows bracket the switching point of the row before.
 compose seg_start values 60 38 37.72
 compose seg_step values 2 0.1 0.005
 compose seg_count values 61 21 25

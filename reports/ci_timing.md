@@ -1,0 +1,45 @@
+# Run times and memory at TT
+
+Figures from runs on 2026-12-19 with ngspice 45 on the 8-core development
+machine. Each line names the run that made it. No retry was needed in any of
+these runs.
+
+## CI
+
+| run | cores | wall |
+|---|---|---|
+| `.ci/run` on a clean clone of commit 8e421b7, empty HOME, `taskset -c 0,1` | 2 | 2 min 31 s |
+| `signoff run signoff/adkin-ci.toml` in that clone (sample, rebuilt view, fault 4) | 2 | 16.6 s |
+| `signoff run signoff/adkin.toml` in that clone (TT library, two cells) | 2 | 12.7 s |
+| `signoff run signoff/adkin-ci.toml` in the working tree | 8 | 17.1 s |
+| `signoff run signoff/adkin.toml` in the working tree | 8 | 6.9 s |
+
+The CI sample in that `.ci/run` took 8 decks: the 49 points of DFFHQNx1 CLK to
+QN in seven decks of one slew row each (15.8 s to 30.9 s per deck, slowest at
+320 ps) and one pin capacitance deck of 4 points (6.1 s).
+
+## Transients
+
+One transient per grid point gives all four tables of the CLK to QN arc
+(`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`), so a 7x7 arc
+costs 49 transients and a cell at one condition set 53 with its pin
+capacitances.
+
+| run | points | wall | per transient | peak resident size |
+|---|---|---|---|---|
+| one delay deck, DFFHQNx1, the 5 ps row, alone on a core | 7 | 14.7 s | 2.1 s | 13.7 MB |
+| one delay deck holding the whole DFFHQNx1 table, beside other runs | 49 | 137 s | 2.8 s | 13.6 MB |
+| `make library` (DFFHQNx1 and DFFHQNx3, 16 decks) | 106 | 82 s on 8 cores | | |
+
+The two single-deck runs were made with `/usr/bin/time` on decks rendered by
+`adkin.char.delay_jobs`. The peak resident size does not grow from 7 to 49
+points, because the decks save only CLK and QN and destroy each plot after its
+measurements.
+
+## Signoff figures
+
+| run | figure |
+|---|---|
+| `signoff run signoff/adkin.toml` | kit median error at tt_0p70v_25c, plain: 3.94 % of 364 entries (bound 25 %) |
+| `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone | kit median error of the sample: 3.92 % |
+| both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
