@@ -8,15 +8,15 @@ these runs.
 
 | run | cores | wall |
 |---|---|---|
-| `.ci/run` on a clean clone of commit 8e421b7, empty HOME, `taskset -c 0,1` | 2 | 2 min 31 s |
-| `signoff run signoff/adkin-ci.toml` in that clone (sample, rebuilt view, fault 4) | 2 | 16.6 s |
-| `signoff run signoff/adkin.toml` in that clone (TT library, two cells) | 2 | 12.7 s |
-| `signoff run signoff/adkin-ci.toml` in the working tree | 8 | 17.1 s |
-| `signoff run signoff/adkin.toml` in the working tree | 8 | 6.9 s |
+| `.ci/run` on a clean clone of commit 38787ef, empty HOME, `taskset -c 0,1` | 2 | 2 min 24 s |
+| `signoff run signoff/adkin-ci.toml` in that clone (sample, rebuilt view, fault 4) | 2 | 17.8 s |
+| `signoff run signoff/adkin.toml` in that clone (TT library, two cells) | 2 | 11.9 s |
+| `signoff run signoff/adkin-ci.toml` in that clone | 8 | 17.4 s |
+| `signoff run signoff/adkin.toml` in that clone | 8 | 6.3 s |
 
 The CI sample in that `.ci/run` took 8 decks: the 49 points of DFFHQNx1 CLK to
-QN in seven decks of one slew row each (15.8 s to 30.9 s per deck, slowest at
-320 ps) and one pin capacitance deck of 4 points (6.1 s).
+QN in seven decks of one slew row each (14.5 s to 27.3 s per deck, slowest at
+320 ps) and one pin capacitance deck of 4 points (7.0 s).
 
 ## Transients
 
@@ -41,5 +41,6 @@ measurements.
 | run | figure |
 |---|---|
 | `signoff run signoff/adkin.toml` | kit median error at tt_0p70v_25c, plain: 3.94 % of 364 entries (bound 25 %) |
-| `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone | kit median error of the sample: 3.92 % |
+| `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | kit median error of the sample: 3.92 % |
 | both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
+| `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | fault 4 caught by `arcs` CLK to QN fall delay: table 138.6 ps, ngspice 163.9 ps at 10 ps slew and 23.04 fF |
