@@ -20,16 +20,17 @@ def cmd_netlists(args, argv):
 def cmd_char(args, argv):
     from .char import characterise, report_missing
     from .conditions import condition_set
-    from .library import build_library, delay_index, write_library_file
+    from .library import build_library, delay_index, header_for, write_library_file
 
     conditions = condition_set(args.condition)
-    header_index_1, header_index_2 = delay_index(conditions)
-    results = characterise(args.cells, conditions, header_index_1, header_index_2,
+    header = header_for(conditions, args.library_name)
+    index_1, index_2 = delay_index(header)
+    results = characterise(args.cells, conditions, index_1, index_2,
                            work_dir=args.work or Path("build/work") / args.library_name,
-                           netlist_dir=args.netlists, cache_dir=None if args.no_cache else args.cache, workers=args.workers,
-                           retries=args.retries)
+                           netlist_dir=args.netlists, cache_dir=None if args.no_cache else args.cache,
+                           workers=args.workers, retries=args.retries)
     missing = report_missing(results)
-    library = build_library(results, conditions, args.library_name)
+    library = build_library(results, header)
     path = write_library_file(library, Path(args.out) / f"{args.library_name}.lib", _command_line(argv))
     print(path)
     return 1 if missing else 0

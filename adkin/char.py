@@ -213,8 +213,11 @@ def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cac
         cap_job, states = pin_cap_job(spec, setup)
         plans.append((spec, arc_jobs, cap_job, states))
 
-    all_jobs = [job for _, arc_jobs, cap_job, _ in plans
-                for job in [j for _, jobs in arc_jobs for j in jobs] + [cap_job]]
+    all_jobs = []
+    for _, arc_jobs, cap_job, _ in plans:
+        for _, jobs in arc_jobs:
+            all_jobs += jobs
+        all_jobs.append(cap_job)
     cache = Cache(cache_dir) if cache_dir else None
     results = run_jobs(all_jobs, work_dir, cache=cache, retries=retries, workers=workers)
 

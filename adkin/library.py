@@ -21,9 +21,9 @@ def _index(template, name):
     return [float(entry) for entry in text.split(",")]
 
 
-def delay_index(conditions):
+def delay_index(header):
     """index_1 (input slew, ps) and index_2 (load, fF) of the shipped delay template."""
-    template = header_for(conditions, "index").group("lu_table_template", DELAY_TEMPLATE)
+    template = header.group("lu_table_template", DELAY_TEMPLATE)
     return _index(template, "index_1"), _index(template, "index_2")
 
 
@@ -80,12 +80,12 @@ def cell_group(result, index_1, index_2):
     return cell
 
 
-def build_library(cell_results, conditions, library_name):
-    library = header_for(conditions, library_name)
-    index_1, index_2 = delay_index(conditions)
+def build_library(cell_results, header):
+    """The header read by header_for, with one cell group per result appended."""
+    index_1, index_2 = delay_index(header)
     for result in cell_results:
-        library.add(cell_group(result, index_1, index_2))
-    return library
+        header.add(cell_group(result, index_1, index_2))
+    return header
 
 
 def write_library_file(library, path, command):

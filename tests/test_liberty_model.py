@@ -113,14 +113,10 @@ def test_table_one_axis():
 
 # FINDERS AND EQUALITY
 
-def _small_library() -> Group:
-    library = group("library", "adkin_case")
-    library.add(simple_attribute("delay_model", "table_lookup"))
-    library.add(simple_attribute("time_unit", "1ps", quoted=True))
-    library.add(complex_attribute("capacitive_load_unit", 1, "ff"))
-    library.add(complex_attribute("voltage_map", "VDD", 0.7))
-    library.add(complex_attribute("voltage_map", "VSS", 0))
-
+def _dff_cell(library: Group, capacitance: float, related_supplies: bool) -> Group:
+    """A DFFHQNx1-like cell added to the library; returns its CLK to QN timing group."""
+    supplies = [simple_attribute("related_power_pin", "VDD"),
+                simple_attribute("related_ground_pin", "VSS")] if related_supplies else []
     cell = library.add(group("cell", "DFFHQNx1_ASAP7_75t_R"))
     cell.add(simple_attribute("area", 0.2916))
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -133,19 +129,35 @@ def _small_library() -> Group:
         if name == "CLK":
             pin.add(simple_attribute("clock", "true"))
         pin.add(simple_attribute("direction", "input"))
-        pin.add(simple_attribute("capacitance", 0.5))
+        for item in supplies:
+            pin.add(item)
+        pin.add(simple_attribute("capacitance", capacitance))
 
     pin = cell.add(group("pin", "QN"))
     pin.add(simple_attribute("direction", "output"))
     pin.add(simple_attribute("function", "IQN", quoted=True))
+    for item in supplies:
+        pin.add(item)
     timing = pin.add(group("timing"))
     timing.add(simple_attribute("related_pin", "CLK", quoted=True))
-    timing.add(simple_attribute("timing_type", "rising_edge"))
-    timing.add(table("cell_rise", "delay_template_7x7", [5, 10], [0.72, 1.44], [[40, 41], [42, 43.5]]))
 
     ff = cell.add(group("ff", "IQN", "IQNN"))
     ff.add(simple_attribute("clocked_on", "CLK", quoted=True))
     ff.add(simple_attribute("next_state", "!D", quoted=True))
+    return timing
+
+
+def _small_library() -> Group:
+    library = group("library", "adkin_case")
+    library.add(simple_attribute("delay_model", "table_lookup"))
+    library.add(simple_attribute("time_unit", "1ps", quoted=True))
+    library.add(complex_attribute("capacitive_load_unit", 1, "ff"))
+    library.add(complex_attribute("voltage_map", "VDD", 0.7))
+    library.add(complex_attribute("voltage_map", "VSS", 0))
+
+    timing = _dff_cell(library, 0.5, related_supplies=False)
+    timing.add(simple_attribute("timing_type", "rising_edge"))
+    timing.add(table("cell_rise", "delay_template_7x7", [5, 10], [0.72, 1.44], [[40, 41], [42, 43.5]]))
     return library
 
 
@@ -218,29 +230,7 @@ def test_write_refuses_bad_top_and_comment():
 
 def _dff_library() -> Group:
     library = read_header(kit.shipped_liberty(TT), ["delay_template_7x7"], "adkin_case_tt")
-    cell = library.add(group("cell", "DFFHQNx1_ASAP7_75t_R"))
-    cell.add(simple_attribute("area", 0.2916))
-    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
-        pg_pin = cell.add(group("pg_pin", name))
-        pg_pin.add(simple_attribute("pg_type", kind))
-        pg_pin.add(simple_attribute("voltage_name", name, quoted=True))
-
-    for name in ("CLK", "D"):
-        pin = cell.add(group("pin", name))
-        if name == "CLK":
-            pin.add(simple_attribute("clock", "true"))
-        pin.add(simple_attribute("direction", "input"))
-        pin.add(simple_attribute("related_power_pin", "VDD"))
-        pin.add(simple_attribute("related_ground_pin", "VSS"))
-        pin.add(simple_attribute("capacitance", 0.52))
-
-    pin = cell.add(group("pin", "QN"))
-    pin.add(simple_attribute("direction", "output"))
-    pin.add(simple_attribute("function", "IQN", quoted=True))
-    pin.add(simple_attribute("related_power_pin", "VDD"))
-    pin.add(simple_attribute("related_ground_pin", "VSS"))
-    timing = pin.add(group("timing"))
-    timing.add(simple_attribute("related_pin", "CLK", quoted=True))
+    timing = _dff_cell(library, 0.52, related_supplies=True)
     timing.add(simple_attribute("timing_sense", "non_unate"))
     timing.add(simple_attribute("timing_type", "rising_edge"))
 
@@ -251,10 +241,6 @@ def _dff_library() -> Group:
                           ("cell_fall", 40.0), ("fall_transition", 10.0)):
         values = base_ps + 0.05 * slew_ps[:, None] + 4.0 * load_ff[None, :]
         timing.add(table(kind, "delay_template_7x7", SLEW_PS, LOAD_FF, values))
-
-    ff = cell.add(group("ff", "IQN", "IQNN"))
-    ff.add(simple_attribute("clocked_on", "CLK", quoted=True))
-    ff.add(simple_attribute("next_state", "!D", quoted=True))
     return library
 
 
