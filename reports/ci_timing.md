@@ -9,6 +9,7 @@ these runs.
 | run | cores | wall |
 |---|---|---|
 | `.ci/run` on a clean clone of commit 38787ef, empty HOME, `taskset -c 0,1` | 2 | 2 min 24 s |
+| `.ci/run` on a clean clone of commit 025bb65, empty HOME, `taskset -c 0,1` | 2 | 2 min 36 s |
 | `signoff run signoff/adkin-ci.toml` in that clone (sample, rebuilt view, fault 4) | 2 | 17.8 s |
 | `signoff run signoff/adkin.toml` in that clone (TT library, two cells) | 2 | 11.9 s |
 | `signoff run signoff/adkin-ci.toml` in that clone | 8 | 17.4 s |
