@@ -8,8 +8,13 @@ SHELL := /bin/bash
 ALL_CELLS := DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2
 TT_CELLS := DFFHQNx1 DFFHQNx3
 TT := tt_0p70v_25c
+CONSTRAINT_INDEX := 5 10 20 40 80 160 320
+SAMPLE_CONSTRAINT_INDEX := 5 20 80
+SAMPLE_LIB := build/samples/ci/$(TT)/adkin_ci_$(TT).lib
+TT_LIB := liberty/$(TT)/adkin_seq_rvt_$(TT).lib
 
-.PHONY: char netlists library sample sample-commit test pytest signoff signoff-ci signoff-lib pending corners venv
+.PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
+	corners venv gates gates-sample gates-lib verify-sample
 
 venv: $(VENV)/.installed
 
@@ -20,21 +25,42 @@ $(VENV)/.installed: requirements.txt
 
 # MAIN JOB: DFFHQNx1 AT TT INTO build/
 char: venv
-	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out build/liberty/$(TT)
+	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out build/liberty/$(TT) \
+	  --constraint-index $(CONSTRAINT_INDEX)
 
 netlists: venv
 	$(ADKIN) netlists --cells $(ALL_CELLS) --out build/netlists
 
 # COMMITTED LIBRARIES (made outside CI, judged in CI)
 library: venv
-	$(ADKIN) char --cells $(TT_CELLS) --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out liberty/$(TT)
+	$(ADKIN) char --cells $(TT_CELLS) --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out liberty/$(TT) \
+	  --constraint-index $(CONSTRAINT_INDEX)
 
 sample: venv
-	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache
+	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
+	  --constraint-index $(SAMPLE_CONSTRAINT_INDEX)
 
 sample-commit: sample
 	mkdir -p liberty/samples/ci/$(TT)
 	cp build/samples/ci/$(TT)/*.lib liberty/samples/ci/$(TT)/
+
+# FAULT 3: THE SAMPLE'S HOLD TABLES MADE AGAIN IN PLACE, THEN VERIFIED
+sample-hold: venv netlists
+	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
+	  --constraint-index $(SAMPLE_CONSTRAINT_INDEX) --timing-types hold_rising --update $(SAMPLE_LIB) --work build/work/sample-hold
+
+verify-sample: venv netlists
+	$(ADKIN) gates $(SAMPLE_LIB) --condition $(TT) --only verification --no-cache --work build/work/verify-sample \
+	  --report build/gates/verify-sample.csv
+
+# OWN CONSTRAINT GATES: VERIFICATION AND UNSEEN POINTS
+gates-sample: venv netlists
+	$(ADKIN) gates $(SAMPLE_LIB) --condition $(TT) --no-cache --work build/work/gates-sample --report build/gates/sample.csv
+
+gates-lib: venv netlists
+	$(ADKIN) gates $(TT_LIB) --condition $(TT) --work build/work/gates-lib --report build/gates/$(TT).csv
+
+gates: gates-sample gates-lib
 
 # SIGN-OFF
 signoff-ci: venv netlists
@@ -57,4 +83,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample signoff corners pending
+test: pytest sample signoff gates corners pending

@@ -20,20 +20,32 @@ def cmd_netlists(args, argv):
 def cmd_char(args, argv):
     from .char import characterise, report_missing
     from .conditions import condition_set
-    from .library import build_library, delay_index, header_for, write_library_file
+    from .library import build_library, delay_index, header_for, replace_constraints, write_library_file
 
     conditions = condition_set(args.condition)
     header = header_for(conditions, args.library_name)
     index_1, index_2 = delay_index(header)
+    constraint_index = (args.constraint_index, args.constraint_index) if args.constraint_index else None
     results = characterise(args.cells, conditions, index_1, index_2,
                            work_dir=args.work or Path("build/work") / args.library_name,
                            netlist_dir=args.netlists, cache_dir=None if args.no_cache else args.cache,
-                           workers=args.workers, retries=args.retries)
+                           workers=args.workers, retries=args.retries, constraint_index=constraint_index,
+                           timing_types=args.timing_types, delay=args.update is None)
     missing = report_missing(results)
-    library = build_library(results, header)
-    path = write_library_file(library, Path(args.out) / f"{args.library_name}.lib", _command_line(argv))
+    if args.update:
+        path = replace_constraints(args.update, results, constraint_index, _command_line(argv))
+    else:
+        library = build_library(results, header, constraint_index)
+        path = write_library_file(library, Path(args.out) / f"{args.library_name}.lib", _command_line(argv))
     print(path)
     return 1 if missing else 0
+
+
+def cmd_gates(args, argv):
+    from .gates import run_gates
+    return run_gates(Path(args.library), args.condition, Path(args.report), netlist_dir=args.netlists,
+                     work_dir=Path(args.work), cache_dir=None if args.no_cache else args.cache,
+                     workers=args.workers, gates=args.only, timing_types=args.timing_types)
 
 
 def cmd_pending(args, argv):
@@ -67,7 +79,25 @@ def main(argv=None):
     char.add_argument("--work", default=None, help="run folders (default build/work/<library>)")
     char.add_argument("--workers", type=int, default=None)
     char.add_argument("--retries", type=int, default=1)
+    char.add_argument("--constraint-index", type=float, nargs="+", default=None,
+                      help="slews (ps) of both constraint axes; setup and hold are bisected on this grid")
+    char.add_argument("--timing-types", nargs="+", default=None, help="only these constraint timing types")
+    char.add_argument("--update", default=None,
+                      help="replace the constraint tables of this library instead of writing a new one")
     char.set_defaults(run=cmd_char)
+
+    gates = commands.add_parser("gates", help="constraint verification and unseen points of a written library")
+    gates.add_argument("library")
+    gates.add_argument("--condition", required=True)
+    gates.add_argument("--report", required=True, help="CSV of the checked points")
+    gates.add_argument("--only", nargs="+", choices=["verification", "unseen"], default=None)
+    gates.add_argument("--timing-types", nargs="+", default=None)
+    gates.add_argument("--netlists", default="build/netlists")
+    gates.add_argument("--cache", default="build/cache")
+    gates.add_argument("--no-cache", action="store_true")
+    gates.add_argument("--work", default="build/work/gates")
+    gates.add_argument("--workers", type=int, default=None)
+    gates.set_defaults(run=cmd_gates)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on an accuracy-gate row")
     pending.add_argument("file", nargs="?", default="signoff/pending")

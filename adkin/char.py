@@ -1,4 +1,5 @@
 import itertools
+import re
 import shutil
 import sys
 import tomllib
@@ -29,7 +30,8 @@ class CellSpec:
     pins: dict
     arcs: list
     ff: dict = field(default_factory=dict)
-    initial_state: dict = field(default_factory=dict)
+    storage: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
 
     @property
@@ -45,9 +47,77 @@ class CellSpec:
         clocks = [pin for pin, spec in self.pins.items() if spec.get("clock")]
         return clocks[0] if clocks else None
 
-    def ic_levels(self, vdd):
-        """ngspice leaves a {vdd} expression on an .ic line unevaluated, so the level is written as a number."""
-        return {node: vdd if level == "vdd" else level for node, level in self.initial_state.items()}
+    def ic_levels(self, vdd, levels):
+        """Storage node voltages for the given pin levels. ngspice leaves a {vdd} expression
+        on an .ic line unevaluated, so the level is written as a number."""
+        return {node: vdd if logic_level(expression, levels) else 0 for node, expression in self.storage.items()}
+
+    def next_state(self, levels):
+        return logic_level(self.ff["next_state"], levels)
+
+
+# PIN LOGIC
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|(\S))")
+
+
+def logic_level(expression, levels):
+    """Value of a Liberty function string (! ' & * | + ^, juxtaposition and parentheses)."""
+    tokens = []
+    for operand_text, operator in _TOKEN.findall(expression):
+        if operand_text in ("0", "1"):
+            tokens.append(int(operand_text))
+        elif operand_text:
+            if operand_text not in levels:
+                raise CharError(f"'{expression}': no level given for {operand_text}")
+            tokens.append(int(bool(levels[operand_text])))
+        else:
+            tokens.append(operator)
+    tokens.append(None)
+    position = 0
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = take()
+        if token == "!":
+            value = 1 - primary()
+        elif token == "(":
+            value = either()
+            if take() != ")":
+                raise CharError(f"'{expression}': unbalanced parentheses")
+        elif isinstance(token, int):
+            value = token
+        else:
+            raise CharError(f"'{expression}': unexpected {token or 'end'}")
+        while tokens[position] == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def both():
+        value = primary()
+        while tokens[position] in ("&", "*", "!", "(") or isinstance(tokens[position], int):
+            if tokens[position] in ("&", "*"):
+                take()
+            value &= primary()
+        return value
+
+    def either():
+        value = both()
+        while tokens[position] in ("|", "+", "^"):
+            if take() == "^":
+                value ^= both()
+            else:
+                value |= both()
+        return value
+
+    result = either()
+    if tokens[position] is not None:
+        raise CharError(f"'{expression}': unexpected {tokens[position]}")
+    return result
 
 
 def load_cell(cell, cell_dir=CELL_DIR):
@@ -61,8 +131,8 @@ def load_cell(cell, cell_dir=CELL_DIR):
         raise CharError(f"{path}: {error}") from None
     try:
         spec = CellSpec(name=data["name"], kind=data["kind"], pins=data["pins"], arcs=data["arcs"],
-                        ff=data.get("ff", {}), initial_state=data.get("initial_state", {}),
-                        window=data.get("window", {}))
+                        ff=data.get("ff", {}), storage=data.get("storage", {}),
+                        constraints=data.get("constraints", []), window=data.get("window", {}))
     except KeyError as missing:
         raise CharError(f"{path}: missing {missing}") from None
     if spec.name != kit.full_name(cell):
@@ -85,7 +155,8 @@ def _render_delay(spec, arc, setup, grid_points, init, points):
         "delay_slew", cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
         data_pin=arc["data_pin"], conditions=setup.conditions, data_slew_ps=DEFAULT_SLEW_PS,
         window=spec.window, models=setup.models, netlist=setup.netlist, ties={}, ports=setup.ports,
-        init=init, ic=spec.ic_levels(setup.conditions.vdd), points=chosen, names=DELAY_SLEW_NAMES)
+        init=init, ic=spec.ic_levels(setup.conditions.vdd, arc["initial"]), points=chosen,
+        names=DELAY_SLEW_NAMES)
 
 
 def delay_jobs(spec, arc, setup, index_1, index_2):
@@ -124,7 +195,8 @@ def _render_pin_cap(spec, setup, states, init, points):
         "pin_cap", cell=spec.name, conditions=setup.conditions, slew_ps=DEFAULT_SLEW_PS,
         models=setup.models, netlist=setup.netlist, inputs=spec.inputs, outputs=spec.outputs,
         clock_pin=spec.clock_pin, load_ff=STATED_LOAD_FF, ties={}, ports=setup.ports, init=init,
-        ic=spec.ic_levels(setup.conditions.vdd), points=[states[index] for index in points], names=PIN_CAP_NAMES)
+        ic=spec.ic_levels(setup.conditions.vdd, spec.arcs[0]["initial"]) if spec.arcs else {},
+        points=[states[index] for index in points], names=PIN_CAP_NAMES)
 
 
 def pin_cap_job(spec, setup):
@@ -143,6 +215,7 @@ class CellResult:
     area_um2: float
     tables: dict = field(default_factory=dict)      # (pin, related_pin) -> {table kind: rows}
     capacitance: dict = field(default_factory=dict)  # pin -> (capacitance, rise, fall) in fF
+    constraints: dict = field(default_factory=dict)  # (pin, related_pin, timing_type) -> {kind: rows}
     missing: list = field(default_factory=list)     # tables left out, with the reason
 
 
@@ -195,11 +268,16 @@ def pin_capacitances(values_by_point, errors, states, vdd):
 
 # CONDITION SET
 def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cache_dir=None,
-                 workers=None, retries=1):
+                 workers=None, retries=1, constraint_index=None, timing_types=None, delay=True):
+    """Delay, slew and pin capacitance (unless delay is False), then the constraint tables on
+    constraint_index by bisection."""
+    from .constraint import Bench, characterise_constraints
+
     work_dir = Path(work_dir)
     if work_dir.exists():
         shutil.rmtree(work_dir)
     models = kit.model_file(conditions)
+    cache = Cache(cache_dir) if cache_dir else None
 
     plans = []
     for cell in cells:
@@ -207,22 +285,30 @@ def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cac
         netlist = kit.prepare_netlist(spec.name, netlist_dir).resolve()
         setup = Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))
         arc_jobs = []
-        for arc in spec.arcs:
+        for arc in spec.arcs if delay else []:
             jobs, _ = delay_jobs(spec, arc, setup, index_1, index_2)
             arc_jobs.append((arc, jobs))
-        cap_job, states = pin_cap_job(spec, setup)
-        plans.append((spec, arc_jobs, cap_job, states))
+        cap_job, states = pin_cap_job(spec, setup) if delay else (None, None)
+        plans.append((spec, setup, arc_jobs, cap_job, states))
 
     all_jobs = []
-    for _, arc_jobs, cap_job, _ in plans:
+    for _, _, arc_jobs, cap_job, _ in plans:
         for _, jobs in arc_jobs:
             all_jobs += jobs
-        all_jobs.append(cap_job)
-    cache = Cache(cache_dir) if cache_dir else None
-    results = run_jobs(all_jobs, work_dir, cache=cache, retries=retries, workers=workers)
+        if cap_job:
+            all_jobs.append(cap_job)
+    results = run_jobs(all_jobs, work_dir / "delay", cache=cache, retries=retries, workers=workers) \
+        if all_jobs else {}
+
+    constraint_rows, constraint_missing = {}, []
+    if constraint_index is not None:
+        bench = Bench(conditions, models, {spec.name: setup.netlist for spec, setup, *_ in plans})
+        constraint_rows, constraint_missing, _ = characterise_constraints(
+            [plan[0] for plan in plans], bench, *constraint_index, work_dir / "constraints", cache,
+            workers, retries, timing_types)
 
     cell_results = []
-    for spec, arc_jobs, cap_job, states in plans:
+    for spec, _, arc_jobs, cap_job, states in plans:
         outcome = CellResult(spec, kit.cell_area_um2(spec.name))
         for arc, jobs in arc_jobs:
             values, errors = {}, {}
@@ -237,10 +323,13 @@ def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cac
                                            f"{len(problems)} failed points, first {min(problems.items())[1]}")
             else:
                 outcome.tables[key] = rows
-        cap = results[cap_job.name]
-        outcome.capacitance, problems = pin_capacitances(cap.values, dict(cap.errors), states, conditions.vdd)
-        for pin, reason in problems.items():
-            outcome.missing.append(f"{spec.name} pin {pin} capacitance: {reason}")
+        if cap_job:
+            cap = results[cap_job.name]
+            outcome.capacitance, problems = pin_capacitances(cap.values, dict(cap.errors), states, conditions.vdd)
+            for pin, reason in problems.items():
+                outcome.missing.append(f"{spec.name} pin {pin} capacitance: {reason}")
+        outcome.constraints = constraint_rows.get(spec.name, {})
+        outcome.missing += [line for line in constraint_missing if line.startswith(spec.name + " ")]
         cell_results.append(outcome)
     return cell_results
 

@@ -3,11 +3,13 @@ from pathlib import Path
 from . import kit
 from .char import DELAY_TABLES
 from .liberty.header import check_header, read_header
-from .liberty.model import group, simple_attribute, table
+from .liberty.model import LibertyError, complex_attribute, group, quoted, simple_attribute, table
 from .liberty.write import write_library
 
 DELAY_TEMPLATE = "delay_template_7x7"
-TEMPLATES = [DELAY_TEMPLATE]
+SHIPPED_CONSTRAINT_TEMPLATE = "constraint_template_7x7"
+TEMPLATES = [DELAY_TEMPLATE, SHIPPED_CONSTRAINT_TEMPLATE]
+CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
 
 
 def header_for(conditions, library_name):
@@ -21,6 +23,21 @@ def _index(template, name):
     return [float(entry) for entry in text.split(",")]
 
 
+def constraint_template(header, index_1, index_2):
+    """Our constraint grid under the shipped template's axis order, which must be constrained pin
+    first and related pin second."""
+    shipped = header.group("lu_table_template", SHIPPED_CONSTRAINT_TEMPLATE)
+    axes = (shipped.value("variable_1"), shipped.value("variable_2"))
+    if axes != CONSTRAINT_AXES:
+        raise LibertyError(f"lu_table_template ({SHIPPED_CONSTRAINT_TEMPLATE}) has axes {axes}, "
+                           f"expected {CONSTRAINT_AXES}")
+    name = f"constraint_template_{len(index_1)}x{len(index_2)}"
+    template = table("lu_table_template", name, index_1, index_2, [[0] * len(index_2)] * len(index_1))
+    items = [simple_attribute("variable_1", axes[0]), simple_attribute("variable_2", axes[1])]
+    items += [item for item in template.items if item.name != "values"]
+    return group("lu_table_template", name, items=items)
+
+
 def delay_index(header):
     """index_1 (input slew, ps) and index_2 (load, fF) of the shipped delay template."""
     template = header.group("lu_table_template", DELAY_TEMPLATE)
@@ -28,6 +45,17 @@ def delay_index(header):
 
 
 # CELL GROUPS
+def _constraint_timing(related_pin, timing_type, rows, template):
+    timing = group("timing")
+    timing.add(simple_attribute("related_pin", related_pin, quoted=True))
+    timing.add(simple_attribute("timing_type", timing_type))
+    index_1, index_2 = _index(template, "index_1"), _index(template, "index_2")
+    for kind in ("rise_constraint", "fall_constraint"):
+        if kind in rows:
+            timing.add(table(kind, template.name, index_1, index_2, rows[kind]))
+    return timing
+
+
 def _pin(name, spec, capacitance, max_transition_ps):
     pin = group("pin", name)
     pin.add(simple_attribute("direction", spec["direction"]))
@@ -57,7 +85,7 @@ def _timing(arc, rows, index_1, index_2):
     return timing
 
 
-def cell_group(result, index_1, index_2):
+def cell_group(result, index_1, index_2, constraint_template_group=None):
     spec = result.spec
     cell = group("cell", spec.name)
     cell.add(simple_attribute("area", result.area_um2))
@@ -76,20 +104,64 @@ def cell_group(result, index_1, index_2):
             key = (arc["pin"], arc["related_pin"])
             if arc["pin"] == name and key in result.tables:
                 pin.add(_timing(arc, result.tables[key], index_1, index_2))
+        for (pin_name, related_pin, timing_type), rows in result.constraints.items():
+            if pin_name == name and rows:
+                pin.add(_constraint_timing(related_pin, timing_type, rows, constraint_template_group))
         cell.add(pin)
     return cell
 
 
-def build_library(cell_results, header):
-    """The header read by header_for, with one cell group per result appended."""
+def build_library(cell_results, header, constraint_index=None):
+    """The header read by header_for, with one cell group per result appended. The shipped
+    constraint template gives way to one on our constraint grid, or goes when no cell has one."""
     index_1, index_2 = delay_index(header)
+    shipped = header.group("lu_table_template", SHIPPED_CONSTRAINT_TEMPLATE)
+    place = header.items.index(shipped)
+    own = None
+    if any(rows for result in cell_results for rows in result.constraints.values()):
+        if constraint_index is None:
+            raise LibertyError("constraint tables need the constraint index they were measured on")
+        own = constraint_template(header, *constraint_index)
+        header.items[place] = own
+    else:
+        del header.items[place]
     for result in cell_results:
-        header.add(cell_group(result, index_1, index_2))
+        header.add(cell_group(result, index_1, index_2, own))
     return header
 
 
 def write_library_file(library, path, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(write_library(library, command))
+    return path
+
+
+def replace_constraints(path, cell_results, constraint_index, command):
+    """Put freshly measured constraint tables in place of the same timing groups of a written library.
+    They must have been measured on the grid of the library's own constraint template."""
+    from .liberty.parse import parse_file
+
+    path = Path(path)
+    library = parse_file(path)
+    templates = [item for item in library.groups("lu_table_template") if item.name.startswith("constraint_template")]
+    if len(templates) != 1:
+        raise LibertyError(f"{path}: expected one constraint template, found {len(templates)}")
+    template = templates[0]
+    grid = (_index(template, "index_1"), _index(template, "index_2"))
+    if grid != tuple(list(map(float, axis)) for axis in constraint_index):
+        raise LibertyError(f"{path}: tables measured on {constraint_index}, but the library's "
+                           f"{template.name} holds {grid}")
+    for result in cell_results:
+        if result.missing:
+            raise LibertyError(f"{path}: {result.spec.name} has tables left out, nothing replaced")
+        cell = library.group("cell", result.spec.name)
+        for (pin_name, related_pin, timing_type), rows in result.constraints.items():
+            pin = cell.group("pin", pin_name)
+            old = [item for item in pin.groups("timing") if item.value("timing_type") == timing_type]
+            if len(old) != 1:
+                raise LibertyError(f"{path}: {result.spec.name} pin {pin_name} has {len(old)} {timing_type} groups")
+            new = _constraint_timing(related_pin, timing_type, rows, template)
+            pin.items[pin.items.index(old[0])] = new
     path.write_text(write_library(library, command))
     return path

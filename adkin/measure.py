@@ -85,3 +85,169 @@ def greatest(values_by_state, what):
         raise MeasureError(f"{what}: no states measured")
     state = max(values_by_state, key=lambda s: values_by_state[s])
     return values_by_state[state], state
+
+
+# CONSTRAINTS
+CONSTRAINT_NAMES = (
+    "t_clock_50", "t_data_50", "v_out_before", "v_out_sample", "v_out_end",
+    "point_clock_slew_ps", "point_data_slew_ps", "point_offset_ps",
+)
+REFERENCE_NAMES = CONSTRAINT_NAMES + ("t_out_50", "t_out_near_new")
+
+NEAR_RAIL_FRACTION = 0.1    # the output has its new value within 10 % of vdd of the new rail
+WINDOW_FACTOR = 1.1         # pass window, from the clock's 50 % crossing, over the reference settle time
+BRACKET_CLOCK_TO_Q = 3.0    # bracket half-span in reference clock-to-Q, plus both slews
+STEP_FRACTION = 1e-3        # the bisection stops once a step is below this share of the starting span
+MAX_STEPS = 12
+PLACEMENT_TOLERANCE_PS = 0.05
+
+SETUP_TYPES = ("setup_rising", "setup_falling")
+HOLD_TYPES = ("hold_rising", "hold_falling")
+
+
+class BisectionError(MeasureError):
+    pass
+
+
+@dataclass(frozen=True)
+class Reference:
+    clock_to_q_ps: float
+    settle_ps: float        # clock 50 % to the output within 10 % of vdd of its new rail
+
+    @property
+    def window_ps(self):
+        return WINDOW_FACTOR * self.settle_ps
+
+
+def check_placement(values, point):
+    """The data edge must sit where the point asked, measured between the 50 % crossings.
+    ngspice echoes six significant digits."""
+    for name, wanted in (("point_clock_slew_ps", point["clock_slew_ps"]),
+                         ("point_data_slew_ps", point["data_slew_ps"]),
+                         ("point_offset_ps", point["offset_ps"])):
+        if abs(values[name] - wanted) > 1e-5 * max(1.0, abs(wanted)):
+            raise MeasureError(f"deck ran {name} {values[name]:g}, the point asks {wanted:g}")
+    offset_ps = (values["t_data_50"] - values["t_clock_50"]) * 1e12
+    if abs(offset_ps - point["offset_ps"]) > PLACEMENT_TOLERANCE_PS:
+        raise MeasureError(f"data edge measured {offset_ps:.3f} ps from the clock edge, "
+                           f"placed at {point['offset_ps']:.3f} ps")
+
+
+def near_rail(level, rail, vdd):
+    return math.isfinite(level) and abs(level - rail) <= NEAR_RAIL_FRACTION * vdd
+
+
+def window_pass(values, new_rail, vdd):
+    """The pass test of a bisection step: the output has its new value at the end of the window."""
+    return near_rail(values["v_out_sample"], new_rail, vdd)
+
+
+def reference_run(values, old_rail, new_rail, vdd):
+    """Clock-to-Q and settle time of the run with the data far on the safe side."""
+    if not near_rail(values["v_out_before"], old_rail, vdd):
+        raise MeasureError(f"output is {values['v_out_before']:.4g} V before the clock edge, "
+                           f"not near its starting rail {old_rail:g} V")
+    if not near_rail(values["v_out_end"], new_rail, vdd):
+        raise MeasureError(f"output is {values['v_out_end']:.4g} V at the end of the reference run, "
+                           f"not near its new rail {new_rail:g} V")
+    _ordered(values["t_clock_50"], values["t_out_50"], "reference output before the clock edge")
+    _ordered(values["t_out_50"], values["t_out_near_new"], "reference output 50 % and near-rail crossings")
+    return Reference(clock_to_q_ps=(values["t_out_50"] - values["t_clock_50"]) * 1e12,
+                     settle_ps=(values["t_out_near_new"] - values["t_clock_50"]) * 1e12)
+
+
+def bracket(timing_type, reference, clock_slew_ps, data_slew_ps):
+    """Safe and unsafe data offsets (data 50 % less clock 50 %, ps). Earlier data is safe for
+    setup; a later data change is safe for hold."""
+    half_span_ps = BRACKET_CLOCK_TO_Q * reference.clock_to_q_ps + clock_slew_ps + data_slew_ps
+    if timing_type in SETUP_TYPES:
+        return -half_span_ps, half_span_ps
+    if timing_type in HOLD_TYPES:
+        return half_span_ps, -half_span_ps
+    raise BisectionError(f"no bisection direction for timing_type {timing_type}")
+
+
+def constraint_value(timing_type, offset_ps):
+    """Setup is how long the data settles before the clock edge, hold how long it stays after."""
+    if timing_type in SETUP_TYPES:
+        return -offset_ps
+    if timing_type in HOLD_TYPES:
+        return offset_ps
+    raise BisectionError(f"no constraint sense for timing_type {timing_type}")
+
+
+class Bisection:
+    """Each step moves the unsafe end on a fail and the safe end on a pass, and the result is the
+    safe end. The direction is the arc's and never taken from the outcome of a step."""
+
+    def __init__(self, timing_type, safe_ps, unsafe_ps, step_fraction=STEP_FRACTION, max_steps=MAX_STEPS):
+        if not (math.isfinite(safe_ps) and math.isfinite(unsafe_ps)):
+            raise BisectionError(f"bracket {safe_ps} to {unsafe_ps} ps is not finite")
+        if not 0 < step_fraction < 1:
+            raise BisectionError(f"step fraction {step_fraction} is not between 0 and 1")
+        earlier_is_safe = timing_type in SETUP_TYPES
+        if not earlier_is_safe and timing_type not in HOLD_TYPES:
+            raise BisectionError(f"no bisection direction for timing_type {timing_type}")
+        if (safe_ps < unsafe_ps) != earlier_is_safe or safe_ps == unsafe_ps:
+            side = "before" if earlier_is_safe else "after"
+            raise BisectionError(f"{timing_type}: the safe end {safe_ps:g} ps must lie {side} "
+                                 f"the unsafe end {unsafe_ps:g} ps")
+        self.timing_type = timing_type
+        self.safe_ps = safe_ps
+        self.unsafe_ps = unsafe_ps
+        self.span_ps = abs(safe_ps - unsafe_ps)
+
+        # whole count of steps up front, so that a limit too low fails before any run
+        self.steps_needed = 1
+        while not 0.5 ** self.steps_needed < step_fraction:
+            self.steps_needed += 1
+        if self.steps_needed > max_steps:
+            raise BisectionError(f"count limit exhausted: a step below {step_fraction:g} of the span "
+                                 f"needs {self.steps_needed} steps, the limit is {max_steps}")
+        self.steps = []
+
+    @property
+    def done(self):
+        return len(self.steps) == self.steps_needed
+
+    def next_offset(self):
+        if self.done:
+            raise BisectionError("the bisection has taken all its steps")
+        return (self.safe_ps + self.unsafe_ps) / 2
+
+    def record(self, passed):
+        offset_ps = self.next_offset()
+        self.steps.append((offset_ps, bool(passed)))
+        if passed:
+            self.safe_ps = offset_ps
+        else:
+            self.unsafe_ps = offset_ps
+
+    @property
+    def width_ps(self):
+        return abs(self.safe_ps - self.unsafe_ps)
+
+    @property
+    def value_ps(self):
+        if not self.done:
+            raise BisectionError(f"bisection stopped after {len(self.steps)} of {self.steps_needed} steps")
+        return constraint_value(self.timing_type, self.safe_ps)
+
+
+def bisect(timing_type, safe_ps, unsafe_ps, passes, stores, step_fraction=STEP_FRACTION, max_steps=MAX_STEPS):
+    """Bisection with the run made by callables: passes(offset) is the window test of a step,
+    stores(offset) the settled-level judgement of a bracket end (True, False, or an error)."""
+    bisection = Bisection(timing_type, safe_ps, unsafe_ps, step_fraction, max_steps)
+    judge_bracket(stores(safe_ps), stores(unsafe_ps), safe_ps, unsafe_ps)
+    while not bisection.done:
+        bisection.record(passes(bisection.next_offset()))
+    return bisection
+
+
+def judge_bracket(safe_stores, unsafe_stores, safe_ps, unsafe_ps, levels=("", "")):
+    if safe_stores is True and unsafe_stores is False:
+        return
+    raise BisectionError(
+        f"bracket judged the wrong way: the safe end {safe_ps:.3f} ps "
+        f"{'stores' if safe_stores else 'does not store'}{levels[0]}, the unsafe end {unsafe_ps:.3f} ps "
+        f"{'stores' if unsafe_stores else 'does not store'}{levels[1]}")

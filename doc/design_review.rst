@@ -32,14 +32,23 @@ yet names the pending row that holds it.
      - high
      - Direction fixed by the arc, bracket ends judged by the settled-level
        test of ``verify.py``, two-sided constraint verification.
-     - Not built: ``plan:constraints:*``, ``plan:fault:3``.
+     - ``tests/test_bisection.py`` (both directions, a bracket judged the
+       wrong way at either end, the inverted pass test landing on the safe
+       end); ``tests/test_verify.py`` (a boundary 1.99 ps and 2.01 ps from
+       the table value); fault 3 (``[[fault]]``
+       ``bisection_pass_test_inverted`` in ``signoff/adkin-ci.toml``), with
+       clean and faulted hold values in ``reports/constraints_tt.md``.
    * - 3
      - One pass window per constraint table either never passes at 320 ps
        clock slew or accepts a large push-out at 5 ps.
      - high
      - Per-point reference run and window of 1.1 times its settle time, at
        the stated load of 1.44 fF.
-     - Not built: ``plan:constraints:*``.
+     - Built at TT: every point of the 7x7 tables has its own reference and
+       window (``adkin/constraint.py``); the windows run from 72 ps (5 ps
+       clock slew) to 128 ps (320 ps) on DFFHQNx1 in the gate run of
+       ``reports/constraints_tt.md``. The SS run of the case is not made
+       yet (``plan:corner:ss_0p63v_100c``).
    * - 4
      - The path check cannot map a QN-only flop without an inverter and a
        combinational cell.
@@ -77,9 +86,8 @@ yet names the pending row that holds it.
      - Budgets as counts, unconditioned tables as the worst of the ``when``
        tables, ``.ic`` initial state, 3x3 constraint grids grown only where
        the unseen-point gate misses.
-     - Seconds per transient and transients per table at TT are in
-       ``reports/ci_timing.md``; the bisection counts come with
-       ``plan:constraints:*``.
+     - Seconds per transient, transients per bisection and wall time per
+       table at TT are in ``reports/constraints_tt.md``.
    * - 8
      - FF, SS and the six held-out conditions are several sessions of
        simulation.
@@ -110,14 +118,18 @@ yet names the pending row that holds it.
        of scaled tables.
      - medium
      - Direct constraint tables are held to 5 % or 2 ps.
-     - Not built: ``plan:constraints:*``.
+     - ``adkin/gates.py`` prints the bound of every unseen point;
+       ``tests/test_gates.py`` checks the bound on both sides of 40 ps.
    * - 12
      - A constraint table written in the wrong axis order reads back
        unchanged through our own parser.
      - medium
      - Axis order follows the shipped template; a test reads an asymmetric
        table back through OpenSTA.
-     - Not built: ``plan:constraints:*``.
+     - ``tests/test_constraint_axis_order.py``: OpenSTA's library setup
+       time at (D 320 ps, CLK 5 ps) and (D 5 ps, CLK 320 ps) is the entry of
+       the written row and column, and a transposed table gives the other
+       entry.
    * - 13
      - Our own off-grid delay and slew runs would repeat signoff's
        between-point runs.

@@ -34,7 +34,9 @@ def _point_values(delay_ps, slew_ps, load_ff):
 def test_cell_descriptions_load():
     spec = load_cell("DFFHQNx1")
     assert spec.inputs == ["CLK", "D"] and spec.outputs == ["QN"] and spec.clock_pin == "CLK"
-    assert spec.ic_levels(0.7)["n_m3_d"] == 0.7
+    assert spec.ic_levels(0.7, {"D": 0, "QN": 1}) == {"n_m3_d": 0.7, "n_m6_d": 0, "n_m7_d": 0, "n_m10_d": 0.7}
+    assert spec.ic_levels(0.7, {"D": 1, "QN": 1}) == {"n_m3_d": 0, "n_m6_d": 0.7, "n_m7_d": 0, "n_m10_d": 0.7}
+    assert spec.ic_levels(0.7, {"D": 0, "QN": 0}) == {"n_m3_d": 0.7, "n_m6_d": 0, "n_m7_d": 0.7, "n_m10_d": 0}
 
 
 def test_missing_cell_description_fails():

@@ -1,0 +1,370 @@
+import sys
+from dataclasses import dataclass, field
+from functools import partial
+from pathlib import Path
+
+from . import decks, kit, verify
+from .char import CharError
+from .conditions import STATED_LOAD_FF
+from .measure import (CONSTRAINT_NAMES, HOLD_TYPES, REFERENCE_NAMES, SETUP_TYPES, STEP_FRACTION, Bisection,
+                      MeasureError, bracket, check_placement, judge_bracket, reference_run, window_pass)
+from .sim.pool import DeckJob, available_memory_bytes, choose_workers, run_jobs, usable_cores
+
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+POINTS_PER_DECK = 3
+LEAD_PS = 20.0                  # quiet time before the first edge of a run
+
+
+# TABLES OF A CELL
+@dataclass(frozen=True, eq=False)
+class ConstraintTable:
+    """One constraint table: the constrained pin's edge, the levels around it and the output it moves."""
+    spec: object
+    pin: str
+    related_pin: str
+    output: str
+    timing_type: str
+    constraint: str
+    data_first: int             # level of the pin before its edge
+    data_second: int
+    output_start: int
+    output_new: int
+    data_store: int             # level of the pin that stores output_start, for the write cycle
+
+    @property
+    def name(self):
+        return f"{self.spec.name}.{self.pin}.{self.timing_type}.{self.constraint}"
+
+    def rails(self, vdd):
+        return self.output_start * vdd, self.output_new * vdd
+
+    @property
+    def data_edge(self):
+        return "rise" if self.data_second else "fall"
+
+    @property
+    def output_edge(self):
+        return "rise" if self.output_new else "fall"
+
+
+def constraint_tables(spec, timing_types=None):
+    tables = []
+    for entry in spec.constraints:
+        for timing_type in entry["timing_types"]:
+            if timing_types is not None and timing_type not in timing_types:
+                continue
+            if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith("_rising"):
+                raise CharError(f"{spec.name}: no stimulus for {timing_type}")
+            for constraint in CONSTRAINT_KINDS:
+                first = 0 if constraint == "rise_constraint" else 1
+                second = 1 - first
+                if timing_type in SETUP_TYPES:
+                    start = spec.next_state({entry["pin"]: first})
+                    new = spec.next_state({entry["pin"]: second})
+                else:
+                    new = spec.next_state({entry["pin"]: first})
+                    start = spec.next_state({entry["pin"]: second})
+                if start == new:
+                    raise CharError(f"{spec.name} {timing_type} {constraint}: the output does not change")
+                store = first if spec.next_state({entry["pin"]: first}) == start else second
+                tables.append(ConstraintTable(spec, entry["pin"], entry["related_pin"], entry["output"],
+                                              timing_type, constraint, first, second, start, new, store))
+    return tables
+
+
+# RUN PLACEMENT
+def far_offset_ps(clock_slew_ps, data_slew_ps):
+    """Offset of the reference run's data edge, and the farthest any run of the point may place it."""
+    return 600.0 + 2 * (clock_slew_ps + data_slew_ps)
+
+
+def clock_at_ps(clock_slew_ps, data_slew_ps):
+    """Clock 50 % time of every run of a point, late enough for the earliest data edge."""
+    return LEAD_PS + max(clock_slew_ps / 0.8 / 2, far_offset_ps(clock_slew_ps, data_slew_ps) + data_slew_ps / 0.8 / 2)
+
+
+def reference_offset_ps(timing_type, clock_slew_ps, data_slew_ps):
+    far = far_offset_ps(clock_slew_ps, data_slew_ps)
+    return -far if timing_type in SETUP_TYPES else far
+
+
+def reference_sample_ps(spec, clock_slew_ps, load_ff=STATED_LOAD_FF):
+    window = spec.window
+    return 2 * (window["base_ps"] + window["per_ramp"] * clock_slew_ps / 0.8 + window["per_ff_ps"] * load_ff)
+
+
+@dataclass
+class Run:
+    table: ConstraintTable
+    data_slew_ps: float
+    clock_slew_ps: float
+    offset_ps: float
+    sample_ps: float
+    purpose: str                # reference, step or settled
+    values: dict = None
+    error: str = None
+
+    def point(self, index):
+        far = far_offset_ps(self.clock_slew_ps, self.data_slew_ps)
+        if abs(self.offset_ps) > far:
+            raise CharError(f"{self.table.name}: offset {self.offset_ps:.3f} ps lies beyond the "
+                            f"{far:g} ps the run leaves before the clock")
+        clock_at = clock_at_ps(self.clock_slew_ps, self.data_slew_ps)
+        data_end = self.offset_ps + self.data_slew_ps / 0.8 / 2
+        return dict(index=index, clock_slew_ps=_ps(self.clock_slew_ps), data_slew_ps=_ps(self.data_slew_ps),
+                    clock_at_ps=_ps(clock_at), data_at_ps=_ps(clock_at + self.offset_ps),
+                    offset_ps=_ps(clock_at + self.offset_ps) - _ps(clock_at), sample_ps=_ps(self.sample_ps),
+                    stop_ps=_ps(clock_at + max(self.sample_ps, data_end) + 2.0))
+
+
+def _ps(value):
+    return float(f"{value:.4f}")
+
+
+# DECKS
+@dataclass(frozen=True)
+class Bench:
+    conditions: object
+    models: Path
+    netlists: dict              # cell name -> prepared netlist
+
+
+def _render(table, bench, purpose, points, init, indices):
+    spec = table.spec
+    netlist = bench.netlists[spec.name]
+    levels = {table.pin: table.data_first, table.output: table.output_start}
+    return decks.render(
+        "constraint", cell=spec.name, pin=table.pin, related_pin=table.related_pin, output=table.output,
+        timing_type=table.timing_type, constraint=table.constraint, conditions=bench.conditions,
+        purpose=purpose, init=init, models=bench.models, netlist=netlist,
+        ports=kit.subckt_ports(netlist.read_text(), spec.name), ties={}, load_ff=STATED_LOAD_FF,
+        ic=spec.ic_levels(bench.conditions.vdd, levels), data_first=table.data_first,
+        data_second=table.data_second, data_store=table.data_store,
+        output_start="vdd" if table.output_start else "0",
+        near_new_fraction=1 - verify.RAIL_FRACTION if table.output_new else verify.RAIL_FRACTION,
+        data_edge=table.data_edge, output_edge=table.output_edge,
+        points=[points[index] for index in indices],
+        names=REFERENCE_NAMES if purpose == "reference" else CONSTRAINT_NAMES)
+
+
+def simulate(runs, bench, work_dir, label, cache=None, workers=None, retries=1):
+    """One round: every run gets its values or its error. Runs of one table and purpose share
+    decks of POINTS_PER_DECK transients. Returns the worker count for the next round, because the
+    pool otherwise sizes itself by running a first deck alone in every round."""
+    groups = {}
+    for run in runs:
+        groups.setdefault((run.table.name, run.purpose), []).append(run)
+    jobs, members = [], {}
+    for (table_name, purpose), group in groups.items():
+        for start in range(0, len(group), POINTS_PER_DECK):
+            chunk = group[start:start + POINTS_PER_DECK]
+            points = {index: run.point(index) for index, run in enumerate(chunk)}
+            name = f"{table_name}.{purpose}.{label}.d{start // POINTS_PER_DECK}"
+            table = chunk[0].table
+            jobs.append(DeckJob(
+                name=name, render=partial(_render, table, bench, purpose, points),
+                points=list(points), names=list(REFERENCE_NAMES if purpose == "reference" else CONSTRAINT_NAMES),
+                includes=[bench.models, bench.netlists[table.spec.name]], osdi=[kit.osdi_file()]))
+            members[name] = chunk
+    results = run_jobs(jobs, Path(work_dir), cache=cache, retries=retries, workers=workers)
+    peak = max((result.peak_rss_bytes for result in results.values()), default=0)
+    if workers is None and peak > 0:
+        workers = choose_workers(usable_cores(), available_memory_bytes(), peak)
+    for name, chunk in members.items():
+        result = results[name]
+        for index, run in enumerate(chunk):
+            run.values = result.values.get(index)
+            run.error = result.errors.get(index)
+            if run.values is None and run.error is None:
+                run.error = f"point {index}: no result"
+    return workers
+
+
+# BISECTION OF ONE POINT
+@dataclass
+class PointBisection:
+    table: ConstraintTable
+    data_slew_ps: float             # index_1, constrained_pin_transition
+    clock_slew_ps: float            # index_2, related_pin_transition
+    reference: object = None
+    bisection: Bisection = None
+    error: str = None
+    transients: int = 0
+    levels: dict = field(default_factory=dict)
+
+    @property
+    def value_ps(self):
+        return self.bisection.value_ps
+
+
+def _fail(task, run, what):
+    task.error = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: {what}: {run.error}" \
+        if run.error else f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: {what}"
+
+
+def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, step_fraction=STEP_FRACTION,
+                  stream=sys.stderr):
+    """Reference, bracket ends, then the steps, each a round of decks over every task still going."""
+    vdd = bench.conditions.vdd
+    work_dir = Path(work_dir)
+
+    # REFERENCE
+    runs = [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
+                reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
+                reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
+    workers = simulate(runs, bench, work_dir / "reference", "reference", cache, workers, retries)
+    for task, run in zip(tasks, runs):
+        task.transients += 1
+        old, new = task.table.rails(vdd)
+        try:
+            if run.error:
+                raise MeasureError(run.error)
+            check_placement(run.values, run.point(0))
+            task.reference = reference_run(run.values, old, new, vdd)
+        except (MeasureError, CharError) as error:
+            _fail(task, run, f"reference run: {error}")
+
+    # BRACKET ENDS, judged by the settled-level test of verify.py
+    going = [task for task in tasks if task.error is None]
+    runs = []
+    for task in going:
+        safe, unsafe = bracket(task.table.timing_type, task.reference, task.clock_slew_ps, task.data_slew_ps)
+        for offset in (safe, unsafe):
+            sample = verify.settled_sample_ps(offset, task.data_slew_ps, task.reference.settle_ps)
+            runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset, sample, "settled"))
+    try:
+        workers = simulate(runs, bench, work_dir / "bracket", "bracket", cache, workers, retries)
+    except CharError as error:
+        for task in going:
+            task.error = str(error)
+        going = []
+    for n, task in enumerate(going):
+        safe_run, unsafe_run = runs[2 * n], runs[2 * n + 1]
+        task.transients += 2
+        old, new = task.table.rails(vdd)
+        try:
+            judged = []
+            for run in (safe_run, unsafe_run):
+                if run.error:
+                    raise MeasureError(run.error)
+                check_placement(run.values, run.point(0))
+                judged.append(verify.settled_state(run.values["v_out_sample"], old, new, vdd) == "stores")
+            levels = tuple(f" ({run.values['v_out_sample']:.4g} V)" for run in (safe_run, unsafe_run))
+            judge_bracket(judged[0], judged[1], safe_run.offset_ps, unsafe_run.offset_ps, levels)
+            task.bisection = Bisection(task.table.timing_type, safe_run.offset_ps, unsafe_run.offset_ps,
+                                       step_fraction)
+        except (MeasureError, verify.VerifyError) as error:
+            _fail(task, safe_run if safe_run.error else unsafe_run, f"bracket: {error}")
+
+    # STEPS
+    step = 0
+    going = [task for task in tasks if task.error is None]
+    while going:
+        runs = [Run(task.table, task.data_slew_ps, task.clock_slew_ps, task.bisection.next_offset(),
+                    task.reference.window_ps, "step") for task in going]
+        workers = simulate(runs, bench, work_dir / f"step{step}", f"step{step}", cache, workers, retries)
+        for task, run in zip(going, runs):
+            task.transients += 1
+            old, new = task.table.rails(vdd)
+            try:
+                if run.error:
+                    raise MeasureError(run.error)
+                check_placement(run.values, run.point(0))
+                task.bisection.record(window_pass(run.values, new, vdd))
+            except MeasureError as error:
+                _fail(task, run, f"step {step}: {error}")
+        going = [task for task in going if task.error is None and not task.bisection.done]
+        step += 1
+        print(f"bisection: step {step} done, {len(going)} points still going", file=stream, flush=True)
+    return tasks
+
+
+# VERIFICATION
+@dataclass
+class VerifyTask:
+    table: ConstraintTable
+    data_slew_ps: float
+    clock_slew_ps: float
+    table_ps: float
+    verdict: object = None
+    error: str = None
+
+
+def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
+    """Own reference, then the table value (settled) and 2 ps closer (window), per point."""
+    vdd = bench.conditions.vdd
+    work_dir = Path(work_dir)
+    references = [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
+                      reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
+                      reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
+    workers = simulate(references, bench, work_dir / "reference", "verify_reference", cache, workers, retries)
+
+    runs, going = [], []
+    for task, reference in zip(tasks, references):
+        try:
+            if reference.error:
+                raise verify.VerifyError(reference.error)
+            settle_ps, window_ps = verify.reference_window_ps(reference.values, vdd, task.table.output_new * vdd)
+        except verify.VerifyError as error:
+            task.error = f"reference run: {error}"
+            continue
+        offset = verify.table_offset_ps(task.table.timing_type, task.table_ps)
+        closer = verify.closer_offset_ps(task.table.timing_type, offset)
+        runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset,
+                        verify.settled_sample_ps(offset, task.data_slew_ps, settle_ps), "settled"))
+        runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, closer, window_ps, "step"))
+        going.append((task, reference))
+    try:
+        simulate(runs, bench, work_dir / "check", "verify_check", cache, workers, retries)
+    except CharError as error:
+        for task, _ in going:
+            task.error = str(error)
+        return tasks
+    for n, (task, reference) in enumerate(going):
+        at_table, closer = runs[2 * n], runs[2 * n + 1]
+        try:
+            for run in (at_table, closer):
+                if run.error:
+                    raise verify.VerifyError(run.error)
+            task.verdict = verify.judge(task.table.timing_type, task.table_ps, reference.values, at_table.values,
+                                        closer.values, vdd, task.table.output_start * vdd,
+                                        task.table.output_new * vdd)
+        except verify.VerifyError as error:
+            task.error = str(error)
+    return tasks
+
+
+# TABLES OF A CONDITION SET
+def grid_tasks(tables, index_1, index_2):
+    """index_1 is the constrained pin's slew and index_2 the related pin's, as the template says."""
+    return [PointBisection(table, data_slew, clock_slew)
+            for table in tables for data_slew in index_1 for clock_slew in index_2]
+
+
+def constraint_rows(tasks, index_1, index_2):
+    """Rows per table; a table with any failed point is left out and its failures listed."""
+    rows, missing = {}, []
+    by_table = {}
+    for task in tasks:
+        by_table.setdefault(task.table, []).append(task)
+    for table, points in by_table.items():
+        failed = [task.error for task in points if task.error]
+        if failed:
+            missing.append(f"{table.spec.name} {table.pin} {table.timing_type} {table.constraint}: "
+                           f"{len(failed)} failed points, first {failed[0]}")
+            continue
+        values = {(task.data_slew_ps, task.clock_slew_ps): task.value_ps for task in points}
+        key = (table.pin, table.related_pin, table.timing_type)
+        rows.setdefault(table.spec.name, {}).setdefault(key, {})[table.constraint] = [
+            [values[(data_slew, clock_slew)] for clock_slew in index_2] for data_slew in index_1]
+    return rows, missing
+
+
+def characterise_constraints(specs, bench, index_1, index_2, work_dir, cache=None, workers=None, retries=1,
+                             timing_types=None):
+    tables = [table for spec in specs for table in constraint_tables(spec, timing_types)]
+    tasks = grid_tasks(tables, index_1, index_2)
+    if tasks:
+        bisect_points(tasks, bench, work_dir, cache, workers, retries)
+    rows, missing = constraint_rows(tasks, index_1, index_2)
+    return rows, missing, tasks

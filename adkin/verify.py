@@ -1,0 +1,105 @@
+import math
+from dataclasses import dataclass
+
+# Own code, sharing nothing with the bisection's pass test in measure.py. The limits are the
+# method's: a rail within 10 % of vdd, a window of 1.1 reference settle times.
+RAIL_FRACTION = 0.1
+WINDOW_FACTOR = 1.1
+SETTLE_TIMES = 3.0          # settled level sampled this many reference settle times after the last edge
+CLOSER_PS = 2.0             # the cell must miss the window this much closer to the clock
+PLACEMENT_PS = 0.05
+
+SETUP_TYPES = ("setup_rising", "setup_falling")
+HOLD_TYPES = ("hold_rising", "hold_falling")
+
+
+class VerifyError(ValueError):
+    pass
+
+
+def settled_state(level, old_rail, new_rail, vdd):
+    """'stores' when the output sits near its new rail, 'keeps' near its old one; anything else
+    is undecided and fails."""
+    if not math.isfinite(level):
+        raise VerifyError(f"settled level {level} is not a number")
+    if abs(level - new_rail) <= RAIL_FRACTION * vdd:
+        return "stores"
+    if abs(level - old_rail) <= RAIL_FRACTION * vdd:
+        return "keeps"
+    raise VerifyError(f"settled level {level:.4g} V is near neither rail ({old_rail:g} V before, "
+                      f"{new_rail:g} V new)")
+
+
+def settled_sample_ps(offset_ps, data_slew_ps, settle_ps):
+    """Sample time of a settled level, after the clock's 50 % crossing: past the later of the clock
+    edge and the end of the data ramp."""
+    if not settle_ps > 0:
+        raise VerifyError(f"reference settle time {settle_ps} ps is not positive")
+    return max(0.0, offset_ps + data_slew_ps / 0.8 / 2) + SETTLE_TIMES * settle_ps
+
+
+def table_offset_ps(timing_type, value_ps):
+    """Data 50 % less clock 50 % for a tabulated setup or hold."""
+    if timing_type in SETUP_TYPES:
+        return -value_ps
+    if timing_type in HOLD_TYPES:
+        return value_ps
+    raise VerifyError(f"cannot place a {timing_type} value")
+
+
+def closer_offset_ps(timing_type, offset_ps, closer_ps=CLOSER_PS):
+    """The same edge moved towards the clock: later data for setup, an earlier change for hold."""
+    if timing_type in SETUP_TYPES:
+        return offset_ps + closer_ps
+    if timing_type in HOLD_TYPES:
+        return offset_ps - closer_ps
+    raise VerifyError(f"cannot move a {timing_type} edge")
+
+
+def placed(values, offset_ps):
+    measured_ps = (values["t_data_50"] - values["t_clock_50"]) * 1e12
+    if abs(measured_ps - offset_ps) > PLACEMENT_PS:
+        raise VerifyError(f"data edge measured at {measured_ps:.3f} ps from the clock, asked {offset_ps:.3f} ps")
+
+
+def reference_window_ps(values, vdd, new_rail):
+    if abs(values["v_out_end"] - new_rail) > RAIL_FRACTION * vdd:
+        raise VerifyError(f"reference run ends at {values['v_out_end']:.4g} V, not at its new rail")
+    settle_ps = (values["t_out_near_new"] - values["t_clock_50"]) * 1e12
+    if not settle_ps > 0:
+        raise VerifyError(f"reference settle time {settle_ps:.3f} ps is not positive")
+    return settle_ps, WINDOW_FACTOR * settle_ps
+
+
+@dataclass(frozen=True)
+class Verdict:
+    table_ps: float
+    settle_ps: float
+    window_ps: float
+    stored_v: float         # output at the settled sample, data at the table value
+    closer_v: float         # output at the window's end, data CLOSER_PS nearer the clock
+    problems: tuple
+
+    @property
+    def ok(self):
+        return not self.problems
+
+
+def judge(timing_type, table_ps, reference, at_table, closer, vdd, old_rail, new_rail):
+    """Two-sided: the cell stores at the table value and misses the window 2 ps closer."""
+    settle_ps, window_ps = reference_window_ps(reference, vdd, new_rail)
+    problems = []
+    offset_ps = table_offset_ps(timing_type, table_ps)
+    placed(at_table, offset_ps)
+    placed(closer, closer_offset_ps(timing_type, offset_ps))
+
+    state = settled_state(at_table["v_out_sample"], old_rail, new_rail, vdd)
+    if state != "stores":
+        problems.append(f"at the table value {table_ps:.3f} ps the output keeps its old value "
+                        f"({at_table['v_out_sample']:.4g} V)")
+    if abs(closer["v_out_sample"] - new_rail) <= RAIL_FRACTION * vdd:
+        problems.append(f"{CLOSER_PS:g} ps closer ({table_ps - CLOSER_PS:.3f} ps) the output still reaches "
+                        f"{closer['v_out_sample']:.4g} V by the window's end ({window_ps:.2f} ps after "
+                        f"the clock)")
+    return Verdict(table_ps, settle_ps, window_ps, at_table["v_out_sample"], closer["v_out_sample"],
+                   tuple(problems))

@@ -1,0 +1,213 @@
+from pathlib import Path
+
+import pytest
+
+from adkin import kit
+from adkin.char import CellResult, CharError, load_cell, logic_level
+from adkin.conditions import TT
+from adkin.constraint import (Bench, PointBisection, Run, bisect_points, clock_at_ps, constraint_rows,
+                              constraint_tables, far_offset_ps)
+from adkin.library import build_library, header_for, replace_constraints, write_library_file
+from adkin.liberty.model import LibertyError
+from adkin.liberty.parse import parse_file
+from adkin.measure import CONSTRAINT_NAMES
+from adkin.sim.ngspice import parse_output
+
+CASES = Path(__file__).parent / "cases" / "sim"
+INDEX = [5.0, 40.0, 320.0]
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    netlist = kit.prepare_netlist("DFFHQNx1", tmp_path_factory.mktemp("netlists")).resolve()
+    return Bench(TT, kit.model_file(TT), {"DFFHQNx1_ASAP7_75t_R": netlist})
+
+
+def _table(timing_type, constraint):
+    (table,) = [table for table in constraint_tables(load_cell("DFFHQNx1"))
+                if (table.timing_type, table.constraint) == (timing_type, constraint)]
+    return table
+
+
+# LEVELS AROUND THE EDGE
+@pytest.mark.parametrize("timing_type, constraint, first, second, start, new", [
+    ("setup_rising", "rise_constraint", 0, 1, 1, 0),
+    ("setup_rising", "fall_constraint", 1, 0, 0, 1),
+    ("hold_rising", "rise_constraint", 0, 1, 0, 1),
+    ("hold_rising", "fall_constraint", 1, 0, 1, 0),
+])
+def test_each_table_moves_qn_to_the_value_d_stores(timing_type, constraint, first, second, start, new):
+    table = _table(timing_type, constraint)
+    assert (table.data_first, table.data_second, table.output_start, table.output_new) == (first, second, start, new)
+    assert load_cell("DFFHQNx1").next_state({"D": table.data_store}) == start
+
+
+def test_logic_levels_of_function_strings():
+    assert logic_level("!D", {"D": 0}) == 1
+    assert logic_level("(D & !SE) | (SI & SE)", {"D": 0, "SE": 1, "SI": 1}) == 1
+    assert logic_level("D SE'", {"D": 1, "SE": 0}) == 1
+    assert logic_level("A ^ B", {"A": 1, "B": 1}) == 0
+    for expression, message in (("(D", "unbalanced"), ("D &", "unexpected end"), ("D )", "unexpected"),
+                                ("Q", "no level given for Q")):
+        with pytest.raises(CharError, match=message):
+            logic_level(expression, {"D": 1})
+
+
+# DECK BY HAND
+def test_constraint_deck_places_both_edges_by_hand(bench):
+    table = _table("hold_rising", "rise_constraint")
+    run = Run(table, data_slew_ps=20.0, clock_slew_ps=40.0, offset_ps=-15.0, sample_ps=80.0, purpose="step")
+    point = run.point(0)
+
+    # far 600 + 2 (40 + 20) = 720 ps before the clock, plus half the 25 ps data ramp and 20 ps lead
+    assert far_offset_ps(40.0, 20.0) == 720.0 and clock_at_ps(40.0, 20.0) == 752.5
+    assert point["data_at_ps"] - point["clock_at_ps"] == pytest.approx(-15.0, abs=1e-9)
+    assert point["stop_ps"] == pytest.approx(752.5 + 80.0 + 2.0)
+
+    from adkin.constraint import _render
+    deck = _render(table, bench, "step", {0: point}, "ic", [0])
+    lines = deck.splitlines()
+    assert lines[0] == ("* DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint against CLK, tt_0p70v_25c, "
+                        "step runs, init ic")
+    assert ".param vdd=0.7" in lines and ".param load=1.44f" in lines and ".temp 25.0" in lines
+    assert ".ic v(xdut.n_m3_d)=0.7 v(xdut.n_m6_d)=0 v(xdut.n_m7_d)=0.7 v(xdut.n_m10_d)=0 " in lines
+    assert "compose clock_at_ps values 752.5 0" in lines and "compose data_at_ps values 737.5 0" in lines
+    assert "  let clock_ramp = clock_slew_ps[k]*1e-12/0.8" in lines
+    assert "  let tc_start = tc - clock_ramp/2" in lines
+    assert "  meas tran t_data_50 when v(d)=$&vmid rise=1 from=$&td_start" in lines
+    assert "let v_near_new = 0.9*vdd" in lines and "t_out_near_new" not in deck
+    assert "destroy all" in deck and "save v(clk) v(d) v(qn)" in deck
+    assert "  tran 0.5p $&tstop 0 $&max_step" in lines and "  let max_step = 2e-12" in lines
+
+    written = _render(table, bench, "reference", {0: point}, "write", [0])
+    assert ".ic " not in written and " uic" in written and "let d_store = 1*vdd" in written
+    assert "  let max_step = 1e-12" in written and "  let stop_later = 3e-12" in written
+    assert "meas tran t_out_near_new when v(qn)=$&v_near_new rise=1 from=$&tc_start" in written
+
+
+def test_offset_beyond_the_lead_time_fails():
+    table = _table("setup_rising", "rise_constraint")
+    with pytest.raises(CharError, match="beyond the 620 ps"):
+        Run(table, 5.0, 5.0, -620.5, 50.0, "step").point(0)
+
+
+# DECK OUTPUT
+def test_step_output_parses():
+    results = parse_output((CASES / "constraint_step_good.out").read_text(), [0, 1, 2], list(CONSTRAINT_NAMES))
+    assert all(point.ok for point in results.values())
+    assert results[1].values["v_out_sample"] == 0.553415
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("constraint_step_truncated.out", "point 2: no status line"),
+    ("constraint_step_garbled.out", "point 1: v_out_sample has garbled value '0.55341S5'"),
+])
+def test_truncated_or_garbled_step_output_fails_its_point(case, reason):
+    results = parse_output((CASES / case).read_text(), [0, 1, 2], list(CONSTRAINT_NAMES))
+    failed = [index for index, point in results.items() if not point.ok]
+    assert len(failed) == 1 and reason in results[failed[0]].error
+
+
+# TABLES
+def _finished(table, data_slew, clock_slew, value_ps, error=None):
+    class Done:
+        pass
+    task = PointBisection(table, data_slew, clock_slew, error=error)
+    task.bisection = Done()
+    task.bisection.value_ps = value_ps
+    return task
+
+
+def test_rows_follow_the_constrained_pin_first():
+    table = _table("setup_rising", "rise_constraint")
+    tasks = [_finished(table, d, c, 100 * i + j) for i, d in enumerate(INDEX) for j, c in enumerate(INDEX)]
+    rows, missing = constraint_rows(tasks, INDEX, INDEX)
+    assert not missing
+    assert rows["DFFHQNx1_ASAP7_75t_R"][("D", "CLK", "setup_rising")]["rise_constraint"] == [
+        [0, 1, 2], [100, 101, 102], [200, 201, 202]]
+
+
+def test_one_failed_point_leaves_the_table_out():
+    table = _table("hold_rising", "fall_constraint")
+    tasks = [_finished(table, d, c, 1.0) for d in INDEX for c in INDEX]
+    tasks[4].error = "hold_rising fall_constraint at 40, 40 ps: bracket: judged the wrong way"
+    rows, missing = constraint_rows(tasks, INDEX, INDEX)
+    assert rows == {} and "1 failed points, first hold_rising fall_constraint at 40, 40 ps" in missing[0]
+
+
+def _result_with_constraints(offset=0.0):
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916, capacitance={"CLK": (0.47, 0.47, 0.46)})
+    for timing_type, base in (("setup_rising", 10.0), ("hold_rising", -5.0)):
+        result.constraints[("D", "CLK", timing_type)] = {
+            kind: [[base + shift + offset + 3 * i + j for j in range(3)] for i in range(3)]
+            for kind, shift in (("rise_constraint", 0.0), ("fall_constraint", 20.0))}
+    return result
+
+
+def test_library_carries_our_constraint_template_and_tables(tmp_path):
+    library = build_library([_result_with_constraints()], header_for(TT, "adkin_case"), (INDEX, INDEX))
+    path = write_library_file(library, tmp_path / "case.lib", "test")
+    parsed = parse_file(path)
+    template = parsed.group("lu_table_template", "constraint_template_3x3")
+    assert template.value("variable_1") == "constrained_pin_transition"
+    assert template.value("variable_2") == "related_pin_transition"
+    assert template.values("index_1") == ("5, 40, 320",) and not parsed.groups("lu_table_template",
+                                                                                  "constraint_template_7x7")
+    pin = parsed.group("cell").group("pin", "D")
+    (setup,) = [timing for timing in pin.groups("timing") if timing.value("timing_type") == "setup_rising"]
+    assert setup.value("related_pin") == "CLK"
+    assert setup.group("fall_constraint").values("values")[2] == "36, 37, 38"
+
+
+def test_library_without_constraints_drops_the_shipped_template():
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916)
+    library = build_library([result], header_for(TT, "adkin_case"))
+    assert not [group for group in library.groups("lu_table_template") if "constraint" in group.name]
+
+
+def test_update_replaces_only_the_named_tables(tmp_path):
+    library = build_library([_result_with_constraints()], header_for(TT, "adkin_case"), (INDEX, INDEX))
+    path = write_library_file(library, tmp_path / "case.lib", "test")
+    update = _result_with_constraints(offset=100.0)
+    del update.constraints[("D", "CLK", "setup_rising")]
+    replace_constraints(path, [update], (INDEX, INDEX), "update")
+    pin = parse_file(path).group("cell").group("pin", "D")
+    values = {timing.value("timing_type"): timing.group("rise_constraint").values("values")[0]
+              for timing in pin.groups("timing")}
+    assert values == {"setup_rising": "10, 11, 12", "hold_rising": "95, 96, 97"}
+
+
+def test_update_on_another_grid_fails(tmp_path):
+    library = build_library([_result_with_constraints()], header_for(TT, "adkin_case"), (INDEX, INDEX))
+    path = write_library_file(library, tmp_path / "case.lib", "test")
+    with pytest.raises(LibertyError, match="but the library's constraint_template_3x3 holds"):
+        replace_constraints(path, [_result_with_constraints()], ([5.0, 20.0, 320.0], INDEX), "update")
+
+
+# ONE POINT IN NGSPICE
+def _committed(cell, pin, timing_type=None, kind="cell_rise"):
+    library = parse_file(Path(__file__).parents[1] / "liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib")
+    timings = library.group("cell", cell).group("pin", pin).groups("timing")
+    (timing,) = [timing for timing in timings if timing_type is None or timing.value("timing_type") == timing_type]
+    table = timing.group(kind)
+    first_row = [float(entry) for entry in table.values("values")[0].split(",")]
+    return table.values("index_1")[0], table.values("index_2")[0], first_row
+
+
+@pytest.mark.ngspice
+def test_one_hold_point_in_ngspice(bench, tmp_path):
+    table = _table("hold_rising", "rise_constraint")
+    task = PointBisection(table, 5.0, 5.0)
+    bisect_points([task], bench, tmp_path / "work", workers=1, retries=0, step_fraction=0.01)
+    assert task.error is None, task.error
+    assert task.transients == 3 + 7
+
+    # both results lie on the safe side of the boundary, each within its own final bracket
+    index_1, index_2, first_row = _committed("DFFHQNx1_ASAP7_75t_R", "D", "hold_rising", "rise_constraint")
+    assert index_1.startswith("5,") and index_2.startswith("5,")
+    assert abs(task.value_ps - first_row[0]) <= task.bisection.width_ps + 0.3
+
+    # clock-to-Q of the reference run against the delay deck's cell_rise at 5 ps and 1.44 fF
+    index_1, index_2, first_row = _committed("DFFHQNx1_ASAP7_75t_R", "QN")
+    assert index_1.startswith("5,") and index_2.split(", ")[1] == "1.44"
+    assert abs(task.reference.clock_to_q_ps - first_row[1]) < 0.5

@@ -2,7 +2,7 @@
 
 ```
 make char    # characterise DFFHQNx1 at tt_0p70v_25c into build/liberty/ (the embedded default)
-make test    # everything .ci/run runs: pytest, the CI sample afresh, signoff on both configurations
+make test    # everything .ci/run runs: pytest, the CI sample afresh, signoff, the own constraint gates
 ```
 
 ADKIN characterises the sequential cells of the ASAP7 7 nm kit (R flavour) with
@@ -40,6 +40,8 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
 | `make library` | DFFHQNx1 and DFFHQNx3 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
+| `make gates` | constraint verification and unseen points on the CI sample and the TT library (`build/gates/*.csv`) |
+| `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
 | `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
 | `make signoff` | both signoff configurations, whole |
 | `make corners` | fails if a committed library belongs to no corner that signoff judges |
@@ -60,6 +62,28 @@ The `*.limits.toml` files are locked copies and are never edited here.
 - **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
   from 10 % to 90 % of the settled swing (levels taken just before the edge and at
   the window's end).
+- **Setup and hold.** Each table point is bisected on the offset between the 50 %
+  crossings of the data edge and the active clock edge, with 1.44 fF on the output and
+  the point's own data and clock slews (`index_1` is the constrained pin's slew,
+  `index_2` the related pin's, as the shipped template orders them). A reference run
+  with the data 600 ps plus twice both slews on the safe side gives clock-to-Q and the
+  settle time (clock 50 % to the output within 10 % of vdd of its new rail). The pass
+  window is 1.1 times that settle time, and a step passes when the output is within
+  10 % of vdd of its new rail at the end of the window. The bracket is 3 times
+  clock-to-Q plus both slews on each side of the clock edge. Earlier data is the safe
+  side for setup and a later data change for hold, and both bracket ends are judged by
+  the settled-level test of `adkin/verify.py` before any step. Ten steps bring the
+  bracket below 1e-3 of its span, and the safe end is tabulated. The bisection itself
+  runs in Python (`adkin/measure.py`); each round of steps is one set of decks
+  (`adkin/decks/constraint.sp.j2`) whose control loop runs one transient per point,
+  because loading the models and netlist takes 0.09 s against about 1.7 s per
+  transient.
+- **Constraint gates.** `adkin/verify.py`, which shares no code with the pass test,
+  checks at the first, middle and last point of each table's diagonal that the cell
+  stores the new value at the tabulated time and misses the window 2 ps closer to the
+  clock. The unseen-point gate bisects the middle of the first and last interval of
+  each axis, in every pairing, and compares with the table's bilinear value
+  (bound 5 % or 2 ps). Both fail `make test` when missed.
 - **Pin capacitance.** The charge from the pin's source over a full swing, including
   the settling after the ramp, divided by vdd, for rise and fall in every level of
   the other inputs; the greatest is written.
