@@ -198,8 +198,23 @@ class PointBisection:
 
 
 def _fail(task, run, what):
-    task.error = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: {what}: {run.error}" \
-        if run.error else f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: {what}"
+    where = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps"
+    task.error = f"{where}: {what}: {run.error}" if run.error else f"{where}: {what}"
+
+
+def _checked(run):
+    """Values of a run whose point ran and whose data edge sits where it was placed."""
+    if run.error:
+        raise MeasureError(run.error)
+    check_placement(run.values, run.point(0))
+    return run.values
+
+
+def _reference_runs(tasks):
+    """Data far on the safe side of the clock edge, one run per task."""
+    return [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
+                reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
+                reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
 
 
 def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, step_fraction=STEP_FRACTION,
@@ -209,18 +224,13 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
     work_dir = Path(work_dir)
 
     # REFERENCE
-    runs = [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
-                reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
-                reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
+    runs = _reference_runs(tasks)
     workers = simulate(runs, bench, work_dir / "reference", "reference", cache, workers, retries)
     for task, run in zip(tasks, runs):
         task.transients += 1
         old, new = task.table.rails(vdd)
         try:
-            if run.error:
-                raise MeasureError(run.error)
-            check_placement(run.values, run.point(0))
-            task.reference = reference_run(run.values, old, new, vdd)
+            task.reference = reference_run(_checked(run), old, new, vdd)
         except (MeasureError, CharError) as error:
             _fail(task, run, f"reference run: {error}")
 
@@ -243,12 +253,8 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
         task.transients += 2
         old, new = task.table.rails(vdd)
         try:
-            judged = []
-            for run in (safe_run, unsafe_run):
-                if run.error:
-                    raise MeasureError(run.error)
-                check_placement(run.values, run.point(0))
-                judged.append(verify.settled_state(run.values["v_out_sample"], old, new, vdd) == "stores")
+            judged = [verify.settled_state(_checked(run)["v_out_sample"], old, new, vdd) == "stores"
+                      for run in (safe_run, unsafe_run)]
             levels = tuple(f" ({run.values['v_out_sample']:.4g} V)" for run in (safe_run, unsafe_run))
             judge_bracket(judged[0], judged[1], safe_run.offset_ps, unsafe_run.offset_ps, levels)
             task.bisection = Bisection(task.table.timing_type, safe_run.offset_ps, unsafe_run.offset_ps,
@@ -267,10 +273,7 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
             task.transients += 1
             old, new = task.table.rails(vdd)
             try:
-                if run.error:
-                    raise MeasureError(run.error)
-                check_placement(run.values, run.point(0))
-                task.bisection.record(window_pass(run.values, new, vdd))
+                task.bisection.record(window_pass(_checked(run), new, vdd))
             except MeasureError as error:
                 _fail(task, run, f"step {step}: {error}")
         going = [task for task in going if task.error is None and not task.bisection.done]
@@ -294,9 +297,7 @@ def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
     """Own reference, then the table value (settled) and 2 ps closer (window), per point."""
     vdd = bench.conditions.vdd
     work_dir = Path(work_dir)
-    references = [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
-                      reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
-                      reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
+    references = _reference_runs(tasks)
     workers = simulate(references, bench, work_dir / "reference", "verify_reference", cache, workers, retries)
 
     runs, going = [], []

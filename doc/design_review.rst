@@ -5,7 +5,8 @@ Each row is one finding against the plan: the case that fails, how bad it is,
 what the project does about it, and the test, run or pending row that covers
 it. Rows 1 to 15 come from the first review of the plan (design review of the
 ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
-(issue 6, cases from a second review of the plan). A part that is not built
+(issue 6, cases from a second review of the plan). Rows S-1 and S-2 were
+found while the setup and hold tables were built. A part that is not built
 yet names the pending row that holds it.
 
 .. list-table::
@@ -45,10 +46,10 @@ yet names the pending row that holds it.
      - Per-point reference run and window of 1.1 times its settle time, at
        the stated load of 1.44 fF.
      - Built at TT: every point of the 7x7 tables has its own reference and
-       window (``adkin/constraint.py``); the windows run from 72 ps (5 ps
-       clock slew) to 128 ps (320 ps) on DFFHQNx1 in the gate run of
-       ``reports/constraints_tt.md``. The SS run of the case is not made
-       yet (``plan:corner:ss_0p63v_100c``).
+       window (``adkin/constraint.py``). The verification windows of
+       DFFHQNx1 run from 72.85 ps (5 ps slews) to 127.76 ps (320 ps) in
+       ``reports/constraints_tt.md``. The SS case itself is not run yet
+       (``plan:corner:ss_0p63v_100c``).
    * - 4
      - The path check cannot map a QN-only flop without an inverter and a
        combinational cell.
@@ -78,7 +79,9 @@ yet names the pending row that holds it.
        then has no value, and its table is not written.
      - ``tests/test_sim_ngspice.py`` and ``tests/test_sim_pool.py`` on the
        outputs in ``tests/cases/sim/`` (one point short, one measurement
-       dropped, doubled name, short status, garbled value, empty output).
+       dropped, doubled name, short status, garbled value, empty output);
+       ``tests/test_constraint.py`` on a truncated and a garbled output of
+       the constraint deck.
    * - 7
      - 68 constraint tables of 16 points at 12 transients each is 19 to 60
        core-hours per condition set.
@@ -146,7 +149,9 @@ yet names the pending row that holds it.
        disturbs it 30 % short, because the disturbance is below a step.
      - low
      - Watched; a 'tool:' row with what was seen if it happens.
-     - Not built: ``plan:constraints:*``.
+     - Not met so far: the 12 setup and hold items of ``make signoff`` on
+       the TT library and the CI sample all passed, and none fell on the two
+       sample entries that are exactly 0 ps (``reports/constraints_tt.md``).
    * - R2-1
      - ``signoff/adkin.toml`` takes its corners from the locked file, which
        has TT only, so a committed FF, SS, held-out or scaled library with
@@ -196,7 +201,36 @@ yet names the pending row that holds it.
      - Running the own constraint gates on every committed library in CI
        takes about twice the 60-minute limit at nine corners.
      - medium
-     - Open until the gates exist; the suggested way is to run them in full
-       when a library is made, commit the results keyed to library, netlist
-       and code digests, and re-simulate a fixed subset in CI.
-     - Not built: ``plan:budget:own_gates_in_ci``.
+     - The gates exist (``adkin/gates.py``) and ``make test`` runs them in
+       full on the CI sample and on the one committed library, which fits
+       today. The committed reports keyed to digests and the fixed re-run
+       subset come before more corners are committed.
+     - ``make gates`` in ``make test``, timed in ``reports/ci_timing.md``;
+       the reports are ``plan:gates:reports``.
+   * - S-1
+     - At 240 ps slews the final bisection bracket (1e-3 of the span) is
+       1.6 ps, and both the table entries and a direct bisection sit up to
+       one bracket on the safe side, so the unseen-point gate's 2 ps bound is
+       mostly bisection resolution there. The TT library passes with 1.80 ps
+       at D 240 ps, CLK 240 ps (DFFHQNx3 hold_rising fall_constraint); a
+       re-run on another host that flips a last step could fail it.
+     - medium
+     - None yet. The step count follows the plan (1e-3 of the span); two
+       more steps at large slews would take the bracket to 0.4 ps for 26
+       more transients per table point. That is a plan change for the next
+       review.
+     - ``make gates-lib`` in ``make test``; the figures are in
+       ``reports/constraints_tt.md``.
+   * - S-2
+     - At ngspice's default step limit (the 0.5 ps print step) 14 of 392
+       reference runs and 3 steps aborted with "timestep too small", most at
+       the stop time with a last step of about one rounding unit, and the
+       retry with the other initial state aborted at the same places. ngspice
+       exits 1, so the whole deck fails and its table is left out.
+     - high
+     - The constraint deck runs with a 2 ps step limit, and its retry with
+       1 ps and a stop 3 ps later. The delay and pin capacitance decks keep
+       the default and have not aborted in any run so far.
+     - ``tests/test_constraint.py`` checks both step limits in the rendered
+       deck; no point of the TT run (5,096 transients) or the CI sample
+       needed a retry.

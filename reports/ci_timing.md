@@ -1,8 +1,8 @@
 # Run times and memory at TT
 
-Figures from runs on 2026-12-19 with ngspice 45 on the 8-core development
-machine. Each line names the run that made it. No retry was needed in any of
-these runs.
+Figures from runs on 2026-12-19 and 2026-12-20 with ngspice 45 on the 8-core
+development machine. Each line names the run that made it. No retry was needed
+in any of these runs.
 
 ## CI
 
@@ -14,6 +14,15 @@ these runs.
 | `signoff run signoff/adkin.toml` in that clone (TT library, two cells) | 2 | 11.9 s |
 | `signoff run signoff/adkin-ci.toml` in that clone | 8 | 17.4 s |
 | `signoff run signoff/adkin.toml` in that clone | 8 | 6.3 s |
+| `.ci/run` on a clean clone of commit a00aa28 (setup and hold), empty HOME, `taskset -c 0,1` | 2 | 8 min 37 s |
+
+The run of a00aa28 took, from the modification times of its outputs: venv
+12 s, pytest 10 s, the CI sample with its constraint tables 2 min 30 s,
+`signoff run signoff/adkin-ci.toml` 1 min 31 s (of which the `faults` check
+82 s, fault 3's build and command among it), `signoff run signoff/adkin.toml`
+8 s, `make gates-sample` 1 min 12 s and `make gates-lib` 2 min 34 s. Its
+clone had no `../shared` beside it, so the `lock` check was not applicable
+there; `signoff lock` passes in the working tree.
 
 The CI sample in that `.ci/run` took 8 decks: the 49 points of DFFHQNx1 CLK to
 QN in seven decks of one slew row each (14.5 s to 27.3 s per deck, slowest at
