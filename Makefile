@@ -44,7 +44,7 @@ sample-commit: sample
 	mkdir -p liberty/samples/ci/$(TT)
 	cp build/samples/ci/$(TT)/*.lib liberty/samples/ci/$(TT)/
 
-# FAULT 3: THE SAMPLE'S HOLD TABLES MADE AGAIN IN PLACE, THEN VERIFIED
+# FAULT 3: THE SAMPLE'S HOLD TABLES MADE AGAIN IN PLACE, AND CONSTRAINT VERIFICATION ON THE SAMPLE
 sample-hold: venv netlists
 	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
 	  --constraint-index $(SAMPLE_CONSTRAINT_INDEX) --timing-types hold_rising --update $(SAMPLE_LIB) --work build/work/sample-hold

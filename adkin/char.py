@@ -97,21 +97,27 @@ def logic_level(expression, levels):
             value = 1 - value
         return value
 
-    def both():
+    # Liberty binds inversion first, then XOR, then AND, then OR
+    def exclusive():
         value = primary()
+        while tokens[position] == "^":
+            take()
+            value ^= primary()
+        return value
+
+    def both():
+        value = exclusive()
         while tokens[position] in ("&", "*", "!", "(") or isinstance(tokens[position], int):
             if tokens[position] in ("&", "*"):
                 take()
-            value &= primary()
+            value &= exclusive()
         return value
 
     def either():
         value = both()
-        while tokens[position] in ("|", "+", "^"):
-            if take() == "^":
-                value ^= both()
-            else:
-                value |= both()
+        while tokens[position] in ("|", "+"):
+            take()
+            value |= both()
         return value
 
     result = either()

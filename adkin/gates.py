@@ -102,12 +102,11 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
     stream = stream or sys.stdout
     gates = gates or ["verification", "unseen"]
     try:
-        library = parse_file(library_path)
-    except LibertyError as error:
+        written = [table for table in written_tables(parse_file(library_path))
+                   if timing_types is None or table.timing_type in timing_types]
+    except (LibertyError, GateError) as error:
         print(f"FAIL gates: {error}", file=stream)
         return 1
-    written = [table for table in written_tables(library)
-               if timing_types is None or table.timing_type in timing_types]
     if not written:
         print(f"FAIL gates: {library_path} holds no setup or hold table to check", file=stream)
         return 1

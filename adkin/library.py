@@ -3,7 +3,7 @@ from pathlib import Path
 from . import kit
 from .char import DELAY_TABLES
 from .liberty.header import check_header, read_header
-from .liberty.model import LibertyError, complex_attribute, group, quoted, simple_attribute, table
+from .liberty.model import LibertyError, group, simple_attribute, table
 from .liberty.write import write_library
 
 DELAY_TEMPLATE = "delay_template_7x7"

@@ -47,6 +47,10 @@ def test_logic_levels_of_function_strings():
     assert logic_level("(D & !SE) | (SI & SE)", {"D": 0, "SE": 1, "SI": 1}) == 1
     assert logic_level("D SE'", {"D": 1, "SE": 0}) == 1
     assert logic_level("A ^ B", {"A": 1, "B": 1}) == 0
+    # XOR binds tighter than AND and OR: A & (B ^ C) and A | (B ^ C)
+    assert logic_level("A & B ^ C", {"A": 0, "B": 1, "C": 1}) == 0
+    assert logic_level("A | B ^ C", {"A": 1, "B": 1, "C": 1}) == 1
+    assert logic_level("A | B & C", {"A": 1, "B": 0, "C": 0}) == 1
     for expression, message in (("(D", "unbalanced"), ("D &", "unexpected end"), ("D )", "unexpected"),
                                 ("Q", "no level given for Q")):
         with pytest.raises(CharError, match=message):

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from adkin.char import CellResult, load_cell
@@ -76,9 +74,11 @@ def test_library_without_constraints_fails(tmp_path, capsys):
     assert "holds no setup or hold table" in capsys.readouterr().out
 
 
-def test_ragged_table_fails(tmp_path):
+def test_ragged_table_fails(tmp_path, capsys):
     text = _library(tmp_path).read_text().replace('"-4, 1, 15"', '"-4, 1"')
     path = tmp_path / "ragged.lib"
     path.write_text(text)
     with pytest.raises(GateError, match="values are not 3 rows of 3"):
         written_tables(parse_file(path))
+    assert run_gates(path, "tt_0p70v_25c", tmp_path / "report.csv") == 1
+    assert "FAIL gates: DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint: values are not" in capsys.readouterr().out

@@ -20,9 +20,10 @@ The run of a00aa28 took, from the modification times of its outputs: venv
 12 s, pytest 10 s, the CI sample with its constraint tables 2 min 30 s,
 `signoff run signoff/adkin-ci.toml` 1 min 31 s (of which the `faults` check
 82 s, fault 3's build and command among it), `signoff run signoff/adkin.toml`
-8 s, `make gates-sample` 1 min 12 s and `make gates-lib` 2 min 34 s. Its
-clone had no `../shared` beside it, so the `lock` check was not applicable
-there; `signoff lock` passes in the working tree.
+8 s, `make gates-sample` 1 min 12 s and `make gates-lib` 2 min 34 s. The
+clone was made away from the locked copies that `signoff lock` compares
+with, so the `lock` check was not applicable there; `signoff lock` passes in
+the working tree.
 
 The CI sample in that `.ci/run` took 8 decks: the 49 points of DFFHQNx1 CLK to
 QN in seven decks of one slew row each (14.5 s to 27.3 s per deck, slowest at
