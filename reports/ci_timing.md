@@ -15,8 +15,14 @@ in any of these runs.
 | `signoff run signoff/adkin-ci.toml` in that clone | 8 | 17.4 s |
 | `signoff run signoff/adkin.toml` in that clone | 8 | 6.3 s |
 | `.ci/run` on a clean clone of commit a00aa28 (setup and hold), empty HOME, `taskset -c 0,1` | 2 | 8 min 37 s |
+| `.ci/run` on a clean clone of commit 8c85781, empty HOME, `taskset -c 0,1` | 2 | 6 min 39 s |
 
-The run of a00aa28 took, from the modification times of its outputs: venv
+The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
+for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
+`signoff run signoff/adkin.toml`, 53 s for `make gates-sample` and 1 min 51 s
+for `make gates-lib`. The run of a00aa28 shared the machine with other
+ngspice runs on the remaining cores and took, from the modification times of
+its outputs: venv
 12 s, pytest 10 s, the CI sample with its constraint tables 2 min 30 s,
 `signoff run signoff/adkin-ci.toml` 1 min 31 s (of which the `faults` check
 82 s, fault 3's build and command among it), `signoff run signoff/adkin.toml`
