@@ -76,8 +76,8 @@ The `*.limits.toml` files are locked copies and are never edited here.
   bracket below 1e-3 of its span, and the safe end is tabulated. The bisection itself
   runs in Python (`adkin/measure.py`); each round of steps is one set of decks
   (`adkin/decks/constraint.sp.j2`) whose control loop runs one transient per point,
-  because loading the models and netlist takes 0.09 s against about 1.7 s per
-  transient.
+  because loading the models and netlist takes 0.09 s against about 0.57 s per
+  transient (both measured in `reports/constraints_tt.md`).
 - **Constraint gates.** `adkin/verify.py`, which shares no code with the pass test,
   checks at the first, middle and last point of each table's diagonal that the cell
   stores the new value at the tabulated time and misses the window 2 ps closer to the

@@ -18,6 +18,7 @@ names its run.
 | steps | 10, so the final bracket is below 1e-3 of the span |
 | transient step limit | 2 ps (1 ps on the retry, which also ends 3 ps later) |
 | transients per bisection | 13 (1 reference, 2 bracket ends, 10 steps) at every point of both runs below, with no retry |
+| loading the TT models and the DFFHQNx1 netlist, no transient | 0.09 s wall (one `ngspice -b` run of a deck that only loads them) |
 
 At the unseen points of `make gates-lib` the final bracket ran from 0.35 ps
 (DFFHQNx1 at D 7.5 ps, CLK 7.5 ps) to 1.59 ps (DFFHQNx3 at 240 ps, 240 ps).
