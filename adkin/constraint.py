@@ -1,5 +1,5 @@
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
@@ -190,7 +190,6 @@ class PointBisection:
     bisection: Bisection = None
     error: str = None
     transients: int = 0
-    levels: dict = field(default_factory=dict)
 
     @property
     def value_ps(self):

@@ -1,4 +1,5 @@
 import csv
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,7 +118,6 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
     bench = Bench(conditions, kit.model_file(conditions), netlists)
     cache = Cache(cache_dir) if cache_dir else None
     if Path(work_dir).exists():
-        import shutil
         shutil.rmtree(work_dir)
 
     rows = []

@@ -3,7 +3,8 @@ from pathlib import Path
 from . import kit
 from .char import DELAY_TABLES
 from .liberty.header import check_header, read_header
-from .liberty.model import LibertyError, group, simple_attribute, table
+from .liberty.model import LibertyError, group, simple_attribute, table, table_template
+from .liberty.parse import parse_file
 from .liberty.write import write_library
 
 DELAY_TEMPLATE = "delay_template_7x7"
@@ -31,11 +32,7 @@ def constraint_template(header, index_1, index_2):
     if axes != CONSTRAINT_AXES:
         raise LibertyError(f"lu_table_template ({SHIPPED_CONSTRAINT_TEMPLATE}) has axes {axes}, "
                            f"expected {CONSTRAINT_AXES}")
-    name = f"constraint_template_{len(index_1)}x{len(index_2)}"
-    template = table("lu_table_template", name, index_1, index_2, [[0] * len(index_2)] * len(index_1))
-    items = [simple_attribute("variable_1", axes[0]), simple_attribute("variable_2", axes[1])]
-    items += [item for item in template.items if item.name != "values"]
-    return group("lu_table_template", name, items=items)
+    return table_template(f"constraint_template_{len(index_1)}x{len(index_2)}", *axes, index_1, index_2)
 
 
 def delay_index(header):
@@ -140,8 +137,6 @@ def write_library_file(library, path, command):
 def replace_constraints(path, cell_results, constraint_index, command):
     """Put freshly measured constraint tables in place of the same timing groups of a written library.
     They must have been measured on the grid of the library's own constraint template."""
-    from .liberty.parse import parse_file
-
     path = Path(path)
     library = parse_file(path)
     templates = [item for item in library.groups("lu_table_template") if item.name.startswith("constraint_template")]

@@ -163,6 +163,11 @@ def test_library_carries_our_constraint_template_and_tables(tmp_path):
     assert setup.group("fall_constraint").values("values")[2] == "36, 37, 38"
 
 
+def test_constraint_grid_that_does_not_increase_fails():
+    with pytest.raises(LibertyError, match=r"constraint_template_3x3\) index_2 must increase, but entry 2 \(20\)"):
+        build_library([_result_with_constraints()], header_for(TT, "adkin_case"), (INDEX, [5.0, 40.0, 20.0]))
+
+
 def test_library_without_constraints_drops_the_shipped_template():
     result = CellResult(load_cell("DFFHQNx1"), 0.2916)
     library = build_library([result], header_for(TT, "adkin_case"))

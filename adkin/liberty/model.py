@@ -197,6 +197,17 @@ def table(kind: str, template: str, index_1: Sequence[float], index_2: Sequence[
     ])
 
 
+def table_template(name: str, variable_1: str, variable_2: str, index_1: Sequence[float],
+                   index_2: Sequence[float]) -> Group:
+    label = f"lu_table_template ({name})"
+    return group("lu_table_template", name, items=[
+        simple_attribute("variable_1", variable_1),
+        simple_attribute("variable_2", variable_2),
+        complex_attribute("index_1", quoted(", ".join(_index(f"{label} index_1", index_1)))),
+        complex_attribute("index_2", quoted(", ".join(_index(f"{label} index_2", index_2)))),
+    ])
+
+
 def table_one_axis(kind: str, template: str, index_1: Sequence[float], values) -> Group:
     label = f"{kind} ({template})"
     index_1_texts = _index(f"{label} index_1", index_1)
