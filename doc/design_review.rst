@@ -223,7 +223,8 @@ yet names the pending row that holds it.
        ``reports/constraints_tt.md``.
    * - S-2
      - At ngspice's default step limit (the 0.5 ps print step) 14 of 392
-       reference runs and 3 steps aborted with "timestep too small", most at
+       reference runs and 3 steps aborted with "timestep too small" in the
+       first runs of ``reports/constraints_tt.md``, most at
        the stop time with a last step of about one rounding unit, and the
        retry with the other initial state aborted at the same places. ngspice
        exits 1, so the whole deck fails and its table is left out.

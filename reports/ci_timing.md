@@ -16,6 +16,8 @@ in any of these runs.
 | `signoff run signoff/adkin.toml` in that clone | 8 | 6.3 s |
 | `.ci/run` on a clean clone of commit a00aa28 (setup and hold), empty HOME, `taskset -c 0,1` | 2 | 8 min 37 s |
 | `.ci/run` on a clean clone of commit 8c85781, empty HOME, `taskset -c 0,1` | 2 | 6 min 39 s |
+| `.ci/run` on a clean clone of commit 98663f9, empty HOME, `taskset -c 0,1` | 2 | 7 min 26 s |
+| `.ci/run` on a clean clone of commit 48b1552, empty HOME, `taskset -c 0,1` | 2 | 8 min 48 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for

@@ -45,18 +45,24 @@ sample-commit`) gave the same file byte for byte apart from its first line.
 
 ## First attempts that failed
 
-- A 3x3 grid (5, 40, 320 ps) passed constraint verification at all 21 points
+- A 3x3 grid (5, 40, 320 ps), made by `char --cells DFFHQNx1 DFFHQNx3
+  --constraint-index 5 40 320` and checked by `python -m adkin gates` on that
+  library, passed constraint verification at all 21 points
   but missed the unseen-point gate at 13 of 28 points, by up to 4.9 ps in the
   last interval (DFFHQNx1 hold_rising fall_constraint at D 22.5 ps, CLK 180 ps:
   ngspice 39.18 ps, table 35.13 ps). That library was not committed, and the
   grid became the 7 slews of the shipped constraint template.
 - At ngspice's default step limit (0.5 ps here) 14 of 392 reference points
-  and 3 step points aborted with "timestep too small", mostly at the stop time
+  (first run of `char ... --constraint-index 5 10 20 40 80 160 320`, stopped
+  after its reference and bracket rounds) and 3 step points (the 3x3 run
+  above, DFFHQNx1 hold_rising rise_constraint at D 320 ps) aborted with
+  "timestep too small", mostly at the stop time
   with a last step of about one rounding unit, and once in a 10 ps data ramp.
   The retry with the write-cycle initial state aborted at the same places. All
-  seven decks that held them ran clean with a 2 ps step limit, which moves
-  clock-to-Q by at most 0.015 ps and the settle time by at most 0.1 ps against
-  the default on the decks that ran either way.
+  seven decks that held them ran clean by hand with a 2 ps step limit. On two
+  reference decks of the same run that passed at the default, the 2 ps limit
+  moved clock-to-Q by at most 0.015 ps and the settle time by at most 0.1 ps,
+  and a 1 ps limit by at most 0.02 ps.
 
 ## Own gates
 
