@@ -13,8 +13,16 @@ SAMPLE_CONSTRAINT_INDEX := 5 20 80
 SAMPLE_LIB := build/samples/ci/$(TT)/adkin_ci_$(TT).lib
 TT_LIB := liberty/$(TT)/adkin_seq_rvt_$(TT).lib
 
+FLOW_HOME ?= /opt/orfs/flow
+SHIPPED_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+LARGEST_SHIPPED := $(SHIPPED_NLDM)/asap7sc7p5t_AO_SRAM_SS_nldm_211120.lib.gz
+ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib \
+	asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib \
+	asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz) $(LARGEST_SHIPPED)
+OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
+
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
-	corners venv gates gates-sample gates-lib verify-sample
+	corners venv gates gates-sample gates-lib verify-sample roundtrip roundtrip-all
 
 venv: $(VENV)/.installed
 
@@ -62,6 +70,14 @@ gates-lib: venv netlists
 
 gates: gates-sample gates-lib
 
+# LIBERTY ROUND TRIP: A FIXED LIST IN CI, EVERY SHIPPED FILE INTO THE COMMITTED REPORT
+roundtrip: venv
+	$(ADKIN) lib roundtrip $(ROUNDTRIP_SHIPPED) $(OWN_LIBS) $(SAMPLE_LIB) --workers 2
+
+roundtrip-all: venv
+	$(ADKIN) lib roundtrip $(sort $(wildcard $(SHIPPED_NLDM)/*.lib $(SHIPPED_NLDM)/*.lib.gz)) $(OWN_LIBS) \
+	  --workers 4 --report reports/liberty_roundtrip.md --speed $(LARGEST_SHIPPED)
+
 # SIGN-OFF
 signoff-ci: venv netlists
 	signoff run signoff/adkin-ci.toml | tee build/signoff-ci.txt
@@ -83,4 +99,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample signoff gates corners pending
+test: pytest sample roundtrip signoff gates corners pending

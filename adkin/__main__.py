@@ -58,6 +58,81 @@ def cmd_corners(args, argv):
     return check_corner_coverage(Path(args.root))
 
 
+# LIBERTY EDITS
+
+def cmd_lib(args, argv):
+    from .liberty.model import LibertyError
+    try:
+        return args.edit(args, argv)
+    except (LibertyError, OSError) as error:
+        print(f"python -m adkin lib: {error}", file=sys.stderr)
+        return 1
+
+
+def _save(library, path, argv):
+    from .liberty.edit import save_library
+    print(save_library(library, path, generated_by=_command_line(argv)))
+    return 0
+
+
+def lib_subset(args, argv):
+    from .liberty.edit import read_library, subset
+    return _save(subset(read_library(args.library), args.cells), args.out, argv)
+
+
+def lib_merge(args, argv):
+    from .liberty.edit import merge, read_library
+    libraries = [(path, read_library(path)) for path in args.libraries]
+    return _save(merge(libraries, args.name), args.out, argv)
+
+
+def lib_split(args, argv):
+    from .liberty.edit import read_library, split
+    from .liberty.model import LibertyError
+    for library in split(read_library(args.library)):
+        cell = library.group("cell").name
+        if Path(cell).name != cell or cell in (".", ".."):
+            raise LibertyError(f"cell {cell!r} cannot name a file")
+        _save(library, Path(args.out) / f"{cell}.lib", argv)
+    return 0
+
+
+def lib_set(args, argv):
+    from .liberty.edit import read_library, set_attribute
+    library = read_library(args.library)
+    set_attribute(library, args.path, args.value, quoted=args.quoted)
+    return _save(library, args.out, argv)
+
+
+def lib_drop(args, argv):
+    from .liberty.edit import drop, read_library
+    library = read_library(args.library)
+    drop(library, args.path)
+    return _save(library, args.out, argv)
+
+
+def lib_roundtrip(args, argv):
+    import platform
+    import subprocess
+    from importlib.metadata import version
+    from .liberty.roundtrip import run_round_trips
+
+    def git(*words):
+        run = subprocess.run(["git", *words], capture_output=True, text=True, check=False)
+        return run.stdout.strip() if run.returncode == 0 else "unknown"
+
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    notes = [
+        f"Run on {platform.node()} at {subprocess.run(['date', '-u', '+%Y-%m-%d %H:%M UTC'], capture_output=True, text=True).stdout.strip()}, "
+        f"commit {commit}.",
+        f"Python {platform.python_version()}, lark {version('lark')}.",
+    ]
+    return run_round_trips(args.files, args.workers, args.report, args.speed, args.repeat,
+                           _command_line(argv), notes)
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="python -m adkin")
@@ -106,6 +181,55 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="fail if a committed library is under no judged corner")
     corners.add_argument("--root", default=".")
     corners.set_defaults(run=cmd_corners)
+
+    lib = commands.add_parser("lib", help="subset, merge, split and edit Liberty files (.lib or .lib.gz)")
+    edits = lib.add_subparsers(dest="edit_command", required=True)
+
+    lib_subset_parser = edits.add_parser("subset", help="keep the header and the cells matching any pattern")
+    lib_subset_parser.add_argument("library")
+    lib_subset_parser.add_argument("--cells", nargs="+", required=True, help="cell names or fnmatch globs")
+    lib_subset_parser.add_argument("-o", "--out", required=True)
+    lib_subset_parser.set_defaults(run=cmd_lib, edit=lib_subset)
+
+    lib_merge_parser = edits.add_parser("merge", help="one library holding the cells of every input")
+    lib_merge_parser.add_argument("libraries", nargs="+")
+    lib_merge_parser.add_argument("-o", "--out", required=True)
+    lib_merge_parser.add_argument("--name", default=None, help="library name (default: the first input's)")
+    lib_merge_parser.set_defaults(run=cmd_lib, edit=lib_merge)
+
+    lib_split_parser = edits.add_parser("split", help="one <cell>.lib per cell, each with the whole header")
+    lib_split_parser.add_argument("library")
+    lib_split_parser.add_argument("-o", "--out", required=True, help="folder of the written libraries")
+    lib_split_parser.set_defaults(run=cmd_lib, edit=lib_split)
+
+    lib_set_parser = edits.add_parser("set", help="set a simple attribute in every group a path selects")
+    lib_set_parser.add_argument("library")
+    lib_set_parser.add_argument("path", help="e.g. cell(DFF*)/pin(D)/timing[timing_type=hold_rising]/related_pin")
+    lib_set_parser.add_argument("value")
+    quoting = lib_set_parser.add_mutually_exclusive_group()
+    quoting.add_argument("--quoted", dest="quoted", action="store_const", const=True, default=None,
+                         help="write the value quoted")
+    quoting.add_argument("--bare", dest="quoted", action="store_const", const=False,
+                         help="write the value unquoted (refused for text that needs quotes)")
+    lib_set_parser.add_argument("-o", "--out", required=True)
+    lib_set_parser.set_defaults(run=cmd_lib, edit=lib_set)
+
+    lib_drop_parser = edits.add_parser("drop", help="remove the groups or attributes a path selects")
+    lib_drop_parser.add_argument("library")
+    lib_drop_parser.add_argument("path", help="ends in kind(glob) or kind[attribute=value] for groups, "
+                                              "a bare name for attributes")
+    lib_drop_parser.add_argument("-o", "--out", required=True)
+    lib_drop_parser.set_defaults(run=cmd_lib, edit=lib_drop)
+
+    lib_roundtrip_parser = edits.add_parser(
+        "roundtrip", help="parse, write, parse each file; the models and a second write must agree")
+    lib_roundtrip_parser.add_argument("files", nargs="+")
+    lib_roundtrip_parser.add_argument("--workers", type=int, default=1)
+    lib_roundtrip_parser.add_argument("--report", default=None, help="markdown report of the run")
+    lib_roundtrip_parser.add_argument("--speed", default=None,
+                                      help="time this file alone beside OpenSTA's read_liberty (report only)")
+    lib_roundtrip_parser.add_argument("--repeat", type=int, default=3)
+    lib_roundtrip_parser.set_defaults(run=cmd_lib, edit=lib_roundtrip)
 
     args = parser.parse_args(argv)
     return args.run(args, argv)

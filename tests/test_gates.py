@@ -61,7 +61,7 @@ def test_missing_or_garbled_library_fails(tmp_path, capsys):
     report = tmp_path / "report.csv"
     assert run_gates(tmp_path / "none.lib", "tt_0p70v_25c", report) == 1
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(_library(tmp_path).read_text().replace("timing_type : hold_rising;", "timing_type : hold_rising"))
+    garbled.write_text(_library(tmp_path).read_text().replace("timing_type : hold_rising;", "timing_type : hold_rising {"))
     assert run_gates(garbled, "tt_0p70v_25c", report) == 1
     printed = capsys.readouterr().out
     assert "FAIL gates: " in printed and "no such Liberty file" in printed and "garbled.lib:" in printed

@@ -118,7 +118,7 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("case, line, column, message", [
     ("header_unclosed_group.lib", 7, 3, r"operating_conditions \(PVT_0P7V_25C\) is never closed"),
-    ("header_missing_semicolon.lib", 7, 3, "expected ';' before 'operating_conditions'"),
+    ("header_missing_semicolon.lib", 5, 26, "expected ';' before 'nom_voltage'"),
     ("header_bad_token.lib", 6, 15, "unexpected character '='"),
     ("header_no_library.lib", 2, 1, "no library group is open"),
 ])

@@ -211,7 +211,10 @@ def test_write_is_deterministic():
     (simple_attribute("function", 'IQN"', quoted=True), "unescaped"),
     (simple_attribute("function", "I Q N"), "must be quoted"),
     (simple_attribute("bad name", "x"), "not a valid Liberty name"),
-    (complex_attribute("index_1", "5, 10"), "must be quoted"),
+    (complex_attribute("index_1", "5, 10"), "not a quoted list of numbers"),
+    (complex_attribute("values", quoted("5, 1x")), "not a quoted list of numbers"),
+    (complex_attribute("capacitive_load_unit", "1", "1ff"), "must be quoted"),
+    (simple_attribute("area", "0.29.16"), "must be quoted"),
 ])
 def test_write_refuses_unreadable_text(item, message):
     library = group("library", "adkin_case", items=[item])

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+import gzip
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -8,6 +10,7 @@ from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedTok
 from lark.lexer import PatternStr
 
 from adkin.liberty.model import ComplexAttribute, Group, LibertyError, SimpleAttribute, Value
+from adkin.liberty.tokens import LOOKS_NUMERIC, NUMBER, NUMBER_LIST, SPACE, TABLE_ATTRIBUTES
 
 
 class LibertySyntaxError(LibertyError):
@@ -16,6 +19,67 @@ class LibertySyntaxError(LibertyError):
         self.filename = filename
         self.line = line
         self.column = column
+
+
+# TOKEN CHECKS
+
+ENDS_ATTRIBUTE = {"BARE", "STRING", "_RPAR"}
+STARTS_STATEMENT = {"NAME", "DEFINE", "_RBRACE"}
+
+
+class _TokenError(Exception):
+    def __init__(self, line: int, column: int, message: str):
+        super().__init__(message)
+        self.line = line
+        self.column = column
+
+
+def _bad_entry(token: Token) -> _TokenError:
+    """Position of the first entry of a quoted number list that is not a number."""
+    text = str(token)
+    start = 1
+    for entry in text[1:-1].split(","):
+        stripped = re.sub(f"^{SPACE}|{SPACE}$", "", entry)
+        if not NUMBER.fullmatch(stripped):
+            offset = start + len(entry) - len(re.sub(f"^{SPACE}", "", entry))
+            before = text[:offset]
+            line = token.line + before.count("\n")
+            column = offset - before.rfind("\n") if "\n" in before else token.column + offset
+            what = repr(stripped) if stripped else "an empty entry"
+            return _TokenError(line, column, f"bad number {what} in a table list")
+        start += len(entry) + 1
+    raise AssertionError(f"{text} holds only numbers")
+
+
+class _Checks:
+    """Checks the parser cannot make from the grammar alone: a ';' left out
+    with more on the same line, and numbers that do not read as numbers."""
+    always_accept = ()
+
+    def process(self, stream):
+        previous = None
+        last_name = None
+        table_list = False
+        for token in stream:
+            kind = token.type
+            if (kind in STARTS_STATEMENT and previous is not None
+                    and previous.type in ENDS_ATTRIBUTE and previous.end_line == token.line):
+                raise _TokenError(token.line, token.column, f"expected ';' before {str(token)!r}")
+
+            if kind == "NAME":
+                last_name = str(token)
+            elif kind == "_LPAR":
+                table_list = previous is not None and previous.type == "NAME" and last_name in TABLE_ATTRIBUTES
+            elif kind == "_RPAR":
+                table_list = False
+            elif kind == "BARE":
+                if LOOKS_NUMERIC.match(token) and not NUMBER.fullmatch(token):
+                    raise _TokenError(token.line, token.column, f"bad number {str(token)!r}")
+            elif kind == "STRING" and table_list and not NUMBER_LIST.fullmatch(token, 1, len(token) - 1):
+                raise _bad_entry(token)
+
+            previous = token
+            yield token
 
 
 # TREE BUILDING
@@ -55,7 +119,7 @@ class _Build(Transformer):
 
 @lru_cache(maxsize=1)
 def _parser() -> Lark:
-    return Lark.open("grammar.lark", rel_to=__file__, parser="lalr", transformer=_Build())
+    return Lark.open("grammar.lark", rel_to=__file__, parser="lalr", transformer=_Build(), postlex=_Checks())
 
 
 # ERROR TEXT
@@ -168,13 +232,22 @@ def parse_text(text: str, filename: str = "<text>", *, close_library: bool = Fal
         raise _unexpected_token(error, filename, text) from None
     except UnexpectedCharacters as error:
         raise _unexpected_character(error, filename) from None
+    except _TokenError as error:
+        raise LibertySyntaxError(filename, error.line, error.column, str(error)) from None
 
 
 def read_text(path: str | Path) -> str:
+    """A name ending in .gz is read through gzip, as the shipped libraries come."""
+    path = Path(path)
     try:
-        return Path(path).read_text(encoding="utf-8")
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt", encoding="utf-8") as stream:
+                return stream.read()
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise LibertyError(f"{path}: no such Liberty file") from None
+    except (gzip.BadGzipFile, EOFError):
+        raise LibertyError(f"{path}: not a complete gzip file") from None
     except UnicodeDecodeError as error:
         raise LibertyError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
 

@@ -1,15 +1,9 @@
 from __future__ import annotations
 
-import re
-
 from adkin.liberty.model import ComplexAttribute, Group, LibertyError, SimpleAttribute, Value
+from adkin.liberty.tokens import NAME, NUMBER_LIST, QUOTED_TEXT, TABLE_ATTRIBUTES, bare_ok
 
 INDENT = "  "
-
-# Same token shapes as grammar.lark, so that every written file reads back.
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-BARE = re.compile(r"[A-Za-z0-9_.+\-!&|~^'\[\]]+")
-QUOTED_TEXT = re.compile(r'(?:[^"\\]|\\[\s\S])*')
 
 
 def _name(name: str, where: str) -> str:
@@ -23,7 +17,7 @@ def _value(value: Value, where: str) -> str:
         if not QUOTED_TEXT.fullmatch(value.text):
             raise LibertyError(f"{where}: {value.text!r} holds an unescaped '\"' or ends in '\\'")
         return f'"{value.text}"'
-    if not BARE.fullmatch(value.text):
+    if not bare_ok(value.text):
         raise LibertyError(f"{where}: {value.text!r} must be quoted")
     return value.text
 
@@ -46,6 +40,10 @@ def _group(group: Group, depth: int, lines: list[str]) -> None:
             lines.append(f"{inner}{name} : {_value(item.value, f'{where} {name}')};")
         elif isinstance(item, ComplexAttribute):
             name = _name(item.name, where)
+            if name in TABLE_ATTRIBUTES:
+                for value in item.values:
+                    if not (value.quoted and NUMBER_LIST.fullmatch(value.text)):
+                        raise LibertyError(f"{where} {name}: {value.text!r} is not a quoted list of numbers")
             if name == "values" and item.values:
                 rows = [_value(value, f"{where} values") for value in item.values]
                 lines.append(f"{inner}values ( \\")

@@ -1,0 +1,8 @@
+library (adkin_case) {
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    area : 0.2916
+    pin (D) {
+      direction : input;
+    }
+  }
+}
