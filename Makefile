@@ -15,6 +15,7 @@ TT_LIB := liberty/$(TT)/adkin_seq_rvt_$(TT).lib
 
 FLOW_HOME ?= /opt/orfs/flow
 SHIPPED_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+# the most text of any shipped file, 22.2 MB
 LARGEST_SHIPPED := $(SHIPPED_NLDM)/asap7sc7p5t_AO_SRAM_SS_nldm_211120.lib.gz
 ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib \
 	asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib \
@@ -76,7 +77,7 @@ roundtrip: venv
 
 roundtrip-all: venv
 	$(ADKIN) lib roundtrip $(sort $(wildcard $(SHIPPED_NLDM)/*.lib $(SHIPPED_NLDM)/*.lib.gz)) $(OWN_LIBS) \
-	  --workers 4 --report reports/liberty_roundtrip.md --speed $(LARGEST_SHIPPED)
+	  --workers 4 --report reports/liberty_roundtrip.md --speed $(LARGEST_SHIPPED) --generator "make roundtrip-all"
 
 # SIGN-OFF
 signoff-ci: venv netlists

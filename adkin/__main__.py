@@ -130,7 +130,7 @@ def lib_roundtrip(args, argv):
         f"Python {platform.python_version()}, lark {version('lark')}.",
     ]
     return run_round_trips(args.files, args.workers, args.report, args.speed, args.repeat,
-                           _command_line(argv), notes)
+                           args.generator or _command_line(argv), notes)
 
 
 def main(argv=None):
@@ -229,6 +229,8 @@ def main(argv=None):
     lib_roundtrip_parser.add_argument("--speed", default=None,
                                       help="time this file alone beside OpenSTA's read_liberty (report only)")
     lib_roundtrip_parser.add_argument("--repeat", type=int, default=3)
+    lib_roundtrip_parser.add_argument("--generator", default=None,
+                                      help="command named in the report (default: this command line)")
     lib_roundtrip_parser.set_defaults(run=cmd_lib, edit=lib_roundtrip)
 
     args = parser.parse_args(argv)

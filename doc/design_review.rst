@@ -6,7 +6,8 @@ what the project does about it, and the test, run or pending row that covers
 it. Rows 1 to 15 come from the first review of the plan (design review of the
 ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
 (issue 6, cases from a second review of the plan). Rows S-1 and S-2 were
-found while the setup and hold tables were built. A part that is not built
+found while the setup and hold tables were built, and rows L-1 to L-3 while
+the Liberty toolkit was built. A part that is not built
 yet names the pending row that holds it.
 
 .. list-table::
@@ -235,3 +236,35 @@ yet names the pending row that holds it.
      - ``tests/test_constraint.py`` checks both step limits in the rendered
        deck; no point of the TT run (5,096 transients) or the CI sample
        needed a retry.
+   * - L-1
+     - The shipped ASAP7 files leave out the ``;`` at the end of some lines
+       (``area : 0.69984`` in the SEQ files' clock-gate cells, 37 lines in
+       each INVBUF file, ``values (...)`` in the fakeram files). The parser
+       of step 1 required it, so it failed on line 12202 of the SEQ RVT TT
+       file; the header reader only worked because it cuts the file before
+       the first cell.
+     - medium
+     - A ``;`` may be left out at the end of a line, as OpenSTA accepts, and
+       is still required when more follows on the same line.
+     - ``tests/test_liberty_parse.py`` (both sides of the rule);
+       ``make roundtrip`` in CI and ``make roundtrip-all`` on every shipped
+       file (``reports/liberty_roundtrip.md``).
+   * - L-2
+     - A bare value that starts like a number but is none (``0.29.16``,
+       ``1ps``), or a table list entry that is no number (``"12.0, 1.3e-"``),
+       was read as text and only failed later where a table was used; the
+       writer could also write ``1ps`` bare and give a file that OpenSTA reads
+       differently.
+     - medium
+     - The parser fails such a value at its line and column, the writer
+       refuses it, and ``lib set`` quotes text that needs it.
+     - ``tests/test_liberty_parse.py``, ``tests/test_liberty_model.py``,
+       ``tests/test_liberty_edit.py``.
+   * - L-3
+     - Our parser takes about 17 times as long as OpenSTA's reader on the
+       largest shipped file (figures in ``reports/liberty_roundtrip.md``), so
+       the CI round trip of that file costs about a minute of the 60.
+     - low
+     - None. The parser is lark's LALR in pure Python and the time is in its
+       lexer and parser loop; the files we write are under 0.1 MB.
+     - ``make roundtrip-all``; CI time in ``reports/ci_timing.md``.

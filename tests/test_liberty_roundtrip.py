@@ -1,8 +1,12 @@
 import gzip
+import os
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
+from adkin import kit
 from adkin.liberty import roundtrip
 from adkin.liberty.model import Group, LibertyError, SimpleAttribute, Value
 from adkin.liberty.parse import parse_file
@@ -173,3 +177,21 @@ def test_sta_missing_or_refusing_fails(tmp_path):
 def test_speed_needs_a_run():
     with pytest.raises(LibertyError, match="repeat must be at least 1"):
         speed_lines(CASES / "small.lib", 0)
+
+
+def test_sta_time_agrees_with_the_process_wall_time(tmp_path):
+    """The Tcl timer against the wall time sta takes with and without the read,
+    on the largest shipped file (about 1.5 s), to catch a unit slip."""
+    largest = kit.flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / "asap7sc7p5t_AO_SRAM_SS_nldm_211120.lib.gz"
+    empty = tmp_path / "empty.tcl"
+    empty.write_text("puts done\n")
+
+    def wall(script, path):
+        start = time.perf_counter()
+        subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, check=True,
+                       env={**os.environ, "ADKIN_LIBERTY": str(path)}, cwd=tmp_path)
+        return time.perf_counter() - start
+
+    read_s = wall(roundtrip.READ_LIBERTY_TCL, largest) - wall(empty, largest)
+    timed_s = sta_read_seconds(largest)
+    assert 0.5 < timed_s / read_s < 2, (timed_s, read_s)

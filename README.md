@@ -2,7 +2,7 @@
 
 ```
 make char    # characterise DFFHQNx1 at tt_0p70v_25c into build/liberty/ (the embedded default)
-make test    # everything .ci/run runs: pytest, the CI sample afresh, signoff, the own constraint gates
+make test    # everything .ci/run runs: pytest, the CI sample afresh, the Liberty round trip, signoff, the own constraint gates
 ```
 
 ADKIN characterises the sequential cells of the ASAP7 7 nm kit (R flavour) with
@@ -43,9 +43,33 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | `make gates` | constraint verification and unseen points on the CI sample and the TT library (`build/gates/*.csv`) |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
 | `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
+| `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
+| `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
 | `make signoff` | both signoff configurations, whole |
 | `make corners` | fails if a committed library belongs to no corner that signoff judges |
 | `make pending` | prints `signoff/pending`; fails if a row names an accuracy gate |
+
+## Liberty files
+
+`adkin/liberty/` reads and writes Liberty without ngspice. The parser (lark, LALR) keeps
+every number as the text it was written in, so a file read and written again holds
+the same values, and the writer's output reads back into an equal model. A `;` may
+be left out at the end of a line, as the shipped ASAP7 files do, but not with more
+on the same line. A bare value that starts like a number must be one, and every
+entry of `index_*` and `values` must be a number. A garbled file fails with its
+name, line and column.
+
+| command | what it does |
+|---|---|
+| `python -m adkin lib subset IN --cells PATTERN... -o OUT` | the header and the cells whose names match a glob |
+| `python -m adkin lib merge IN... -o OUT [--name NAME]` | the cells of every input under the first input's header; two cells of one name, or units, thresholds, nominal conditions or same-named templates that differ, are an error naming both files |
+| `python -m adkin lib split IN -o DIR` | one `<cell>.lib` per cell, each with the whole header |
+| `python -m adkin lib set IN PATH VALUE -o OUT` | a simple attribute in every group the path selects, e.g. `cell(DFF*)/pin(D)/timing[timing_type=hold_rising]/sdf_cond` |
+| `python -m adkin lib drop IN PATH -o OUT` | the groups (`kind(glob)`, `kind[attribute=value]`) or attributes (a bare name) the path selects |
+| `python -m adkin lib roundtrip FILE...` | parse, write and parse each file; the models must be equal and a second write must match the first byte for byte |
+
+Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
+`adkin/liberty/edit.py` for use from Python.
 
 ## Method
 
