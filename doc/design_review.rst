@@ -261,7 +261,7 @@ yet names the pending row that holds it.
      - ``tests/test_liberty_parse.py``, ``tests/test_liberty_model.py``,
        ``tests/test_liberty_edit.py``.
    * - L-3
-     - Our parser takes about 17 times as long as OpenSTA's reader on the
+     - Our parser takes about 14 times as long as OpenSTA's reader on the
        largest shipped file (figures in ``reports/liberty_roundtrip.md``), so
        the CI round trip of that file costs about a minute of the 60.
      - low
