@@ -18,6 +18,7 @@ in any of these runs.
 | `.ci/run` on a clean clone of commit 8c85781, empty HOME, `taskset -c 0,1` | 2 | 6 min 39 s |
 | `.ci/run` on a clean clone of commit 98663f9, empty HOME, `taskset -c 0,1` | 2 | 7 min 26 s |
 | `.ci/run` on a clean clone of commit 48b1552, empty HOME, `taskset -c 0,1` | 2 | 8 min 48 s |
+| `.ci/run` on a clean clone of commit 8eec7a8 (Liberty toolkit), empty HOME, `taskset -c 0,1` | 2 | 10 min 33 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
@@ -36,6 +37,12 @@ the working tree.
 The CI sample in that `.ci/run` took 8 decks: the 49 points of DFFHQNx1 CLK to
 QN in seven decks of one slew row each (14.5 s to 27.3 s per deck, slowest at
 320 ps) and one pin capacitance deck of 4 points (7.0 s).
+
+The run of 8eec7a8 added `make roundtrip`, the Liberty round trip of the
+shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped
+file (22.2 MB of text) and our three libraries on 2 workers. It took 49 s, from the
+modification times of its neighbours' outputs, and the largest file alone spent
+17.3 s in the parser there. pytest took 16 s for 423 tests.
 
 ## Transients
 
