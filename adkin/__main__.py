@@ -114,6 +114,7 @@ def lib_drop(args, argv):
 def lib_roundtrip(args, argv):
     import platform
     import subprocess
+    from datetime import datetime, timezone
     from importlib.metadata import version
     from .liberty.roundtrip import run_round_trips
 
@@ -125,8 +126,7 @@ def lib_roundtrip(args, argv):
     if git("status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
     notes = [
-        f"Run on {platform.node()} at {subprocess.run(['date', '-u', '+%Y-%m-%d %H:%M UTC'], capture_output=True, text=True).stdout.strip()}, "
-        f"commit {commit}.",
+        f"Run on {platform.node()} at {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, commit {commit}.",
         f"Python {platform.python_version()}, lark {version('lark')}.",
     ]
     return run_round_trips(args.files, args.workers, args.report, args.speed, args.repeat,
