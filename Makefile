@@ -23,7 +23,7 @@ ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_22
 OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
 
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
-	corners venv gates gates-sample gates-lib verify-sample roundtrip roundtrip-all
+	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all
 
 venv: $(VENV)/.installed
 
@@ -67,9 +67,16 @@ gates-sample: venv netlists
 	$(ADKIN) gates $(SAMPLE_LIB) --condition $(TT) --no-cache --work build/work/gates-sample --report build/gates/sample.csv
 
 gates-lib: venv netlists
-	$(ADKIN) gates $(TT_LIB) --condition $(TT) --work build/work/gates-lib --report build/gates/$(TT).csv
+	$(ADKIN) gates $(TT_LIB) --condition $(TT) --work build/work/gates-lib --report reports/gates/$(TT).csv
 
 gates: gates-sample gates-lib
+
+# COMMITTED GATE REPORTS: DIGESTS AND ROWS, THEN THE FIXED RE-RUN LIST AFRESH
+gates-check: venv netlists
+	$(ADKIN) gates-check
+
+gates-rerun: venv netlists
+	$(ADKIN) gates-rerun
 
 # LIBERTY ROUND TRIP: A FIXED LIST IN CI, EVERY SHIPPED FILE INTO THE COMMITTED REPORT
 roundtrip: venv
@@ -100,4 +107,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample roundtrip signoff gates corners pending
+test: pytest sample roundtrip signoff gates-sample gates-check gates-rerun corners pending

@@ -20,13 +20,13 @@ def cmd_netlists(args, argv):
 def cmd_char(args, argv):
     from .char import characterise, report_missing
     from .conditions import condition_set
-    from .library import build_library, delay_index, header_for, replace_constraints, write_library_file
+    from .library import build_library, header_for, replace_constraints, shipped_delay_index, write_library_file
 
     conditions = condition_set(args.condition)
     header = header_for(conditions, args.library_name)
-    index_1, index_2 = delay_index(header)
+    delay_index = shipped_delay_index(conditions, args.cells) if args.update is None else {}
     constraint_index = (args.constraint_index, args.constraint_index) if args.constraint_index else None
-    results = characterise(args.cells, conditions, index_1, index_2,
+    results = characterise(args.cells, conditions, delay_index,
                            work_dir=args.work or Path("build/work") / args.library_name,
                            netlist_dir=args.netlists, cache_dir=None if args.no_cache else args.cache,
                            workers=args.workers, retries=args.retries, constraint_index=constraint_index,
@@ -46,6 +46,16 @@ def cmd_gates(args, argv):
     return run_gates(Path(args.library), args.condition, Path(args.report), netlist_dir=args.netlists,
                      work_dir=Path(args.work), cache_dir=None if args.no_cache else args.cache,
                      workers=args.workers, gates=args.only, timing_types=args.timing_types)
+
+
+def cmd_gates_check(args, argv):
+    from .gate_reports import check_reports
+    return check_reports(args.root, netlist_dir=args.netlists)
+
+
+def cmd_gates_rerun(args, argv):
+    from .gate_reports import rerun_reports
+    return rerun_reports(args.root, netlist_dir=args.netlists, work_dir=Path(args.work), workers=args.workers)
 
 
 def cmd_pending(args, argv):
@@ -173,6 +183,21 @@ def main(argv=None):
     gates.add_argument("--work", default="build/work/gates")
     gates.add_argument("--workers", type=int, default=None)
     gates.set_defaults(run=cmd_gates)
+
+    gates_check = commands.add_parser(
+        "gates-check", help="fail on a committed library with constraint tables whose gate report is missing, "
+                            "stale or failed")
+    gates_check.add_argument("--root", default=".")
+    gates_check.add_argument("--netlists", default="build/netlists")
+    gates_check.set_defaults(run=cmd_gates_check)
+
+    gates_rerun = commands.add_parser(
+        "gates-rerun", help="bisect the fixed re-run list afresh and compare with the committed gate reports")
+    gates_rerun.add_argument("--root", default=".")
+    gates_rerun.add_argument("--netlists", default="build/netlists")
+    gates_rerun.add_argument("--work", default="build/work/gates-rerun")
+    gates_rerun.add_argument("--workers", type=int, default=None)
+    gates_rerun.set_defaults(run=cmd_gates_rerun)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on an accuracy-gate row")
     pending.add_argument("file", nargs="?", default="signoff/pending")

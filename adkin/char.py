@@ -223,6 +223,7 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)  # pin -> (capacitance, rise, fall) in fF
     constraints: dict = field(default_factory=dict)  # (pin, related_pin, timing_type) -> {kind: rows}
     missing: list = field(default_factory=list)     # tables left out, with the reason
+    delay_index: tuple = None                        # (slews in ps, loads in fF) of the delay tables
 
 
 def delay_tables(values_by_point, errors, index_1, index_2, vdd):
@@ -273,10 +274,11 @@ def pin_capacitances(values_by_point, errors, states, vdd):
 
 
 # CONDITION SET
-def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cache_dir=None,
+def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_dir=None,
                  workers=None, retries=1, constraint_index=None, timing_types=None, delay=True):
-    """Delay, slew and pin capacitance (unless delay is False), then the constraint tables on
-    constraint_index by bisection."""
+    """Delay, slew and pin capacitance (unless delay is False) on each cell's own delay_index
+    (full cell name to slews in ps and loads in fF), then the constraint tables on constraint_index
+    by bisection."""
     from .constraint import Bench, characterise_constraints
 
     work_dir = Path(work_dir)
@@ -290,6 +292,9 @@ def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cac
         spec = load_cell(cell)
         netlist = kit.prepare_netlist(spec.name, netlist_dir).resolve()
         setup = Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))
+        if delay and spec.name not in delay_index:
+            raise ValueError(f"{spec.name} has no delay index")
+        index_1, index_2 = delay_index.get(spec.name, (None, None))
         arc_jobs = []
         for arc in spec.arcs if delay else []:
             jobs, _ = delay_jobs(spec, arc, setup, index_1, index_2)
@@ -315,7 +320,8 @@ def characterise(cells, conditions, index_1, index_2, work_dir, netlist_dir, cac
 
     cell_results = []
     for spec, _, arc_jobs, cap_job, states in plans:
-        outcome = CellResult(spec, kit.cell_area_um2(spec.name))
+        index_1, index_2 = delay_index.get(spec.name, (None, None))
+        outcome = CellResult(spec, kit.cell_area_um2(spec.name), delay_index=delay_index.get(spec.name))
         for arc, jobs in arc_jobs:
             values, errors = {}, {}
             for job in jobs:

@@ -216,6 +216,13 @@ def _reference_runs(tasks):
                 reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
 
 
+def reference_deck(table, data_slew_ps, clock_slew_ps, bench):
+    """Filled deck of one point's reference run, alone in its deck. It names the point's models,
+    netlist and placement, so a gate report keys its row on it."""
+    run = _reference_runs([PointBisection(table, data_slew_ps, clock_slew_ps)])[0]
+    return _render(table, bench, "reference", {0: run.point(0)}, "ic", [0])
+
+
 def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, step_fraction=STEP_FRACTION,
                   stream=sys.stderr):
     """Reference, bracket ends, then the steps, each a round of decks over every task still going."""

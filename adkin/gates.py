@@ -7,16 +7,20 @@ from pathlib import Path
 from . import kit
 from .char import load_cell
 from .conditions import condition_set
-from .constraint import (Bench, PointBisection, VerifyTask, bisect_points, constraint_tables, verify_points)
+from .constraint import (Bench, PointBisection, VerifyTask, bisect_points, constraint_tables, reference_deck,
+                         verify_points)
+from .digests import code_digests, deck_sha256, table_sha256
 from .liberty.lookup import bilinear
 from .liberty.model import LibertyError
 from .liberty.parse import parse_file
 from .sim.cache import Cache
+from .sim.ngspice import ngspice_version
 
 UNSEEN_BOUND_PCT = 5.0
 UNSEEN_BOUND_PS = 2.0
+DIGESTS = ("deck_sha256", "measure_sha256", "verify_sha256", "table_sha256")
 COLUMNS = ("cell", "pin", "timing_type", "table", "gate", "data_slew_ps", "clock_slew_ps", "ngspice_ps",
-           "table_ps", "error_ps", "bound_ps", "result", "bracket_ps", "note")
+           "table_ps", "error_ps", "bound_ps", "result", "bracket_ps", "note") + DIGESTS
 
 
 class GateError(RuntimeError):
@@ -86,6 +90,22 @@ def unseen_bound_ps(ngspice_ps):
     return max(UNSEEN_BOUND_PS, UNSEEN_BOUND_PCT / 100 * abs(ngspice_ps))
 
 
+def expected_points(table):
+    """(gate, data slew, clock slew) of every point a full run checks in one table."""
+    return ([("constraint_verification", *point) for point in verification_points(table.index_1, table.index_2)]
+            + [("constraint_unseen_points", *point) for point in unseen_points(table.index_1, table.index_2)])
+
+
+# DIGESTS OF A ROW
+def point_digests(table, stimulus, data_slew_ps, clock_slew_ps, bench, version, code):
+    """What decides a row's number: the point's own reference deck with its models, netlist, OSDI and
+    ngspice version, the pass and verification code, and the table's values."""
+    netlist = bench.netlists[table.cell]
+    deck = reference_deck(stimulus, data_slew_ps, clock_slew_ps, bench)
+    return dict(deck_sha256=deck_sha256(deck, [bench.models, netlist, kit.osdi_file()], version),
+                table_sha256=table_sha256(table.index_1, table.index_2, table.values), **code)
+
+
 # RUN
 def _matching(spec_tables, written):
     for table in spec_tables:
@@ -120,6 +140,8 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
     if Path(work_dir).exists():
         shutil.rmtree(work_dir)
 
+    version = ngspice_version()
+    code = code_digests()
     rows = []
     if "verification" in gates:
         tasks = []
@@ -132,7 +154,8 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
         for table, task in tasks:
             row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, table=table.constraint,
                        gate="constraint_verification", data_slew_ps=task.data_slew_ps,
-                       clock_slew_ps=task.clock_slew_ps, table_ps=task.table_ps, bound_ps=2.0)
+                       clock_slew_ps=task.clock_slew_ps, table_ps=task.table_ps, bound_ps=2.0,
+                       **point_digests(table, task.table, task.data_slew_ps, task.clock_slew_ps, bench, version, code))
             if task.error:
                 row.update(result="FAIL", note=task.error)
             else:
@@ -154,7 +177,8 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
             table_ps = bilinear(table.index_1, table.index_2, table.values, task.data_slew_ps, task.clock_slew_ps)
             row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, table=table.constraint,
                        gate="constraint_unseen_points", data_slew_ps=task.data_slew_ps,
-                       clock_slew_ps=task.clock_slew_ps, table_ps=table_ps)
+                       clock_slew_ps=task.clock_slew_ps, table_ps=table_ps,
+                       **point_digests(table, task.table, task.data_slew_ps, task.clock_slew_ps, bench, version, code))
             if task.error:
                 row.update(result="FAIL", note=task.error)
             else:

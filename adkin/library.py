@@ -35,10 +35,42 @@ def constraint_template(header, index_1, index_2):
     return table_template(f"constraint_template_{len(index_1)}x{len(index_2)}", *axes, index_1, index_2)
 
 
-def delay_index(header):
-    """index_1 (input slew, ps) and index_2 (load, fF) of the shipped delay template."""
-    template = header.group("lu_table_template", DELAY_TEMPLATE)
-    return _index(template, "index_1"), _index(template, "index_2")
+def _table_index(table, templates, name, where):
+    found = table.attributes(name)
+    if found:
+        return _index(table, name)
+    if table.name not in templates:
+        raise LibertyError(f"{where}: {table.title} has no {name} and no lu_table_template ({table.name})")
+    return _index(templates[table.name], name)
+
+
+def cell_delay_index(library, cell_name, where):
+    """index_1 (input slew, ps) and index_2 (load, fF) shared by every delay and slew table of
+    one cell of a shipped library. Grid points only; the values are never read."""
+    cells = library.groups("cell", cell_name)
+    if not cells:
+        raise LibertyError(f"{where} has no cell {cell_name}, so its delay index cannot be taken")
+    templates = {template.name: template for template in library.groups("lu_table_template")}
+    found = set()
+    for pin in cells[0].groups("pin"):
+        for timing in pin.groups("timing"):
+            for kind in DELAY_TABLES:
+                for table_group in timing.groups(kind):
+                    label = f"{where} {cell_name} pin {pin.name}"
+                    found.add((tuple(_table_index(table_group, templates, "index_1", label)),
+                               tuple(_table_index(table_group, templates, "index_2", label))))
+    if len(found) != 1:
+        raise LibertyError(f"{where}: the delay and slew tables of {cell_name} hold "
+                           f"{len(found)} different indices, expected one")
+    index_1, index_2 = found.pop()
+    return list(index_1), list(index_2)
+
+
+def shipped_delay_index(conditions, cells):
+    """Each cell's own delay index, from the same cell in the shipped library of the corner."""
+    path = kit.shipped_liberty(conditions)
+    library = parse_file(path)
+    return {kit.full_name(cell): cell_delay_index(library, kit.full_name(cell), path) for cell in cells}
 
 
 # CELL GROUPS
@@ -82,8 +114,11 @@ def _timing(arc, rows, index_1, index_2):
     return timing
 
 
-def cell_group(result, index_1, index_2, constraint_template_group=None):
+def cell_group(result, constraint_template_group=None):
     spec = result.spec
+    if result.delay_index is None:
+        raise LibertyError(f"{spec.name}: no delay index to write its tables and max_transition on")
+    index_1, index_2 = result.delay_index
     cell = group("cell", spec.name)
     cell.add(simple_attribute("area", result.area_um2))
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -111,7 +146,6 @@ def cell_group(result, index_1, index_2, constraint_template_group=None):
 def build_library(cell_results, header, constraint_index=None):
     """The header read by header_for, with one cell group per result appended. The shipped
     constraint template gives way to one on our constraint grid, or goes when no cell has one."""
-    index_1, index_2 = delay_index(header)
     shipped = header.group("lu_table_template", SHIPPED_CONSTRAINT_TEMPLATE)
     place = header.items.index(shipped)
     own = None
@@ -123,7 +157,7 @@ def build_library(cell_results, header, constraint_index=None):
     else:
         del header.items[place]
     for result in cell_results:
-        header.add(cell_group(result, index_1, index_2, own))
+        header.add(cell_group(result, own))
     return header
 
 

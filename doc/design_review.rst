@@ -5,7 +5,9 @@ Each row is one finding against the plan: the case that fails, how bad it is,
 what the project does about it, and the test, run or pending row that covers
 it. Rows 1 to 15 come from the first review of the plan (design review of the
 ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
-(issue 6, cases from a second review of the plan). Rows S-1 and S-2 were
+(issue 6, cases from a second review of the plan), and rows 2-1, 2-2 and 2-5
+from the same review's second round (design review of the ADKIN plan, second
+round). Rows S-1 and S-2 were
 found while the setup and hold tables were built, and rows L-1 to L-3 while
 the Liberty toolkit was built. A part that is not built
 yet names the pending row that holds it.
@@ -202,12 +204,49 @@ yet names the pending row that holds it.
      - Running the own constraint gates on every committed library in CI
        takes about twice the 60-minute limit at nine corners.
      - medium
-     - The gates exist (``adkin/gates.py``) and ``make test`` runs them in
-       full on the CI sample and on the one committed library, which fits
-       today. The committed reports keyed to digests and the fixed re-run
-       subset come before more corners are committed.
-     - ``make gates`` in ``make test``, timed in ``reports/ci_timing.md``;
-       the reports are ``plan:gates:reports``.
+     - ``make gates`` runs the gates in full where a library is made and
+       writes ``reports/gates/<condition>.csv``. CI runs them in full only on
+       the CI sample; for the committed libraries it checks the report's
+       rows and digests (``make gates-check``) and bisects a fixed re-run
+       list afresh (``make gates-rerun``).
+     - ``tests/test_gate_reports.py``; ``make gates-check`` and
+       ``make gates-rerun`` in ``make test``, timed in
+       ``reports/ci_timing.md``.
+   * - 2-1
+     - Keying every gate row on all of ``adkin/`` made any edit there turn
+       every report stale (16 core-hours to refresh nine condition sets),
+       and the models and OSDI were not in the key.
+     - high
+     - Each row carries the digest of its point's own reference deck (the
+       filled deck with the models, the prepared netlist and the OSDI file
+       by name and content, and the ngspice version), the SHA-256 of
+       ``measure.py`` and ``verify.py``, and that of the table's numbers.
+       Folders are left out of the deck digest so that a clone elsewhere
+       gives the same digest.
+     - ``tests/test_gate_reports.py``: an edit to ``library.py`` leaves the
+       rows fresh, an edit to ``measure.py``, a changed model file or a
+       changed table value makes them stale, the same model file in another
+       folder does not.
+   * - 2-2
+     - A 2×2 CI-sample constraint grid of 5 and 320 ps misses the
+       unseen-point gate by 4 to 5 ps at 160 ps (the kit's tables as a
+       stand-in), so CI would fail on every landing.
+     - high
+     - The CI sample's constraint grid is 5, 20 and 80 ps, which passes
+       the gate between its points and fits the budget; the sample spans
+       less than the full slew range and the README and
+       ``reports/constraints_tt.md`` say so.
+     - ``make gates-sample`` in ``make test`` (unseen points and
+       verification on the freshly made sample).
+   * - 2-5
+     - A 0.5 ps re-run slack is below the final bisection bracket at large
+       slews (about 0.7 ps at 240 ps), so a re-run on another host can fail
+       a correct row.
+     - medium
+     - Each unseen-point row records its final bracket width, and a re-run
+       must agree with its row within that width and still meet the bound.
+     - ``tests/test_gate_reports.py`` (one bracket off passes, two off
+       fail); ``make gates-rerun``.
    * - S-1
      - At 240 ps slews the final bisection bracket (1e-3 of the span) is
        1.6 ps, and both the table entries and a direct bisection sit up to

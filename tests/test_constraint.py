@@ -13,6 +13,8 @@ from adkin.liberty.parse import parse_file
 from adkin.measure import CONSTRAINT_NAMES
 from adkin.sim.ngspice import parse_output
 
+DFFHQNX1_INDEX = ([5, 10, 20, 40, 80, 160, 320], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
+
 CASES = Path(__file__).parent / "cases" / "sim"
 INDEX = [5.0, 40.0, 320.0]
 
@@ -140,7 +142,8 @@ def test_one_failed_point_leaves_the_table_out():
 
 
 def _result_with_constraints(offset=0.0):
-    result = CellResult(load_cell("DFFHQNx1"), 0.2916, capacitance={"CLK": (0.47, 0.47, 0.46)})
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916, capacitance={"CLK": (0.47, 0.47, 0.46)},
+                        delay_index=DFFHQNX1_INDEX)
     for timing_type, base in (("setup_rising", 10.0), ("hold_rising", -5.0)):
         result.constraints[("D", "CLK", timing_type)] = {
             kind: [[base + shift + offset + 3 * i + j for j in range(3)] for i in range(3)]
@@ -169,7 +172,7 @@ def test_constraint_grid_that_does_not_increase_fails():
 
 
 def test_library_without_constraints_drops_the_shipped_template():
-    result = CellResult(load_cell("DFFHQNx1"), 0.2916)
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916, delay_index=DFFHQNX1_INDEX)
     library = build_library([result], header_for(TT, "adkin_case"))
     assert not [group for group in library.groups("lu_table_template") if "constraint" in group.name]
 

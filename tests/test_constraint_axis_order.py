@@ -8,7 +8,9 @@ import pytest
 
 from adkin.char import CellResult, load_cell
 from adkin.conditions import TT
-from adkin.library import build_library, delay_index, header_for, write_library_file
+from adkin.library import build_library, header_for, write_library_file
+
+DFFHQNX1_INDEX = ([5, 10, 20, 40, 80, 160, 320], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
 
 SCRIPT = Path(__file__).parent / "cases" / "liberty" / "constraint_axis_order.tcl"
 
@@ -39,9 +41,9 @@ def _transpose(rows):
 
 def _write_library(path, setup):
     header = header_for(TT, "adkin_axis")
-    index_1, index_2 = delay_index(header)
+    index_1, index_2 = DFFHQNX1_INDEX
     result = CellResult(load_cell("DFFHQNx1"), 0.2916,
-                        capacitance={"CLK": (0.47, 0.47, 0.46), "D": (0.56, 0.56, 0.54)})
+                        capacitance={"CLK": (0.47, 0.47, 0.46), "D": (0.56, 0.56, 0.54)}, delay_index=DFFHQNX1_INDEX)
     result.tables[("QN", "CLK")] = {
         kind: [[base + 10 * i + j for j in range(len(index_2))] for i in range(len(index_1))]
         for kind, base in (("cell_rise", 100), ("rise_transition", 200), ("cell_fall", 300), ("fall_transition", 400))}

@@ -7,11 +7,13 @@ from adkin.gates import (GateError, run_gates, unseen_bound_ps, unseen_points, v
 from adkin.library import build_library, header_for, write_library_file
 from adkin.liberty.parse import parse_file
 
+DFFHQNX1_INDEX = ([5, 10, 20, 40, 80, 160, 320], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
+
 INDEX = [5.0, 20.0, 80.0]
 
 
 def _library(tmp_path):
-    result = CellResult(load_cell("DFFHQNx1"), 0.2916)
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916, delay_index=DFFHQNX1_INDEX)
     result.constraints[("D", "CLK", "hold_rising")] = {
         "rise_constraint": [[-4.0, 1.0, 15.0], [-10.0, -5.0, 8.0], [-28.0, -20.0, -5.5]],
         "fall_constraint": [[10.5, 21.0, 56.0], [4.5, 15.0, 50.5], [-11.5, -1.0, 43.0]]}
@@ -68,7 +70,7 @@ def test_missing_or_garbled_library_fails(tmp_path, capsys):
 
 
 def test_library_without_constraints_fails(tmp_path, capsys):
-    library = build_library([CellResult(load_cell("DFFHQNx1"), 0.2916)], header_for(TT, "adkin_case"))
+    library = build_library([CellResult(load_cell("DFFHQNx1"), 0.2916, delay_index=DFFHQNX1_INDEX)], header_for(TT, "adkin_case"))
     path = write_library_file(library, tmp_path / "bare.lib", "test")
     assert run_gates(path, "tt_0p70v_25c", tmp_path / "report.csv") == 1
     assert "holds no setup or hold table" in capsys.readouterr().out

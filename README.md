@@ -2,7 +2,7 @@
 
 ```
 make char    # characterise DFFHQNx1 at tt_0p70v_25c into build/liberty/ (the embedded default)
-make test    # everything .ci/run runs: pytest, the CI sample afresh, the Liberty round trip, signoff, the own constraint gates
+make test    # everything .ci/run runs: pytest, the CI sample afresh, the Liberty round trip, signoff, the own constraint gates and gate reports
 ```
 
 ADKIN characterises the sequential cells of the ASAP7 7 nm kit (R flavour) with
@@ -40,7 +40,9 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
 | `make library` | DFFHQNx1 and DFFHQNx3 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
-| `make gates` | constraint verification and unseen points on the CI sample and the TT library (`build/gates/*.csv`) |
+| `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on the TT library (`reports/gates/tt_0p70v_25c.csv`, committed) |
+| `make gates-check` | fails on a committed library with constraint tables whose gate report is missing, has a failed row, lacks a row or has a stale one |
+| `make gates-rerun` | bisects the fixed re-run list afresh and fails if a point misses its bound or differs from its report row by more than the row's final bracket width |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
 | `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
 | `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
@@ -107,7 +109,15 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   stores the new value at the tabulated time and misses the window 2 ps closer to the
   clock. The unseen-point gate bisects the middle of the first and last interval of
   each axis, in every pairing, and compares with the table's bilinear value
-  (bound 5 % or 2 ps). Both fail `make test` when missed.
+  (bound 5 % or 2 ps). Both run in full on the CI sample in `make test`. On a
+  committed library they run in full where it is made (`make gates`), and each row of
+  `reports/gates/<condition>.csv` carries the digests that decide its number: its
+  point's reference deck with the models, netlist, OSDI file and ngspice version, the
+  SHA-256 of `measure.py` and `verify.py`, and that of the table's numbers. CI checks
+  every row and digest and bisects a fixed list again: for the first cell of each
+  condition set, the point in the last interval of both axes of each constraint table.
+  A re-run must meet the bound and agree with its row within the row's final bracket
+  width.
 - **Pin capacitance.** The charge from the pin's source over a full swing, including
   the settling after the ramp, divided by vdd, for rise and fall in every level of
   the other inputs; the greatest is written.
