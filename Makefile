@@ -86,6 +86,12 @@ roundtrip-all: venv
 	$(ADKIN) lib roundtrip $(sort $(wildcard $(SHIPPED_NLDM)/*.lib $(SHIPPED_NLDM)/*.lib.gz)) $(OWN_LIBS) \
 	  --workers 4 --report reports/liberty_roundtrip.md --speed $(LARGEST_SHIPPED) --generator "make roundtrip-all"
 
+# RETRY PATH: ONE DELAY ROW WITH .ic AND WITH THE WRITE CYCLE, INTO THE COMMITTED REPORT
+.PHONY: retry-row
+retry-row: venv netlists
+	$(PYTHON) -m adkin.retry_check --cell DFFHQNx1 --condition $(TT) --slew 20 --workers 2 \
+	  --work build/work/retry-row --report reports/retry_path.md --command "make retry-row"
+
 # SIGN-OFF
 signoff-ci: venv netlists
 	signoff run signoff/adkin-ci.toml | tee build/signoff-ci.txt

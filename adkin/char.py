@@ -281,6 +281,7 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
     by bisection."""
     from .constraint import Bench, characterise_constraints
 
+    delay_index = delay_index or {}
     work_dir = Path(work_dir)
     if work_dir.exists():
         shutil.rmtree(work_dir)

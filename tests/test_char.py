@@ -7,7 +7,7 @@ from adkin import kit
 from adkin.char import (DELAY_TABLES, CharError, CellSpec, Setup, delay_jobs, delay_tables, load_cell,
                         pin_cap_job, pin_capacitances, side_states)
 from adkin.conditions import TT, ConditionError
-from adkin.measure import PIN_CAP_NAMES
+from adkin.measure import PIN_CAP_NAMES, pin_capacitance
 from adkin.sim.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -128,3 +128,61 @@ def test_pin_capacitance_deck_on_a_1ff_capacitor(tmp_path):
     assert not problems
     total, rise, fall = capacitance["A"]
     assert rise == pytest.approx(1.0, rel=2e-3) and fall == pytest.approx(1.0, rel=2e-3)
+
+
+def _deck_times(deck):
+    """Times the deck's let lines give, evaluated as ngspice would for the first point."""
+    times = {}
+    for name, expression in re.findall(r"^ *let (\w+) = ([\w .+\-*/]+)$", deck, re.MULTILINE):
+        times[name] = eval(expression, {}, dict(times))
+    return times
+
+
+def _pwl_edges(deck, source, times):
+    """Rising and falling edges (start, end) of the first pwl altered onto source."""
+    body = re.search(rf"alter @{source}\[pwl\] = \[ (.*?) \]", deck).group(1).split()
+    values = [times[token[2:]] if token.startswith("$&") else float(token) for token in body]
+    corners = list(zip(values[::2], values[1::2]))
+    rises = [(t0, t1) for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if v1 > v0]
+    falls = [(t0, t1) for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if v1 < v0]
+    return rises, falls
+
+
+@pytest.mark.parametrize("init", ["ic", "write"])
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_pin_cap_deck_pulses_once_before_the_measured_window(init, pin):
+    spec = load_cell("DFFHQNx1")
+    job, states = pin_cap_job(spec, _setup())
+    index = next(state["index"] for state in states if state["pin"] == pin)
+    deck = job.render(init, [index])
+    times = _deck_times(deck)
+    rises, falls = _pwl_edges(deck, f"v{pin.lower()}", times)
+    window = re.findall(rf"meas tran q_(rise|fall) integ i\(v{pin.lower()}\) from=\$&(\w+) to=\$&(\w+)", deck)
+    assert [edge for edge, _, _ in window] == ["rise", "fall"]
+    rise_from, rise_to = (times[name] for name in window[0][1:])
+    fall_from, fall_to = (times[name] for name in window[1][1:])
+
+    # unmeasured pulse, then the measured one, each edge followed by the same hold
+    (_, first_rise_end), (measured_rise, measured_rise_end) = rises[-2:]
+    (first_fall, first_fall_end), (measured_fall, measured_fall_end) = falls[-2:]
+    assert first_rise_end < first_fall < first_fall_end < rise_from < measured_rise
+    hold = measured_fall - measured_rise_end
+    assert hold > 0
+    for gap in (first_fall - first_rise_end, measured_rise - first_fall_end, fall_to - measured_fall_end):
+        assert gap == pytest.approx(hold, rel=1e-9, abs=0)
+
+    assert rise_to == fall_from and rise_from < measured_rise < measured_rise_end < rise_to
+    assert rise_to < measured_fall < measured_fall_end < fall_to == times["tstop"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("init", ["ic", "write"])
+def test_d_rise_and_fall_capacitance_agree_with_clk_low(tmp_path, init):
+    spec = load_cell("DFFHQNx1")
+    job, states = pin_cap_job(spec, _setup(netlist=Path("build/netlists/DFFHQNx1_ASAP7_75t_R.sp").resolve()))
+    index = next(state["index"] for state in states if state["modes"] == {"CLK": 0, "D": 2})
+    result = run_deck(job.render(init, [index]), tmp_path / init, [index], list(PIN_CAP_NAMES),
+                      osdi=[kit.osdi_file()])
+    assert not result.failed, result.points[index].error
+    rise_ff, fall_ff = pin_capacitance(result.points[index].values, TT.vdd)
+    assert abs(rise_ff - fall_ff) <= 0.005 * fall_ff, (rise_ff, fall_ff)

@@ -1,5 +1,6 @@
 * {{ cell }} input pin capacitance, {{ conditions.name }}, init {{ init }}
-* One transient per point: the side inputs move to their state, then the measured pin rises and falls.
+* One transient per point: the side inputs move to their state, then the measured pin pulses once
+* unmeasured, rises and falls.
 * Capacitance is the charge from the pin's source over each swing divided by vdd.
 
 .param vdd={{ conditions.vdd }}
@@ -31,6 +32,8 @@ save {% for name in inputs %}i(v{{ name|lower }}) {% endfor +%}
 
 let vdd = {{ conditions.vdd }}
 let ramp = {{ slew_ps }}e-12/0.8
+* hold after every edge (the settling charge counted grows by about 0.5 % per doubling)
+let hold = 150e-12
 * a one-entry vector is a scalar that ngspice cannot index, so every list ends in an unused 0
 compose index values {% for p in points %}{{ p.index }} {% endfor %}0
 {% for name in inputs %}
@@ -50,14 +53,25 @@ while k < length(index) - 1
 {% endif %}
   let ts = t0 + 20e-12
   let tse = ts + ramp
-  let tr = tse + 150e-12
+
+  * unmeasured pulse
+  * Stack nodes inside the cell keep settling for nanoseconds after an edge, so the first pulse
+  * from .ic or the write cycle starts from a state that no later pulse sees. Measuring the
+  * second pulse makes the rise and fall charges agree.
+  let tp = tse + hold
+  let tpe = tp + ramp
+  let tq = tpe + hold
+  let tqe = tq + ramp
+
+  * measured pulse
+  let tr = tqe + hold
   let tre = tr + ramp
-  let tf = tre + 150e-12
+  let tf = tre + hold
   let tfe = tf + ramp
-  let tstop = tfe + 150e-12
+  let tstop = tfe + hold
 {% for name in inputs %}
   if mode_{{ name|lower }}[k] eq 2
-    alter @v{{ name|lower }}[pwl] = [ 0 0 {% if init != "ic" and name == clock_pin %}100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 {% endif %}$&tr 0 $&tre $&vdd $&tf $&vdd $&tfe 0 ]
+    alter @v{{ name|lower }}[pwl] = [ 0 0 {% if init != "ic" and name == clock_pin %}100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 {% endif %}$&tp 0 $&tpe $&vdd $&tq $&vdd $&tqe 0 $&tr 0 $&tre $&vdd $&tf $&vdd $&tfe 0 ]
   else
     if mode_{{ name|lower }}[k] eq 1
       alter @v{{ name|lower }}[pwl] = [ 0 0 {% if init != "ic" and name == clock_pin %}100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 {% endif %}$&ts 0 $&tse $&vdd ]

@@ -45,6 +45,7 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | `make gates-rerun` | bisects the fixed re-run list afresh and fails if a point misses its bound or differs from its report row by more than the row's final bracket width |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
 | `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
+| `make retry-row` | one delay row of DFFHQNx1 with `.ic` and with the write cycle of the retry, compared in `reports/retry_path.md` |
 | `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
 | `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
 | `make signoff` | both signoff configurations, whole |
@@ -118,9 +119,11 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   condition set, the point in the last interval of both axes of each constraint table.
   A re-run must meet the bound and agree with its row within the row's final bracket
   width.
-- **Pin capacitance.** The charge from the pin's source over a full swing, including
-  the settling after the ramp, divided by vdd, for rise and fall in every level of
-  the other inputs; the greatest is written.
+- **Pin capacitance.** The charge from the pin's source over a full swing and the
+  150 ps hold after it, divided by vdd, for rise and fall in every level of the other
+  inputs; the greatest is written. The measured pulse is the second one, because the
+  first pulse after `.ic` or the write cycle also recharges stack nodes that no later
+  pulse sees (`reports/pin_capacitance.md`).
 - **Runs.** One deck per run folder and one thread per ngspice run; workers are
   min(cores, free memory / measured peak). Every point prints its index, its status
   and each measurement; a point with a missing or short status or a missing,
