@@ -8,8 +8,9 @@ ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
 (issue 6, cases from a second review of the plan), and rows 2-1, 2-2 and 2-5
 from the same review's second round (design review of the ADKIN plan, second
 round). Rows S-1 and S-2 were
-found while the setup and hold tables were built, and rows L-1 to L-3 while
-the Liberty toolkit was built. A part that is not built
+found while the setup and hold tables were built, rows L-1 to L-3 while
+the Liberty toolkit was built, and rows K-1 and K-2 came from the review of
+step 1 (issue 8, repairs from the review of step 1). A part that is not built
 yet names the pending row that holds it.
 
 .. list-table::
@@ -307,3 +308,30 @@ yet names the pending row that holds it.
      - None. The parser is lark's LALR in pure Python and the time is in its
        lexer and parser loop; the files we write are under 0.1 MB.
      - ``make roundtrip-all``; CI time in ``reports/ci_timing.md``.
+   * - K-1
+     - The kit test compared the summed capacitance in farads with
+       ``pytest.approx(rel=1e-12)``, whose default absolute tolerance of
+       1e-12 is about 400 times the kit's 2.46e-15 F. With every capacitor
+       line of the ``PM_`` sub-circuits dropped (138 of 400 for DFFHQNx1)
+       pytest and both signoff runs passed while the delays fell by 3.8 to
+       16.9 %.
+     - high
+     - The sums are compared in ohm and fF with ``abs=0``, and the counts of
+       R and C lines must match. Every other test was read for the same slip;
+       one more was found (a pulse gap in seconds in ``tests/test_char.py``)
+       and mended.
+     - ``tests/test_kit.py``; fault ``kit_netlist_capacitors_dropped`` in
+       ``signoff/adkin-ci.toml`` (patch
+       ``tests/faults/kit_netlist_capacitors_dropped.patch``).
+   * - K-2
+     - The first D edge after ``.ic`` or the write cycle also recharges the
+       stack nodes of the master's clocked inverter, so D rise capacitance
+       came out 2.9 % above fall (0.5607 against 0.5447 fF) and 2.4 % apart
+       between the two initial-state methods.
+     - medium
+     - The pin capacitance deck pulses the measured pin once unmeasured and
+       measures the second pulse; rise and fall now agree within 0.03 % in
+       both methods.
+     - ``tests/test_char.py`` (the rendered pulse sequence, and D rise
+       against fall with CLK low in ngspice); ``reports/pin_capacitance.md``.
+

@@ -1,5 +1,8 @@
 * DLLx2_ASAP7_75t_R, D against the closing CLK rise, TT 0.70 V 25 C
-* Run from a folder whose .spiceinit loads bsimcmg.osdi: ngspice -b dllx2_d_clk.sp
+* Run from the project's root after make netlists: ngspice -b tests/cases/review2/dllx2_d_clk.sp
+* ngspice must load the BSIM-CMG model before it reads the deck, so a .spiceinit in the root
+* or in $HOME needs the line osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi (and set num_threads=1).
+* Both paths are under /opt/pdk, the default PDK_ROOT, and change with it.
 
 .param vdd=0.7
 .param clk_slew=20p
@@ -9,7 +12,7 @@
 .option klu
 
 .include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
-.include "/work/main/build/netlists/DLLx2_ASAP7_75t_R.sp"
+.include "build/netlists/DLLx2_ASAP7_75t_R.sp"
 
 * SUPPLIES AND STIMULUS
 * CLK starts low, so the latch is transparent and the operating point follows D.

@@ -1,5 +1,8 @@
 * ICGx1_ASAP7_75t_R, ENA falling around the CLK rising edge, TT 0.70 V 25 C
-* Run from a folder whose .spiceinit loads bsimcmg.osdi: ngspice -b icgx1_ena_fall.sp
+* Run from the project's root after make netlists: ngspice -b tests/cases/review2/icgx1_ena_fall.sp
+* ngspice must load the BSIM-CMG model before it reads the deck, so a .spiceinit in the root
+* or in $HOME needs the line osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi (and set num_threads=1).
+* Both paths are under /opt/pdk, the default PDK_ROOT, and change with it.
 
 .param vdd=0.7
 .param clk_slew=20p
@@ -10,7 +13,7 @@
 .option klu
 
 .include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
-.include "/work/main/build/netlists/ICGx1_ASAP7_75t_R.sp"
+.include "build/netlists/ICGx1_ASAP7_75t_R.sp"
 
 * SUPPLIES AND STIMULUS
 vvdd VDD 0 {vdd}
