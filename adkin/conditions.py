@@ -7,7 +7,7 @@ KITS = {"asap7": ("tt", "ff", "ss")}
 VDD_RANGE_V = (0.55, 0.85)
 TEMP_RANGE_C = (-40.0, 125.0)
 SLEW_RANGE_PS = (5.0, 320.0)        # shipped index_1, also max_transition
-LOAD_RANGE_FF = (0.72, 46.08)       # shipped index_2
+LOAD_RANGE_FF = (0.72, 92.16)       # shipped index_2 of the x1 and the x3 cells together
 
 DEFAULT_SLEW_PS = 20.0
 STATED_LOAD_FF = 1.44               # the index's second load, used where a table has no load axis

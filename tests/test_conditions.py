@@ -39,7 +39,7 @@ def test_just_past_each_range_fails(vdd, temp):
 
 
 @pytest.mark.parametrize("field, value", [("clock_slew_ps", 320.01), ("clock_slew_ps", 4.99),
-                                          ("data_slew_ps", 320.01), ("load_ff", 46.09), ("load_ff", 0.71)])
+                                          ("data_slew_ps", 320.01), ("load_ff", 92.17), ("load_ff", 0.71)])
 def test_point_just_past_the_index_fails(field, value):
     with pytest.raises(ConditionError, match="outside"):
         Condition(condition_set("tt_0p70v_25c"), **{field: value})
@@ -47,7 +47,7 @@ def test_point_just_past_the_index_fails(field, value):
 
 def test_point_at_the_index_ends_is_accepted():
     tt = condition_set("tt_0p70v_25c")
-    Condition(tt, clock_slew_ps=320, data_slew_ps=5, load_ff=46.08)
+    Condition(tt, clock_slew_ps=320, data_slew_ps=5, load_ff=92.16)
     Condition(tt, clock_slew_ps=5, data_slew_ps=320, load_ff=0.72)
 
 
