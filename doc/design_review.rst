@@ -9,7 +9,7 @@ ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
 from the same review's second round (design review of the ADKIN plan, second
 round). Rows S-1 and S-2 were
 found while the setup and hold tables were built, rows L-1 to L-3 while
-the Liberty toolkit was built, and rows K-1 and K-2 came from the review of
+the Liberty toolkit was built, and rows K-1 to K-3 came from the review of
 step 1 (issue 8, repairs from the review of step 1). A part that is not built
 yet names the pending row that holds it.
 
@@ -334,4 +334,16 @@ yet names the pending row that holds it.
        both methods.
      - ``tests/test_char.py`` (the rendered pulse sequence, and D rise
        against fall with CLK low in ngspice); ``reports/pin_capacitance.md``.
+   * - K-3
+     - DFFHQNx3 was tabulated on DFFHQNx1's loads (0.72 to 46.08 fF), while
+       the kit's DFFHQNx3 uses 1.44 to 92.16 fF, so a path with 60 fF on an
+       x3 output was extrapolated and signoff's reference compared only 42
+       of its 49 entries.
+     - medium
+     - Each cell's delay and slew tables take the index of the same cell in
+       the shipped library (grid points only); a cell missing there is an
+       error naming the file. The TT library was made again; the kit median
+       is 3.93 % of 392 entries.
+     - ``tests/test_library.py``; ``make signoff-lib``
+       (``reports/ci_timing.md``).
 

@@ -138,10 +138,11 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   decks drive straight ramps and signoff would otherwise drive the shipped
   waveform.
 - Signoff compares pin capacitance only roughly. Its charge-over-swing range for
-  D is lower than ours (0.469 to 0.513 fF against 0.561 fF in run
-  `signoff run signoff/adkin.toml`, 2026-12-19); ours includes the charge
-  delivered while the internal nodes settle after the ramp. The method is checked
-  against a plain 1 fF capacitor in `tests/test_char.py`.
+  D of DFFHQNx1 is lower than ours (0.469 to 0.513 fF against 0.545 fF in run
+  `make signoff-lib`, 2026-12-20, on the TT library made with each cell's own
+  index); ours includes the charge delivered in the 150 ps hold while the stack
+  nodes settle after the ramp. The method is checked against a plain 1 fF
+  capacitor in `tests/test_char.py`.
 - Of the client's libraries, the package imports numpy, jinja2 and lark, and the
   tests pytest; scipy, pandas, scikit-learn and matplotlib join when the scaling
   and report code that uses them is written.

@@ -67,6 +67,7 @@ measurements.
 | run | figure |
 |---|---|
 | `signoff run signoff/adkin.toml` | kit median error at tt_0p70v_25c, plain: 3.94 % of 364 entries (bound 25 %) |
+| `make signoff-lib` on the TT library made again with each cell's own index (2026-12-20) | kit median error at tt_0p70v_25c, plain: 3.93 % of 392 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); 28 of 28 `arcs` items passed |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | kit median error of the sample: 3.92 % |
 | both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | fault 4 caught by `arcs` CLK to QN fall delay: table 138.6 ps, ngspice 163.9 ps at 10 ps slew and 23.04 fF |

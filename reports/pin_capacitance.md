@@ -136,9 +136,9 @@ When the TT library is made again with the mended deck, we expect these values
 | DFFHQNx3 | D | 0.544904 | 0.544777 | 0.544904 |
 | DFFHQNx3 | CLK | 0.469731 | 0.469724 | 0.469731 |
 
-D drops from 0.5607 to 0.5447 fF on DFFHQNx1. The committed libraries were not
-made again here. The README's note that our D figure is 0.561 fF will need the
-new value.
+D drops from 0.5607 to 0.5447 fF on DFFHQNx1. The committed TT library and the
+CI sample were then made again with the mended deck (`make library` and
+`make sample-commit`, 2026-12-20), and they carry exactly these figures.
 
 ## Tests
 
