@@ -9,7 +9,7 @@ ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
 from the same review's second round (design review of the ADKIN plan, second
 round). Rows S-1 and S-2 were
 found while the setup and hold tables were built, rows L-1 to L-3 while
-the Liberty toolkit was built, and rows K-1 to K-3 came from the review of
+the Liberty toolkit was built, and rows K-1 to K-4 came from the review of
 step 1 (issue 8, repairs from the review of step 1). A part that is not built
 yet names the pending row that holds it.
 
@@ -346,4 +346,16 @@ yet names the pending row that holds it.
        is 3.93 % of 392 entries.
      - ``tests/test_library.py``; ``make signoff-lib``
        (``reports/ci_timing.md``).
+   * - K-4
+     - With ngspice's default Sparse solver the operating point of DFFHQNx1
+       under the delay deck's ``.ic`` finds no solution at exactly 25 C and
+       converges at 25.001 C. The retry method (``uic``) solves no operating
+       point, and its one delay row agrees with ``.ic`` within 0.043 ps, but
+       it had never made a table before.
+     - medium
+     - Every deck selects KLU, under which the operating point converges at
+       25 C; a test fails a deck template without ``.option klu``.
+     - ``tests/test_deck_stimulus.py``; ``make retry-row``
+       (``reports/retry_path.md``, with the solver probe deck
+       ``tests/cases/retry/dffhqnx1_op_solver.sp``).
 

@@ -179,7 +179,8 @@ def test_pin_cap_deck_pulses_once_before_the_measured_window(init, pin):
 @pytest.mark.parametrize("init", ["ic", "write"])
 def test_d_rise_and_fall_capacitance_agree_with_clk_low(tmp_path, init):
     spec = load_cell("DFFHQNx1")
-    job, states = pin_cap_job(spec, _setup(netlist=Path("build/netlists/DFFHQNx1_ASAP7_75t_R.sp").resolve()))
+    netlist = kit.prepare_netlist("DFFHQNx1", tmp_path / "netlists").resolve()
+    job, states = pin_cap_job(spec, _setup(netlist=netlist))
     index = next(state["index"] for state in states if state["modes"] == {"CLK": 0, "D": 2})
     result = run_deck(job.render(init, [index]), tmp_path / init, [index], list(PIN_CAP_NAMES),
                       osdi=[kit.osdi_file()])

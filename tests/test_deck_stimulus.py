@@ -156,3 +156,13 @@ def test_unread_meas_line_fails():
                            "meas tran v_before_rise avg v(qn) from=$&tc2 to=$&tc2e")
     with pytest.raises(AssertionError, match="meas line not read"):
         _run_control(deck, lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
+
+
+# SOLVER
+@pytest.mark.parametrize("template", sorted(Path(__file__).parent.parent.glob("adkin/decks/*.sp.j2")),
+                         ids=lambda path: path.name)
+def test_every_deck_uses_klu(template):
+    """With ngspice's default Sparse solver the DFFHQNx1 operating point under .ic gives NaN at
+    exactly 25 C (reports/retry_path.md), so no deck may drop KLU."""
+    lines = [line.strip().lower() for line in template.read_text().splitlines()]
+    assert ".option klu" in lines, f"{template.name} has no '.option klu' line"
