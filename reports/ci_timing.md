@@ -19,6 +19,7 @@ in any of these runs.
 | `.ci/run` on a clean clone of commit 98663f9, empty HOME, `taskset -c 0,1` | 2 | 7 min 26 s |
 | `.ci/run` on a clean clone of commit 48b1552, empty HOME, `taskset -c 0,1` | 2 | 8 min 48 s |
 | `.ci/run` on a clean clone of commit 8eec7a8 (Liberty toolkit), empty HOME, `taskset -c 0,1` | 2 | 10 min 33 s |
+| `.ci/run` on a clean clone of commit 165863a (gate reports, own index), empty HOME, `taskset -c 0,1` | 2 | 8 min 43 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
@@ -43,6 +44,15 @@ shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped
 file (22.2 MB of text) and our three libraries on 2 workers. It took 49 s, from the
 modification times of its neighbours' outputs, and the largest file alone spent
 17.3 s in the parser there. pytest took 16 s for 423 tests.
+
+The run of 165863a no longer runs the gates in full on the TT library. From the
+modification times of its outputs: venv and pytest (485 tests) about 45 s, the CI
+sample 3 min 20 s, `make roundtrip` 51 s, `signoff run signoff/adkin-ci.toml` 1 min
+44 s (96 s of it the three faults), `signoff run signoff/adkin.toml` 11 s,
+`make gates-sample` 1 min 29 s, `make gates-check` 1 s and `make gates-rerun` 30 s
+for its 4 points and 52 transients. `make gates-lib`, now run only where the library
+is made, took 2 min 44 s on 2 cores (`taskset -c 0,1`, with other runs on the
+remaining cores) for the 56 rows of `reports/gates/tt_0p70v_25c.csv`.
 
 ## Transients
 
