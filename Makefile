@@ -23,7 +23,7 @@ ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_22
 OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
 
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
-	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all
+	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all map
 
 venv: $(VENV)/.installed
 
@@ -91,6 +91,10 @@ roundtrip-all: venv
 retry-row: venv netlists
 	$(PYTHON) -m adkin.retry_check --cell DFFHQNx1 --condition $(TT) --slew 20 --workers 2 \
 	  --work build/work/retry-row --report reports/retry_path.md --command "make retry-row"
+
+# MAPPING GATE: flop_to_port.v WITH EVERY WRITTEN LIBRARY (not in make test, see signoff/pending)
+map: venv
+	$(ADKIN) map $(OWN_LIBS) $(SAMPLE_LIB)
 
 # SIGN-OFF
 signoff-ci: venv netlists

@@ -68,6 +68,11 @@ def cmd_corners(args, argv):
     return check_corner_coverage(Path(args.root))
 
 
+def cmd_map(args, argv):
+    from .paths.mapping import check_libraries
+    return check_libraries(args.libraries)
+
+
 # LIBERTY EDITS
 
 def cmd_lib(args, argv):
@@ -206,6 +211,11 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="fail if a committed library is under no judged corner")
     corners.add_argument("--root", default=".")
     corners.set_defaults(run=cmd_corners)
+
+    mapping = commands.add_parser("map", help="map paths/flop_to_port.v in Yosys with each library; fail on a "
+                                              "cell left unmapped or a warning")
+    mapping.add_argument("libraries", nargs="+")
+    mapping.set_defaults(run=cmd_map)
 
     lib = commands.add_parser("lib", help="subset, merge, split and edit Liberty files (.lib or .lib.gz)")
     edits = lib.add_subparsers(dest="edit_command", required=True)

@@ -9,13 +9,27 @@ from pathlib import Path
 
 from . import decks, kit
 from .conditions import DEFAULT_SLEW_PS, STATED_LOAD_FF, ConditionSet
-from .measure import DELAY_SLEW_NAMES, PIN_CAP_NAMES, MeasureError, clock_to_q, greatest, pin_capacitance
+from .measure import (COMB_DELAY_NAMES, DELAY_SLEW_NAMES, PIN_CAP_NAMES, MeasureError, clock_to_q, greatest,
+                      input_to_output, pin_capacitance)
 from .sim.cache import Cache
 from .sim.pool import DeckJob, run_jobs
 
 CELL_DIR = Path(__file__).parent / "cells"
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# DELAY DECKS
+# An arc's deck key picks the template, the names it reports and the measurement that reads them.
+DELAY_DECKS = {
+    "delay_slew": (DELAY_SLEW_NAMES, lambda arc: clock_to_q),
+    "comb_delay": (COMB_DELAY_NAMES, lambda arc: partial(input_to_output, timing_sense=arc["timing_sense"])),
+}
+
+
+def arc_measure(arc):
+    """Both output edges of one point, read as the arc's deck reports them."""
+    _, measure = DELAY_DECKS[arc["deck"]]
+    return measure(arc)
 
 
 class CharError(RuntimeError):
@@ -33,6 +47,7 @@ class CellSpec:
     storage: dict = field(default_factory=dict)
     constraints: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
+    library: str = "SEQ"                            # shipped library family that holds the cell
 
     @property
     def inputs(self):
@@ -138,12 +153,49 @@ def load_cell(cell, cell_dir=CELL_DIR):
     try:
         spec = CellSpec(name=data["name"], kind=data["kind"], pins=data["pins"], arcs=data["arcs"],
                         ff=data.get("ff", {}), storage=data.get("storage", {}),
-                        constraints=data.get("constraints", []), window=data.get("window", {}))
+                        constraints=data.get("constraints", []), window=data.get("window", {}),
+                        library=data.get("library", "SEQ"))
     except KeyError as missing:
         raise CharError(f"{path}: missing {missing}") from None
     if spec.name != kit.full_name(cell):
         raise CharError(f"{path} describes {spec.name}, not {kit.full_name(cell)}")
+    if spec.library not in kit.SHIPPED_FAMILIES:
+        raise CharError(f"{path}: library {spec.library!r} is no shipped family "
+                        f"(known: {', '.join(kit.SHIPPED_FAMILIES)})")
+
+    # a combinational cell keeps no state
+    if spec.kind == "combinational":
+        for part in ("ff", "storage", "constraints"):
+            if part in data:
+                raise CharError(f"{path}: a combinational cell has no {part}")
+        for arc in spec.arcs:
+            if "initial" in arc:
+                raise CharError(f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')} of a combinational "
+                                f"cell has no initial state")
+            arc["initial"] = {}
+
+    for arc in spec.arcs:
+        arc.setdefault("ties", {})
+        if arc.get("deck") not in DELAY_DECKS:
+            raise CharError(f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')} has deck "
+                            f"{arc.get('deck')!r}, known: {', '.join(DELAY_DECKS)}")
+        unknown = set(arc["ties"]) - set(spec.inputs)
+        if unknown:
+            raise CharError(f"{path}: arc {arc['related_pin']}->{arc['pin']} ties {', '.join(sorted(unknown))}, "
+                            f"which are not inputs")
+        for pin, level in arc["ties"].items():
+            if level not in (0, 1) or isinstance(level, bool):
+                raise CharError(f"{path}: arc {arc['related_pin']}->{arc['pin']} ties {pin} to {level!r}, "
+                                f"not 0 or 1")
     return spec
+
+
+def shipped_family(cell, cell_dir=CELL_DIR):
+    """The shipped library family of a cell: its description's, or SEQ for a cell without one."""
+    short = kit.full_name(cell).removesuffix(kit.CELL_SUFFIX)
+    if not (Path(cell_dir) / f"{short}.toml").is_file():
+        return "SEQ"
+    return load_cell(cell, cell_dir).library
 
 
 # DECK JOBS
@@ -157,12 +209,14 @@ class Setup:
 
 def _render_delay(spec, arc, setup, grid_points, init, points):
     chosen = [grid_points[index] for index in points]
+    vdd = setup.conditions.vdd
+    names, _ = DELAY_DECKS[arc["deck"]]
     return decks.render(
-        "delay_slew", cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
-        data_pin=arc["data_pin"], conditions=setup.conditions, data_slew_ps=DEFAULT_SLEW_PS,
-        window=spec.window, models=setup.models, netlist=setup.netlist, ties={}, ports=setup.ports,
-        init=init, ic=spec.ic_levels(setup.conditions.vdd, arc["initial"]), points=chosen,
-        names=DELAY_SLEW_NAMES)
+        arc["deck"], cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
+        data_pin=arc.get("data_pin"), timing_sense=arc["timing_sense"], conditions=setup.conditions,
+        data_slew_ps=DEFAULT_SLEW_PS, window=spec.window, models=setup.models, netlist=setup.netlist,
+        ties={pin: vdd if level else 0 for pin, level in arc["ties"].items()}, ports=setup.ports,
+        init=init, ic=spec.ic_levels(vdd, arc["initial"]), points=chosen, names=names)
 
 
 def delay_jobs(spec, arc, setup, index_1, index_2):
@@ -173,13 +227,14 @@ def delay_jobs(spec, arc, setup, index_1, index_2):
             point = setup.conditions.at(clock_slew_ps=slew_ps, load_ff=load_ff)
             index = i * len(index_2) + j
             grid_points[index] = dict(index=index, clock_slew_ps=point.clock_slew_ps, load_ff=point.load_ff)
+    names, _ = DELAY_DECKS[arc["deck"]]
     jobs = []
     for i in range(len(index_1)):
         points = [i * len(index_2) + j for j in range(len(index_2))]
         jobs.append(DeckJob(
-            name=f"{spec.name}.{setup.conditions.name}.delay_slew.{arc['related_pin']}_{arc['pin']}.s{i}",
+            name=f"{spec.name}.{setup.conditions.name}.{arc['deck']}.{arc['related_pin']}_{arc['pin']}.s{i}",
             render=partial(_render_delay, spec, arc, setup, grid_points),
-            points=points, names=list(DELAY_SLEW_NAMES),
+            points=points, names=list(names),
             includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()]))
     return jobs, grid_points
 
@@ -226,8 +281,9 @@ class CellResult:
     delay_index: tuple = None                        # (slews in ps, loads in fF) of the delay tables
 
 
-def delay_tables(values_by_point, errors, index_1, index_2, vdd):
-    """Four tables of one arc; a table with any failed point is not written."""
+def delay_tables(values_by_point, errors, index_1, index_2, vdd, measure=clock_to_q):
+    """Four tables of one arc; a table with any failed point is not written. measure reads both
+    output edges of one point, as arc_measure gives it for the arc's deck."""
     rows = {kind: [[None] * len(index_2) for _ in index_1] for kind in DELAY_TABLES}
     problems = dict(errors)
     for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
@@ -239,7 +295,7 @@ def delay_tables(values_by_point, errors, index_1, index_2, vdd):
             for name, wanted in (("point_slew_ps", index_1[i]), ("point_load_ff", index_2[j])):
                 if abs(values[name] - wanted) > 1e-6 * wanted:
                     raise MeasureError(f"deck ran {name} {values[name]:g}, the grid asks {wanted:g}")
-            edges = clock_to_q(values, vdd)
+            edges = measure(values, vdd)
         except (MeasureError, KeyError) as error:
             problems[index] = f"point {index}: {error}"
             continue
@@ -328,7 +384,7 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
             for job in jobs:
                 values.update(results[job.name].values)
                 errors.update(results[job.name].errors)
-            rows, problems = delay_tables(values, errors, index_1, index_2, conditions.vdd)
+            rows, problems = delay_tables(values, errors, index_1, index_2, conditions.vdd, arc_measure(arc))
             key = (arc["pin"], arc["related_pin"])
             if problems:
                 for kind in DELAY_TABLES:

@@ -4,7 +4,7 @@ from functools import partial
 from pathlib import Path
 
 from . import decks, kit, verify
-from .char import CharError
+from .char import CharError, logic_level
 from .conditions import STATED_LOAD_FF
 from .measure import (CONSTRAINT_NAMES, HOLD_TYPES, REFERENCE_NAMES, SETUP_TYPES, STEP_FRACTION, Bisection,
                       MeasureError, bracket, check_placement, judge_bracket, reference_run, window_pass)
@@ -30,10 +30,17 @@ class ConstraintTable:
     output_start: int
     output_new: int
     data_store: int             # level of the pin that stores output_start, for the write cycle
+    when: str = None            # Liberty when of the table, true under ties
+    ties: tuple = ()            # (pin, level) of the side pins held for the when
 
     @property
     def name(self):
-        return f"{self.spec.name}.{self.pin}.{self.timing_type}.{self.constraint}"
+        state = "".join(f".{pin}{level}" for pin, level in self.ties)
+        return f"{self.spec.name}.{self.pin}.{self.timing_type}.{self.constraint}{state}"
+
+    def levels(self, level):
+        """Pin levels with the constrained pin at level and the side pins at their ties."""
+        return {**dict(self.ties), self.pin: level}
 
     def rails(self, vdd):
         return self.output_start * vdd, self.output_new * vdd
@@ -47,9 +54,24 @@ class ConstraintTable:
         return "rise" if self.output_new else "fall"
 
 
+def _ties(spec, entry):
+    """Side pin levels of a when state; the when must hold under them."""
+    ties = entry.get("ties", {})
+    when = entry.get("when")
+    if bool(ties) != bool(when):
+        raise CharError(f"{spec.name} {entry['pin']}: a when needs its ties and ties need their when")
+    for pin, level in ties.items():
+        if pin not in spec.inputs or pin == entry["pin"] or level not in (0, 1):
+            raise CharError(f"{spec.name} {entry['pin']}: tie {pin} = {level!r} is not a side input at 0 or 1")
+    if when and not logic_level(when, ties):
+        raise CharError(f"{spec.name} {entry['pin']}: when {when} is false under ties {ties}")
+    return tuple(sorted(ties.items()))
+
+
 def constraint_tables(spec, timing_types=None):
     tables = []
     for entry in spec.constraints:
+        ties = _ties(spec, entry)
         for timing_type in entry["timing_types"]:
             if timing_types is not None and timing_type not in timing_types:
                 continue
@@ -58,17 +80,21 @@ def constraint_tables(spec, timing_types=None):
             for constraint in CONSTRAINT_KINDS:
                 first = 0 if constraint == "rise_constraint" else 1
                 second = 1 - first
+                levels = dict(ties)
                 if timing_type in SETUP_TYPES:
-                    start = spec.next_state({entry["pin"]: first})
-                    new = spec.next_state({entry["pin"]: second})
+                    start = spec.next_state({**levels, entry["pin"]: first})
+                    new = spec.next_state({**levels, entry["pin"]: second})
                 else:
-                    new = spec.next_state({entry["pin"]: first})
-                    start = spec.next_state({entry["pin"]: second})
+                    new = spec.next_state({**levels, entry["pin"]: first})
+                    start = spec.next_state({**levels, entry["pin"]: second})
                 if start == new:
-                    raise CharError(f"{spec.name} {timing_type} {constraint}: the output does not change")
-                store = first if spec.next_state({entry["pin"]: first}) == start else second
+                    raise CharError(f"{spec.name} {entry['pin']} {timing_type} {constraint}"
+                                    f"{' when ' + entry['when'] if entry.get('when') else ''}: "
+                                    f"the output does not change")
+                store = first if spec.next_state({**levels, entry["pin"]: first}) == start else second
                 tables.append(ConstraintTable(spec, entry["pin"], entry["related_pin"], entry["output"],
-                                              timing_type, constraint, first, second, start, new, store))
+                                              timing_type, constraint, first, second, start, new, store,
+                                              entry.get("when"), ties))
     return tables
 
 
@@ -132,12 +158,14 @@ class Bench:
 def _render(table, bench, purpose, points, init, indices):
     spec = table.spec
     netlist = bench.netlists[spec.name]
-    levels = {table.pin: table.data_first, table.output: table.output_start}
+    levels = {**table.levels(table.data_first), table.output: table.output_start}
+    vdd = bench.conditions.vdd
     return decks.render(
         "constraint", cell=spec.name, pin=table.pin, related_pin=table.related_pin, output=table.output,
         timing_type=table.timing_type, constraint=table.constraint, conditions=bench.conditions,
         purpose=purpose, init=init, models=bench.models, netlist=netlist,
-        ports=kit.subckt_ports(netlist.read_text(), spec.name), ties={}, load_ff=STATED_LOAD_FF,
+        ports=kit.subckt_ports(netlist.read_text(), spec.name),
+        ties={pin: vdd if level else 0 for pin, level in table.ties}, load_ff=STATED_LOAD_FF,
         ic=spec.ic_levels(bench.conditions.vdd, levels), data_first=table.data_first,
         data_second=table.data_second, data_store=table.data_store,
         output_start="vdd" if table.output_start else "0",
@@ -357,11 +385,12 @@ def constraint_rows(tasks, index_1, index_2):
     for table, points in by_table.items():
         failed = [task.error for task in points if task.error]
         if failed:
-            missing.append(f"{table.spec.name} {table.pin} {table.timing_type} {table.constraint}: "
+            state = f" when {table.when}" if table.when else ""
+            missing.append(f"{table.spec.name} {table.pin} {table.timing_type} {table.constraint}{state}: "
                            f"{len(failed)} failed points, first {failed[0]}")
             continue
         values = {(task.data_slew_ps, task.clock_slew_ps): task.value_ps for task in points}
-        key = (table.pin, table.related_pin, table.timing_type)
+        key = (table.pin, table.related_pin, table.timing_type, table.when)
         rows.setdefault(table.spec.name, {}).setdefault(key, {})[table.constraint] = [
             [values[(data_slew, clock_slew)] for clock_slew in index_2] for data_slew in index_1]
     return rows, missing

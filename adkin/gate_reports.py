@@ -9,8 +9,8 @@ from .char import load_cell
 from .conditions import condition_set
 from .constraint import Bench, PointBisection, bisect_points, constraint_tables
 from .digests import code_digests
-from .gates import (COLUMNS, DIGESTS, GateError, _matching, expected_points, point_digests, unseen_bound_ps,
-                    written_tables)
+from .gates import (COLUMNS, DIGESTS, GateError, _matching, derived_problems, expected_points, is_derived,
+                    point_digests, unseen_bound_ps, written_tables)
 from .liberty.lookup import bilinear
 from .liberty.model import LibertyError
 from .liberty.parse import parse_file
@@ -35,8 +35,9 @@ def report_path(root, condition):
     return Path(root, "reports", "gates", f"{condition}.csv")
 
 
-def _key(cell, pin, timing_type, table, gate, data_slew_ps, clock_slew_ps):
-    return (cell, pin, timing_type, table, gate, round(float(data_slew_ps), 3), round(float(clock_slew_ps), 3))
+def _key(cell, pin, timing_type, when, table, gate, data_slew_ps, clock_slew_ps):
+    return (cell, pin, timing_type, when or "", table, gate, round(float(data_slew_ps), 3),
+            round(float(clock_slew_ps), 3))
 
 
 @dataclass
@@ -46,7 +47,7 @@ class ReportRow:
     @property
     def key(self):
         f = self.fields
-        return _key(f["cell"], f["pin"], f["timing_type"], f["table"], f["gate"], f["data_slew_ps"],
+        return _key(f["cell"], f["pin"], f["timing_type"], f["when"], f["table"], f["gate"], f["data_slew_ps"],
                     f["clock_slew_ps"])
 
     def number(self, name):
@@ -58,7 +59,8 @@ class ReportRow:
     @property
     def where(self):
         f = self.fields
-        return (f"{f['cell']} {f['pin']} {f['timing_type']} {f['table']} {f['gate']} "
+        state = f" when {f['when']}" if f["when"] else ""
+        return (f"{f['cell']} {f['pin']} {f['timing_type']}{state} {f['table']} {f['gate']} "
                 f"at {f['data_slew_ps']}, {f['clock_slew_ps']} ps")
 
 
@@ -110,11 +112,15 @@ def check_condition(condition, libraries, report, netlist_dir="build/netlists"):
 
     _, specs, bench = _bench(condition, sorted({table.cell for table in tables}), netlist_dir)
     version, code = ngspice_version(), code_digests()
-    problems, expected = [], set()
+    problems, expected = derived_problems(tables, specs), set()
     for table in tables:
-        stimulus = _matching(constraint_tables(specs[table.cell]), table)
+        spec_tables = constraint_tables(specs[table.cell])
+        if is_derived(spec_tables, table):
+            continue
+        stimulus = _matching(spec_tables, table)
         for gate, data_slew, clock_slew in expected_points(table):
-            key = _key(table.cell, table.pin, table.timing_type, table.constraint, gate, data_slew, clock_slew)
+            key = _key(table.cell, table.pin, table.timing_type, table.when, table.constraint, gate, data_slew,
+                       clock_slew)
             expected.add(key)
             row = rows.get(key)
             if row is None:
@@ -153,14 +159,15 @@ def check_reports(root=".", netlist_dir="build/netlists", stream=None):
 
 # FIXED RE-RUN LIST
 
-def rerun_points(tables):
+def rerun_points(tables, specs=None):
     """For the first cell of a condition set, the point in the last interval of both axes of each of
-    its constraint tables."""
+    its measured constraint tables (not the greatest of when tables, which is not simulated)."""
     if not tables:
         return []
     first = tables[0].cell
     return [(table, (table.index_1[-2] + table.index_1[-1]) / 2, (table.index_2[-2] + table.index_2[-1]) / 2)
-            for table in tables if table.cell == first]
+            for table in tables if table.cell == first
+            and not (specs and is_derived(constraint_tables(specs[table.cell]), table))]
 
 
 def rerun_agrees(rerun_ps, row_ps, bracket_ps):
@@ -180,11 +187,12 @@ def rerun_reports(root=".", netlist_dir="build/netlists", work_dir=Path("build/w
         report = report_path(root, condition)
         try:
             tables = [table for library in libraries for table in written_tables(parse_file(library))]
-            points = rerun_points(tables)
+            first = {tables[0].cell} if tables else set()
+            _, specs, bench = _bench(condition, sorted(first), netlist_dir)
+            points = rerun_points(tables, specs)
             if not points:
                 continue
             rows = {row.key: row for row in read_report(report)}
-            _, specs, bench = _bench(condition, sorted({table.cell for table, _, _ in points}), netlist_dir)
             tasks = [PointBisection(_matching(constraint_tables(specs[table.cell]), table), data_slew, clock_slew)
                      for table, data_slew, clock_slew in points]
             bisect_points(tasks, bench, Path(work_dir) / condition, None, workers)
@@ -194,10 +202,10 @@ def rerun_reports(root=".", netlist_dir="build/netlists", work_dir=Path("build/w
             continue
 
         for (table, data_slew, clock_slew), task in zip(points, tasks):
-            key = _key(table.cell, table.pin, table.timing_type, table.constraint, "constraint_unseen_points",
-                       data_slew, clock_slew)
+            key = _key(table.cell, table.pin, table.timing_type, table.when, table.constraint,
+                       "constraint_unseen_points", data_slew, clock_slew)
             row = rows.get(key)
-            where = f"{condition} {' '.join(map(str, key[:4]))} at {data_slew:g}, {clock_slew:g} ps"
+            where = f"{condition} {table.label} at {data_slew:g}, {clock_slew:g} ps"
             count += 1
             if row is None:
                 print(f"FAIL gate re-run {where}: no report row", file=stream)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .char import load_cell
+from .char import CharError, load_cell
 from .conditions import condition_set
 from .constraint import (Bench, PointBisection, VerifyTask, bisect_points, constraint_tables, reference_deck,
                          verify_points)
@@ -19,7 +19,7 @@ from .sim.ngspice import ngspice_version
 UNSEEN_BOUND_PCT = 5.0
 UNSEEN_BOUND_PS = 2.0
 DIGESTS = ("deck_sha256", "measure_sha256", "verify_sha256", "table_sha256")
-COLUMNS = ("cell", "pin", "timing_type", "table", "gate", "data_slew_ps", "clock_slew_ps", "ngspice_ps",
+COLUMNS = ("cell", "pin", "timing_type", "when", "table", "gate", "data_slew_ps", "clock_slew_ps", "ngspice_ps",
            "table_ps", "error_ps", "bound_ps", "result", "bracket_ps", "note") + DIGESTS
 
 
@@ -38,6 +38,12 @@ class WrittenTable:
     index_1: list
     index_2: list
     values: list
+    when: str = None
+
+    @property
+    def label(self):
+        state = f" when {self.when}" if self.when else ""
+        return f"{self.cell} {self.pin} {self.timing_type}{state} {self.constraint}"
 
 
 def _numbers(texts, what):
@@ -63,8 +69,9 @@ def written_tables(library):
                         rows = [_numbers([text], f"{what} values") for text in group.values("values")]
                         if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
                             raise GateError(f"{what}: values are not {len(index_1)} rows of {len(index_2)}")
+                        when = timing.value("when") if timing.attributes("when") else None
                         tables.append(WrittenTable(cell.name, pin.name, timing.value("related_pin"),
-                                                   timing_type, kind, index_1, index_2, rows))
+                                                   timing_type, kind, index_1, index_2, rows, when))
     return tables
 
 
@@ -107,15 +114,42 @@ def point_digests(table, stimulus, data_slew_ps, clock_slew_ps, bench, version, 
 
 
 # RUN
+def is_derived(spec_tables, written):
+    """An unconditioned table of a pin measured under when states is their greatest, not a simulation."""
+    return written.when is None and any(
+        (table.pin, table.timing_type, table.constraint) == (written.pin, written.timing_type, written.constraint)
+        and table.when for table in spec_tables)
+
+
+def derived_problems(written, specs):
+    """Each unconditioned table built from when tables must be their greatest, point by point."""
+    problems = []
+    for table in written:
+        if not is_derived(constraint_tables(specs[table.cell]), table):
+            continue
+        states = [other for other in written if other.when and (other.cell, other.pin, other.timing_type,
+                  other.constraint) == (table.cell, table.pin, table.timing_type, table.constraint)]
+        if not states:
+            problems.append(f"{table.label}: no when table to be the greatest of")
+            continue
+        for i, row in enumerate(table.values):
+            for j, value in enumerate(row):
+                greatest = max(state.values[i][j] for state in states)
+                if value != greatest:
+                    problems.append(f"{table.label}: {value:g} ps at index ({i + 1}, {j + 1}), "
+                                    f"but the greatest of its when tables is {greatest:g} ps")
+    return problems
+
+
 def _matching(spec_tables, written):
     for table in spec_tables:
-        if (table.pin, table.timing_type, table.constraint) == (written.pin, written.timing_type, written.constraint):
+        if (table.pin, table.timing_type, table.constraint, table.when) == (
+                written.pin, written.timing_type, written.constraint, written.when):
             if table.related_pin != written.related_pin:
                 raise GateError(f"{written.cell} {written.pin} {written.timing_type}: related_pin "
                                 f"{written.related_pin}, the cell description says {table.related_pin}")
             return table
-    raise GateError(f"{written.cell} {written.pin} {written.timing_type} {written.constraint}: "
-                    "no stimulus in the cell description")
+    raise GateError(f"{written.label}: no stimulus in the cell description")
 
 
 def run_gates(library_path, condition, report, netlist_dir="build/netlists", work_dir=Path("build/work/gates"),
@@ -133,7 +167,17 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
         return 1
 
     conditions = condition_set(condition)
-    specs = {name: load_cell(name) for name in sorted({table.cell for table in written})}
+    try:
+        specs = {name: load_cell(name) for name in sorted({table.cell for table in written})}
+        problems = derived_problems(written, specs)
+    except (CharError, GateError, OSError, ValueError) as error:
+        print(f"FAIL gates: {error}", file=stream)
+        return 1
+    for problem in problems:
+        print(f"FAIL gates: {problem}", file=stream)
+    if problems:
+        return 1
+    written = [table for table in written if not is_derived(constraint_tables(specs[table.cell]), table)]
     netlists = {name: kit.prepare_netlist(name, netlist_dir).resolve() for name in specs}
     bench = Bench(conditions, kit.model_file(conditions), netlists)
     cache = Cache(cache_dir) if cache_dir else None
@@ -152,8 +196,8 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
                 tasks.append((table, VerifyTask(stimulus, data_slew, clock_slew, table.values[i][j])))
         verify_points([task for _, task in tasks], bench, Path(work_dir) / "verification", cache, workers)
         for table, task in tasks:
-            row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, table=table.constraint,
-                       gate="constraint_verification", data_slew_ps=task.data_slew_ps,
+            row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, when=table.when or "",
+                       table=table.constraint, gate="constraint_verification", data_slew_ps=task.data_slew_ps,
                        clock_slew_ps=task.clock_slew_ps, table_ps=task.table_ps, bound_ps=2.0,
                        **point_digests(table, task.table, task.data_slew_ps, task.clock_slew_ps, bench, version, code))
             if task.error:
@@ -175,8 +219,8 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
         bisect_points([task for _, task in tasks], bench, Path(work_dir) / "unseen", cache, workers)
         for table, task in tasks:
             table_ps = bilinear(table.index_1, table.index_2, table.values, task.data_slew_ps, task.clock_slew_ps)
-            row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, table=table.constraint,
-                       gate="constraint_unseen_points", data_slew_ps=task.data_slew_ps,
+            row = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, when=table.when or "",
+                       table=table.constraint, gate="constraint_unseen_points", data_slew_ps=task.data_slew_ps,
                        clock_slew_ps=task.clock_slew_ps, table_ps=table_ps,
                        **point_digests(table, task.table, task.data_slew_ps, task.clock_slew_ps, bench, version, code))
             if task.error:
@@ -209,7 +253,8 @@ def write_report(rows, library_path, report, stream=None):
     for row in rows:
         mark = "pass" if row["result"] == "pass" else "FAIL"
         measured = f"ngspice {_text(row['ngspice_ps'])} ps, " if "ngspice_ps" in row else ""
-        print(f"{mark} {row['gate']} {row['cell']} {row['pin']} {row['timing_type']} {row['table']} at "
+        state = f" when {row['when']}" if row.get("when") else ""
+        print(f"{mark} {row['gate']} {row['cell']} {row['pin']} {row['timing_type']}{state} {row['table']} at "
               f"{row['data_slew_ps']:g}, {row['clock_slew_ps']:g} ps: {measured}table {row['table_ps']:.3f} ps; "
               f"{row.get('note', '')}", file=stream)
     print(f"gates: {len(rows)} points of {library_path}, {len(failed)} failed; report {report}", file=stream)

@@ -43,8 +43,14 @@ def kit_lef(flavour=FLAVOUR):
     return _existing(flow_home() / "platforms" / "asap7" / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef")
 
 
-def shipped_liberty(conditions: ConditionSet, flavour="RVT"):
-    name = f"asap7sc7p5t_SEQ_{flavour}_{conditions.process.upper()}_nldm_220123.lib"
+# release date and file ending of each shipped library family
+SHIPPED_FAMILIES = {"SEQ": "220123.lib", "INVBUF": "220122.lib.gz"}
+
+
+def shipped_liberty(conditions: ConditionSet, family="SEQ", flavour="RVT"):
+    if family not in SHIPPED_FAMILIES:
+        raise KitError(f"no shipped library family {family!r} (known: {', '.join(SHIPPED_FAMILIES)})")
+    name = f"asap7sc7p5t_{family}_{flavour}_{conditions.process.upper()}_nldm_{SHIPPED_FAMILIES[family]}"
     return _existing(flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / name)
 
 

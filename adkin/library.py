@@ -1,8 +1,9 @@
+import copy
 from pathlib import Path
 
 from . import kit
-from .char import DELAY_TABLES
-from .liberty.header import check_header, read_header
+from .char import DELAY_TABLES, shipped_family
+from .liberty.header import check_agreement, check_header, read_header
 from .liberty.model import LibertyError, group, simple_attribute, table, table_template
 from .liberty.parse import parse_file
 from .liberty.write import write_library
@@ -13,9 +14,16 @@ TEMPLATES = [DELAY_TEMPLATE, SHIPPED_CONSTRAINT_TEMPLATE]
 CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
 
 
-def header_for(conditions, library_name):
-    header = read_header(kit.shipped_liberty(conditions), TEMPLATES, library_name)
+def header_for(conditions, library_name, families=None):
+    """The header of the corner's shipped SEQ file. Every other shipped family (by default each one
+    the kit knows) must agree with it in units, thresholds and operating conditions, because its
+    cells are written under this header."""
+    path = kit.shipped_liberty(conditions)
+    header = read_header(path, TEMPLATES, library_name)
     check_header(header, conditions.vdd, conditions.temp_c)
+    for family in kit.SHIPPED_FAMILIES if families is None else families:
+        if family != "SEQ":
+            check_agreement(path, kit.shipped_liberty(conditions, family))
     return header
 
 
@@ -67,22 +75,73 @@ def cell_delay_index(library, cell_name, where):
 
 
 def shipped_delay_index(conditions, cells):
-    """Each cell's own delay index, from the same cell in the shipped library of the corner."""
-    path = kit.shipped_liberty(conditions)
-    library = parse_file(path)
-    return {kit.full_name(cell): cell_delay_index(library, kit.full_name(cell), path) for cell in cells}
+    """Each cell's own delay index, from the same cell in the corner's shipped file of its family."""
+    libraries, indices = {}, {}
+    for cell in cells:
+        name = kit.full_name(cell)
+        path = kit.shipped_liberty(conditions, shipped_family(name))
+        if path not in libraries:
+            libraries[path] = parse_file(path)
+        indices[name] = cell_delay_index(libraries[path], name, path)
+    return indices
 
 
 # CELL GROUPS
-def _constraint_timing(related_pin, timing_type, rows, template):
+def _constraint_timing(related_pin, timing_type, rows, template, when=None, sdf_cond=None):
     timing = group("timing")
     timing.add(simple_attribute("related_pin", related_pin, quoted=True))
+    if sdf_cond:
+        timing.add(simple_attribute("sdf_cond", sdf_cond, quoted=True))
     timing.add(simple_attribute("timing_type", timing_type))
+    if when:
+        timing.add(simple_attribute("when", when, quoted=True))
     index_1, index_2 = _index(template, "index_1"), _index(template, "index_2")
     for kind in ("rise_constraint", "fall_constraint"):
         if kind in rows:
             timing.add(table(kind, template.name, index_1, index_2, rows[kind]))
     return timing
+
+
+def greatest_of_when(tables):
+    """The unconditioned table of a pin: point by point the greatest of its when tables."""
+    if not tables:
+        raise LibertyError("no when tables to take the greatest of")
+    shapes = {(len(rows), tuple(len(row) for row in rows)) for rows in tables}
+    if len(shapes) != 1:
+        raise LibertyError(f"when tables of different shapes {sorted(shapes)}")
+    return [[max(rows[i][j] for rows in tables) for j in range(len(tables[0][i]))]
+            for i in range(len(tables[0]))]
+
+
+def constraint_groups(result, pin_name, template):
+    """Timing groups of one pin's constraints. Where a pin's tables are measured under when states,
+    each is written with its when and sdf_cond, followed by the unconditioned table, which is the
+    greatest of them and only written when every one of them was measured."""
+    spec = result.spec
+    entries = {(entry["pin"], entry.get("when")): entry for entry in spec.constraints}
+    groups = []
+    done = set()
+    for (pin, related_pin, timing_type, when), rows in result.constraints.items():
+        if pin != pin_name or not rows or (related_pin, timing_type) in done:
+            continue
+        if when is None:
+            groups.append(_constraint_timing(related_pin, timing_type, rows, template))
+            continue
+        done.add((related_pin, timing_type))
+        measured = {key[3]: value for key, value in result.constraints.items()
+                    if key[:3] == (pin, related_pin, timing_type) and value}
+        for state, state_rows in measured.items():
+            entry = entries[(pin, state)]
+            groups.append(_constraint_timing(related_pin, timing_type, state_rows, template,
+                                             when=entry["when"], sdf_cond=entry.get("sdf_cond")))
+        wanted = [entry["when"] for entry in spec.constraints
+                  if entry["pin"] == pin and entry.get("when") and timing_type in entry["timing_types"]]
+        kinds = [kind for kind in ("rise_constraint", "fall_constraint")
+                 if all(kind in measured.get(state, {}) for state in wanted)]
+        if kinds:
+            greatest = {kind: greatest_of_when([measured[state][kind] for state in wanted]) for kind in kinds}
+            groups.append(_constraint_timing(related_pin, timing_type, greatest, template))
+    return groups
 
 
 def _pin(name, spec, capacitance, max_transition_ps):
@@ -136,9 +195,8 @@ def cell_group(result, constraint_template_group=None):
             key = (arc["pin"], arc["related_pin"])
             if arc["pin"] == name and key in result.tables:
                 pin.add(_timing(arc, result.tables[key], index_1, index_2))
-        for (pin_name, related_pin, timing_type), rows in result.constraints.items():
-            if pin_name == name and rows:
-                pin.add(_constraint_timing(related_pin, timing_type, rows, constraint_template_group))
+        for timing in constraint_groups(result, name, constraint_template_group):
+            pin.add(timing)
         cell.add(pin)
     return cell
 
@@ -185,12 +243,17 @@ def replace_constraints(path, cell_results, constraint_index, command):
         if result.missing:
             raise LibertyError(f"{path}: {result.spec.name} has tables left out, nothing replaced")
         cell = library.group("cell", result.spec.name)
-        for (pin_name, related_pin, timing_type), rows in result.constraints.items():
+        for pin_name, timing_type in sorted({(key[0], key[2]) for key in result.constraints}):
             pin = cell.group("pin", pin_name)
             old = [item for item in pin.groups("timing") if item.value("timing_type") == timing_type]
-            if len(old) != 1:
-                raise LibertyError(f"{path}: {result.spec.name} pin {pin_name} has {len(old)} {timing_type} groups")
-            new = _constraint_timing(related_pin, timing_type, rows, template)
-            pin.items[pin.items.index(old[0])] = new
+            if not old:
+                raise LibertyError(f"{path}: {result.spec.name} pin {pin_name} has no {timing_type} group")
+            only = copy.copy(result)
+            only.constraints = {key: rows for key, rows in result.constraints.items()
+                                if (key[0], key[2]) == (pin_name, timing_type)}
+            new = constraint_groups(only, pin_name, template)
+            place = pin.items.index(old[0])
+            pin.items[:] = [item for item in pin.items if not any(item is timing for timing in old)]
+            pin.items[place:place] = new
     path.write_text(write_library(library, command))
     return path

@@ -10,6 +10,13 @@ DELAY_SLEW_NAMES = (
     "point_slew_ps", "point_load_ff",
 )
 
+COMB_DELAY_NAMES = (
+    "t_in_rise_50", "t_in_fall_50",
+    "t_out_rise_50", "t_out_rise_10", "t_out_rise_90", "v_before_rise", "v_after_rise", "t_rise_window_end",
+    "t_out_fall_50", "t_out_fall_90", "t_out_fall_10", "v_before_fall", "v_after_fall", "t_fall_window_end",
+    "point_slew_ps", "point_load_ff",
+)
+
 PIN_CAP_NAMES = ("q_rise", "q_fall")
 
 SETTLED_FRACTION = 0.02     # an output level counts as settled within 2 % of the supply of its rail
@@ -66,6 +73,35 @@ def clock_to_q(values, vdd):
     rise = EdgeResult((v["t_out_rise_50"] - v["t_clk_rise_2_50"]) * 1e12,
                       (v["t_out_rise_90"] - v["t_out_rise_10"]) * 1e12)
     return ClockToQ(cell_fall=fall, cell_rise=rise)
+
+
+def input_to_output(values, vdd, timing_sense):
+    """Both output edges of one transient of a combinational arc: the related input at 50 % of vdd
+    to the output at 50 % of vdd, each output edge paired with the input edge its timing_sense gives,
+    and the output slew between 10 % and 90 % of its settled swing."""
+    inputs = {"positive_unate": {"rise": "rise", "fall": "fall"},
+              "negative_unate": {"rise": "fall", "fall": "rise"}}.get(timing_sense)
+    if inputs is None:
+        raise MeasureError(f"no input edge pairs with the output for timing_sense {timing_sense}")
+    v = values
+    edges = {}
+    for output, rail_before, rail_after, earlier, later in (("rise", 0.0, vdd, "10", "90"),
+                                                           ("fall", vdd, 0.0, "90", "10")):
+        start = f"t_in_{inputs[output]}_50"
+        _settled(v[f"v_before_{output}"], rail_before, vdd, f"output before its {output}")
+        _settled(v[f"v_after_{output}"], rail_after, vdd, f"output at the end of its {output} window")
+        _ordered(v[start], v[f"t_out_{output}_50"], f"output {output} before its input edge")
+        _ordered(v[f"t_out_{output}_50"], v[f"t_{output}_window_end"], f"output {output} after its window")
+        _ordered(v[f"t_out_{output}_{earlier}"], v[f"t_out_{output}_{later}"],
+                 f"{output} output {earlier} % and {later} % crossings")
+        edges[output] = EdgeResult((v[f"t_out_{output}_50"] - v[start]) * 1e12,
+                                   (v[f"t_out_{output}_{later}"] - v[f"t_out_{output}_{earlier}"]) * 1e12)
+
+    # the later input edge must start after the earlier edge's window
+    first, second = sorted(edges, key=lambda output: v[f"t_in_{inputs[output]}_50"])
+    _ordered(v[f"t_{first}_window_end"], v[f"t_in_{inputs[second]}_50"],
+             f"input edge of the output {second} inside the {first} window")
+    return ClockToQ(cell_fall=edges["fall"], cell_rise=edges["rise"])
 
 
 def pin_capacitance(values, vdd):

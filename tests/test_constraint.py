@@ -129,7 +129,7 @@ def test_rows_follow_the_constrained_pin_first():
     tasks = [_finished(table, d, c, 100 * i + j) for i, d in enumerate(INDEX) for j, c in enumerate(INDEX)]
     rows, missing = constraint_rows(tasks, INDEX, INDEX)
     assert not missing
-    assert rows["DFFHQNx1_ASAP7_75t_R"][("D", "CLK", "setup_rising")]["rise_constraint"] == [
+    assert rows["DFFHQNx1_ASAP7_75t_R"][("D", "CLK", "setup_rising", None)]["rise_constraint"] == [
         [0, 1, 2], [100, 101, 102], [200, 201, 202]]
 
 
@@ -145,7 +145,7 @@ def _result_with_constraints(offset=0.0):
     result = CellResult(load_cell("DFFHQNx1"), 0.2916, capacitance={"CLK": (0.47, 0.47, 0.46)},
                         delay_index=DFFHQNX1_INDEX)
     for timing_type, base in (("setup_rising", 10.0), ("hold_rising", -5.0)):
-        result.constraints[("D", "CLK", timing_type)] = {
+        result.constraints[("D", "CLK", timing_type, None)] = {
             kind: [[base + shift + offset + 3 * i + j for j in range(3)] for i in range(3)]
             for kind, shift in (("rise_constraint", 0.0), ("fall_constraint", 20.0))}
     return result
@@ -181,7 +181,7 @@ def test_update_replaces_only_the_named_tables(tmp_path):
     library = build_library([_result_with_constraints()], header_for(TT, "adkin_case"), (INDEX, INDEX))
     path = write_library_file(library, tmp_path / "case.lib", "test")
     update = _result_with_constraints(offset=100.0)
-    del update.constraints[("D", "CLK", "setup_rising")]
+    del update.constraints[("D", "CLK", "setup_rising", None)]
     replace_constraints(path, [update], (INDEX, INDEX), "update")
     pin = parse_file(path).group("cell").group("pin", "D")
     values = {timing.value("timing_type"): timing.group("rise_constraint").values("values")[0]

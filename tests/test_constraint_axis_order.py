@@ -47,7 +47,7 @@ def _write_library(path, setup):
     result.tables[("QN", "CLK")] = {
         kind: [[base + 10 * i + j for j in range(len(index_2))] for i in range(len(index_1))]
         for kind, base in (("cell_rise", 100), ("rise_transition", 200), ("cell_fall", 300), ("fall_transition", 400))}
-    result.constraints[("D", "CLK", "setup_rising")] = setup
+    result.constraints[("D", "CLK", "setup_rising", None)] = setup
     library = build_library([result], header, constraint_index=(SLEW_INDEX_PS, SLEW_INDEX_PS))
     return write_library_file(library, path, "pytest")
 

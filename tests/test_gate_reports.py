@@ -29,7 +29,7 @@ def _project(root, cells=("DFFHQNx1",)):
     results = []
     for cell in cells:
         result = CellResult(load_cell(cell), 0.3, delay_index=DFFHQNX1_INDEX)
-        result.constraints[("D", "CLK", "hold_rising")] = HOLD
+        result.constraints[("D", "CLK", "hold_rising", None)] = HOLD
         results.append(result)
     library = build_library(results, header_for(TT, "adkin_case"), (INDEX, INDEX))
     return write_library_file(library, root / "liberty" / "tt_0p70v_25c" / "case.lib", "pytest")
@@ -46,7 +46,8 @@ def _report(root, library, netlists, result="pass"):
         stimulus = _matching(constraint_tables(specs[table.cell]), table)
         for gate, data_slew, clock_slew in expected_points(table):
             digests = point_digests(table, stimulus, data_slew, clock_slew, bench, version, code)
-            fields = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, table=table.constraint,
+            fields = dict(cell=table.cell, pin=table.pin, timing_type=table.timing_type, when=table.when or "",
+                          table=table.constraint,
                           gate=gate, data_slew_ps=f"{data_slew:.3f}", clock_slew_ps=f"{clock_slew:.3f}",
                           ngspice_ps="1.000", table_ps="1.000", error_ps="0.000", bound_ps="2.000", result=result,
                           bracket_ps="0.500", note="", **digests)
@@ -195,7 +196,7 @@ def test_rerun_points_are_the_first_cells_last_intervals(tmp_path):
     results = []
     for cell in ("DFFHQNx3", "DFFHQNx1"):
         result = CellResult(load_cell(cell), 0.3, delay_index=DFFHQNX1_INDEX)
-        result.constraints[("D", "CLK", "hold_rising")] = HOLD
+        result.constraints[("D", "CLK", "hold_rising", None)] = HOLD
         results.append(result)
     library = build_library(results, header_for(TT, "adkin_case"), ([5.0, 20.0, 80.0], [10.0, 40.0, 320.0]))
     tables = written_tables(parse_file(write_library_file(library, tmp_path / "case.lib", "pytest")))

@@ -14,7 +14,7 @@ INDEX = [5.0, 20.0, 80.0]
 
 def _library(tmp_path):
     result = CellResult(load_cell("DFFHQNx1"), 0.2916, delay_index=DFFHQNX1_INDEX)
-    result.constraints[("D", "CLK", "hold_rising")] = {
+    result.constraints[("D", "CLK", "hold_rising", None)] = {
         "rise_constraint": [[-4.0, 1.0, 15.0], [-10.0, -5.0, 8.0], [-28.0, -20.0, -5.5]],
         "fall_constraint": [[10.5, 21.0, 56.0], [4.5, 15.0, 50.5], [-11.5, -1.0, 43.0]]}
     library = build_library([result], header_for(TT, "adkin_case"), (INDEX, INDEX))
@@ -56,7 +56,7 @@ def test_report_fails_on_any_failed_row(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "FAIL constraint_unseen_points DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint at 12.5, 50 ps: " \
            "ngspice 3.000 ps, table 5.500 ps" in printed
-    assert (tmp_path / "bad.csv").read_text().splitlines()[2].split(",")[9:12] == ["2.500", "2.000", "FAIL"]
+    assert (tmp_path / "bad.csv").read_text().splitlines()[2].split(",")[10:13] == ["2.500", "2.000", "FAIL"]
 
 
 def test_missing_or_garbled_library_fails(tmp_path, capsys):

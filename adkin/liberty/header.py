@@ -36,6 +36,14 @@ SLEW_UPPER_THRESHOLDS = ("slew_upper_threshold_pct_fall", "slew_upper_threshold_
 
 FIRST_CELL = re.compile(r"^[ \t]*(cell)[ \t]*\(", re.MULTILINE)
 
+# ITEMS THAT TWO SHIPPED FILES OF ONE LIBRARY MUST SHARE
+AGREEING_ITEMS = (
+    "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+    "capacitive_load_unit",
+    *DELAY_THRESHOLDS, *SLEW_LOWER_THRESHOLDS, *SLEW_UPPER_THRESHOLDS, "slew_derate_from_library",
+    "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions",
+)
+
 
 # READING
 
@@ -78,19 +86,22 @@ def _require(library: Group, path: Path, templates: list[str]) -> None:
                 f"{path}: the header has {count} lu_table_template ({name}) groups, expected one")
 
 
-def read_header(lib_path: str | Path, templates: Iterable[str], library_name: str) -> Group:
-    path = Path(lib_path)
-    if isinstance(templates, str):
-        raise LibertyError(f"templates must be a list of lu_table_template names, got {templates!r}")
-    templates = list(templates)
+def _parse_header(path: Path) -> Group:
     text = read_text(path)
 
     # Cut at the first cell and let the parser close the library group there.
     cell = FIRST_CELL.search(text)
     if cell:
-        library = parse_text(text[:cell.start(1)], str(path), close_library=True)
-    else:
-        library = parse_text(text, str(path))
+        return parse_text(text[:cell.start(1)], str(path), close_library=True)
+    return parse_text(text, str(path))
+
+
+def read_header(lib_path: str | Path, templates: Iterable[str], library_name: str) -> Group:
+    path = Path(lib_path)
+    if isinstance(templates, str):
+        raise LibertyError(f"templates must be a list of lu_table_template names, got {templates!r}")
+    templates = list(templates)
+    library = _parse_header(path)
 
     _require(library, path, templates)
     wanted = set(templates)
@@ -181,3 +192,61 @@ def check_header(header: Group, vdd: float, temp_c: float) -> None:
     # must not scale them.
     _expect("slew_derate_from_library", _number(header, "slew_derate_from_library"), 1,
             "the measured slew scale")
+
+
+# AGREEMENT OF TWO SHIPPED FILES
+
+def _texts(item) -> tuple[str, ...]:
+    return (item.value.text,) if isinstance(item, SimpleAttribute) else item.texts
+
+
+def _agreeing_entries(library: Group, path: Path) -> dict[str, tuple[str, ...]]:
+    """Label and value texts of every item that must agree, each given at most once."""
+    entries = {}
+
+    def enter(label, texts):
+        if label in entries:
+            raise LibertyError(f"{path}: the header gives {label} twice")
+        entries[label] = texts
+
+    for name in AGREEING_ITEMS:
+        for item in library.attributes(name):
+            enter(name, _texts(item))
+    for item in library.attributes("voltage_map"):
+        if isinstance(item, ComplexAttribute) and item.texts:
+            enter(f"voltage_map ({item.texts[0]})", item.texts[1:])
+    for conditions in library.groups("operating_conditions"):
+        enter("operating_conditions name", tuple(value.text for value in conditions.names))
+        for item in conditions.items:
+            if isinstance(item, SimpleAttribute):
+                enter(f"operating_conditions {item.name}", _texts(item))
+    return entries
+
+
+def _same_texts(a: tuple[str, ...], b: tuple[str, ...]) -> bool:
+    """Numbers are compared as numbers, so 0.7 and 0.70 agree; quoting is ignored."""
+    if len(a) != len(b):
+        return False
+    for first, second in zip(a, b):
+        try:
+            if float(first) != float(second):
+                return False
+        except ValueError:
+            if first != second:
+                return False
+    return True
+
+
+def check_agreement(reference_path: str | Path, other_path: str | Path) -> None:
+    """The units, thresholds and operating conditions of the other shipped file must be those of
+    the reference, so that cells from both can stand under the reference header."""
+    reference_path, other_path = Path(reference_path), Path(other_path)
+    reference = _agreeing_entries(_parse_header(reference_path), reference_path)
+    other = _agreeing_entries(_parse_header(other_path), other_path)
+    labels = [*AGREEING_ITEMS, "operating_conditions name"]
+    labels += [label for label in [*reference, *other] if label not in labels]
+    for label in labels:
+        first, second = reference.get(label), other.get(label)
+        if first is None or second is None or not _same_texts(first, second):
+            shown = [", ".join(texts) if texts is not None else "not given" for texts in (first, second)]
+            raise LibertyError(f"{label} is {shown[0]} in {reference_path} but {shown[1]} in {other_path}")
