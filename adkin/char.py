@@ -15,6 +15,7 @@ from .sim.cache import Cache
 from .sim.pool import DeckJob, run_jobs
 
 CELL_DIR = Path(__file__).parent / "cells"
+SPICE_OPTION = re.compile(r"[a-z]+(=[0-9.]+(e[+-]?[0-9]+)?)?")
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -47,6 +48,7 @@ class CellSpec:
     storage: dict = field(default_factory=dict)
     constraints: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
+    spice_options: tuple = ()   # extra .option settings the cell's decks need
     library: str = "SEQ"                            # shipped library family that holds the cell
 
     @property
@@ -154,11 +156,15 @@ def load_cell(cell, cell_dir=CELL_DIR):
         spec = CellSpec(name=data["name"], kind=data["kind"], pins=data["pins"], arcs=data["arcs"],
                         ff=data.get("ff", {}), storage=data.get("storage", {}),
                         constraints=data.get("constraints", []), window=data.get("window", {}),
+                        spice_options=tuple(data.get("spice", {}).get("options", [])),
                         library=data.get("library", "SEQ"))
     except KeyError as missing:
         raise CharError(f"{path}: missing {missing}") from None
     if spec.name != kit.full_name(cell):
         raise CharError(f"{path} describes {spec.name}, not {kit.full_name(cell)}")
+    for option in spec.spice_options:
+        if not SPICE_OPTION.fullmatch(str(option)):
+            raise CharError(f"{path}: spice option {option!r} is not name or name=number")
     if spec.library not in kit.SHIPPED_FAMILIES:
         raise CharError(f"{path}: library {spec.library!r} is no shipped family "
                         f"(known: {', '.join(kit.SHIPPED_FAMILIES)})")
@@ -212,7 +218,7 @@ def _render_delay(spec, arc, setup, grid_points, init, points):
     vdd = setup.conditions.vdd
     names, _ = DELAY_DECKS[arc["deck"]]
     return decks.render(
-        arc["deck"], cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
+        arc["deck"], spice_options=spec.spice_options, cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
         data_pin=arc.get("data_pin"), timing_sense=arc["timing_sense"], conditions=setup.conditions,
         data_slew_ps=DEFAULT_SLEW_PS, window=spec.window, models=setup.models, netlist=setup.netlist,
         ties={pin: vdd if level else 0 for pin, level in arc["ties"].items()}, ports=setup.ports,
@@ -253,7 +259,7 @@ def side_states(spec):
 
 def _render_pin_cap(spec, setup, states, init, points):
     return decks.render(
-        "pin_cap", cell=spec.name, conditions=setup.conditions, slew_ps=DEFAULT_SLEW_PS,
+        "pin_cap", spice_options=spec.spice_options, cell=spec.name, conditions=setup.conditions, slew_ps=DEFAULT_SLEW_PS,
         models=setup.models, netlist=setup.netlist, inputs=spec.inputs, outputs=spec.outputs,
         clock_pin=spec.clock_pin, load_ff=STATED_LOAD_FF, ties={}, ports=setup.ports, init=init,
         ic=spec.ic_levels(setup.conditions.vdd, spec.arcs[0]["initial"]) if spec.arcs else {},

@@ -161,7 +161,7 @@ def _render(table, bench, purpose, points, init, indices):
     levels = {**table.levels(table.data_first), table.output: table.output_start}
     vdd = bench.conditions.vdd
     return decks.render(
-        "constraint", cell=spec.name, pin=table.pin, related_pin=table.related_pin, output=table.output,
+        "constraint", spice_options=spec.spice_options, cell=spec.name, pin=table.pin, related_pin=table.related_pin, output=table.output,
         timing_type=table.timing_type, constraint=table.constraint, conditions=bench.conditions,
         purpose=purpose, init=init, models=bench.models, netlist=netlist,
         ports=kit.subckt_ports(netlist.read_text(), spec.name),

@@ -9,8 +9,9 @@ ADKIN plan, table of findings). Rows R2-1 to R2-4 come from the second review
 from the same review's second round (design review of the ADKIN plan, second
 round). Rows S-1 and S-2 were
 found while the setup and hold tables were built, rows L-1 to L-3 while
-the Liberty toolkit was built, and rows K-1 to K-4 came from the review of
-step 1 (issue 8, repairs from the review of step 1). A part that is not built
+the Liberty toolkit was built, rows K-1 to K-4 came from the review of
+step 1 (issue 8, repairs from the review of step 1), and rows M-1, 2-4 and
+S-3 were found while SDFHx2, INVx1 and BUFx2 were added. A part that is not built
 yet names the pending row that holds it.
 
 .. list-table::
@@ -58,10 +59,13 @@ yet names the pending row that holds it.
      - The path check cannot map a QN-only flop without an inverter and a
        combinational cell.
      - high
-     - INVx1 and BUFx2 are characterised with the flops and listed in the
-       signoff cells.
-     - Not built: ``adkin:liberty:INVx1_ASAP7_75t_R/tt_0p70v_25c/present``,
-       ``adkin:liberty:BUFx2_ASAP7_75t_R/tt_0p70v_25c/present``,
+     - INVx1 and BUFx2 are characterised with the flops at TT and listed in
+       the signoff cells. That is not enough: ``abc -liberty`` refuses a
+       library whose only combinational cells are an inverter and a buffer
+       ("Library with only 2 cell classes cannot be used"), so the mapping
+       gate needs a third combinational function, which the locked cell
+       lists do not hold (row M-1).
+     - ``tests/test_mapping.py``; ``make map`` (not in ``make test``);
        ``plan:paths:flop_to_port``.
    * - 5
      - Characterising and signing off everything inside CI does not fit 60
@@ -358,4 +362,37 @@ yet names the pending row that holds it.
      - ``tests/test_deck_stimulus.py``; ``make retry-row``
        (``reports/retry_path.md``, with the solver probe deck
        ``tests/cases/retry/dffhqnx1_op_solver.sp``).
+   * - 2-4
+     - A CI sample of DFFHQNx1 alone cannot be mapped (``$_NOT_`` left by
+       ``dfflibmap``), so the mapping gate cannot run on it.
+     - medium
+     - Not met. The locked cell list of ``signoff/adkin-ci.limits.toml``
+       holds DFFHQNx1 only, so the sample cannot gain INVx1 and BUFx2, and
+       even with them ``abc -liberty`` would refuse it (row M-1) and the
+       design also needs DFFHQNx3.
+     - ``plan:paths:flop_to_port``; the sample stays DFFHQNx1 only.
+   * - M-1
+     - ``abc -liberty`` needs at least three combinational functions in the
+       library. With the flops, INVx1 and BUFx2 it stops ("Library with only
+       2 cell classes cannot be used"), so ``flop_to_port.v`` cannot be
+       mapped with any library the plan's cells can make.
+     - high
+     - None inside the plan: a third combinational cell (for example a
+       NAND2) must join the locked cell lists, which is a change of the
+       specification. The gate is built and tested with a library that adds
+       a NAND2 cut from the shipped files at test time, and it is kept out of
+       ``make test`` until then.
+     - ``tests/test_mapping.py`` (the refusal is a test of its own);
+       ``plan:paths:flop_to_port``.
+   * - S-3
+     - With CLK held low, SDFHx2 transients abort with "timestep too small"
+       on solver noise of about 1e-10 V at its SE and CLK input nodes, at
+       every step limit tried (4 of 16 ``.ic`` state combinations).
+     - high
+     - The cell's description adds ``.option abstol=1e-10`` (100 pA, default
+       1 pA) to its decks only; all 16 combinations then finish and the
+       delays move by under 0.002 ps. The other cells' decks are unchanged
+       byte for byte.
+     - ``tests/test_deck_stimulus.py`` (options reach that cell's decks
+       only, garbled options fail); the SDFHx2 runs of ``make library``.
 

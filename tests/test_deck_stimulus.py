@@ -166,3 +166,20 @@ def test_every_deck_uses_klu(template):
     exactly 25 C (reports/retry_path.md), so no deck may drop KLU."""
     lines = [line.strip().lower() for line in template.read_text().splitlines()]
     assert ".option klu" in lines, f"{template.name} has no '.option klu' line"
+
+
+def test_cell_spice_options_reach_every_deck_of_that_cell_only():
+    from adkin.char import load_cell as load
+    assert load("SDFHx2").spice_options == ("abstol=1e-10",)
+    assert load("DFFHQNx1").spice_options == ()
+    deck = _deck()
+    assert "\n.option klu\n\n" in deck and "abstol" not in deck
+
+
+@pytest.mark.parametrize("option", ["abstol=1e-10; .include x", "ABSTOL=1", "abstol=", "reltol=1e-3 x"])
+def test_garbled_spice_option_fails(tmp_path, option):
+    from adkin.char import CharError, load_cell as load
+    text = (Path(__file__).parent.parent / "adkin" / "cells" / "DFFHQNx1.toml").read_text()
+    (tmp_path / "DFFHQNx1.toml").write_text(text + f'\n[spice]\noptions = ["{option}"]\n')
+    with pytest.raises(CharError, match="is not name or name=number"):
+        load("DFFHQNx1", cell_dir=tmp_path)

@@ -222,7 +222,8 @@ def test_merge_of_nothing():
 def test_split_and_merge_the_committed_library(tmp_path):
     library = read_library(COMMITTED)
     parts = split(library)
-    assert [_cells(part) for part in parts] == [["DFFHQNx1_ASAP7_75t_R"], ["DFFHQNx3_ASAP7_75t_R"]]
+    assert [_cells(part) for part in parts] == [[cell] for cell in _cells(library)]
+    assert len(parts) == len(_cells(library)) >= 2
 
     read_back = []
     for part in parts:

@@ -13,7 +13,6 @@ from adkin.paths.mapping import ABC_CHATTER, judge, map_library, warnings
 ROOT = Path(__file__).parent.parent
 COMMITTED = ROOT / "liberty" / "tt_0p70v_25c" / "adkin_seq_rvt_tt_0p70v_25c.lib"
 NLDM = kit.flow_home() / "platforms" / "asap7" / "lib" / "NLDM"
-INVBUF = NLDM / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"
 SIMPLE = NLDM / "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"
 
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -24,22 +23,23 @@ FLOP_X3 = "DFFHQNx3_ASAP7_75t_R"
 
 
 # TEST LIBRARIES
-# Cut at run time from our TT library and the shipped INVBUF and SIMPLE files.
+# Cut at run time from our TT library and the shipped SIMPLE file.
 
 @pytest.fixture(scope="module")
 def libraries(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mapping")
-    ours = read_library(COMMITTED)
-    inverter_buffer = subset(read_library(INVBUF), [INVERTER, BUFFER])
+    # Our library holds the flops, INVx1 and BUFx2; the NAND2 is a third combinational function
+    # that abc needs and the plan's cells do not give.
+    ours = subset(read_library(COMMITTED), [FLOP_X1, FLOP_X3, INVERTER, BUFFER])
     nand = subset(read_library(SIMPLE), [NAND])
 
     def save(name, library):
         return save_library(library, folder / f"{name}.lib", generated_by="tests/test_mapping.py")
 
-    full = merge([(str(COMMITTED), ours), (str(INVBUF), inverter_buffer), (str(SIMPLE), nand)])
+    full = merge([(str(COMMITTED), ours), (str(SIMPLE), nand)])
     paths = {
         "full": save("full", full),
-        "inverter_buffer": save("inverter_buffer", merge([(str(COMMITTED), ours), (str(INVBUF), inverter_buffer)])),
+        "inverter_buffer": save("inverter_buffer", ours),
     }
     without = read_library(paths["full"])
     drop(without, f"cell({INVERTER})")
@@ -91,7 +91,7 @@ def test_library_without_inverter_and_buffer_names_not(libraries):
 def test_committed_library_fails_today():
     result = map_library(COMMITTED)
     assert not result.passed
-    assert "no inverter in the library" in result.line() and "$_NOT_" in result.line()
+    assert "Library with only 2 cell classes cannot be used" in result.line()
 
 
 def test_library_without_dffhqnx3_fails(libraries):

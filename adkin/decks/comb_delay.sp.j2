@@ -9,6 +9,9 @@
 .param window_per_ff={{ window.per_ff_ps }}p
 .temp {{ conditions.temp_c }}
 .option klu
+{% if spice_options %}
+.option {{ spice_options|join(' ') }}
+{% endif %}
 
 .include "{{ models }}"
 .include "{{ netlist }}"

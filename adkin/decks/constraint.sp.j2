@@ -6,6 +6,9 @@
 .param load={{ load_ff }}f
 .temp {{ conditions.temp_c }}
 .option klu
+{% if spice_options %}
+.option {{ spice_options|join(' ') }}
+{% endif %}
 
 .include "{{ models }}"
 .include "{{ netlist }}"

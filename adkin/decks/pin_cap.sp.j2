@@ -7,6 +7,9 @@
 .param pin_slew={{ slew_ps }}p
 .temp {{ conditions.temp_c }}
 .option klu
+{% if spice_options %}
+.option {{ spice_options|join(' ') }}
+{% endif %}
 
 .include "{{ models }}"
 .include "{{ netlist }}"

@@ -38,7 +38,8 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | target | what it does |
 |---|---|
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
-| `make library` | DFFHQNx1 and DFFHQNx3 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, INVx1 and BUFx2 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make map` | maps `adkin/paths/flop_to_port.v` with Yosys and every written library; not in `make test`, because `abc -liberty` refuses a library with only INVx1 and BUFx2 as combinational cells (`signoff/pending`) |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
 | `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on the TT library (`reports/gates/tt_0p70v_25c.csv`, committed) |
 | `make gates-check` | fails on a committed library with constraint tables whose gate report is missing, has a failed row, lacks a row or has a stale one |
@@ -89,6 +90,12 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 - **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
   from 10 % to 90 % of the settled swing (levels taken just before the edge and at
   the window's end).
+- **When states.** A constraint measured under a `when` (SDFHx2's D, SE and SI) is
+  simulated with the side pins held at the levels that make it true (`ties` in the cell
+  description), and the pin's unconditioned table is the greatest of its `when` tables,
+  point by point. Combinational cells (INVx1, BUFx2) use `adkin/decks/comb_delay.sp.j2`,
+  chosen by the arc's `deck` key, and take their index from the shipped INVBUF file,
+  whose header must agree with the SEQ header in units, thresholds and conditions.
 - **Setup and hold.** Each table point is bisected on the offset between the 50 %
   crossings of the data edge and the active clock edge, with 1.44 fF on the output and
   the point's own data and clock slews (`index_1` is the constrained pin's slew,

@@ -54,6 +54,14 @@ for its 4 points and 52 transients. `make gates-lib`, now run only where the lib
 is made, took 2 min 44 s on 2 cores (`taskset -c 0,1`, with other runs on the
 remaining cores) for the 56 rows of `reports/gates/tt_0p70v_25c.csv`.
 
+The five-cell TT library (`make library`, 2026-12-20, 8 cores) took 20 min 43 s,
+with the two flops' constraint decks and the INVx1 and BUFx2 delay decks taken from
+the cache. SDFHx2 added 49 delay and 32 pin capacitance transients and its 24
+`when` constraint tables of 7x7 points, 15,288 transients at 13 per bisection
+(every point, no retry), about 0.6 core-seconds each (153 min of CPU time for the
+run). `make gates-lib` on it took 2 min 13 s on 8 cores for 224 rows, the
+flops' rows from the cache.
+
 ## Transients
 
 One transient per grid point gives all four tables of the CLK to QN arc
@@ -78,6 +86,7 @@ measurements.
 |---|---|
 | `signoff run signoff/adkin.toml` | kit median error at tt_0p70v_25c, plain: 3.94 % of 364 entries (bound 25 %) |
 | `make signoff-lib` on the TT library made again with each cell's own index (2026-12-20) | kit median error at tt_0p70v_25c, plain: 3.93 % of 392 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); 28 of 28 `arcs` items passed |
+| `taskset -c 0,1 make signoff-lib` on the five-cell TT library (DFFHQNx1, DFFHQNx3, SDFHx2, INVx1, BUFx2; 2026-12-20) | kit median error, plain: 3.79 % of 980 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); constraints 16.5 % from the kit's (not judged); 94 of 94 `arcs` items and 5 of 5 `logic` items passed; 127 items in 47 s wall on 2 cores with the netlists, 0.37 s an item |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | kit median error of the sample: 3.92 % |
 | both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | fault 4 caught by `arcs` CLK to QN fall delay: table 138.6 ps, ngspice 163.9 ps at 10 ps slew and 23.04 fF |
