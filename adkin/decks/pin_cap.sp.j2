@@ -51,7 +51,7 @@ while k < length(index) - 1
 {% if init == "ic" %}
   let t0 = 0
 {% else %}
-  * write cycle from power-up: data low, one clock pulse
+  * write cycle from power-up: data low, one clock pulse where the cell has a clock
   let t0 = 400e-12
 {% endif %}
   let ts = t0 + 20e-12

@@ -20,6 +20,8 @@ in any of these runs.
 | `.ci/run` on a clean clone of commit 48b1552, empty HOME, `taskset -c 0,1` | 2 | 8 min 48 s |
 | `.ci/run` on a clean clone of commit 8eec7a8 (Liberty toolkit), empty HOME, `taskset -c 0,1` | 2 | 10 min 33 s |
 | `.ci/run` on a clean clone of commit 165863a (gate reports, own index), empty HOME, `taskset -c 0,1` | 2 | 8 min 43 s |
+| `.ci/run` on a clean clone of commit 7826814, empty HOME, `taskset -c 0,1` | 2 | 8 min 9 s |
+| `.ci/run` on a clean clone of commit 8ec5027 (five-cell TT library), empty HOME, `taskset -c 0,1` | 2 | 8 min 19 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
