@@ -14,6 +14,7 @@ from adkin.liberty.model import LibertyError
 from adkin.liberty.parse import LibertySyntaxError, parse_file
 from adkin.measure import COMB_DELAY_NAMES, PIN_CAP_NAMES, MeasureError, input_to_output, pin_capacitance
 from adkin.sim.ngspice import run_deck
+from deck_control import ramps_ps, run_control
 
 PS = 1e-12
 MV = 1e-3
@@ -208,33 +209,11 @@ def test_header_for_checks_the_invbuf_file(tmp_path, monkeypatch):
 
 
 # COMBINATIONAL DECK BY HAND
-WHEN = re.compile(r"meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=1 from=(\S+)$")
-FIND = re.compile(r"meas tran (\w+) find v\((\w+)\) at=(\S+)$")
-PWL = re.compile(r"alter @v(\w+)\[pwl\] = \[(.*)\]$")
-SKIPPED = ("*", "save ", "while ", "if ", "else", "end", "echo ", "destroy ", "alter cload")
-
-
 def _deck(cell, load_ff):
     spec = load_cell(cell)
     jobs, grid = delay_jobs(spec, spec.arcs[0], _setup(cell), [SLEW_PS], [load_ff])
     assert len(jobs) == 1 and jobs[0].points == [0] and jobs[0].names == list(COMB_DELAY_NAMES)
     return jobs[0].render("ic", [0])
-
-
-def _level_at(wave, time):
-    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    raise AssertionError(f"{time / PS:.3f} ps is outside the waveform")
-
-
-def _crossing(wave, level, direction, after):
-    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
-        if (v0 < level <= v1) if direction == "rise" else (v0 > level >= v1):
-            time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if time >= after:
-                return time
-    raise MeasureError(f"no {direction} through {level:.4g} V after {after / PS:.3f} ps")
 
 
 def _output(inverting, high, low, first_ps, second_ps, lag_ps=30.0):
@@ -247,50 +226,14 @@ def _output(inverting, high, low, first_ps, second_ps, lag_ps=30.0):
     return wave
 
 
-def _run_control(deck, output):
-    """Steps through the control block for its one point, taking each meas on ideal waveforms: A is
-    the deck's own pwl and Y is made by output(env) once the stimulus times are known."""
-    body = deck.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
-    env, measures, waves = {"length": len}, {}, {}
-
-    def number(token):
-        return env[token[2:]] if token.startswith("$&") else float(token)
-
-    for line in (line.strip() for line in body.splitlines()):
-        if not line or line.startswith(SKIPPED):
-            continue
-        if line.startswith("compose "):
-            name, keyword, *values = line.split()[1:]
-            env[name] = [float(value) for value in values]
-        elif line.startswith("let "):
-            name, expression = (part.strip() for part in line[4:].split("=", 1))
-            env[name] = eval(expression.replace("$&", ""), {"__builtins__": {}}, env)
-        elif match := PWL.match(line):
-            corners = [number(token) for token in match.group(2).split()]
-            waves[match.group(1)] = list(zip(corners[::2], corners[1::2]))
-        elif line.startswith("tran "):
-            waves["y"] = output(env)
-            env["time"] = [0.0, env["tstop"]]
-        elif match := WHEN.match(line):
-            name, node, level, direction, after = match.groups()
-            measures[name] = (node, number(level), direction)
-            env[name] = _crossing(waves[node], number(level), direction, number(after))
-        elif match := FIND.match(line):
-            name, node, at = match.groups()
-            env[name] = _level_at(waves[node], number(at))
-        else:
-            raise AssertionError(f"control line not read: {line}")
-    return env, measures, waves
-
-
 def _values(env):
     return {name: env[name] for name in COMB_DELAY_NAMES}
 
 
 @pytest.mark.parametrize("cell, load_ff, inverting", [("INVx1", 1.44, True), ("BUFx2", 2.88, False)])
 def test_input_ramps_are_the_slew_over_0p8(cell, load_ff, inverting):
-    env, _, waves = _run_control(_deck(cell, load_ff), _output(inverting, VDD, 0.0, 40.0, 30.0))
-    ramps = [((t1 - t0) / PS, v0, v1) for (t0, v0), (t1, v1) in zip(waves["a"], waves["a"][1:]) if v0 != v1]
+    env, _, waves = run_control(_deck(cell, load_ff), "y", _output(inverting, VDD, 0.0, 40.0, 30.0))
+    ramps = ramps_ps(waves["a"])
     assert [(v0, v1) for _, v0, v1 in ramps] == [(0.0, VDD), (VDD, 0.0)]
     for duration_ps, _, _ in ramps:
         assert duration_ps == pytest.approx(25.0, abs=TOLERANCE_PS)
@@ -308,7 +251,7 @@ def test_input_ramps_are_the_slew_over_0p8(cell, load_ff, inverting):
 def test_crossings_at_half_vdd_and_slews_on_the_settled_swing(cell, inverting):
     # Y settles off the rails, so levels taken from vdd instead of the swing would show
     high, low = 0.69, 0.01
-    _, measures, _ = _run_control(_deck(cell, 1.44), _output(inverting, high, low, 40.0, 30.0))
+    _, measures, _ = run_control(_deck(cell, 1.44), "y", _output(inverting, high, low, 40.0, 30.0))
     wanted = {
         "t_in_rise_50": ("a", 350.0, "rise"), "t_in_fall_50": ("a", 350.0, "fall"),
         "t_out_rise_50": ("y", 350.0, "rise"), "t_out_fall_50": ("y", 350.0, "fall"),
@@ -325,7 +268,7 @@ def test_crossings_at_half_vdd_and_slews_on_the_settled_swing(cell, inverting):
 @pytest.mark.parametrize("cell, inverting", [("INVx1", True), ("BUFx2", False)])
 def test_each_output_edge_pairs_with_its_input_edge(cell, inverting):
     # Y moves 30 ps after each A ramp starts, over 40 ps on the first edge and 30 ps on the second
-    env, _, _ = _run_control(_deck(cell, 1.44), _output(inverting, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck(cell, 1.44), "y", _output(inverting, VDD, 0.0, 40.0, 30.0))
     edges = arc_measure(load_cell(cell).arcs[0])(_values(env), VDD)
 
     # A at 50 % 12.5 ps into its ramp, Y at 50 % 30 ps plus half its own ramp
@@ -338,7 +281,7 @@ def test_each_output_edge_pairs_with_its_input_edge(cell, inverting):
 
 @pytest.mark.parametrize("cell, inverting", [("INVx1", False), ("BUFx2", True)])
 def test_swapped_output_edge_fails(cell, inverting):
-    env, _, _ = _run_control(_deck(cell, 1.44), _output(inverting, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck(cell, 1.44), "y", _output(inverting, VDD, 0.0, 40.0, 30.0))
     with pytest.raises(MeasureError):
         arc_measure(load_cell(cell).arcs[0])(_values(env), VDD)
 
@@ -346,7 +289,7 @@ def test_swapped_output_edge_fails(cell, inverting):
 @pytest.mark.parametrize("cell, inverting, wrong_sense", [("INVx1", True, "positive_unate"),
                                                            ("BUFx2", False, "negative_unate")])
 def test_measure_with_the_other_sense_fails(cell, inverting, wrong_sense):
-    env, _, _ = _run_control(_deck(cell, 1.44), _output(inverting, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck(cell, 1.44), "y", _output(inverting, VDD, 0.0, 40.0, 30.0))
     with pytest.raises(MeasureError):
         input_to_output(_values(env), VDD, wrong_sense)
     with pytest.raises(MeasureError, match="no input edge pairs with the output for timing_sense non_unate"):
@@ -356,7 +299,7 @@ def test_measure_with_the_other_sense_fails(cell, inverting, wrong_sense):
 @pytest.mark.parametrize("name, level", [("v_after_fall", 0.0141), ("v_before_rise", 0.0141),
                                          ("v_after_rise", VDD - 0.0141), ("v_before_fall", VDD - 0.0141)])
 def test_level_just_past_the_settled_limit_fails(name, level):
-    env, _, _ = _run_control(_deck("INVx1", 1.44), _output(True, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck("INVx1", 1.44), "y", _output(True, VDD, 0.0, 40.0, 30.0))
     values = _values(env)
     values[name] = level - 0.0002 if level < VDD / 2 else level + 0.0002
     input_to_output(values, VDD, "negative_unate")
@@ -366,7 +309,7 @@ def test_level_just_past_the_settled_limit_fails(name, level):
 
 
 def test_second_input_edge_inside_the_first_window_fails():
-    env, _, _ = _run_control(_deck("INVx1", 1.44), _output(True, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck("INVx1", 1.44), "y", _output(True, VDD, 0.0, 40.0, 30.0))
     values = _values(env)
     values["t_fall_window_end"] = values["t_in_fall_50"] + 1 * PS
     with pytest.raises(MeasureError, match="input edge of the output rise inside the fall window"):
@@ -374,7 +317,7 @@ def test_second_input_edge_inside_the_first_window_fails():
 
 
 def test_failed_comb_point_leaves_the_table_out():
-    env, _, _ = _run_control(_deck("INVx1", 1.44), _output(True, VDD, 0.0, 40.0, 30.0))
+    env, _, _ = run_control(_deck("INVx1", 1.44), "y", _output(True, VDD, 0.0, 40.0, 30.0))
     measure = arc_measure(load_cell("INVx1").arcs[0])
     values = {0: _values(env), 1: dict(_values(env), point_load_ff=2.88)}
     rows, problems = delay_tables(values, {}, [SLEW_PS], [1.44, 2.88], VDD, measure)

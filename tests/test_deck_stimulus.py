@@ -7,6 +7,7 @@ from adkin import kit
 from adkin.char import Setup, delay_jobs, load_cell
 from adkin.conditions import TT
 from adkin.measure import DELAY_SLEW_NAMES, clock_to_q
+from deck_control import ramps_ps, run_control
 
 PS = 1e-12
 MV = 1e-3
@@ -15,12 +16,6 @@ SLEW_PS = 20.0
 LOAD_FF = 1.44
 TOLERANCE_PS = 0.01
 TOLERANCE_MV = 0.01
-
-WHEN = re.compile(r"meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=1 from=(\S+)$")
-FIND = re.compile(r"meas tran (\w+) find v\((\w+)\) at=(\S+)$")
-PWL = re.compile(r"alter @(\w+)\[pwl\] = \[(.*)\]$")
-SKIPPED = ("*", "save ", "while ", "if ", "else", "end", "echo ", "destroy ", "alter cload")
-
 
 def _deck():
     spec = load_cell("DFFHQNx1")
@@ -31,24 +26,6 @@ def _deck():
     return jobs[0].render("ic", jobs[0].points)
 
 
-# IDEAL WAVEFORMS, (seconds, volts) corners joined by straight lines
-def _level_at(wave, time):
-    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    raise AssertionError(f"{time / PS:.3f} ps is outside the waveform")
-
-
-def _crossing(wave, level, direction, after):
-    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
-        crosses = v0 < level <= v1 if direction == "rise" else v0 > level >= v1
-        if crosses:
-            time = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if time >= after:
-                return time
-    raise AssertionError(f"no {direction} through {level:.4g} V after {after / PS:.3f} ps")
-
-
 def _output(env, high_before, low, high_after, fall_ps, rise_ps):
     """QN falls 30 ps after the first clock edge starts and rises 30 ps after the second."""
     fall_start = env["tc1"] + 30 * PS
@@ -57,70 +34,24 @@ def _output(env, high_before, low, high_after, fall_ps, rise_ps):
             (rise_start, low), (rise_start + rise_ps * PS, high_after), (env["tstop"], high_after)]
 
 
-# CONTROL BLOCK, STEP BY STEP
-def _run_control(deck, output):
-    """Steps through the control block for its one point as ngspice would: lets, composes and
-    pwl vectors are evaluated, and each meas is taken on the ideal waveforms. The clock is the
-    deck's own pwl, and QN is made by output(env) once the stimulus times are known."""
-    body = deck.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
-    env, measures, waves = {"length": len}, {}, {}
-
-    def number(token):
-        return env[token[2:]] if token.startswith("$&") else float(token)
-
-    for line in (line.strip() for line in body.splitlines()):
-        if not line or line.startswith(SKIPPED):
-            continue
-        if line.startswith("compose "):
-            name, keyword, *values = line.split()[1:]
-            assert keyword == "values", line
-            env[name] = [float(value) for value in values]
-        elif line.startswith("let "):
-            name, expression = (part.strip() for part in line[4:].split("=", 1))
-            env[name] = eval(expression.replace("$&", ""), {"__builtins__": {}}, env)
-        elif match := PWL.match(line):
-            corners = [number(token) for token in match.group(2).split()]
-            waves[match.group(1)[1:]] = list(zip(corners[::2], corners[1::2]))
-        elif line.startswith("tran "):
-            waves["qn"] = output(env)
-            env["time"] = [0.0, env["tstop"]]
-        elif line.startswith("meas "):
-            if match := WHEN.match(line):
-                name, node, level, direction, after = match.groups()
-                measures[name] = (node, number(level), direction)
-                env[name] = _crossing(waves[node], number(level), direction, number(after))
-            elif match := FIND.match(line):
-                name, node, at = match.groups()
-                env[name] = _level_at(waves[node], number(at))
-            else:
-                raise AssertionError(f"meas line not read: {line}")
-        else:
-            raise AssertionError(f"control line not read: {line}")
-    return env, measures, waves
-
-
-def _ramps_ps(wave):
-    return [((t1 - t0) / PS, v0, v1) for (t0, v0), (t1, v1) in zip(wave, wave[1:]) if v0 != v1]
-
-
 # STIMULUS AND LEVELS FROM THE DECK TEXT
 def test_clock_ramp_is_the_slew_over_0p8():
-    _, _, waves = _run_control(_deck(), lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
+    _, _, waves = run_control(_deck(), "qn", lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
 
     # 20 ps 10-90 % slew: 25 ps from 0 to 100 %, for the rising and the falling clock edge
-    ramps = _ramps_ps(waves["clk"])
+    ramps = ramps_ps(waves["clk"])
     assert [(v0, v1) for _, v0, v1 in ramps] == [(0.0, VDD), (VDD, 0.0), (0.0, VDD)]
     for duration_ps, _, _ in ramps:
         assert duration_ps == pytest.approx(25.0, abs=TOLERANCE_PS)
 
     # D uses the default 20 ps slew
-    for duration_ps, _, _ in _ramps_ps(waves["d"]):
+    for duration_ps, _, _ in ramps_ps(waves["d"]):
         assert duration_ps == pytest.approx(25.0, abs=TOLERANCE_PS)
 
 
 def test_delay_at_half_vdd_and_slews_at_10_and_90_percent_of_the_settled_swing():
     # QN settles off the rails, so levels taken from vdd instead of the swing would show
-    _, measures, _ = _run_control(_deck(), lambda env: _output(env, 0.69, 0.01, 0.68, 50.0, 30.0))
+    _, measures, _ = run_control(_deck(), "qn", lambda env: _output(env, 0.69, 0.01, 0.68, 50.0, 30.0))
 
     wanted = {
         "t_clk_rise_1_50": ("clk", 350.0, "rise"), "t_clk_rise_2_50": ("clk", 350.0, "rise"),
@@ -139,7 +70,7 @@ def test_delay_at_half_vdd_and_slews_at_10_and_90_percent_of_the_settled_swing()
 # DECK LEVELS AND MEASURE.PY TOGETHER ON IDEAL RAMPS
 def test_clock_to_q_of_ideal_ramps_by_hand():
     # QN falls over 50 ps and rises over 30 ps, each starting 30 ps after its clock ramp starts
-    env, _, _ = _run_control(_deck(), lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
+    env, _, _ = run_control(_deck(), "qn", lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
     result = clock_to_q({name: env[name] for name in DELAY_SLEW_NAMES}, VDD)
 
     # clock at 50 % 12.5 ps into its ramp, QN at 50 % 30 + 25 ps (fall) and 30 + 15 ps (rise)
@@ -155,7 +86,7 @@ def test_unread_meas_line_fails():
     deck = _deck().replace("meas tran v_before_rise find v(qn) at=$&tc2",
                            "meas tran v_before_rise avg v(qn) from=$&tc2 to=$&tc2e")
     with pytest.raises(AssertionError, match="meas line not read"):
-        _run_control(deck, lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
+        run_control(deck, "qn", lambda env: _output(env, VDD, 0.0, VDD, 50.0, 30.0))
 
 
 # SOLVER
