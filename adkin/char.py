@@ -185,15 +185,19 @@ def load_cell(cell, cell_dir=CELL_DIR):
         if arc.get("deck") not in DELAY_DECKS:
             raise CharError(f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')} has deck "
                             f"{arc.get('deck')!r}, known: {', '.join(DELAY_DECKS)}")
-        unknown = set(arc["ties"]) - set(spec.inputs)
-        if unknown:
-            raise CharError(f"{path}: arc {arc['related_pin']}->{arc['pin']} ties {', '.join(sorted(unknown))}, "
-                            f"which are not inputs")
-        for pin, level in arc["ties"].items():
-            if level not in (0, 1) or isinstance(level, bool):
-                raise CharError(f"{path}: arc {arc['related_pin']}->{arc['pin']} ties {pin} to {level!r}, "
-                                f"not 0 or 1")
+        check_ties(spec, arc["ties"], f"{path}: arc {arc['related_pin']}->{arc['pin']}",
+                   driven=(arc["related_pin"], arc.get("data_pin")))
     return spec
+
+
+def check_ties(spec, ties, owner, driven=()):
+    """Side pins held at a level: inputs other than the driven pins, each at 0 or 1."""
+    unknown = set(ties) - set(spec.inputs) | set(ties) & set(driven)
+    if unknown:
+        raise CharError(f"{owner} ties {', '.join(sorted(unknown))}, which are not side inputs")
+    for pin, level in ties.items():
+        if level not in (0, 1) or isinstance(level, bool):
+            raise CharError(f"{owner} ties {pin} to {level!r}, not 0 or 1")
 
 
 def shipped_family(cell, cell_dir=CELL_DIR):
@@ -356,7 +360,7 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
         netlist = kit.prepare_netlist(spec.name, netlist_dir).resolve()
         setup = Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))
         if delay and spec.name not in delay_index:
-            raise ValueError(f"{spec.name} has no delay index")
+            raise CharError(f"{spec.name} has no delay index")
         index_1, index_2 = delay_index.get(spec.name, (None, None))
         arc_jobs = []
         for arc in spec.arcs if delay else []:

@@ -4,7 +4,7 @@ from functools import partial
 from pathlib import Path
 
 from . import decks, kit, verify
-from .char import CharError, logic_level
+from .char import CharError, check_ties, logic_level
 from .conditions import STATED_LOAD_FF
 from .measure import (CONSTRAINT_NAMES, HOLD_TYPES, REFERENCE_NAMES, SETUP_TYPES, STEP_FRACTION, Bisection,
                       MeasureError, bracket, check_placement, judge_bracket, reference_run, window_pass)
@@ -60,9 +60,7 @@ def _ties(spec, entry):
     when = entry.get("when")
     if bool(ties) != bool(when):
         raise CharError(f"{spec.name} {entry['pin']}: a when needs its ties and ties need their when")
-    for pin, level in ties.items():
-        if pin not in spec.inputs or pin == entry["pin"] or level not in (0, 1):
-            raise CharError(f"{spec.name} {entry['pin']}: tie {pin} = {level!r} is not a side input at 0 or 1")
+    check_ties(spec, ties, f"{spec.name} {entry['pin']}", driven=(entry["pin"],))
     if when and not logic_level(when, ties):
         raise CharError(f"{spec.name} {entry['pin']}: when {when} is false under ties {ties}")
     return tuple(sorted(ties.items()))

@@ -318,7 +318,7 @@ yet names the pending row that holds it.
        1e-12 is about 400 times the kit's 2.46e-15 F. With every capacitor
        line of the ``PM_`` sub-circuits dropped (138 of 400 for DFFHQNx1)
        pytest and both signoff runs passed while the delays fell by 3.8 to
-       16.9 %.
+       16.9 % (the fault draw of the review of step 1).
      - high
      - The sums are compared in ohm and fF with ``abs=0``, and the counts of
        R and C lines must match. Every other test was read for the same slip;
@@ -387,12 +387,13 @@ yet names the pending row that holds it.
    * - S-3
      - With CLK held low, SDFHx2 transients abort with "timestep too small"
        on solver noise of about 1e-10 V at its SE and CLK input nodes, at
-       every step limit tried (4 of 16 ``.ic`` state combinations).
+       every step limit tried (4 of 16 ``.ic`` state combinations in the
+       probe runs of 2026-12-20 behind ``tests/cases/sdfhx2/``).
      - high
      - The cell's description adds ``.option abstol=1e-10`` (100 pA, default
        1 pA) to its decks only; all 16 combinations then finish and the
-       delays move by under 0.002 ps. The other cells' decks are unchanged
-       byte for byte.
+       delays move by under 0.002 ps (``d_capture.sp``, same probe runs).
+       The other cells' decks are unchanged byte for byte.
      - ``tests/test_deck_stimulus.py`` (options reach that cell's decks
        only, garbled options fail); the SDFHx2 runs of ``make library``.
 

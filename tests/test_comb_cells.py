@@ -75,7 +75,7 @@ per_ff_ps = 22
     (('deck = "comb_delay"', 'deck = "comb_dealy"'), "has deck 'comb_dealy'"),
     (('deck = "comb_delay"\n', ''), "has deck None"),
     (('deck = "comb_delay"\n', 'deck = "comb_delay"\ninitial = {Y = 1}\n'), "has no initial state"),
-    (('deck = "comb_delay"\n', 'deck = "comb_delay"\nties = {C = 1}\n'), "ties C, which are not inputs"),
+    (('deck = "comb_delay"\n', 'deck = "comb_delay"\nties = {C = 1}\n'), "ties C, which are not side inputs"),
     (('deck = "comb_delay"\n', 'deck = "comb_delay"\nties = {B = 2}\n'), "ties B to 2, not 0 or 1"),
     (('deck = "comb_delay"\n', 'deck = "comb_delay"\nties = {B = "1"}\n'), "ties B to '1', not 0 or 1"),
     (('library = "INVBUF"\n', 'library = "INVBUF"\n[ff]\nnext_state = "!A"\n'), "a combinational cell has no ff"),

@@ -1,6 +1,6 @@
 import pytest
 
-from adkin.char import CellResult, CellSpec, CharError, load_cell
+from adkin.char import CellResult, CellSpec, CharError, check_ties, load_cell
 from adkin.conditions import TT
 from adkin.constraint import Bench, _render, constraint_tables
 from adkin.gates import WrittenTable, derived_problems, is_derived
@@ -56,9 +56,9 @@ def test_se_toggles_the_mux_only_where_d_and_si_differ():
     (_entry("D", "(!SE * SI)", {"SE": 1, "SI": 1}), r"when \(!SE \* SI\) is false under ties"),
     (_entry("D", "(!SE * SI)", {}), "a when needs its ties"),
     (_entry("D", None, {"SE": 0}), "a when needs its ties"),
-    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 2}), "is not a side input at 0 or 1"),
-    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 1, "D": 1}), "tie D"),
-    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 1, "QN": 1}), "tie QN"),
+    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 2}), "ties SI to 2, not 0 or 1"),
+    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 1, "D": 1}), "ties D, which are not side inputs"),
+    (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 1, "QN": 1}), "ties QN, which are not side inputs"),
 ])
 def test_bad_ties_fail(entry, message):
     with pytest.raises(CharError, match=message):
@@ -160,3 +160,11 @@ def test_flop_without_when_has_no_derived_table():
     spec = load_cell("DFFHQNx1")
     table = WrittenTable(spec.name, "D", "CLK", "setup_rising", "rise_constraint", INDEX, INDEX, A[:1])
     assert not is_derived(constraint_tables(spec), table)
+
+
+@pytest.mark.parametrize("ties, message", [({"CLK": 0}, "ties CLK, which"), ({"D": 1}, "ties D, which"),
+                                           ({"SE": True}, "ties SE to True")])
+def test_an_arc_cannot_tie_its_driven_pins(ties, message):
+    with pytest.raises(CharError, match=message):
+        check_ties(_scan_cell([]), ties, "arc CLK->QN", driven=("CLK", "D"))
+    check_ties(_scan_cell([]), {"SE": 0, "SI": 1}, "arc CLK->QN", driven=("CLK", "D"))

@@ -8,23 +8,11 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 from typing import Iterable, Sequence
 
+from adkin.liberty.header import TABLE_MEANING
 from adkin.liberty.model import ComplexAttribute, Group, LibertyError, SimpleAttribute, Value
 from adkin.liberty.parse import parse_file
 from adkin.liberty.tokens import NAME, NUMBER, QUOTED_TEXT, bare_ok
 from adkin.liberty.write import write_library
-
-# HEADER ATTRIBUTES THAT GIVE THE TABLES THEIR MEANING
-MEANING = (
-    "delay_model",
-    "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
-    "capacitive_load_unit",
-    "slew_derate_from_library",
-    "nom_process", "nom_temperature", "nom_voltage",
-)
-MEANING_PREFIXES = (
-    "input_threshold_pct_", "output_threshold_pct_",
-    "slew_lower_threshold_pct_", "slew_upper_threshold_pct_",
-)
 
 RELATIVE_TOLERANCE = 1e-9
 
@@ -110,7 +98,7 @@ def split(library: Group) -> list[Group]:
 # MERGE
 
 def _is_meaning(name: str) -> bool:
-    return name in MEANING or name.startswith(MEANING_PREFIXES)
+    return name in TABLE_MEANING
 
 
 def _same_text(a: str, b: str) -> bool:

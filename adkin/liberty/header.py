@@ -36,13 +36,16 @@ SLEW_UPPER_THRESHOLDS = ("slew_upper_threshold_pct_fall", "slew_upper_threshold_
 
 FIRST_CELL = re.compile(r"^[ \t]*(cell)[ \t]*\(", re.MULTILINE)
 
-# ITEMS THAT TWO SHIPPED FILES OF ONE LIBRARY MUST SHARE
-AGREEING_ITEMS = (
+# HEADER ITEMS THAT GIVE THE TABLES THEIR MEANING
+# Cells from two files may only stand under one header where these agree (merge, shipped families).
+TABLE_MEANING = (
+    "delay_model",
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
     "capacitive_load_unit",
     *DELAY_THRESHOLDS, *SLEW_LOWER_THRESHOLDS, *SLEW_UPPER_THRESHOLDS, "slew_derate_from_library",
-    "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions",
+    "nom_process", "nom_temperature", "nom_voltage",
 )
+AGREEING_ITEMS = (*TABLE_MEANING, "default_operating_conditions")
 
 
 # READING
