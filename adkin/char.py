@@ -18,17 +18,43 @@ CELL_DIR = Path(__file__).parent / "cells"
 SPICE_OPTION = re.compile(r"[a-z]+(=[0-9.]+(e[+-]?[0-9]+)?)?")
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+CLOCK_EDGES = {"rising_edge": "rise", "falling_edge": "fall"}
+OUTPUT_EDGES = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}  # output edges in run order
+
+
+def arc_edges(arc):
+    """Output edges whose tables the arc writes: those of its timing_types, or both."""
+    return tuple(edge for edge in EDGE_TABLES if edge in arc.get("timing_types", EDGE_TABLES))
+
+
+def arc_states(arc):
+    """Side-pin ties of each run of the arc."""
+    return arc["states"] if "states" in arc else [arc["ties"]]
+
+
+def _delay_slew_names(arc):
+    edge = CLOCK_EDGES[arc["timing_type"]]
+    return tuple(name.replace("t_clk_rise_", f"t_clk_{edge}_") for name in DELAY_SLEW_NAMES)
+
 
 # DELAY DECKS
 # An arc's deck key picks the template, the names it reports and the measurement that reads them.
 DELAY_DECKS = {
-    "delay_slew": (DELAY_SLEW_NAMES, lambda arc: clock_to_q),
-    "comb_delay": (COMB_DELAY_NAMES, lambda arc: partial(input_to_output, timing_sense=arc["timing_sense"])),
+    "delay_slew": (_delay_slew_names,
+                   lambda arc: partial(clock_to_q, clock_edge=CLOCK_EDGES[arc["timing_type"]])),
+    "comb_delay": (lambda arc: COMB_DELAY_NAMES,
+                   lambda arc: partial(input_to_output, timing_sense=arc["timing_sense"], edges=arc_edges(arc))),
 }
 
 
+def arc_names(arc):
+    names, _ = DELAY_DECKS[arc["deck"]]
+    return names(arc)
+
+
 def arc_measure(arc):
-    """Both output edges of one point, read as the arc's deck reports them."""
+    """The arc's output edges of one point, read as the arc's deck reports them."""
     _, measure = DELAY_DECKS[arc["deck"]]
     return measure(arc)
 
@@ -45,9 +71,14 @@ class CellSpec:
     pins: dict
     arcs: list
     ff: dict = field(default_factory=dict)
+    latch: dict = field(default_factory=dict)
+    statetable: dict = field(default_factory=dict)
+    attributes: dict = field(default_factory=dict)  # cell-level Liberty attributes
     storage: dict = field(default_factory=dict)
     constraints: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
+    after_closing: dict = field(default_factory=dict)   # latch: how long Q must hold after closing
+    high_phase: dict = field(default_factory=dict)      # clock gate: CLK high time of a constraint run
     spice_options: tuple = ()   # extra .option settings the cell's decks need
     library: str = "SEQ"                            # shipped library family that holds the cell
 
@@ -70,7 +101,15 @@ class CellSpec:
         return {node: vdd if logic_level(expression, levels) else 0 for node, expression in self.storage.items()}
 
     def next_state(self, levels):
-        return logic_level(self.ff["next_state"], levels)
+        """Value the cell's output takes at the edge that stores: the flop's next_state, the latch's
+        data_in at its closing edge, or whether the clock gate passes the next clock pulse."""
+        if self.kind == "flip-flop":
+            return logic_level(self.ff["next_state"], levels)
+        if self.kind == "latch":
+            return logic_level(self.latch["data_in"], levels)
+        if self.kind == "clock-gate":
+            return statetable_next(self.statetable, {**levels, self.clock_pin: 0})
+        raise CharError(f"{self.name}: a {self.kind} cell stores nothing")
 
 
 # PIN LOGIC
@@ -143,6 +182,34 @@ def logic_level(expression, levels):
     return result
 
 
+def statetable_next(statetable, levels):
+    """Next internal value of a one-node statetable for fixed input levels. Exactly one row must
+    match, and it must give L or H."""
+    inputs = statetable["inputs"]
+    found = []
+    for row in statetable["table"]:
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[2]) != 1:
+            raise CharError(f"statetable row '{row}' does not fit inputs {inputs} and one internal node")
+        wanted, _, (result,) = parts
+        for pin, level in zip(inputs, wanted):
+            if level not in ("L", "H", "-"):
+                raise CharError(f"statetable row '{row}': input level {level} is not L, H or -")
+            if pin not in levels:
+                raise CharError(f"statetable: no level given for {pin}")
+        if all(level == "-" or (level == "H") == bool(levels[pin]) for pin, level in zip(inputs, wanted)):
+            found.append((row, result))
+    if len(found) != 1:
+        raise CharError(f"statetable: {len(found)} rows match {levels}, expected one")
+    row, result = found[0]
+    if result not in ("L", "H"):
+        raise CharError(f"statetable row '{row}' gives {result}, not L or H")
+    return int(result == "H")
+
+
+CELL_KINDS = ("flip-flop", "latch", "clock-gate", "combinational")
+
+
 def load_cell(cell, cell_dir=CELL_DIR):
     short = kit.full_name(cell).removesuffix(kit.CELL_SUFFIX)
     path = Path(cell_dir) / f"{short}.toml"
@@ -154,12 +221,17 @@ def load_cell(cell, cell_dir=CELL_DIR):
         raise CharError(f"{path}: {error}") from None
     try:
         spec = CellSpec(name=data["name"], kind=data["kind"], pins=data["pins"], arcs=data["arcs"],
-                        ff=data.get("ff", {}), storage=data.get("storage", {}),
+                        ff=data.get("ff", {}), latch=data.get("latch", {}), statetable=data.get("statetable", {}),
+                        attributes={key: data[key] for key in ("clock_gating_integrated_cell",) if key in data},
+                        storage=data.get("storage", {}),
                         constraints=data.get("constraints", []), window=data.get("window", {}),
+                        after_closing=data.get("after_closing", {}), high_phase=data.get("high_phase", {}),
                         spice_options=tuple(data.get("spice", {}).get("options", [])),
                         library=data.get("library", "SEQ"))
     except KeyError as missing:
         raise CharError(f"{path}: missing {missing}") from None
+    if spec.kind not in CELL_KINDS:
+        raise CharError(f"{path}: kind {spec.kind!r} is not one of {', '.join(CELL_KINDS)}")
     if spec.name != kit.full_name(cell):
         raise CharError(f"{path} describes {spec.name}, not {kit.full_name(cell)}")
     for option in spec.spice_options:
@@ -180,14 +252,102 @@ def load_cell(cell, cell_dir=CELL_DIR):
                                 f"cell has no initial state")
             arc["initial"] = {}
 
+    tables = {}
     for arc in spec.arcs:
-        arc.setdefault("ties", {})
-        if arc.get("deck") not in DELAY_DECKS:
-            raise CharError(f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')} has deck "
-                            f"{arc.get('deck')!r}, known: {', '.join(DELAY_DECKS)}")
-        check_ties(spec, arc["ties"], f"{path}: arc {arc['related_pin']}->{arc['pin']}",
-                   driven=(arc["related_pin"], arc.get("data_pin")))
+        owner = f"{path}: arc {arc.get('related_pin')}->{arc.get('pin')}"
+        check_arc(spec, arc, owner)
+        key = (arc["pin"], arc["related_pin"], arc.get("when"))
+        if key in tables:
+            raise CharError(f"{owner} and an earlier arc have the same pin, related_pin and when")
+        tables[key] = arc
     return spec
+
+
+def check_arc(spec, arc, owner):
+    """An arc's deck, timing types, side states, moves and when. Fills in empty ties and initial."""
+    if arc.get("deck") not in DELAY_DECKS:
+        raise CharError(f"{owner} has deck {arc.get('deck')!r}, known: {', '.join(DELAY_DECKS)}")
+    for key in ("pin", "related_pin", "timing_sense"):
+        if key not in arc:
+            raise CharError(f"{owner} has no {key}")
+    arc.setdefault("initial", {})
+
+    # timing types
+    if ("timing_type" in arc) == ("timing_types" in arc):
+        raise CharError(f"{owner} needs either timing_type or timing_types")
+    timing_types = arc.get("timing_types")
+    if "timing_types" in arc and (not isinstance(timing_types, dict) or not timing_types
+                                  or set(timing_types) - set(EDGE_TABLES)):
+        raise CharError(f"{owner}: timing_types {timing_types!r} is not a table keyed by rise, fall or both")
+    if arc["deck"] == "comb_delay" and arc["timing_sense"] not in OUTPUT_EDGES:
+        raise CharError(f"{owner}: a comb_delay arc is positive_unate or negative_unate, "
+                        f"not {arc['timing_sense']!r}")
+
+    # side states
+    if "states" in arc and "ties" in arc:
+        raise CharError(f"{owner} gives both states and ties")
+    if "states" not in arc:
+        arc.setdefault("ties", {})
+    states = arc_states(arc)
+    if not isinstance(states, list) or not states or not all(isinstance(state, dict) for state in states):
+        raise CharError(f"{owner}: states {states!r} is not a list of side-pin tables")
+    driven = (arc["related_pin"], arc.get("data_pin"))
+    for number, state in enumerate(states):
+        check_ties(spec, state, owner, driven)
+        if state in states[:number]:
+            raise CharError(f"{owner} lists state {state} twice")
+
+    # moves
+    moves = arc.get("moves", {})
+    if moves:
+        if arc["deck"] != "comb_delay":
+            raise CharError(f"{owner}: only a comb_delay arc moves side pins")
+        check_ties(spec, moves, f"{owner} moves", driven)
+        for state in states:
+            for pin, level in moves.items():
+                if state.get(pin, level) == level:
+                    raise CharError(f"{owner} moves {pin} to {level}, but state {state} does not hold it "
+                                    f"at the other level")
+        second = OUTPUT_EDGES[arc["timing_sense"]][1]
+        if arc_edges(arc) != (second,) or "timing_type" in arc:
+            raise CharError(f"{owner}: an arc with moves has only its second output edge ({second}) "
+                            f"in timing_types")
+
+    # when
+    if "when" in arc:
+        if not isinstance(arc["when"], str):
+            raise CharError(f"{owner}: when {arc['when']!r} is not a Liberty function string")
+        for state in states:
+            if not logic_level(arc["when"], {**state, **moves}):
+                raise CharError(f"{owner}: when {arc['when']!r} is false under {({**state, **moves})}")
+
+    if arc["deck"] == "delay_slew":
+        _check_clocked_arc(spec, arc, states, owner)
+
+
+def _check_clocked_arc(spec, arc, states, owner):
+    """The delay_slew deck moves the data pin away from its initial level and back, one active clock
+    edge after each move, and the output must fall on the first edge and rise on the second."""
+    if arc.get("timing_type") not in CLOCK_EDGES:
+        raise CharError(f"{owner}: a delay_slew arc has timing_type {' or '.join(CLOCK_EDGES)}, "
+                        f"not {arc.get('timing_type')!r}")
+    clock = spec.latch.get("enable") if spec.kind == "latch" else spec.ff.get("clocked_on")
+    active = {arc["related_pin"]: "rising_edge", f"!{arc['related_pin']}": "falling_edge"}.get(
+        str(clock).replace(" ", ""))
+    if arc["timing_type"] != active:
+        raise CharError(f"{owner}: the {spec.kind} takes data on {clock!r}, so its arc from "
+                        f"{arc['related_pin']} is no {arc['timing_type']}")
+    data_pin, initial = arc.get("data_pin"), arc["initial"]
+    if data_pin not in spec.inputs:
+        raise CharError(f"{owner}: data_pin {data_pin!r} is not an input")
+    start = initial.get(data_pin)
+    if start not in (0, 1) or isinstance(start, bool) or initial.get(arc["pin"]) != 1:
+        raise CharError(f"{owner}: initial needs {data_pin} at 0 or 1 and {arc['pin']} at 1, not {initial}")
+    for state in states:
+        stored = [spec.next_state({**initial, **state, data_pin: level}) for level in (1 - start, start)]
+        if stored != [0, 1]:
+            raise CharError(f"{owner}: {data_pin} at {1 - start} then {start} stores {stored[0]} then "
+                            f"{stored[1]}, the deck needs 0 then 1")
 
 
 def check_ties(spec, ties, owner, driven=()):
@@ -217,36 +377,61 @@ class Setup:
     ports: list
 
 
-def _render_delay(spec, arc, setup, grid_points, init, points):
+def _render_delay(spec, arc, setup, grid_points, ties, init, points):
     chosen = [grid_points[index] for index in points]
     vdd = setup.conditions.vdd
-    names, _ = DELAY_DECKS[arc["deck"]]
+
+    def volts(levels):
+        return {pin: vdd if level else 0 for pin, level in levels.items()}
+
     return decks.render(
         arc["deck"], spice_options=spec.spice_options, cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
         data_pin=arc.get("data_pin"), timing_sense=arc["timing_sense"], conditions=setup.conditions,
+        clock_edge=CLOCK_EDGES.get(arc.get("timing_type")), data_start=arc["initial"].get(arc.get("data_pin")),
         data_slew_ps=DEFAULT_SLEW_PS, window=spec.window, models=setup.models, netlist=setup.netlist,
-        ties={pin: vdd if level else 0 for pin, level in arc["ties"].items()}, ports=setup.ports,
-        init=init, ic=spec.ic_levels(vdd, arc["initial"]), points=chosen, names=names)
+        ties=volts(ties), moves=volts(arc.get("moves", {})), ports=setup.ports, init=init,
+        ic=spec.ic_levels(vdd, arc["initial"]) if arc["initial"] else {}, points=chosen, names=arc_names(arc))
 
 
-def delay_jobs(spec, arc, setup, index_1, index_2):
-    """One deck per index_1 row, so the rows of a table spread over the workers."""
+def state_label(arc, ties):
+    """Side-pin levels of one run as a job name part, e.g. ENA1_SE0 or ENA1_SE0.moves_ENA0."""
+    label = "_".join(f"{pin}{level}" for pin, level in ties.items()) or "untied"
+    moves = arc.get("moves", {})
+    if moves:
+        label += ".moves_" + "_".join(f"{pin}{level}" for pin, level in moves.items())
+    return label
+
+
+def delay_jobs(spec, arc, setup, index_1, index_2, ties=None):
+    """One deck per index_1 row, so the rows of a table spread over the workers. An arc with states
+    runs in one of them (ties) at a time."""
+    if ties is None:
+        if "states" in arc:
+            raise CharError(f"{spec.name} arc {arc['related_pin']}->{arc['pin']} has states, so its jobs "
+                            f"need one of them")
+        ties = arc["ties"]
     grid_points = {}
     for i, slew_ps in enumerate(index_1):
         for j, load_ff in enumerate(index_2):
             point = setup.conditions.at(clock_slew_ps=slew_ps, load_ff=load_ff)
             index = i * len(index_2) + j
             grid_points[index] = dict(index=index, clock_slew_ps=point.clock_slew_ps, load_ff=point.load_ff)
-    names, _ = DELAY_DECKS[arc["deck"]]
+    name = f"{spec.name}.{setup.conditions.name}.{arc['deck']}.{arc['related_pin']}_{arc['pin']}"
+    if "states" in arc or arc.get("moves"):
+        name += "." + state_label(arc, ties)
     jobs = []
     for i in range(len(index_1)):
         points = [i * len(index_2) + j for j in range(len(index_2))]
         jobs.append(DeckJob(
-            name=f"{spec.name}.{setup.conditions.name}.{arc['deck']}.{arc['related_pin']}_{arc['pin']}.s{i}",
-            render=partial(_render_delay, spec, arc, setup, grid_points),
-            points=points, names=list(names),
+            name=f"{name}.s{i}", render=partial(_render_delay, spec, arc, setup, grid_points, ties),
+            points=points, names=list(arc_names(arc)),
             includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()]))
     return jobs, grid_points
+
+
+def arc_jobs(spec, arc, setup, index_1, index_2):
+    """The jobs of each side state of the arc, in the order of arc_states."""
+    return [delay_jobs(spec, arc, setup, index_1, index_2, ties)[0] for ties in arc_states(arc)]
 
 
 def side_states(spec):
@@ -284,17 +469,18 @@ def pin_cap_job(spec, setup):
 class CellResult:
     spec: CellSpec
     area_um2: float
-    tables: dict = field(default_factory=dict)      # (pin, related_pin) -> {table kind: rows}
+    tables: dict = field(default_factory=dict)      # (pin, related_pin, when) -> {table kind: rows}
     capacitance: dict = field(default_factory=dict)  # pin -> (capacitance, rise, fall) in fF
     constraints: dict = field(default_factory=dict)  # (pin, related_pin, timing_type) -> {kind: rows}
     missing: list = field(default_factory=list)     # tables left out, with the reason
     delay_index: tuple = None                        # (slews in ps, loads in fF) of the delay tables
 
 
-def delay_tables(values_by_point, errors, index_1, index_2, vdd, measure=clock_to_q):
-    """Four tables of one arc; a table with any failed point is not written. measure reads both
-    output edges of one point, as arc_measure gives it for the arc's deck."""
-    rows = {kind: [[None] * len(index_2) for _ in index_1] for kind in DELAY_TABLES}
+def delay_tables(values_by_point, errors, index_1, index_2, vdd, measure=clock_to_q, edges=tuple(EDGE_TABLES)):
+    """The tables of the given output edges of one arc; a table with any failed point is not written.
+    measure reads those edges of one point, as arc_measure gives it for the arc's deck."""
+    kinds = [kind for kind in DELAY_TABLES if any(kind in EDGE_TABLES[edge] for edge in edges)]
+    rows = {kind: [[None] * len(index_2) for _ in index_1] for kind in kinds}
     problems = dict(errors)
     for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
         index = i * len(index_2) + j
@@ -305,15 +491,57 @@ def delay_tables(values_by_point, errors, index_1, index_2, vdd, measure=clock_t
             for name, wanted in (("point_slew_ps", index_1[i]), ("point_load_ff", index_2[j])):
                 if abs(values[name] - wanted) > 1e-6 * wanted:
                     raise MeasureError(f"deck ran {name} {values[name]:g}, the grid asks {wanted:g}")
-            edges = measure(values, vdd)
+            measured = measure(values, vdd)
         except (MeasureError, KeyError) as error:
             problems[index] = f"point {index}: {error}"
             continue
-        rows["cell_rise"][i][j] = edges.cell_rise.delay_ps
-        rows["rise_transition"][i][j] = edges.cell_rise.transition_ps
-        rows["cell_fall"][i][j] = edges.cell_fall.delay_ps
-        rows["fall_transition"][i][j] = edges.cell_fall.transition_ps
+        for edge in edges:
+            delay_kind, transition_kind = EDGE_TABLES[edge]
+            result = getattr(measured, delay_kind)
+            rows[delay_kind][i][j] = result.delay_ps
+            rows[transition_kind][i][j] = result.transition_ps
     return rows, problems
+
+
+def greatest_tables(rows_by_state, what):
+    """Point by point and kind by kind the greatest over the side states of an arc."""
+    if not rows_by_state:
+        raise MeasureError(f"{what}: no states measured")
+    kinds = {tuple(rows) for rows in rows_by_state.values()}
+    if len(kinds) != 1:
+        raise MeasureError(f"{what}: the states hold different table kinds {sorted(kinds)}")
+    tables = {}
+    for kind in kinds.pop():
+        shape = [len(row) for row in next(iter(rows_by_state.values()))[kind]]
+        tables[kind] = [[greatest({state: rows[kind][i][j] for state, rows in rows_by_state.items()},
+                                  f"{what} {kind}[{i}][{j}]")[0] for j in range(width)]
+                        for i, width in enumerate(shape)]
+    return tables
+
+
+def arc_tables(spec, arc, results_by_state, index_1, index_2, vdd):
+    """The arc's tables from the job results of each of its states, the greatest over the states,
+    or None and the lines naming the tables left out."""
+    rows_by_state, missing = {}, []
+    label = f"{spec.name} {arc['related_pin']}->{arc['pin']}"
+    if "when" in arc:
+        label += f" when {arc['when']}"
+    for number, (ties, results) in enumerate(zip(arc_states(arc), results_by_state, strict=True)):
+        values, errors = {}, {}
+        for result in results:
+            values.update(result.values)
+            errors.update(result.errors)
+        rows, problems = delay_tables(values, errors, index_1, index_2, vdd, arc_measure(arc), arc_edges(arc))
+        if problems:
+            state = f" in state {state_label(arc, ties)}" if "states" in arc else ""
+            for kind in rows:
+                missing.append(f"{label} {kind}: {len(problems)} failed points{state}, "
+                               f"first {min(problems.items())[1]}")
+        else:
+            rows_by_state[number] = rows
+    if missing:
+        return None, missing
+    return greatest_tables(rows_by_state, label), []
 
 
 def pin_capacitances(values_by_point, errors, states, vdd):
@@ -362,17 +590,15 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
         if delay and spec.name not in delay_index:
             raise CharError(f"{spec.name} has no delay index")
         index_1, index_2 = delay_index.get(spec.name, (None, None))
-        arc_jobs = []
-        for arc in spec.arcs if delay else []:
-            jobs, _ = delay_jobs(spec, arc, setup, index_1, index_2)
-            arc_jobs.append((arc, jobs))
+        jobs_by_arc = [(arc, arc_jobs(spec, arc, setup, index_1, index_2)) for arc in (spec.arcs if delay else [])]
         cap_job, states = pin_cap_job(spec, setup) if delay else (None, None)
-        plans.append((spec, setup, arc_jobs, cap_job, states))
+        plans.append((spec, setup, jobs_by_arc, cap_job, states))
 
     all_jobs = []
-    for _, _, arc_jobs, cap_job, _ in plans:
-        for _, jobs in arc_jobs:
-            all_jobs += jobs
+    for _, _, jobs_by_arc, cap_job, _ in plans:
+        for _, state_jobs in jobs_by_arc:
+            for jobs in state_jobs:
+                all_jobs += jobs
         if cap_job:
             all_jobs.append(cap_job)
     results = run_jobs(all_jobs, work_dir / "delay", cache=cache, retries=retries, workers=workers) \
@@ -386,22 +612,15 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
             workers, retries, timing_types)
 
     cell_results = []
-    for spec, _, arc_jobs, cap_job, states in plans:
+    for spec, _, jobs_by_arc, cap_job, states in plans:
         index_1, index_2 = delay_index.get(spec.name, (None, None))
         outcome = CellResult(spec, kit.cell_area_um2(spec.name), delay_index=delay_index.get(spec.name))
-        for arc, jobs in arc_jobs:
-            values, errors = {}, {}
-            for job in jobs:
-                values.update(results[job.name].values)
-                errors.update(results[job.name].errors)
-            rows, problems = delay_tables(values, errors, index_1, index_2, conditions.vdd, arc_measure(arc))
-            key = (arc["pin"], arc["related_pin"])
-            if problems:
-                for kind in DELAY_TABLES:
-                    outcome.missing.append(f"{spec.name} {arc['related_pin']}->{arc['pin']} {kind}: "
-                                           f"{len(problems)} failed points, first {min(problems.items())[1]}")
-            else:
-                outcome.tables[key] = rows
+        for arc, state_jobs in jobs_by_arc:
+            tables, missing = arc_tables(spec, arc, [[results[job.name] for job in jobs] for jobs in state_jobs],
+                                         index_1, index_2, conditions.vdd)
+            if tables:
+                outcome.tables[(arc["pin"], arc["related_pin"], arc.get("when"))] = tables
+            outcome.missing += missing
         if cap_job:
             cap = results[cap_job.name]
             outcome.capacitance, problems = pin_capacitances(cap.values, dict(cap.errors), states, conditions.vdd)

@@ -6,8 +6,10 @@ from pathlib import Path
 from . import decks, kit, verify
 from .char import CharError, check_ties, logic_level
 from .conditions import STATED_LOAD_FF
-from .measure import (CONSTRAINT_NAMES, HOLD_TYPES, REFERENCE_NAMES, SETUP_TYPES, STEP_FRACTION, Bisection,
-                      MeasureError, bracket, check_placement, judge_bracket, reference_run, window_pass)
+from .measure import (CONSTRAINT_NAMES, GATE_NAMES, GATE_REFERENCE_NAMES, HOLD_TYPES, LATCH_NAMES,
+                      LATCH_REFERENCE_NAMES, LEAD_NAMES, PLACEMENT_TOLERANCE_PS, REFERENCE_NAMES, SETUP_TYPES,
+                      STEP_FRACTION, Bisection, MeasureError, bracket, check_placement, gate_pass, gate_reference,
+                      judge_bracket, latch_pass, latch_reference, latch_sample_ps, reference_run, window_pass)
 from .sim.pool import DeckJob, available_memory_bytes, choose_workers, run_jobs, usable_cores
 
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
@@ -50,6 +52,21 @@ class ConstraintTable:
         return "rise" if self.data_second else "fall"
 
     @property
+    def kind(self):
+        return self.spec.kind
+
+    @property
+    def lead(self):
+        """A latch hold run first moves the pin to the value to be stored, long before closing."""
+        return self.kind == "latch" and self.timing_type in HOLD_TYPES
+
+    @property
+    def enabling_levels(self):
+        """Clock gate: the pin's levels (before, after) of the edge that lets the next pulse through."""
+        return (self.data_first, self.data_second) if self.spec.next_state(self.levels(self.data_second)) \
+            else (self.data_second, self.data_first)
+
+    @property
     def output_edge(self):
         return "rise" if self.output_new else "fall"
 
@@ -66,6 +83,18 @@ def _ties(spec, entry):
     return tuple(sorted(ties.items()))
 
 
+def storing_edge(spec):
+    """Clock edge that stores: rising for flops and the clock gate, the closing edge for a latch."""
+    if spec.kind == "latch":
+        enable = spec.latch["enable"].replace(" ", "")
+        if enable not in (spec.clock_pin, f"!{spec.clock_pin}"):
+            raise CharError(f"{spec.name}: latch enable {spec.latch['enable']!r} is not its clock pin or its inverse")
+        return "falling" if enable == spec.clock_pin else "rising"
+    if spec.kind in ("flip-flop", "clock-gate"):
+        return "rising"
+    raise CharError(f"{spec.name}: a {spec.kind} cell has no constraints")
+
+
 def constraint_tables(spec, timing_types=None):
     tables = []
     for entry in spec.constraints:
@@ -73,7 +102,7 @@ def constraint_tables(spec, timing_types=None):
         for timing_type in entry["timing_types"]:
             if timing_types is not None and timing_type not in timing_types:
                 continue
-            if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith("_rising"):
+            if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith(f"_{storing_edge(spec)}"):
                 raise CharError(f"{spec.name}: no stimulus for {timing_type}")
             for constraint in CONSTRAINT_KINDS:
                 first = 0 if constraint == "rise_constraint" else 1
@@ -107,14 +136,28 @@ def clock_at_ps(clock_slew_ps, data_slew_ps):
     return LEAD_PS + max(clock_slew_ps / 0.8 / 2, far_offset_ps(clock_slew_ps, data_slew_ps) + data_slew_ps / 0.8 / 2)
 
 
-def reference_offset_ps(timing_type, clock_slew_ps, data_slew_ps):
+def reference_offset_ps(table, clock_slew_ps, data_slew_ps):
+    """Data far on the safe side. A clock gate's reference is always its enabling edge far before
+    the clock, because a disabling edge leaves GCLK without an edge to time."""
     far = far_offset_ps(clock_slew_ps, data_slew_ps)
-    return -far if timing_type in SETUP_TYPES else far
+    if table.kind == "clock-gate":
+        return -far
+    return -far if table.timing_type in SETUP_TYPES else far
 
 
 def reference_sample_ps(spec, clock_slew_ps, load_ff=STATED_LOAD_FF):
     window = spec.window
     return 2 * (window["base_ps"] + window["per_ramp"] * clock_slew_ps / 0.8 + window["per_ff_ps"] * load_ff)
+
+
+def after_closing_ps(spec, clock_slew_ps):
+    """How long after the closing edge's 50 % crossing a latch must hold the stored value."""
+    return spec.after_closing["base_ps"] + spec.after_closing["per_ramp"] * clock_slew_ps / 0.8
+
+
+def high_phase_ps(spec, clock_slew_ps):
+    """Clock gate: CLK 50 % rise to 50 % fall of a constraint run."""
+    return spec.high_phase["base_ps"] + spec.high_phase["per_ramp"] * clock_slew_ps / 0.8
 
 
 @dataclass
@@ -123,7 +166,7 @@ class Run:
     data_slew_ps: float
     clock_slew_ps: float
     offset_ps: float
-    sample_ps: float
+    sample_ps: float            # flop and latch: output sample after the clock's 50 % crossing
     purpose: str                # reference, step or settled
     values: dict = None
     error: str = None
@@ -135,10 +178,22 @@ class Run:
                             f"{far:g} ps the run leaves before the clock")
         clock_at = clock_at_ps(self.clock_slew_ps, self.data_slew_ps)
         data_end = self.offset_ps + self.data_slew_ps / 0.8 / 2
-        return dict(index=index, clock_slew_ps=_ps(self.clock_slew_ps), data_slew_ps=_ps(self.data_slew_ps),
-                    clock_at_ps=_ps(clock_at), data_at_ps=_ps(clock_at + self.offset_ps),
-                    offset_ps=_ps(clock_at + self.offset_ps) - _ps(clock_at), sample_ps=_ps(self.sample_ps),
-                    stop_ps=_ps(clock_at + max(self.sample_ps, data_end) + 2.0))
+        point = dict(index=index, clock_slew_ps=_ps(self.clock_slew_ps), data_slew_ps=_ps(self.data_slew_ps),
+                     clock_at_ps=_ps(clock_at), data_at_ps=_ps(clock_at + self.offset_ps),
+                     offset_ps=_ps(clock_at + self.offset_ps) - _ps(clock_at), sample_ps=_ps(self.sample_ps))
+        spec = self.table.spec
+        if self.table.kind == "latch":
+            # the run ends past the hold-until time, which never comes before the sample
+            hold_until = max(after_closing_ps(spec, self.clock_slew_ps), self.sample_ps + 1.0)
+            point.update(lead_at_ps=_ps(clock_at - far), hold_until_ps=_ps(hold_until),
+                         stop_ps=_ps(clock_at + max(hold_until, data_end) + 2.0))
+        elif self.table.kind == "clock-gate":
+            high = high_phase_ps(spec, self.clock_slew_ps)
+            low_again = high + self.clock_slew_ps / 0.8 / 2 + 5.0
+            point.update(high_ps=_ps(high), stop_ps=_ps(clock_at + max(low_again, data_end) + 2.0))
+        else:
+            point.update(stop_ps=_ps(clock_at + max(self.sample_ps, data_end) + 2.0))
+        return point
 
 
 def _ps(value):
@@ -153,24 +208,46 @@ class Bench:
     netlists: dict              # cell name -> prepared netlist
 
 
+def deck_names(table, purpose):
+    """Names a constraint deck reports for one point of this table and purpose."""
+    if table.kind == "latch":
+        names = LATCH_REFERENCE_NAMES if purpose == "reference" else LATCH_NAMES
+        return names + LEAD_NAMES if table.lead else names
+    if table.kind == "clock-gate":
+        return GATE_REFERENCE_NAMES if purpose == "reference" else GATE_NAMES
+    return REFERENCE_NAMES if purpose == "reference" else CONSTRAINT_NAMES
+
+
 def _render(table, bench, purpose, points, init, indices):
     spec = table.spec
     netlist = bench.netlists[spec.name]
-    levels = {**table.levels(table.data_first), table.output: table.output_start}
     vdd = bench.conditions.vdd
-    return decks.render(
-        "constraint", spice_options=spec.spice_options, cell=spec.name, pin=table.pin, related_pin=table.related_pin, output=table.output,
-        timing_type=table.timing_type, constraint=table.constraint, conditions=bench.conditions,
-        purpose=purpose, init=init, models=bench.models, netlist=netlist,
+    common = dict(
+        spice_options=spec.spice_options, cell=spec.name, pin=table.pin, related_pin=table.related_pin,
+        output=table.output, timing_type=table.timing_type, constraint=table.constraint,
+        conditions=bench.conditions, purpose=purpose, init=init, models=bench.models, netlist=netlist,
         ports=kit.subckt_ports(netlist.read_text(), spec.name),
         ties={pin: vdd if level else 0 for pin, level in table.ties}, load_ff=STATED_LOAD_FF,
-        ic=spec.ic_levels(bench.conditions.vdd, levels), data_first=table.data_first,
+        points=[points[index] for index in indices], names=deck_names(table, purpose))
+    if table.kind == "latch":
+        return decks.render(
+            "latch_constraint", **common, clock_open=int(storing_edge(spec) == "falling"),
+            closing_edge="fall" if storing_edge(spec) == "falling" else "rise", lead=table.lead,
+            data_start=table.data_second, data_first=table.data_first, data_second=table.data_second,
+            lead_edge="rise" if table.data_first else "fall", data_edge=table.data_edge,
+            output_edge=table.output_edge,
+            near_new_fraction=1 - verify.RAIL_FRACTION if table.output_new else verify.RAIL_FRACTION)
+    if table.kind == "clock-gate":
+        first, second = table.enabling_levels if purpose == "reference" else (table.data_first, table.data_second)
+        return decks.render("icg_constraint", **common, data_first=first, data_second=second,
+                            data_edge="rise" if second else "fall")
+    levels = {**table.levels(table.data_first), table.output: table.output_start}
+    return decks.render(
+        "constraint", **common, ic=spec.ic_levels(vdd, levels), data_first=table.data_first,
         data_second=table.data_second, data_store=table.data_store,
         output_start="vdd" if table.output_start else "0",
         near_new_fraction=1 - verify.RAIL_FRACTION if table.output_new else verify.RAIL_FRACTION,
-        data_edge=table.data_edge, output_edge=table.output_edge,
-        points=[points[index] for index in indices],
-        names=REFERENCE_NAMES if purpose == "reference" else CONSTRAINT_NAMES)
+        data_edge=table.data_edge, output_edge=table.output_edge)
 
 
 def simulate(runs, bench, work_dir, label, cache=None, workers=None, retries=1):
@@ -189,7 +266,7 @@ def simulate(runs, bench, work_dir, label, cache=None, workers=None, retries=1):
             table = chunk[0].table
             jobs.append(DeckJob(
                 name=name, render=partial(_render, table, bench, purpose, points),
-                points=list(points), names=list(REFERENCE_NAMES if purpose == "reference" else CONSTRAINT_NAMES),
+                points=list(points), names=list(deck_names(table, purpose)),
                 includes=[bench.models, bench.netlists[table.spec.name]], osdi=[kit.osdi_file()]))
             members[name] = chunk
     results = run_jobs(jobs, Path(work_dir), cache=cache, retries=retries, workers=workers)
@@ -228,18 +305,82 @@ def _fail(task, run, what):
 
 
 def _checked(run):
-    """Values of a run whose point ran and whose data edge sits where it was placed."""
+    """Values of a run whose point ran and whose data edges sit where they were placed."""
     if run.error:
         raise MeasureError(run.error)
-    check_placement(run.values, run.point(0))
+    point = run.point(0)
+    check_placement(run.values, point)
+    if run.table.lead:
+        lead_ps = (run.values["t_lead_50"] - run.values["t_clock_50"]) * 1e12
+        if abs(lead_ps - (point["lead_at_ps"] - point["clock_at_ps"])) > PLACEMENT_TOLERANCE_PS:
+            raise MeasureError(f"lead edge measured {lead_ps:.3f} ps from the clock edge, placed at "
+                               f"{point['lead_at_ps'] - point['clock_at_ps']:.3f} ps")
     return run.values
+
+
+# PASS TESTS BY CELL KIND
+def _reference_sample_ps(table, clock_slew_ps):
+    """A flop's reference samples late; a latch's at the closing edge; a clock gate's run has no sample."""
+    if table.kind == "flip-flop":
+        return reference_sample_ps(table.spec, clock_slew_ps)
+    return 0.0
+
+
+def read_reference(table, values, vdd):
+    old, new = table.rails(vdd)
+    if table.kind == "latch":
+        return latch_reference(values, old, new, vdd, cause="t_lead_50" if table.lead else "t_data_50")
+    if table.kind == "clock-gate":
+        return gate_reference(values, vdd)
+    return reference_run(values, old, new, vdd)
+
+
+def cause_offset_ps(table, offset_ps, clock_slew_ps, data_slew_ps):
+    """Offset of the data edge that brings a latch its new value: the lead edge of a hold run."""
+    return -far_offset_ps(clock_slew_ps, data_slew_ps) if table.lead else offset_ps
+
+
+def step_sample_ps(table, reference, offset_ps, clock_slew_ps, data_slew_ps):
+    if table.kind == "latch":
+        return latch_sample_ps(cause_offset_ps(table, offset_ps, clock_slew_ps, data_slew_ps), reference.window_ps)
+    if table.kind == "clock-gate":
+        return 0.0
+    return reference.window_ps
+
+
+def step_passes(table, values, vdd):
+    """The bisection's pass test (measure.py)."""
+    new = table.output_new * vdd
+    if table.kind == "latch":
+        return latch_pass(values, new, vdd)
+    if table.kind == "clock-gate":
+        return gate_pass(values, bool(table.output_new), vdd)
+    return window_pass(values, new, vdd)
+
+
+def bracket_sample_ps(table, reference, offset_ps, clock_slew_ps, data_slew_ps):
+    if table.kind == "flip-flop":
+        return verify.settled_sample_ps(offset_ps, data_slew_ps, reference.settle_ps)
+    return step_sample_ps(table, reference, offset_ps, clock_slew_ps, data_slew_ps)
+
+
+def bracket_end_stores(table, values, vdd):
+    """Judgement of a bracket end by verify.py's own code: the settled level for a flop, the same
+    pass test written again for a latch or a clock gate."""
+    old, new = table.rails(vdd)
+    if table.kind == "latch":
+        return verify.latch_holds(values, new, vdd), f"{values['v_out_sample']:.4g} V, worst {values['v_out_worst']:.4g} V"
+    if table.kind == "clock-gate":
+        return (verify.gate_holds(values, bool(table.output_new), vdd),
+                f"peak {values['v_out_peak']:.4g} V, then {values['v_out_low_after']:.4g} V")
+    return verify.settled_state(values["v_out_sample"], old, new, vdd) == "stores", f"{values['v_out_sample']:.4g} V"
 
 
 def _reference_runs(tasks):
     """Data far on the safe side of the clock edge, one run per task."""
     return [Run(task.table, task.data_slew_ps, task.clock_slew_ps,
-                reference_offset_ps(task.table.timing_type, task.clock_slew_ps, task.data_slew_ps),
-                reference_sample_ps(task.table.spec, task.clock_slew_ps), "reference") for task in tasks]
+                reference_offset_ps(task.table, task.clock_slew_ps, task.data_slew_ps),
+                _reference_sample_ps(task.table, task.clock_slew_ps), "reference") for task in tasks]
 
 
 def reference_deck(table, data_slew_ps, clock_slew_ps, bench):
@@ -260,19 +401,18 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
     workers = simulate(runs, bench, work_dir / "reference", "reference", cache, workers, retries)
     for task, run in zip(tasks, runs):
         task.transients += 1
-        old, new = task.table.rails(vdd)
         try:
-            task.reference = reference_run(_checked(run), old, new, vdd)
+            task.reference = read_reference(task.table, _checked(run), vdd)
         except (MeasureError, CharError) as error:
             _fail(task, run, f"reference run: {error}")
 
-    # BRACKET ENDS, judged by the settled-level test of verify.py
+    # BRACKET ENDS, judged by verify.py
     going = [task for task in tasks if task.error is None]
     runs = []
     for task in going:
         safe, unsafe = bracket(task.table.timing_type, task.reference, task.clock_slew_ps, task.data_slew_ps)
         for offset in (safe, unsafe):
-            sample = verify.settled_sample_ps(offset, task.data_slew_ps, task.reference.settle_ps)
+            sample = bracket_sample_ps(task.table, task.reference, offset, task.clock_slew_ps, task.data_slew_ps)
             runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset, sample, "settled"))
     try:
         workers = simulate(runs, bench, work_dir / "bracket", "bracket", cache, workers, retries)
@@ -283,12 +423,10 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
     for n, task in enumerate(going):
         safe_run, unsafe_run = runs[2 * n], runs[2 * n + 1]
         task.transients += 2
-        old, new = task.table.rails(vdd)
         try:
-            judged = [verify.settled_state(_checked(run)["v_out_sample"], old, new, vdd) == "stores"
-                      for run in (safe_run, unsafe_run)]
-            levels = tuple(f" ({run.values['v_out_sample']:.4g} V)" for run in (safe_run, unsafe_run))
-            judge_bracket(judged[0], judged[1], safe_run.offset_ps, unsafe_run.offset_ps, levels)
+            judged = [bracket_end_stores(task.table, _checked(run), vdd) for run in (safe_run, unsafe_run)]
+            judge_bracket(judged[0][0], judged[1][0], safe_run.offset_ps, unsafe_run.offset_ps,
+                          tuple(f" ({levels})" for _, levels in judged))
             task.bisection = Bisection(task.table.timing_type, safe_run.offset_ps, unsafe_run.offset_ps,
                                        step_fraction)
         except (MeasureError, verify.VerifyError) as error:
@@ -298,14 +436,17 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
     step = 0
     going = [task for task in tasks if task.error is None]
     while going:
-        runs = [Run(task.table, task.data_slew_ps, task.clock_slew_ps, task.bisection.next_offset(),
-                    task.reference.window_ps, "step") for task in going]
+        runs = []
+        for task in going:
+            offset = task.bisection.next_offset()
+            runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset,
+                            step_sample_ps(task.table, task.reference, offset, task.clock_slew_ps,
+                                           task.data_slew_ps), "step"))
         workers = simulate(runs, bench, work_dir / f"step{step}", f"step{step}", cache, workers, retries)
         for task, run in zip(going, runs):
             task.transients += 1
-            old, new = task.table.rails(vdd)
             try:
-                task.bisection.record(window_pass(_checked(run), new, vdd))
+                task.bisection.record(step_passes(task.table, _checked(run), vdd))
             except MeasureError as error:
                 _fail(task, run, f"step {step}: {error}")
         going = [task for task in going if task.error is None and not task.bisection.done]
@@ -325,8 +466,57 @@ class VerifyTask:
     error: str = None
 
 
+def _verify_runs(task, reference, vdd):
+    """The run at the table value and the one 2 ps closer, each with its sample from verify.py's own
+    reading of the reference run."""
+    table = task.table
+    offset = verify.table_offset_ps(table.timing_type, task.table_ps)
+    closer = verify.closer_offset_ps(table.timing_type, offset)
+    if table.kind == "latch":
+        cause = "t_lead_50" if table.lead else "t_data_50"
+        window_ps = verify.latch_window_ps(reference.values, cause, vdd, table.output_new * vdd)
+        if table.lead:
+            lead = -far_offset_ps(task.clock_slew_ps, task.data_slew_ps)
+            samples = [verify.latch_sample_ps(lead, window_ps)] * 2
+        else:
+            samples = [verify.latch_sample_ps(offset, window_ps), verify.latch_sample_ps(closer, window_ps)]
+    elif table.kind == "clock-gate":
+        if not verify.gate_holds(reference.values, True, vdd):
+            raise verify.VerifyError("GCLK does not pulse in the reference run")
+        samples = [0.0, 0.0]
+    else:
+        settle_ps, window_ps = verify.reference_window_ps(reference.values, vdd, table.output_new * vdd)
+        samples = [verify.settled_sample_ps(offset, task.data_slew_ps, settle_ps), window_ps]
+    return [Run(table, task.data_slew_ps, task.clock_slew_ps, offset, samples[0], "settled"),
+            Run(table, task.data_slew_ps, task.clock_slew_ps, closer, samples[1], "step")]
+
+
+def _verdict(task, reference, at_table, closer, vdd):
+    table = task.table
+    if table.kind == "latch":
+        new = table.output_new * vdd
+        problems = verify.judge_pass_test(table.timing_type, task.table_ps, at_table.values, closer.values,
+                                          lambda values: verify.latch_holds(values, new, vdd))
+        return verify.PassVerdict(task.table_ps, problems,
+                                  f"holds ({at_table.values['v_out_sample']:.3f} V, worst "
+                                  f"{at_table.values['v_out_worst']:.3f} V)",
+                                  f"loses it ({closer.values['v_out_sample']:.3f} V, worst "
+                                  f"{closer.values['v_out_worst']:.3f} V)")
+    if table.kind == "clock-gate":
+        pulses = bool(table.output_new)
+        problems = verify.judge_pass_test(table.timing_type, task.table_ps, at_table.values, closer.values,
+                                          lambda values: verify.gate_holds(values, pulses, vdd))
+        return verify.PassVerdict(task.table_ps, problems,
+                                  f"{'pulses' if pulses else 'stays low'} (peak {at_table.values['v_out_peak']:.3f} V)",
+                                  f"{verify.gate_state(closer.values, vdd)} (peak {closer.values['v_out_peak']:.3f} V)")
+    return verify.judge(table.timing_type, task.table_ps, reference.values, at_table.values, closer.values, vdd,
+                        table.output_start * vdd, table.output_new * vdd)
+
+
 def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
-    """Own reference, then the table value (settled) and 2 ps closer (window), per point."""
+    """Own reference, then the table value and 2 ps closer, per point. A flop must store at the table
+    value (settled level) and miss the window 2 ps closer; a latch or clock gate must pass its pass
+    test at the table value and fail it 2 ps closer."""
     vdd = bench.conditions.vdd
     work_dir = Path(work_dir)
     references = _reference_runs(tasks)
@@ -337,15 +527,10 @@ def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
         try:
             if reference.error:
                 raise verify.VerifyError(reference.error)
-            settle_ps, window_ps = verify.reference_window_ps(reference.values, vdd, task.table.output_new * vdd)
+            runs += _verify_runs(task, reference, vdd)
         except verify.VerifyError as error:
             task.error = f"reference run: {error}"
             continue
-        offset = verify.table_offset_ps(task.table.timing_type, task.table_ps)
-        closer = verify.closer_offset_ps(task.table.timing_type, offset)
-        runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset,
-                        verify.settled_sample_ps(offset, task.data_slew_ps, settle_ps), "settled"))
-        runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, closer, window_ps, "step"))
         going.append((task, reference))
     try:
         simulate(runs, bench, work_dir / "check", "verify_check", cache, workers, retries)
@@ -359,9 +544,7 @@ def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
             for run in (at_table, closer):
                 if run.error:
                     raise verify.VerifyError(run.error)
-            task.verdict = verify.judge(task.table.timing_type, task.table_ps, reference.values, at_table.values,
-                                        closer.values, vdd, task.table.output_start * vdd,
-                                        task.table.output_new * vdd)
+            task.verdict = _verdict(task, reference, at_table, closer, vdd)
         except verify.VerifyError as error:
             task.error = str(error)
     return tasks

@@ -203,11 +203,7 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
             if task.error:
                 row.update(result="FAIL", note=task.error)
             else:
-                verdict = task.verdict
-                row.update(result="pass" if verdict.ok else "FAIL",
-                           note="; ".join(verdict.problems) or
-                           f"stores ({verdict.stored_v:.3f} V); {2:g} ps closer misses the "
-                           f"{verdict.window_ps:.2f} ps window ({verdict.closer_v:.3f} V)")
+                row.update(result="pass" if task.verdict.ok else "FAIL", note=task.verdict.summary)
             rows.append(row)
 
     if "unseen" in gates:

@@ -2,9 +2,9 @@ import copy
 from pathlib import Path
 
 from . import kit
-from .char import DELAY_TABLES, shipped_family
+from .char import DELAY_TABLES, EDGE_TABLES, shipped_family
 from .liberty.header import check_agreement, check_header, read_header
-from .liberty.model import LibertyError, group, simple_attribute, table, table_template
+from .liberty.model import LibertyError, group, quoted, simple_attribute, table, table_template
 from .liberty.parse import parse_file
 from .liberty.write import write_library
 
@@ -87,19 +87,31 @@ def shipped_delay_index(conditions, cells):
 
 
 # CELL GROUPS
-def _constraint_timing(related_pin, timing_type, rows, template, when=None, sdf_cond=None):
+PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
+PIN_EXPRESSIONS = ("function", "state_function", "internal_node")
+COMBINATIONAL_TYPES = ("combinational", "combinational_rise", "combinational_fall")
+
+
+def _timing(related_pin, timing_type, tables, template, index_1, index_2, timing_sense=None, when=None,
+            sdf_cond=None):
     timing = group("timing")
     timing.add(simple_attribute("related_pin", related_pin, quoted=True))
     if sdf_cond:
         timing.add(simple_attribute("sdf_cond", sdf_cond, quoted=True))
+    if timing_sense:
+        timing.add(simple_attribute("timing_sense", timing_sense))
     timing.add(simple_attribute("timing_type", timing_type))
     if when:
         timing.add(simple_attribute("when", when, quoted=True))
-    index_1, index_2 = _index(template, "index_1"), _index(template, "index_2")
-    for kind in ("rise_constraint", "fall_constraint"):
-        if kind in rows:
-            timing.add(table(kind, template.name, index_1, index_2, rows[kind]))
+    for kind, rows in tables.items():
+        timing.add(table(kind, template, index_1, index_2, rows))
     return timing
+
+
+def _constraint_timing(related_pin, timing_type, rows, template, when=None, sdf_cond=None):
+    tables = {kind: rows[kind] for kind in ("rise_constraint", "fall_constraint") if kind in rows}
+    return _timing(related_pin, timing_type, tables, template.name, _index(template, "index_1"),
+                   _index(template, "index_2"), when=when, sdf_cond=sdf_cond)
 
 
 def greatest_of_when(tables):
@@ -144,13 +156,99 @@ def constraint_groups(result, pin_name, template):
     return groups
 
 
+def _arc_edges(arc, where):
+    """Timing type of each output edge the arc writes: one group for both, or one group per edge."""
+    if ("timing_type" in arc) == ("timing_types" in arc):
+        raise LibertyError(f"{where}: an arc needs exactly one of timing_type and timing_types")
+    if "timing_type" in arc:
+        return {edge: arc["timing_type"] for edge in EDGE_TABLES}
+    unknown = set(arc["timing_types"]) - set(EDGE_TABLES)
+    if unknown or not arc["timing_types"]:
+        raise LibertyError(f"{where}: timing_types {arc['timing_types']} must name rise, fall or both")
+    return {edge: arc["timing_types"][edge] for edge in EDGE_TABLES if edge in arc["timing_types"]}
+
+
+def _edge_tables(arc, rows, where):
+    """Timing type and tables of each edge of the arc whose delay and transition were both measured."""
+    return {edge: (timing_type, {kind: rows[kind] for kind in EDGE_TABLES[edge]})
+            for edge, timing_type in _arc_edges(arc, where).items()
+            if all(kind in rows for kind in EDGE_TABLES[edge])}
+
+
+def _unconditioned_type(arcs, where):
+    types = {"combinational" if timing_type in COMBINATIONAL_TYPES else timing_type
+             for arc in arcs for timing_type in _arc_edges(arc, where).values()}
+    senses = {arc["timing_sense"] for arc in arcs}
+    if len(types) != 1 or len(senses) != 1:
+        raise LibertyError(f"{where}: when arcs of timing types {sorted(types)} and senses {sorted(senses)} "
+                           f"have no one unconditioned group")
+    return types.pop(), senses.pop()
+
+
+def delay_groups(result, pin_name, index_1, index_2):
+    """Timing groups of one output pin's arcs, one group per timing type. Where every arc from one
+    related pin carries a when, they are followed by an unconditioned group holding, for each edge,
+    the greatest of its when tables, and only for an edge whose when tables were all measured."""
+    spec = result.spec
+    groups = []
+    for related_pin in dict.fromkeys(arc["related_pin"] for arc in spec.arcs if arc["pin"] == pin_name):
+        where = f"{spec.name} {related_pin}->{pin_name}"
+        arcs = [arc for arc in spec.arcs if (arc["pin"], arc["related_pin"]) == (pin_name, related_pin)]
+        measured = []
+        for arc in arcs:
+            edges = _edge_tables(arc, result.tables.get((pin_name, related_pin, arc.get("when")), {}), where)
+            measured.append((arc, edges))
+            for timing_type in dict.fromkeys(timing_type for timing_type, _ in edges.values()):
+                tables = {kind: rows for edge_type, edge_tables in edges.values() if edge_type == timing_type
+                          for kind, rows in edge_tables.items()}
+                groups.append(_timing(related_pin, timing_type, tables, DELAY_TEMPLATE, index_1, index_2,
+                                      timing_sense=arc["timing_sense"], when=arc.get("when"),
+                                      sdf_cond=arc.get("sdf_cond")))
+
+        # UNCONDITIONED GROUP
+        if not all(arc.get("when") for arc in arcs):
+            continue
+        timing_type, timing_sense = _unconditioned_type(arcs, where)
+        greatest = {}
+        for edge, kinds in EDGE_TABLES.items():
+            wanted = [edges for arc, edges in measured if edge in _arc_edges(arc, where)]
+            if wanted and all(edge in edges for edges in wanted):
+                for kind in kinds:
+                    greatest[kind] = greatest_of_when([edges[edge][1][kind] for edges in wanted])
+        if greatest:
+            groups.append(_timing(related_pin, timing_type, greatest, DELAY_TEMPLATE, index_1, index_2,
+                                  timing_sense=timing_sense))
+    return groups
+
+
+def _check_tables(result):
+    spec = result.spec
+    arcs = {(arc["pin"], arc["related_pin"], arc.get("when")): arc for arc in spec.arcs}
+    for key, rows in result.tables.items():
+        if key not in arcs:
+            raise LibertyError(f"{spec.name}: tables under {key} belong to no arc of the cell")
+        edges = _arc_edges(arcs[key], f"{spec.name} {key[1]}->{key[0]}")
+        unknown = set(rows) - {kind for edge in edges for kind in EDGE_TABLES[edge]}
+        if unknown:
+            raise LibertyError(f"{spec.name}: tables under {key} hold kinds {sorted(unknown)} "
+                               f"that are not of the arc's edges")
+
+
 def _pin(name, spec, capacitance, max_transition_ps):
+    unknown = set(spec) - {"direction", *PIN_FLAGS, *PIN_EXPRESSIONS}
+    if unknown:
+        raise LibertyError(f"pin {name}: cannot write {', '.join(sorted(unknown))}")
     pin = group("pin", name)
     pin.add(simple_attribute("direction", spec["direction"]))
-    if spec.get("clock"):
-        pin.add(simple_attribute("clock", "true"))
-    if "function" in spec:
-        pin.add(simple_attribute("function", spec["function"], quoted=True))
+    for flag in PIN_FLAGS:
+        if spec.get(flag):
+            pin.add(simple_attribute(flag, "true"))
+    for expression in PIN_EXPRESSIONS:
+        if expression in spec:
+            pin.add(simple_attribute(expression, spec[expression], quoted=True))
+    if spec["direction"] == "internal":
+        return pin
+
     pin.add(simple_attribute("related_power_pin", "VDD"))
     pin.add(simple_attribute("related_ground_pin", "VSS"))
     if spec["direction"] == "input":
@@ -163,38 +261,49 @@ def _pin(name, spec, capacitance, max_transition_ps):
     return pin
 
 
-def _timing(arc, rows, index_1, index_2):
-    timing = group("timing")
-    timing.add(simple_attribute("related_pin", arc["related_pin"], quoted=True))
-    timing.add(simple_attribute("timing_sense", arc["timing_sense"]))
-    timing.add(simple_attribute("timing_type", arc["timing_type"]))
-    for kind in DELAY_TABLES:
-        timing.add(table(kind, DELAY_TEMPLATE, index_1, index_2, rows[kind]))
-    return timing
+def _statetable(statetable):
+    widths = (len(statetable["inputs"]), len(statetable["internal"]), len(statetable["internal"]))
+    for row in statetable["table"]:
+        fields = row.split(":")
+        if "," in row or tuple(len(field.split()) for field in fields) != widths:
+            raise LibertyError(f"statetable row '{row}' does not hold {' : '.join(map(str, widths))} "
+                               f"levels for {statetable['inputs']} and {statetable['internal']}")
+    rows = ", ".join(statetable["table"])
+    return group("statetable", quoted(" ".join(statetable["inputs"])), quoted(" ".join(statetable["internal"])),
+                 items=[simple_attribute("table", rows, quoted=True)])
 
 
 def cell_group(result, constraint_template_group=None):
     spec = result.spec
     if result.delay_index is None:
         raise LibertyError(f"{spec.name}: no delay index to write its tables and max_transition on")
+    _check_tables(result)
     index_1, index_2 = result.delay_index
     cell = group("cell", spec.name)
     cell.add(simple_attribute("area", result.area_um2))
+    for name, value in spec.attributes.items():
+        cell.add(simple_attribute(name, value))
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         cell.add(group("pg_pin", supply, items=[simple_attribute("pg_type", kind),
                                                  simple_attribute("voltage_name", supply, quoted=True)]))
+
+    # STORAGE
     if spec.ff:
         cell.add(group("ff", *spec.ff["variables"], items=[
             simple_attribute("clocked_on", spec.ff["clocked_on"], quoted=True),
             simple_attribute("next_state", spec.ff["next_state"], quoted=True)]))
+    if spec.latch:
+        cell.add(group("latch", *spec.latch["variables"], items=[
+            simple_attribute("enable", spec.latch["enable"], quoted=True),
+            simple_attribute("data_in", spec.latch["data_in"], quoted=True)]))
+    if spec.statetable:
+        cell.add(_statetable(spec.statetable))
 
     max_transition_ps = max(index_1)
     for name, pin_spec in spec.pins.items():
         pin = _pin(name, pin_spec, result.capacitance, max_transition_ps)
-        for arc in spec.arcs:
-            key = (arc["pin"], arc["related_pin"])
-            if arc["pin"] == name and key in result.tables:
-                pin.add(_timing(arc, result.tables[key], index_1, index_2))
+        for timing in delay_groups(result, name, index_1, index_2):
+            pin.add(timing)
         for timing in constraint_groups(result, name, constraint_template_group):
             pin.add(timing)
         cell.add(pin)

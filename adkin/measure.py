@@ -49,44 +49,51 @@ def _ordered(earlier, later, what):
         raise MeasureError(f"{what}: {earlier * 1e12:.3f} ps is not before {later * 1e12:.3f} ps")
 
 
-def clock_to_q(values, vdd):
-    """Both output edges of one transient: the active clock edge at 50 % of vdd to the
-    output at 50 % of vdd, and the output slew between 10 % and 90 % of its settled swing."""
+def clock_to_q(values, vdd, clock_edge="rise"):
+    """Both output edges of one transient: the active clock edge (rise or fall) at 50 % of vdd to
+    the output at 50 % of vdd, and the output slew between 10 % and 90 % of its settled swing."""
+    if clock_edge not in ("rise", "fall"):
+        raise MeasureError(f"clock edge {clock_edge!r} is not rise or fall")
     v = values
+    first_clock, second_clock = f"t_clk_{clock_edge}_1_50", f"t_clk_{clock_edge}_2_50"
 
     # falling output on the first active edge
     _settled(v["v_before_fall"], vdd, vdd, "output before the falling edge")
     _settled(v["v_after_fall"], 0.0, vdd, "output at the end of the first window")
-    _ordered(v["t_clk_rise_1_50"], v["t_out_fall_50"], "output fell before the first clock edge")
+    _ordered(v[first_clock], v["t_out_fall_50"], "output fell before the first clock edge")
     _ordered(v["t_out_fall_50"], v["t_window_1_end"], "output fall after the first window")
     _ordered(v["t_out_fall_90"], v["t_out_fall_10"], "falling output 90 % and 10 % crossings")
-    fall = EdgeResult((v["t_out_fall_50"] - v["t_clk_rise_1_50"]) * 1e12,
+    fall = EdgeResult((v["t_out_fall_50"] - v[first_clock]) * 1e12,
                       (v["t_out_fall_10"] - v["t_out_fall_90"]) * 1e12)
 
     # rising output on the second active edge
     _settled(v["v_before_rise"], 0.0, vdd, "output before the rising edge")
     _settled(v["v_after_rise"], vdd, vdd, "output at the end of the second window")
-    _ordered(v["t_window_1_end"], v["t_clk_rise_2_50"], "second clock edge inside the first window")
-    _ordered(v["t_clk_rise_2_50"], v["t_out_rise_50"], "output rose before the second clock edge")
+    _ordered(v["t_window_1_end"], v[second_clock], "second clock edge inside the first window")
+    _ordered(v[second_clock], v["t_out_rise_50"], "output rose before the second clock edge")
     _ordered(v["t_out_rise_50"], v["t_window_2_end"], "output rise after the second window")
     _ordered(v["t_out_rise_10"], v["t_out_rise_90"], "rising output 10 % and 90 % crossings")
-    rise = EdgeResult((v["t_out_rise_50"] - v["t_clk_rise_2_50"]) * 1e12,
+    rise = EdgeResult((v["t_out_rise_50"] - v[second_clock]) * 1e12,
                       (v["t_out_rise_90"] - v["t_out_rise_10"]) * 1e12)
     return ClockToQ(cell_fall=fall, cell_rise=rise)
 
 
-def input_to_output(values, vdd, timing_sense):
-    """Both output edges of one transient of a combinational arc: the related input at 50 % of vdd
-    to the output at 50 % of vdd, each output edge paired with the input edge its timing_sense gives,
-    and the output slew between 10 % and 90 % of its settled swing."""
+def input_to_output(values, vdd, timing_sense, edges=("rise", "fall")):
+    """The given output edges of one transient of a combinational arc: the related input at 50 % of
+    vdd to the output at 50 % of vdd, each output edge paired with the input edge its timing_sense
+    gives, and the output slew between 10 % and 90 % of its settled swing. An edge left out is None."""
     inputs = {"positive_unate": {"rise": "rise", "fall": "fall"},
               "negative_unate": {"rise": "fall", "fall": "rise"}}.get(timing_sense)
     if inputs is None:
         raise MeasureError(f"no input edge pairs with the output for timing_sense {timing_sense}")
+    if not edges or set(edges) - {"rise", "fall"}:
+        raise MeasureError(f"output edges {edges} are not rise and fall")
     v = values
-    edges = {}
+    measured = {}
     for output, rail_before, rail_after, earlier, later in (("rise", 0.0, vdd, "10", "90"),
                                                            ("fall", vdd, 0.0, "90", "10")):
+        if output not in edges:
+            continue
         start = f"t_in_{inputs[output]}_50"
         _settled(v[f"v_before_{output}"], rail_before, vdd, f"output before its {output}")
         _settled(v[f"v_after_{output}"], rail_after, vdd, f"output at the end of its {output} window")
@@ -94,14 +101,14 @@ def input_to_output(values, vdd, timing_sense):
         _ordered(v[f"t_out_{output}_50"], v[f"t_{output}_window_end"], f"output {output} after its window")
         _ordered(v[f"t_out_{output}_{earlier}"], v[f"t_out_{output}_{later}"],
                  f"{output} output {earlier} % and {later} % crossings")
-        edges[output] = EdgeResult((v[f"t_out_{output}_50"] - v[start]) * 1e12,
-                                   (v[f"t_out_{output}_{later}"] - v[f"t_out_{output}_{earlier}"]) * 1e12)
+        measured[output] = EdgeResult((v[f"t_out_{output}_50"] - v[start]) * 1e12,
+                                      (v[f"t_out_{output}_{later}"] - v[f"t_out_{output}_{earlier}"]) * 1e12)
 
     # the later input edge must start after the earlier edge's window
-    first, second = sorted(edges, key=lambda output: v[f"t_in_{inputs[output]}_50"])
+    first, second = sorted(inputs, key=lambda output: v[f"t_in_{inputs[output]}_50"])
     _ordered(v[f"t_{first}_window_end"], v[f"t_in_{inputs[second]}_50"],
              f"input edge of the output {second} inside the {first} window")
-    return ClockToQ(cell_fall=edges["fall"], cell_rise=edges["rise"])
+    return ClockToQ(cell_fall=measured.get("fall"), cell_rise=measured.get("rise"))
 
 
 def pin_capacitance(values, vdd):
@@ -154,6 +161,24 @@ class Reference:
     def window_ps(self):
         return WINDOW_FACTOR * self.settle_ps
 
+    @property
+    def bracket_delay_ps(self):
+        return self.clock_to_q_ps
+
+
+@dataclass(frozen=True)
+class LatchReference:
+    data_to_q_ps: float
+    settle_ps: float        # data 50 % to the output within 10 % of vdd of its new rail
+
+    @property
+    def window_ps(self):
+        return WINDOW_FACTOR * self.settle_ps
+
+    @property
+    def bracket_delay_ps(self):
+        return self.data_to_q_ps
+
 
 def check_placement(values, point):
     """The data edge must sit where the point asked, measured between the 50 % crossings.
@@ -194,8 +219,9 @@ def reference_run(values, old_rail, new_rail, vdd):
 
 def bracket(timing_type, reference, clock_slew_ps, data_slew_ps):
     """Safe and unsafe data offsets (data 50 % less clock 50 %, ps). Earlier data is safe for
-    setup; a later data change is safe for hold."""
-    half_span_ps = BRACKET_CLOCK_TO_Q * reference.clock_to_q_ps + clock_slew_ps + data_slew_ps
+    setup; a later data change is safe for hold. The half span is three reference delays (clock to
+    output, or data to output for a latch) plus both slews."""
+    half_span_ps = BRACKET_CLOCK_TO_Q * reference.bracket_delay_ps + clock_slew_ps + data_slew_ps
     if timing_type in SETUP_TYPES:
         return -half_span_ps, half_span_ps
     if timing_type in HOLD_TYPES:
@@ -287,3 +313,81 @@ def judge_bracket(safe_stores, unsafe_stores, safe_ps, unsafe_ps, levels=("", ""
         f"bracket judged the wrong way: the safe end {safe_ps:.3f} ps "
         f"{'stores' if safe_stores else 'does not store'}{levels[0]}, the unsafe end {unsafe_ps:.3f} ps "
         f"{'stores' if unsafe_stores else 'does not store'}{levels[1]}")
+
+
+# LATCHES
+# A latch step passes when the output has its new value at the sample time and stays beyond 50 % on
+# the new side up to the hold-until time. The sample is the closing edge, or for data that arrives
+# late, the reference window after the data edge. Q can be lost tens of ps after closing.
+LATCH_NAMES = (
+    "t_clock_50", "t_data_50", "v_out_before", "v_out_sample", "v_out_worst", "v_out_end",
+    "point_clock_slew_ps", "point_data_slew_ps", "point_offset_ps",
+)
+LATCH_REFERENCE_NAMES = LATCH_NAMES + ("t_out_50", "t_out_near_new")
+LEAD_NAMES = ("t_lead_50",)
+
+
+def beyond_half(level, rail, vdd):
+    if not math.isfinite(level):
+        return False
+    return level > vdd / 2 if rail > vdd / 2 else level < vdd / 2
+
+
+def latch_pass(values, new_rail, vdd):
+    return near_rail(values["v_out_sample"], new_rail, vdd) and beyond_half(values["v_out_worst"], new_rail, vdd)
+
+
+def latch_reference(values, old_rail, new_rail, vdd, cause="t_data_50"):
+    """Data to output delay and settle time of the run with the data far on the safe side, timed
+    from the data edge that brings the new value (cause)."""
+    if not near_rail(values["v_out_before"], old_rail, vdd):
+        raise MeasureError(f"output is {values['v_out_before']:.4g} V before the data edge, "
+                           f"not near its starting rail {old_rail:g} V")
+    if not latch_pass(values, new_rail, vdd):
+        raise MeasureError(f"output is {values['v_out_sample']:.4g} V at the closing edge and "
+                           f"{values['v_out_worst']:.4g} V at worst after it, so the reference run does "
+                           f"not hold its new rail {new_rail:g} V")
+    _ordered(values[cause], values["t_out_50"], "reference output before its data edge")
+    _ordered(values["t_out_50"], values["t_out_near_new"], "reference output 50 % and near-rail crossings")
+    _ordered(values["t_out_near_new"], values["t_clock_50"], "reference output settled after the closing edge")
+    return LatchReference(data_to_q_ps=(values["t_out_50"] - values[cause]) * 1e12,
+                          settle_ps=(values["t_out_near_new"] - values[cause]) * 1e12)
+
+
+def latch_sample_ps(offset_ps, window_ps):
+    """Sample time after the closing edge's 50 % crossing for data placed at offset_ps."""
+    return max(0.0, offset_ps + window_ps)
+
+
+# CLOCK GATES
+# GCLK either pulses, rising past 90 % of vdd and staying above 50 % until CLK falls, or stays below
+# 10 % of vdd through the whole high phase. Near the enabling boundary runts of any height appear.
+GATE_NAMES = (
+    "t_clock_50", "t_data_50", "v_out_before", "v_out_peak", "v_out_low_after",
+    "point_clock_slew_ps", "point_data_slew_ps", "point_offset_ps",
+)
+GATE_REFERENCE_NAMES = GATE_NAMES + ("t_out_50", "t_out_90")
+PULSE_FRACTION = 0.9
+LOW_FRACTION = 0.1
+
+
+def gate_pass(values, pulses, vdd):
+    peak, low_after = values["v_out_peak"], values["v_out_low_after"]
+    if not (math.isfinite(peak) and math.isfinite(low_after)):
+        return False
+    if pulses:
+        return peak >= PULSE_FRACTION * vdd and low_after > vdd / 2
+    return peak < LOW_FRACTION * vdd
+
+
+def gate_reference(values, vdd):
+    """Clock to GCLK delay and settle time of the run with the enabling edge far before the clock."""
+    if not near_rail(values["v_out_before"], 0.0, vdd):
+        raise MeasureError(f"GCLK is {values['v_out_before']:.4g} V before the clock edge, not low")
+    if not gate_pass(values, True, vdd):
+        raise MeasureError(f"GCLK peaks at {values['v_out_peak']:.4g} V and falls to "
+                           f"{values['v_out_low_after']:.4g} V, so the reference run does not pulse")
+    _ordered(values["t_clock_50"], values["t_out_50"], "reference GCLK before the clock edge")
+    _ordered(values["t_out_50"], values["t_out_90"], "reference GCLK 50 % and 90 % crossings")
+    return Reference(clock_to_q_ps=(values["t_out_50"] - values["t_clock_50"]) * 1e12,
+                     settle_ps=(values["t_out_90"] - values["t_clock_50"]) * 1e12)

@@ -11,7 +11,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import kit
-from .char import Setup, delay_jobs, delay_tables, load_cell
+from .char import Setup, arc_measure, delay_jobs, delay_tables, load_cell
 from .conditions import condition_set
 from .library import shipped_delay_index
 from .sim.ngspice import ngspice_version
@@ -132,7 +132,8 @@ def run_row(cell, condition, slew_ps, work_dir, netlist_dir, workers=2, toleranc
     rows, problems, wall_seconds, levels = {}, {}, {}, {}
     for method, method_job in zip(METHODS, jobs):
         result = results[method_job.name]
-        tables, failures = delay_tables(result.values, result.errors, [slew_ps], index_2, conditions.vdd)
+        tables, failures = delay_tables(result.values, result.errors, [slew_ps], index_2, conditions.vdd,
+                                        arc_measure(spec.arcs[0]))
         rows[method] = {kind: tables[kind][0] for kind in FIGURES}
         problems[method] = failures
         wall_seconds[method] = result.wall_seconds

@@ -84,6 +84,27 @@ class Verdict:
     def ok(self):
         return not self.problems
 
+    @property
+    def summary(self):
+        return "; ".join(self.problems) or (f"stores ({self.stored_v:.3f} V); {CLOSER_PS:g} ps closer misses the "
+                                            f"{self.window_ps:.2f} ps window ({self.closer_v:.3f} V)")
+
+
+@dataclass(frozen=True)
+class PassVerdict:
+    table_ps: float
+    problems: tuple
+    at_table: str           # what the output did at the table value
+    closer: str             # and 2 ps closer
+
+    @property
+    def ok(self):
+        return not self.problems
+
+    @property
+    def summary(self):
+        return "; ".join(self.problems) or f"{self.at_table}; {CLOSER_PS:g} ps closer {self.closer}"
+
 
 def judge(timing_type, table_ps, reference, at_table, closer, vdd, old_rail, new_rail):
     """Two-sided: the cell stores at the table value and misses the window 2 ps closer."""
@@ -103,3 +124,74 @@ def judge(timing_type, table_ps, reference, at_table, closer, vdd, old_rail, new
                         f"the clock)")
     return Verdict(table_ps, settle_ps, window_ps, at_table["v_out_sample"], closer["v_out_sample"],
                    tuple(problems))
+
+
+# LATCHES AND CLOCK GATES
+# The same pass tests as the bisection, written again here: a latch holds its new value from the
+# sample to the hold-until time, and GCLK pulses fully or stays below 10 % of vdd.
+HALF = 0.5
+PULSE_LEVEL = 0.9
+LOW_LEVEL = 0.1
+
+
+def _number(values, name):
+    level = values[name]
+    if not math.isfinite(level):
+        raise VerifyError(f"{name} is {level}, not a number")
+    return level
+
+
+def latch_holds(values, new_rail, vdd):
+    """True when Q is within 10 % of vdd of its new rail at the sample and never back past 50 %."""
+    sample = _number(values, "v_out_sample")
+    worst = _number(values, "v_out_worst")
+    if abs(sample - new_rail) > RAIL_FRACTION * vdd:
+        return False
+    if new_rail > HALF * vdd:
+        return worst > HALF * vdd
+    return worst < HALF * vdd
+
+
+def latch_window_ps(values, cause, vdd, new_rail):
+    """Window after the data edge that brings the new value: 1.1 times the time from its 50 %
+    crossing until Q is within 10 % of vdd of the new rail."""
+    if abs(_number(values, "v_out_end") - new_rail) > RAIL_FRACTION * vdd:
+        raise VerifyError(f"reference run ends at {values['v_out_end']:.4g} V, not at its new rail")
+    settle_ps = (_number(values, "t_out_near_new") - _number(values, cause)) * 1e12
+    if not settle_ps > 0:
+        raise VerifyError(f"reference settle time {settle_ps:.3f} ps is not positive")
+    return WINDOW_FACTOR * settle_ps
+
+
+def latch_sample_ps(offset_ps, window_ps):
+    """Q is read at the closing edge, or one window after data that arrives later than that allows."""
+    return max(0.0, offset_ps + window_ps)
+
+
+def gate_state(values, vdd):
+    """'pulses', 'low', or 'runt' for anything between, which neither test passes."""
+    peak = _number(values, "v_out_peak")
+    low_after = _number(values, "v_out_low_after")
+    if peak >= PULSE_LEVEL * vdd and low_after > HALF * vdd:
+        return "pulses"
+    if peak < LOW_LEVEL * vdd:
+        return "low"
+    return "runt"
+
+
+def gate_holds(values, pulses, vdd):
+    return gate_state(values, vdd) == ("pulses" if pulses else "low")
+
+
+def judge_pass_test(timing_type, table_ps, at_table, closer, holds):
+    """Two-sided for latches and clock gates: the pass test holds at the table value and fails
+    2 ps closer to the clock. holds(values) is latch_holds or gate_holds bound to the table."""
+    offset_ps = table_offset_ps(timing_type, table_ps)
+    placed(at_table, offset_ps)
+    placed(closer, closer_offset_ps(timing_type, offset_ps))
+    problems = []
+    if not holds(at_table):
+        problems.append(f"at the table value {table_ps:.3f} ps the output fails the pass test")
+    if holds(closer):
+        problems.append(f"{CLOSER_PS:g} ps closer ({table_ps - CLOSER_PS:.3f} ps) the output still passes")
+    return tuple(problems)

@@ -10,8 +10,9 @@ from the same review's second round (design review of the ADKIN plan, second
 round). Rows S-1 and S-2 were
 found while the setup and hold tables were built, rows L-1 to L-3 while
 the Liberty toolkit was built, rows K-1 to K-4 came from the review of
-step 1 (issue 8, repairs from the review of step 1), and rows M-1, 2-4 and
-S-3 were found while SDFHx2, INVx1 and BUFx2 were added. A part that is not built
+step 1 (issue 8, repairs from the review of step 1), rows M-1, 2-4 and
+S-3 were found while SDFHx2, INVx1 and BUFx2 were added, and row C-1 while
+DHLx1, DLLx2 and ICGx1 were added. A part that is not built
 yet names the pending row that holds it.
 
 .. list-table::
@@ -177,34 +178,36 @@ yet names the pending row that holds it.
        low) have no output edge, so there is no reference, window or
        bracket, and a runt pulse on GCLK passes the pass test.
      - high
-     - For an edge that must keep GCLK low, a step passes only if GCLK stays
-       below a stated fraction of vdd through the whole CLK high phase, and
-       for an enabling edge only if GCLK rises and stays high until CLK
-       falls. The bracket comes from the enabling edge, and ``verify.py``
-       uses the same limits.
-     - Probe ``tests/cases/review2/icgx1_ena_fall.sp`` and
-       ``icgx1_ena_rise.sp`` (``reports/review2_probes.md``): the disabling
-       edge leaves GCLK within 1 mV, so it has no reference. Near the
-       enabling boundary ENA rising 37.710 ps before CLK gives a full pulse
-       that falls back, and 37.705 to 37.660 ps give runts of 0.43 to
-       0.08 V, all ending low. Not built:
-       ``adkin:liberty:ICGx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+     - Every reference run of the clock gate uses the enabling edge far
+       before CLK, and its clock-to-GCLK delay sets the bracket. A step
+       whose edge must keep GCLK low passes only if GCLK stays below 10 % of
+       vdd over the whole CLK high phase, and one whose edge must let the
+       pulse through only if GCLK rises past 90 % and stays above 50 % until
+       CLK starts to fall. ``verify.py`` writes both tests again and judges
+       the bracket ends and the verification points with them.
+     - ``tests/test_latch_icg_pass.py`` (synthetic GCLK peaks of 0.069 and
+       0.071 V through the deck, a pulse that falls back before CLK falls,
+       both writings of each test); the ICGx1 tables of ``make library``
+       and their rows in ``reports/gates/tt_0p70v_25c.csv``; the probes
+       behind the finding are ``tests/cases/review2/icgx1_ena_fall.sp`` and
+       ``icgx1_ena_rise.sp`` (``reports/review2_probes.md``).
    * - R2-3
      - In a transparent latch the output follows D before the closing edge,
        so clock-to-output of the reference run is negative and depends on
        where D was placed, and hold passes even when the latch then loses
        the value.
      - high
-     - For latches the reference and window come from the D to Q delay, and
-       a step passes only if Q still holds the new value a stated time after
-       the closing edge; the bracket comes from the D to Q delay and slews.
-     - Probe ``tests/cases/review2/dhlx1_d_clk.sp`` and ``dllx2_d_clk.sp``
-       (``reports/review2_probes.md``): clock-to-Q of the setup reference is
-       -270.4 ps and moves with D, and Q keeps its new value at the closing
-       edge yet loses it up to 78.8 ps later. The stated time after closing
-       must cover that, and a dip through 50 % that recovers must count.
-       Not built: ``adkin:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``,
-       ``adkin:liberty:DLLx2_ASAP7_75t_R/tt_0p70v_25c/present``.
+     - The reference run and the bracket come from the D to Q delay. A step
+       passes only if Q is within 10 % of vdd of its new rail at the closing
+       edge (or one window after a late D edge) and stays beyond 50 % on
+       that side until 200 ps plus the clock ramp after closing, so a late
+       loss and a dip that recovers both fail. A hold run first brings Q to
+       the value to be stored with a lead edge far before closing.
+     - ``tests/test_latch_icg_pass.py`` (Q lost 1 ps inside and 1 ps after
+       the stated time, a dip through 50 % that recovers, a bump at the
+       closing edge of a hold run); the DHLx1 and DLLx2 tables of ``make
+       library`` and their gate rows; the probes are
+       ``tests/cases/review2/dhlx1_d_clk.sp`` and ``dllx2_d_clk.sp``.
    * - R2-4
      - Running the own constraint gates on every committed library in CI
        takes about twice the 60-minute limit at nine corners.
@@ -396,4 +399,16 @@ yet names the pending row that holds it.
        The other cells' decks are unchanged byte for byte.
      - ``tests/test_deck_stimulus.py`` (options reach that cell's decks
        only, garbled options fail); the SDFHx2 runs of ``make library``.
-
+   * - C-1
+     - The combinational deck's retry starts the cell from power-up with one
+       output window to settle, which a transparent latch does not finish.
+       D to Q of DLLx2 at 20 ps and 2.88 fF came out 33.66 ps by the retry
+       against 34.22 ps with ``.ic`` (33.83 and 33.97 ps after 1 and 5 ns of
+       settling), so a point that falls back to the retry is about 0.5 ps
+       fast.
+     - low
+     - None yet. No point of the TT run of ``make library`` failed or took
+       the retry, so no table holds such a value. A longer settling time in
+       the retry, or a retry that keeps ``.ic``, would mend it.
+     - Probe runs of 2026-12-20 on that one point by both methods and with
+       the longer settling; not in a test.

@@ -44,7 +44,7 @@ def _write_library(path, setup):
     index_1, index_2 = DFFHQNX1_INDEX
     result = CellResult(load_cell("DFFHQNx1"), 0.2916,
                         capacitance={"CLK": (0.47, 0.47, 0.46), "D": (0.56, 0.56, 0.54)}, delay_index=DFFHQNX1_INDEX)
-    result.tables[("QN", "CLK")] = {
+    result.tables[("QN", "CLK", None)] = {
         kind: [[base + 10 * i + j for j in range(len(index_2))] for i in range(len(index_1))]
         for kind, base in (("cell_rise", 100), ("rise_transition", 200), ("cell_fall", 300), ("fall_transition", 400))}
     result.constraints[("D", "CLK", "setup_rising", None)] = setup

@@ -23,7 +23,7 @@ def _result(with_tables=True):
                         capacitance={"CLK": (0.47, 0.47, 0.46), "D": (0.56, 0.56, 0.54)},
                         delay_index=(index_1, index_2))
     if with_tables:
-        result.tables[("QN", "CLK")] = {kind: _rows(base, index_1, index_2) for kind, base in
+        result.tables[("QN", "CLK", None)] = {kind: _rows(base, index_1, index_2) for kind, base in
                                         (("cell_rise", 100), ("rise_transition", 200),
                                          ("cell_fall", 300), ("fall_transition", 400))}
     return header, result
@@ -81,7 +81,7 @@ def test_x3_tables_and_max_transition_follow_its_own_index():
     header = header_for(TT, "adkin_case")
     loads = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
     result = CellResult(load_cell("DFFHQNx3"), 0.3, delay_index=(SLEW_INDEX[:6], loads))
-    result.tables[("QN", "CLK")] = {kind: _rows(1, SLEW_INDEX[:6], loads) for kind in
+    result.tables[("QN", "CLK", None)] = {kind: _rows(1, SLEW_INDEX[:6], loads) for kind in
                                     ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     cell = parse_text(write_library(build_library([result], header), "pytest")).group("cell")
     assert cell.group("pin", "QN").group("timing").group("cell_fall").values("index_2") == (

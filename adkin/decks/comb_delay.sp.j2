@@ -20,7 +20,11 @@ vvdd VDD 0 {vdd}
 vvss VSS 0 0
 v{{ related_pin|lower }} {{ related_pin }} 0 pwl(0 0 1p 0)
 {% for name, value in ties.items() -%}
+{% if name in moves %}
+v{{ name|lower }} {{ name }} 0 pwl(0 {{ value }} 1p {{ value }})
+{% else %}
 v{{ name|lower }} {{ name }} 0 {{ value }}
+{% endif %}
 {% endfor -%}
 xdut {{ ports|join(' ') }} {{ cell }}
 cload {{ pin }} 0 1f
@@ -49,12 +53,22 @@ while k < length(index) - 1
   let tr = t0 + 20e-12
   let tre = tr + ramp
   let tw1 = tr + ramp/2 + window
+{% if moves %}
+  * moved side pins ({{ moves|join(', ') }}) step after the first window, and {{ related_pin }} falls 60 ps after they settle
+  let tm = tw1
+  let tme = tm + {{ data_slew_ps }}e-12/0.8
+  let tf = tme + 60e-12
+{% else %}
   let tf = tw1
+{% endif %}
   let tfe = tf + ramp
   let tstop = tf + ramp/2 + window
   let tsettled = tstop - 1e-12
   alter cload = load_ff[k]*1e-15
   alter @v{{ related_pin|lower }}[pwl] = [ 0 0 $&tr 0 $&tre $&vdd $&tf $&vdd $&tfe 0 ]
+{% for name, value in moves.items() %}
+  alter @v{{ name|lower }}[pwl] = [ 0 {{ ties[name] }} $&tm {{ ties[name] }} $&tme {{ value }} ]
+{% endfor %}
 
   * RUN
   let tend = 0

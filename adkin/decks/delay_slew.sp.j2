@@ -1,5 +1,8 @@
+{% set clock_low, clock_high = ("0", "$&vdd") if clock_edge == "rise" else ("$&vdd", "0") %}
+{% set data_first, data_second = ("0", "$&vdd") if data_start == 0 else ("$&vdd", "0") %}
+{% set data_edges = ("rises", "falls") if data_start == 0 else ("falls", "rises") %}
 * {{ cell }} {{ related_pin }} to {{ pin }} delay and slew, {{ conditions.name }}, init {{ init }}
-* One transient per point: {{ data_pin }} rises, {{ related_pin }} rises ({{ pin }} falls), {{ data_pin }} falls, {{ related_pin }} rises ({{ pin }} rises).
+* One transient per point: {{ data_pin }} {{ data_edges[0] }}, {{ related_pin }} {{ clock_edge }}s ({{ pin }} falls), {{ data_pin }} {{ data_edges[1] }}, {{ related_pin }} {{ clock_edge }}s ({{ pin }} rises).
 
 .param vdd={{ conditions.vdd }}
 .param data_slew={{ data_slew_ps }}p
@@ -48,7 +51,7 @@ while k < length(index) - 1
 {% if init == "ic" %}
   let t0 = 0
 {% else %}
-  * write cycle from power-up: {{ data_pin }} low, one {{ related_pin }} pulse stores {{ pin }} high,
+  * write cycle from power-up: {{ data_pin }} {{ "low" if data_start == 0 else "high" }}, one {{ related_pin }} pulse stores {{ pin }} high,
   * then one window for {{ pin }} to settle under its load
   let t0 = 225e-12 + window
 {% endif %}
@@ -66,11 +69,11 @@ while k < length(index) - 1
   let tsettled = tstop - 1e-12
   alter cload = load_ff[k]*1e-15
 {% if init == "ic" %}
-  alter @v{{ related_pin|lower }}[pwl] = [ 0 0 $&tc1 0 $&tc1e $&vdd $&tw1 $&vdd $&tw1e 0 $&tc2 0 $&tc2e $&vdd ]
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 {{ clock_low }} $&tc1 {{ clock_low }} $&tc1e {{ clock_high }} $&tw1 {{ clock_high }} $&tw1e {{ clock_low }} $&tc2 {{ clock_low }} $&tc2e {{ clock_high }} ]
 {% else %}
-  alter @v{{ related_pin|lower }}[pwl] = [ 0 0 100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 $&tc1 0 $&tc1e $&vdd $&tw1 $&vdd $&tw1e 0 $&tc2 0 $&tc2e $&vdd ]
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 {{ clock_low }} 100e-12 {{ clock_low }} 125e-12 {{ clock_high }} 200e-12 {{ clock_high }} 225e-12 {{ clock_low }} $&tc1 {{ clock_low }} $&tc1e {{ clock_high }} $&tw1 {{ clock_high }} $&tw1e {{ clock_low }} $&tc2 {{ clock_low }} $&tc2e {{ clock_high }} ]
 {% endif %}
-  alter @v{{ data_pin|lower }}[pwl] = [ 0 0 $&td1 0 $&td1e $&vdd $&td2 $&vdd $&td2e 0 ]
+  alter @v{{ data_pin|lower }}[pwl] = [ 0 {{ data_first }} $&td1 {{ data_first }} $&td1e {{ data_second }} $&td2 {{ data_second }} $&td2e {{ data_first }} ]
 
   * RUN
   let tend = 0
@@ -88,7 +91,7 @@ while k < length(index) - 1
   end
 
   * FIRST EDGE, {{ pin }} FALLS
-  meas tran t_clk_rise_1_50 when v({{ related_pin|lower }})=$&vmid rise=1 from=$&tc1
+  meas tran t_clk_{{ clock_edge }}_1_50 when v({{ related_pin|lower }})=$&vmid {{ clock_edge }}=1 from=$&tc1
   meas tran t_out_fall_50 when v({{ pin|lower }})=$&vmid fall=1 from=$&t0
   meas tran v_before_fall find v({{ pin|lower }}) at=$&tc1
   meas tran v_after_fall find v({{ pin|lower }}) at=$&tw1
@@ -100,7 +103,7 @@ while k < length(index) - 1
   meas tran t_out_fall_10 when v({{ pin|lower }})=$&fall_10 fall=1 from=$&t0
 
   * SECOND EDGE, {{ pin }} RISES
-  meas tran t_clk_rise_2_50 when v({{ related_pin|lower }})=$&vmid rise=1 from=$&tc2
+  meas tran t_clk_{{ clock_edge }}_2_50 when v({{ related_pin|lower }})=$&vmid {{ clock_edge }}=1 from=$&tc2
   meas tran t_out_rise_50 when v({{ pin|lower }})=$&vmid rise=1 from=$&t0
   meas tran v_before_rise find v({{ pin|lower }}) at=$&tc2
   meas tran v_after_rise find v({{ pin|lower }}) at=$&tsettled

@@ -38,7 +38,7 @@ The `*.limits.toml` files are locked copies and are never edited here.
 | target | what it does |
 |---|---|
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
-| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, INVx1 and BUFx2 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2, ICGx1, INVx1 and BUFx2 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
 | `make map` | maps `adkin/paths/flop_to_port.v` with Yosys and every written library; not in `make test`, because `abc -liberty` refuses a library with only INVx1 and BUFx2 as combinational cells (`signoff/pending`) |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
 | `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on the TT library (`reports/gates/tt_0p70v_25c.csv`, committed) |
@@ -82,9 +82,11 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   start with N) and `W=` is dropped (BSIM-CMG rejects it). Every `L`, `nfin`, R and
   C is kept. Signoff simulates the same file.
 - **Stimulus.** Inputs are straight ramps whose 10-90 % time is the index slew.
-  The clock-to-QN deck stores QN high with `.ic` on the four storage nodes, then
-  makes QN fall on one rising CLK edge and rise on the next, so both output edges
-  come from one transient. The output window after each clock edge grows with the
+  The clock-to-output deck stores the output high with `.ic` on the storage nodes,
+  then makes it fall on one active clock edge and rise on the next, so both output
+  edges come from one transient. The data pin moves only while the cell is closed.
+  For DLLx2, whose opening edge is CLK falling, the whole clock waveform is
+  inverted. The output window after each clock edge grows with the
   clock ramp and the load, and the output must have settled within 2 % of its rail
   at the window's end or the point fails.
 - **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
@@ -96,6 +98,18 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   point by point. Combinational cells (INVx1, BUFx2) use `adkin/decks/comb_delay.sp.j2`,
   chosen by the arc's `deck` key, and take their index from the shipped INVBUF file,
   whose header must agree with the SEQ header in units, thresholds and conditions.
+- **Latches.** CLK to Q (`rising_edge` for DHLx1, `falling_edge` for DLLx2) is
+  timed from the opening edge with D already at its new level. D to Q
+  (`combinational`) uses the combinational deck with CLK held at the level that
+  keeps the latch transparent.
+- **Clock gate.** CLK to GCLK is written as `combinational_rise` and
+  `combinational_fall` under each `when` of the shipped cell. The table of a `when`
+  is the slowest, point by point, of the side states it allows (ENA and SE at
+  10, 11 and 01 for `(ENA) + (!ENA * SE)`). GCLK is high under `(!ENA * !SE)` only
+  when ENA falls after the latch has closed, so that arc moves ENA low while CLK is
+  high and times the falling edge that follows (`moves` in the cell description).
+  An unconditioned `combinational` group holds the greatest of the `when` tables of
+  each edge.
 - **Setup and hold.** Each table point is bisected on the offset between the 50 %
   crossings of the data edge and the active clock edge, with 1.44 fF on the output and
   the point's own data and clock slews (`index_1` is the constrained pin's slew,
@@ -112,10 +126,33 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   (`adkin/decks/constraint.sp.j2`) whose control loop runs one transient per point,
   because loading the models and netlist takes 0.09 s against about 0.57 s per
   transient (both measured in `reports/constraints_tt.md`).
+- **Latch setup and hold.** A latch's clock-to-Q is negative while it is
+  transparent, so the reference run and the bracket come from the D to Q delay
+  instead. D moves while the latch is open, and the closing edge is the one that
+  stores (CLK falling for DHLx1, so its tables are `setup_falling` and
+  `hold_falling`). A hold run first brings Q to the value to be stored with a lead
+  edge 600 ps plus twice both slews before closing, then moves D back at the
+  bisected offset. A step passes only if Q is within 10 % of vdd of its new rail
+  at the sample time and stays beyond 50 % on that side from then until a stated
+  time after the closing edge's 50 % crossing (200 ps plus the clock ramp, because
+  the latch can lose Q up to 79 ps after closing at TT). The sample time is the
+  closing edge, or 1.1 reference settle times after the D edge for data that
+  arrives later, so a D to Q delay pushed out by more than a tenth also fails. A
+  dip through 50 % that recovers is a failure.
+- **Clock gate setup and hold.** ENA is constrained under `!SE` and SE under
+  `!ENA`, each against the rising CLK edge, and the unconditioned table is the
+  greatest of its `when` table. CLK stays high for 300 ps plus the clock ramp. A
+  step whose edge must let the pulse through passes only if GCLK rises past 90 %
+  of vdd and stays above 50 % until CLK starts to fall. A step whose edge must
+  keep GCLK low passes only if GCLK stays below 10 % of vdd over the whole high
+  phase, so a runt fails both tests. A disabling edge leaves GCLK without an edge
+  to time, so every reference run of the clock gate uses the enabling edge far
+  before the clock, and its clock-to-GCLK delay sets the bracket.
 - **Constraint gates.** `adkin/verify.py`, which shares no code with the pass test,
   checks at the first, middle and last point of each table's diagonal that the cell
   stores the new value at the tabulated time and misses the window 2 ps closer to the
-  clock. The unseen-point gate bisects the middle of the first and last interval of
+  clock. For the latches and the clock gate it writes the same pass test again and
+  requires it to pass at the tabulated time and to fail 2 ps closer. The unseen-point gate bisects the middle of the first and last interval of
   each axis, in every pairing, and compares with the table's bilinear value
   (bound 5 % or 2 ps). Both run in full on the CI sample in `make test`. On a
   committed library they run in full where it is made (`make gates`), and each row of
