@@ -22,6 +22,7 @@ in any of these runs.
 | `.ci/run` on a clean clone of commit 165863a (gate reports, own index), empty HOME, `taskset -c 0,1` | 2 | 8 min 43 s |
 | `.ci/run` on a clean clone of commit 7826814, empty HOME, `taskset -c 0,1` | 2 | 8 min 9 s |
 | `.ci/run` on a clean clone of commit 8ec5027 (five-cell TT library), empty HOME, `taskset -c 0,1` | 2 | 8 min 19 s |
+| `.ci/run` on a clean clone of commit a2675f4 (eight-cell TT library), empty HOME, `taskset -c 0,1` | 2 | 9 min 26 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
@@ -89,6 +90,7 @@ measurements.
 | `signoff run signoff/adkin.toml` | kit median error at tt_0p70v_25c, plain: 3.94 % of 364 entries (bound 25 %) |
 | `make signoff-lib` on the TT library made again with each cell's own index (2026-12-20) | kit median error at tt_0p70v_25c, plain: 3.93 % of 392 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); 28 of 28 `arcs` items passed |
 | `taskset -c 0,1 make signoff-lib` on the five-cell TT library (DFFHQNx1, DFFHQNx3, SDFHx2, INVx1, BUFx2; 2026-12-20) | kit median error, plain: 3.79 % of 980 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); constraints 16.5 % from the kit's (not judged); 94 of 94 `arcs` items and 5 of 5 `logic` items passed; 127 items in 47 s wall on 2 cores with the netlists, 0.37 s an item |
+| `taskset -c 0,1 make signoff-lib` on the eight-cell TT library (adding DHLx1, DLLx2 and ICGx1; 2026-12-20) | kit median error, plain: 3.56 % of 2,156 entries (bound 25 %); constraints 18.6 % from the kit's (not judged); 177 of 177 `arcs`, 8 of 8 `logic` and 28 of 28 `liberty` items passed, SIGNOFF PASS; 216 items in 60 s wall on 2 cores with the netlists, 0.28 s an item |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | kit median error of the sample: 3.92 % |
 | both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | fault 4 caught by `arcs` CLK to QN fall delay: table 138.6 ps, ngspice 163.9 ps at 10 ps slew and 23.04 fF |
