@@ -100,6 +100,25 @@ class CellSpec:
         on an .ic line unevaluated, so the level is written as a number."""
         return {node: vdd if logic_level(expression, levels) else 0 for node, expression in self.storage.items()}
 
+    @property
+    def active_edge(self):
+        """Clock edge that clocks a flop or opens a latch: rise for the clock pin, fall for its inverse.
+        A clock gate's latch closes and lets the pulse through on the rising edge."""
+        if self.kind == "clock-gate":
+            return "rise"
+        clock = self.latch.get("enable") if self.kind == "latch" else self.ff.get("clocked_on")
+        edge = {self.clock_pin: "rise", f"!{self.clock_pin}": "fall"}.get(str(clock).replace(" ", ""))
+        if edge is None:
+            raise CharError(f"{self.name}: {clock!r} is neither its clock pin {self.clock_pin} nor its inverse")
+        return edge
+
+    @property
+    def storing_edge(self):
+        """Clock edge at which the stored value is taken: the active edge, or the closing edge of a latch."""
+        if self.kind == "latch":
+            return "fall" if self.active_edge == "rise" else "rise"
+        return self.active_edge
+
     def next_state(self, levels):
         """Value the cell's output takes at the edge that stores: the flop's next_state, the latch's
         data_in at its closing edge, or whether the clock gate passes the next clock pulse."""
@@ -182,23 +201,34 @@ def logic_level(expression, levels):
     return result
 
 
+def statetable_rows(statetable):
+    """Rows of a statetable as (input levels, current levels, next levels), each field as wide as
+    the inputs or the internal nodes it stands for."""
+    inputs, internal = statetable["inputs"], statetable["internal"]
+    widths = (len(inputs), len(internal), len(internal))
+    rows = []
+    for row in statetable["table"]:
+        fields = tuple(field.split() for field in row.split(":"))
+        if "," in row or tuple(len(field) for field in fields) != widths:
+            raise CharError(f"statetable row '{row}' does not hold {' : '.join(map(str, widths))} "
+                            f"levels for {inputs} and {internal}")
+        if set(fields[0]) - {"L", "H", "-"}:
+            raise CharError(f"statetable row '{row}': input levels {fields[0]} are not L, H or -")
+        rows.append((row, *fields))
+    return rows
+
+
 def statetable_next(statetable, levels):
     """Next internal value of a one-node statetable for fixed input levels. Exactly one row must
     match, and it must give L or H."""
     inputs = statetable["inputs"]
-    found = []
-    for row in statetable["table"]:
-        parts = [part.split() for part in row.split(":")]
-        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[2]) != 1:
-            raise CharError(f"statetable row '{row}' does not fit inputs {inputs} and one internal node")
-        wanted, _, (result,) = parts
-        for pin, level in zip(inputs, wanted):
-            if level not in ("L", "H", "-"):
-                raise CharError(f"statetable row '{row}': input level {level} is not L, H or -")
-            if pin not in levels:
-                raise CharError(f"statetable: no level given for {pin}")
-        if all(level == "-" or (level == "H") == bool(levels[pin]) for pin, level in zip(inputs, wanted)):
-            found.append((row, result))
+    if len(statetable["internal"]) != 1:
+        raise CharError(f"statetable of {statetable['internal']}: one internal node expected")
+    for pin in inputs:
+        if pin not in levels:
+            raise CharError(f"statetable: no level given for {pin}")
+    found = [(row, result) for row, wanted, _, (result,) in statetable_rows(statetable)
+             if all(level == "-" or (level == "H") == bool(levels[pin]) for pin, level in zip(inputs, wanted))]
     if len(found) != 1:
         raise CharError(f"statetable: {len(found)} rows match {levels}, expected one")
     row, result = found[0]
@@ -230,6 +260,11 @@ def load_cell(cell, cell_dir=CELL_DIR):
                         library=data.get("library", "SEQ"))
     except KeyError as missing:
         raise CharError(f"{path}: missing {missing}") from None
+    if spec.statetable:
+        try:
+            statetable_rows(spec.statetable)
+        except (CharError, KeyError) as error:
+            raise CharError(f"{path}: {error}") from None
     if spec.kind not in CELL_KINDS:
         raise CharError(f"{path}: kind {spec.kind!r} is not one of {', '.join(CELL_KINDS)}")
     if spec.name != kit.full_name(cell):
@@ -331,12 +366,9 @@ def _check_clocked_arc(spec, arc, states, owner):
     if arc.get("timing_type") not in CLOCK_EDGES:
         raise CharError(f"{owner}: a delay_slew arc has timing_type {' or '.join(CLOCK_EDGES)}, "
                         f"not {arc.get('timing_type')!r}")
-    clock = spec.latch.get("enable") if spec.kind == "latch" else spec.ff.get("clocked_on")
-    active = {arc["related_pin"]: "rising_edge", f"!{arc['related_pin']}": "falling_edge"}.get(
-        str(clock).replace(" ", ""))
-    if arc["timing_type"] != active:
-        raise CharError(f"{owner}: the {spec.kind} takes data on {clock!r}, so its arc from "
-                        f"{arc['related_pin']} is no {arc['timing_type']}")
+    if arc["related_pin"] != spec.clock_pin or CLOCK_EDGES[arc["timing_type"]] != spec.active_edge:
+        raise CharError(f"{owner}: the {spec.kind} is clocked on {spec.clock_pin} {spec.active_edge}, so its arc "
+                        f"from {arc['related_pin']} is no {arc['timing_type']}")
     data_pin, initial = arc.get("data_pin"), arc["initial"]
     if data_pin not in spec.inputs:
         raise CharError(f"{owner}: data_pin {data_pin!r} is not an input")

@@ -61,6 +61,11 @@ class ConstraintTable:
         return self.kind == "latch" and self.timing_type in HOLD_TYPES
 
     @property
+    def cause(self):
+        """Latch: the data edge that brings Q its new value, the lead edge in a hold run."""
+        return "t_lead_50" if self.lead else "t_data_50"
+
+    @property
     def enabling_levels(self):
         """Clock gate: the pin's levels (before, after) of the edge that lets the next pulse through."""
         return (self.data_first, self.data_second) if self.spec.next_state(self.levels(self.data_second)) \
@@ -83,18 +88,6 @@ def _ties(spec, entry):
     return tuple(sorted(ties.items()))
 
 
-def storing_edge(spec):
-    """Clock edge that stores: rising for flops and the clock gate, the closing edge for a latch."""
-    if spec.kind == "latch":
-        enable = spec.latch["enable"].replace(" ", "")
-        if enable not in (spec.clock_pin, f"!{spec.clock_pin}"):
-            raise CharError(f"{spec.name}: latch enable {spec.latch['enable']!r} is not its clock pin or its inverse")
-        return "falling" if enable == spec.clock_pin else "rising"
-    if spec.kind in ("flip-flop", "clock-gate"):
-        return "rising"
-    raise CharError(f"{spec.name}: a {spec.kind} cell has no constraints")
-
-
 def constraint_tables(spec, timing_types=None):
     tables = []
     for entry in spec.constraints:
@@ -102,7 +95,7 @@ def constraint_tables(spec, timing_types=None):
         for timing_type in entry["timing_types"]:
             if timing_types is not None and timing_type not in timing_types:
                 continue
-            if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith(f"_{storing_edge(spec)}"):
+            if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith({"rise": "_rising", "fall": "_falling"}[spec.storing_edge]):
                 raise CharError(f"{spec.name}: no stimulus for {timing_type}")
             for constraint in CONSTRAINT_KINDS:
                 first = 0 if constraint == "rise_constraint" else 1
@@ -231,8 +224,8 @@ def _render(table, bench, purpose, points, init, indices):
         points=[points[index] for index in indices], names=deck_names(table, purpose))
     if table.kind == "latch":
         return decks.render(
-            "latch_constraint", **common, clock_open=int(storing_edge(spec) == "falling"),
-            closing_edge="fall" if storing_edge(spec) == "falling" else "rise", lead=table.lead,
+            "latch_constraint", **common, clock_open=int(spec.storing_edge == "fall"),
+            closing_edge=spec.storing_edge, lead=table.lead,
             data_start=table.data_second, data_first=table.data_first, data_second=table.data_second,
             lead_edge="rise" if table.data_first else "fall", data_edge=table.data_edge,
             output_edge=table.output_edge,
@@ -329,7 +322,7 @@ def _reference_sample_ps(table, clock_slew_ps):
 def read_reference(table, values, vdd):
     old, new = table.rails(vdd)
     if table.kind == "latch":
-        return latch_reference(values, old, new, vdd, cause="t_lead_50" if table.lead else "t_data_50")
+        return latch_reference(values, old, new, vdd, cause=table.cause)
     if table.kind == "clock-gate":
         return gate_reference(values, vdd)
     return reference_run(values, old, new, vdd)
@@ -473,13 +466,9 @@ def _verify_runs(task, reference, vdd):
     offset = verify.table_offset_ps(table.timing_type, task.table_ps)
     closer = verify.closer_offset_ps(table.timing_type, offset)
     if table.kind == "latch":
-        cause = "t_lead_50" if table.lead else "t_data_50"
-        window_ps = verify.latch_window_ps(reference.values, cause, vdd, table.output_new * vdd)
-        if table.lead:
-            lead = -far_offset_ps(task.clock_slew_ps, task.data_slew_ps)
-            samples = [verify.latch_sample_ps(lead, window_ps)] * 2
-        else:
-            samples = [verify.latch_sample_ps(offset, window_ps), verify.latch_sample_ps(closer, window_ps)]
+        window_ps = verify.latch_window_ps(reference.values, table.cause, vdd, table.output_new * vdd)
+        samples = [verify.latch_sample_ps(cause_offset_ps(table, placed, task.clock_slew_ps, task.data_slew_ps),
+                                          window_ps) for placed in (offset, closer)]
     elif table.kind == "clock-gate":
         if not verify.gate_holds(reference.values, True, vdd):
             raise verify.VerifyError("GCLK does not pulse in the reference run")

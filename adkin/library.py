@@ -2,7 +2,7 @@ import copy
 from pathlib import Path
 
 from . import kit
-from .char import DELAY_TABLES, EDGE_TABLES, shipped_family
+from .char import DELAY_TABLES, EDGE_TABLES, CharError, shipped_family, statetable_rows
 from .liberty.header import check_agreement, check_header, read_header
 from .liberty.model import LibertyError, group, quoted, simple_attribute, table, table_template
 from .liberty.parse import parse_file
@@ -262,12 +262,10 @@ def _pin(name, spec, capacitance, max_transition_ps):
 
 
 def _statetable(statetable):
-    widths = (len(statetable["inputs"]), len(statetable["internal"]), len(statetable["internal"]))
-    for row in statetable["table"]:
-        fields = row.split(":")
-        if "," in row or tuple(len(field.split()) for field in fields) != widths:
-            raise LibertyError(f"statetable row '{row}' does not hold {' : '.join(map(str, widths))} "
-                               f"levels for {statetable['inputs']} and {statetable['internal']}")
+    try:
+        statetable_rows(statetable)
+    except CharError as error:
+        raise LibertyError(str(error)) from None
     rows = ", ".join(statetable["table"])
     return group("statetable", quoted(" ".join(statetable["inputs"])), quoted(" ".join(statetable["internal"])),
                  items=[simple_attribute("table", rows, quoted=True)])

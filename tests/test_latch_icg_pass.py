@@ -322,3 +322,39 @@ def test_committed_table_sits_at_the_probe_switching_point(cell, pin, timing_typ
     assert table.values("index_1")[0].split(", ")[2] == "20" and table.values("index_2")[0].split(", ")[2] == "20"
     value_ps = float(table.values("values")[2].split(",")[2])
     assert failing_ps < value_ps <= max(failing_ps, passing_ps) + 0.3
+
+
+@pytest.mark.parametrize("cell, active, storing", [
+    ("DFFHQNx1", "rise", "rise"), ("DHLx1", "rise", "fall"), ("DLLx2", "fall", "rise"), ("ICGx1", "rise", "rise")])
+def test_active_and_storing_edges(cell, active, storing):
+    spec = load_cell(cell)
+    assert (spec.active_edge, spec.storing_edge) == (active, storing)
+
+
+def test_latch_enable_that_is_not_the_clock_fails():
+    import dataclasses
+    from adkin.char import CharError
+    spec = load_cell("DHLx1")
+    spec = dataclasses.replace(spec, latch={**spec.latch, "enable": "D"})
+    with pytest.raises(CharError, match="neither its clock pin CLK nor its inverse"):
+        constraint_tables(spec)
+
+
+def test_clock_gate_statetable_passes_the_pulse_on_either_enable():
+    from adkin.char import statetable_next
+    statetable = load_cell("ICGx1").statetable
+    levels = [statetable_next(statetable, {"CLK": 0, "ENA": ena, "SE": se}) for ena in (0, 1) for se in (0, 1)]
+    assert levels == [0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"L L H : - : H"', '"L L : - : H"', "does not hold 3 : 1 : 1 levels"),
+    ('"L L H : - : H"', '"L L Q : - : H"', "are not L, H or -"),
+])
+def test_garbled_statetable_in_a_cell_description_fails(tmp_path, old, new, message):
+    from adkin.char import CELL_DIR, CharError
+    text = (CELL_DIR / "ICGx1.toml").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "ICGx1.toml").write_text(text.replace(old, new))
+    with pytest.raises(CharError, match=message):
+        load_cell("ICGx1", tmp_path)
