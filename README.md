@@ -135,7 +135,8 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   bisected offset. A step passes only if Q is within 10 % of vdd of its new rail
   at the sample time and stays beyond 50 % on that side from then until a stated
   time after the closing edge's 50 % crossing (200 ps plus the clock ramp, because
-  the latch can lose Q up to 79 ps after closing at TT). The sample time is the
+  DHLx1 lost Q up to 78.8 ps after closing in the probe run of
+  `tests/cases/review2/dhlx1_d_clk.sp`, `reports/review2_probes.md`). The sample time is the
   closing edge, or 1.1 reference settle times after the D edge for data that
   arrives later, so a D to Q delay pushed out by more than a tenth also fails. A
   dip through 50 % that recovers is a failure.
