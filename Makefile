@@ -5,8 +5,9 @@ ADKIN := $(PYTHON) -m adkin
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-ALL_CELLS := DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2
-TT_CELLS := DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2
+ALL_CELLS := DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1
+TT_CELLS := $(ALL_CELLS)
+SAMPLE_CELLS := DFFHQNx1 INVx1 BUFx2 NAND2x1
 TT := tt_0p70v_25c
 CONSTRAINT_INDEX := 5 10 20 40 80 160 320
 SAMPLE_CONSTRAINT_INDEX := 5 20 80
@@ -40,13 +41,25 @@ char: venv
 netlists: venv
 	$(ADKIN) netlists --cells $(ALL_CELLS) --out build/netlists
 
+# PROBE DECKS: ngspice -b tests/cases/<folder>/<deck>.sp FROM THE ROOT
+# The kit's models are linked to build/models and .spiceinit loads the OSDI model, both from PDK_ROOT,
+# because a committed deck or .spiceinit cannot hold the kit's path on every machine.
+.PHONY: probe-env
+probe-env: netlists
+	rm -f .spiceinit build/models
+	pdk_root=$${PDK_ROOT:-/opt/pdk}; \
+	  osdi=$$(realpath -e $$pdk_root/asap7/models/osdi/bsimcmg.osdi) && \
+	  models=$$(realpath -e $$pdk_root/asap7/models) && \
+	  mkdir -p build && ln -sfn $$models build/models && \
+	  printf 'osdi %s\nset num_threads=1\n' $$osdi > .spiceinit
+
 # COMMITTED LIBRARIES (made outside CI, judged in CI)
 library: venv
 	$(ADKIN) char --cells $(TT_CELLS) --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out liberty/$(TT) \
 	  --constraint-index $(CONSTRAINT_INDEX)
 
 sample: venv
-	$(ADKIN) char --cells DFFHQNx1 --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
+	$(ADKIN) char --cells $(SAMPLE_CELLS) --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
 	  --constraint-index $(SAMPLE_CONSTRAINT_INDEX)
 
 sample-commit: sample
@@ -88,11 +101,11 @@ roundtrip-all: venv
 
 # RETRY PATH: ONE DELAY ROW WITH .ic AND WITH THE WRITE CYCLE, INTO THE COMMITTED REPORT
 .PHONY: retry-row
-retry-row: venv netlists
+retry-row: venv probe-env
 	$(PYTHON) -m adkin.retry_check --cell DFFHQNx1 --condition $(TT) --slew 20 --workers 2 \
 	  --work build/work/retry-row --report reports/retry_path.md --command "make retry-row"
 
-# MAPPING GATE: flop_to_port.v WITH EVERY WRITTEN LIBRARY (not in make test, see signoff/pending)
+# MAPPING GATE: flop_to_port.v WITH EVERY COMMITTED LIBRARY AND THE CI SAMPLE (make test runs it after sample)
 map: venv
 	$(ADKIN) map $(OWN_LIBS) $(SAMPLE_LIB)
 
@@ -117,4 +130,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample roundtrip signoff gates-sample gates-check gates-rerun corners pending
+test: pytest sample map roundtrip signoff gates-sample gates-check gates-rerun corners pending

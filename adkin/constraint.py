@@ -4,7 +4,7 @@ from functools import partial
 from pathlib import Path
 
 from . import decks, kit, verify
-from .char import CharError, check_ties, logic_level
+from .cell import CellError, check_ties, logic_level
 from .conditions import STATED_LOAD_FF
 from .measure import (CONSTRAINT_NAMES, GATE_NAMES, GATE_REFERENCE_NAMES, HOLD_TYPES, LATCH_NAMES,
                       LATCH_REFERENCE_NAMES, LEAD_NAMES, PLACEMENT_TOLERANCE_PS, REFERENCE_NAMES, SETUP_TYPES,
@@ -81,10 +81,10 @@ def _ties(spec, entry):
     ties = entry.get("ties", {})
     when = entry.get("when")
     if bool(ties) != bool(when):
-        raise CharError(f"{spec.name} {entry['pin']}: a when needs its ties and ties need their when")
+        raise CellError(f"{spec.name} {entry['pin']}: a when needs its ties and ties need their when")
     check_ties(spec, ties, f"{spec.name} {entry['pin']}", driven=(entry["pin"],))
     if when and not logic_level(when, ties):
-        raise CharError(f"{spec.name} {entry['pin']}: when {when} is false under ties {ties}")
+        raise CellError(f"{spec.name} {entry['pin']}: when {when} is false under ties {ties}")
     return tuple(sorted(ties.items()))
 
 
@@ -96,7 +96,7 @@ def constraint_tables(spec, timing_types=None):
             if timing_types is not None and timing_type not in timing_types:
                 continue
             if timing_type not in SETUP_TYPES + HOLD_TYPES or not timing_type.endswith({"rise": "_rising", "fall": "_falling"}[spec.storing_edge]):
-                raise CharError(f"{spec.name}: no stimulus for {timing_type}")
+                raise CellError(f"{spec.name}: no stimulus for {timing_type}")
             for constraint in CONSTRAINT_KINDS:
                 first = 0 if constraint == "rise_constraint" else 1
                 second = 1 - first
@@ -108,7 +108,7 @@ def constraint_tables(spec, timing_types=None):
                     new = spec.next_state({**levels, entry["pin"]: first})
                     start = spec.next_state({**levels, entry["pin"]: second})
                 if start == new:
-                    raise CharError(f"{spec.name} {entry['pin']} {timing_type} {constraint}"
+                    raise CellError(f"{spec.name} {entry['pin']} {timing_type} {constraint}"
                                     f"{' when ' + entry['when'] if entry.get('when') else ''}: "
                                     f"the output does not change")
                 store = first if spec.next_state({**levels, entry["pin"]: first}) == start else second
@@ -167,7 +167,7 @@ class Run:
     def point(self, index):
         far = far_offset_ps(self.clock_slew_ps, self.data_slew_ps)
         if abs(self.offset_ps) > far:
-            raise CharError(f"{self.table.name}: offset {self.offset_ps:.3f} ps lies beyond the "
+            raise CellError(f"{self.table.name}: offset {self.offset_ps:.3f} ps lies beyond the "
                             f"{far:g} ps the run leaves before the clock")
         clock_at = clock_at_ps(self.clock_slew_ps, self.data_slew_ps)
         data_end = self.offset_ps + self.data_slew_ps / 0.8 / 2
@@ -396,7 +396,7 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
         task.transients += 1
         try:
             task.reference = read_reference(task.table, _checked(run), vdd)
-        except (MeasureError, CharError) as error:
+        except (MeasureError, CellError) as error:
             _fail(task, run, f"reference run: {error}")
 
     # BRACKET ENDS, judged by verify.py
@@ -409,7 +409,7 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
             runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset, sample, "settled"))
     try:
         workers = simulate(runs, bench, work_dir / "bracket", "bracket", cache, workers, retries)
-    except CharError as error:
+    except CellError as error:
         for task in going:
             task.error = str(error)
         going = []
@@ -523,7 +523,7 @@ def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):
         going.append((task, reference))
     try:
         simulate(runs, bench, work_dir / "check", "verify_check", cache, workers, retries)
-    except CharError as error:
+    except CellError as error:
         for task, _ in going:
             task.error = str(error)
         return tasks

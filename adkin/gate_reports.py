@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .char import load_cell
+from .cell import load_cell
 from .conditions import condition_set
 from .constraint import Bench, PointBisection, bisect_points, constraint_tables
 from .digests import code_digests

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .char import CharError, load_cell
+from .cell import CellError, load_cell
 from .conditions import condition_set
 from .constraint import (Bench, PointBisection, VerifyTask, bisect_points, constraint_tables, reference_deck,
                          verify_points)
@@ -170,7 +170,7 @@ def run_gates(library_path, condition, report, netlist_dir="build/netlists", wor
     try:
         specs = {name: load_cell(name) for name in sorted({table.cell for table in written})}
         problems = derived_problems(written, specs)
-    except (CharError, GateError, OSError, ValueError) as error:
+    except (CellError, GateError, OSError, ValueError) as error:
         print(f"FAIL gates: {error}", file=stream)
         return 1
     for problem in problems:

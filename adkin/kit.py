@@ -43,14 +43,24 @@ def kit_lef(flavour=FLAVOUR):
     return _existing(flow_home() / "platforms" / "asap7" / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef")
 
 
-# release date and file ending of each shipped library family
-SHIPPED_FAMILIES = {"SEQ": "220123.lib", "INVBUF": "220122.lib.gz"}
+# release date and file ending of each shipped library family, by process where they differ
+SHIPPED_FAMILIES = {
+    "SEQ": "220123.lib",
+    "INVBUF": "220122.lib.gz",
+    # The kit's SIMPLE RVT FF file of 211120 is a link to the 2025 release, which is named here.
+    "SIMPLE": {"tt": "211120.lib.gz", "ss": "211120.lib.gz", "ff": "250407.lib.gz"},
+}
 
 
 def shipped_liberty(conditions: ConditionSet, family="SEQ", flavour="RVT"):
     if family not in SHIPPED_FAMILIES:
         raise KitError(f"no shipped library family {family!r} (known: {', '.join(SHIPPED_FAMILIES)})")
-    name = f"asap7sc7p5t_{family}_{flavour}_{conditions.process.upper()}_nldm_{SHIPPED_FAMILIES[family]}"
+    release = SHIPPED_FAMILIES[family]
+    if isinstance(release, dict):
+        if conditions.process not in release:
+            raise KitError(f"no shipped {family} file for process {conditions.process!r}")
+        release = release[conditions.process]
+    name = f"asap7sc7p5t_{family}_{flavour}_{conditions.process.upper()}_nldm_{release}"
     return _existing(flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / name)
 
 

@@ -2,7 +2,7 @@ import copy
 from pathlib import Path
 
 from . import kit
-from .char import DELAY_TABLES, EDGE_TABLES, CharError, shipped_family, statetable_rows
+from .cell import DELAY_TABLES, EDGE_TABLES, CellError, shipped_family, statetable_rows
 from .liberty.header import check_agreement, check_header, read_header
 from .liberty.model import LibertyError, group, quoted, simple_attribute, table, table_template
 from .liberty.parse import parse_file
@@ -131,6 +131,14 @@ def constraint_groups(result, pin_name, template):
     greatest of them and only written when every one of them was measured."""
     spec = result.spec
     entries = {(entry["pin"], entry.get("when")): entry for entry in spec.constraints}
+    whens = {}
+    for (pin, related_pin, timing_type, when), rows in result.constraints.items():
+        if pin == pin_name and rows:
+            whens.setdefault((related_pin, timing_type), set()).add(when is None)
+    for (related_pin, timing_type), plain in whens.items():
+        if plain == {True, False}:
+            raise LibertyError(f"{spec.name} pin {pin_name} {timing_type} from {related_pin}: tables with a when "
+                               f"and one without would give two unconditioned groups")
     groups = []
     done = set()
     for (pin, related_pin, timing_type, when), rows in result.constraints.items():
@@ -169,10 +177,18 @@ def _arc_edges(arc, where):
 
 
 def _edge_tables(arc, rows, where):
-    """Timing type and tables of each edge of the arc whose delay and transition were both measured."""
-    return {edge: (timing_type, {kind: rows[kind] for kind in EDGE_TABLES[edge]})
-            for edge, timing_type in _arc_edges(arc, where).items()
-            if all(kind in rows for kind in EDGE_TABLES[edge])}
+    """Timing type and tables of each measured edge of the arc. An edge must hold both its delay and
+    its transition table or neither."""
+    edges = {}
+    for edge, timing_type in _arc_edges(arc, where).items():
+        held = [kind for kind in EDGE_TABLES[edge] if kind in rows]
+        if len(held) == 1:
+            (missing,) = [kind for kind in EDGE_TABLES[edge] if kind not in rows]
+            when = f" when {arc['when']}" if arc.get("when") else ""
+            raise LibertyError(f"{where}{when}: {held[0]} is measured but {missing} is missing")
+        if held:
+            edges[edge] = (timing_type, {kind: rows[kind] for kind in EDGE_TABLES[edge]})
+    return edges
 
 
 def _unconditioned_type(arcs, where):
@@ -188,12 +204,15 @@ def _unconditioned_type(arcs, where):
 def delay_groups(result, pin_name, index_1, index_2):
     """Timing groups of one output pin's arcs, one group per timing type. Where every arc from one
     related pin carries a when, they are followed by an unconditioned group holding, for each edge,
-    the greatest of its when tables, and only for an edge whose when tables were all measured."""
+    the greatest of its when tables, and only for an edge whose when tables were all measured. Arcs
+    from one related pin that mix when and plain arcs fail, because they have no one unconditioned group."""
     spec = result.spec
     groups = []
     for related_pin in dict.fromkeys(arc["related_pin"] for arc in spec.arcs if arc["pin"] == pin_name):
         where = f"{spec.name} {related_pin}->{pin_name}"
         arcs = [arc for arc in spec.arcs if (arc["pin"], arc["related_pin"]) == (pin_name, related_pin)]
+        if len({bool(arc.get("when")) for arc in arcs}) > 1:
+            raise LibertyError(f"{where}: arcs with a when and arcs without one have no one unconditioned group")
         measured = []
         for arc in arcs:
             edges = _edge_tables(arc, result.tables.get((pin_name, related_pin, arc.get("when")), {}), where)
@@ -264,7 +283,7 @@ def _pin(name, spec, capacitance, max_transition_ps):
 def _statetable(statetable):
     try:
         statetable_rows(statetable)
-    except CharError as error:
+    except CellError as error:
         raise LibertyError(str(error)) from None
     rows = ", ".join(statetable["table"])
     return group("statetable", quoted(" ".join(statetable["inputs"])), quoted(" ".join(statetable["internal"])),

@@ -11,7 +11,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import kit
-from .char import Setup, arc_measure, delay_jobs, delay_tables, load_cell
+from .cell import load_cell
+from .char import Setup, arc_measure, delay_jobs, delay_tables
 from .conditions import condition_set
 from .library import shipped_delay_index
 from .sim.ngspice import ngspice_version

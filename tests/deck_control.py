@@ -4,8 +4,10 @@ PS = 1e-12
 
 WHEN = re.compile(r"meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=1 from=(\S+)$")
 FIND = re.compile(r"meas tran (\w+) find v\((\w+)\) at=(\S+)$")
+EXTREME = re.compile(r"meas tran (\w+) (min|max) v\((\w+)\) from=(\S+) to=(\S+)$")
 PWL = re.compile(r"alter @v(\w+)\[pwl\] = \[(.*)\]$")
-SKIPPED = ("*", "save ", "while ", "if ", "else", "end", "echo ", "destroy ", "alter cload")
+SKIPPED = ("*", "save ", "echo ", "destroy ", "alter cload")
+OPERATORS = {"ge": ">=", "gt": ">", "le": "<=", "lt": "<", "eq": "==", "ne": "!="}
 
 
 # IDEAL WAVEFORMS, (seconds, volts) corners joined by straight lines
@@ -26,25 +28,59 @@ def crossing(wave, level, direction, after):
     raise AssertionError(f"no {direction} through {level:.4g} V after {after / PS:.3f} ps")
 
 
+def extreme(wave, kind, start, stop):
+    """Least or greatest level from start to stop: the ends and every corner between them."""
+    levels = [level_at(wave, start), level_at(wave, stop)]
+    levels += [level for time, level in wave if start < time < stop]
+    return min(levels) if kind == "min" else max(levels)
+
+
 def ramps_ps(wave):
     return [((t1 - t0) / PS, v0, v1) for (t0, v0), (t1, v1) in zip(wave, wave[1:]) if v0 != v1]
 
 
 # CONTROL BLOCK, STEP BY STEP
 def run_control(deck, output_node, output):
-    """Steps through a delay deck's control block for its one point as ngspice would: lets,
+    """Steps through a deck's control block for its one point as ngspice would: lets,
     composes and pwl vectors are evaluated, and each meas is taken on the ideal waveforms. The
     inputs are the deck's own pwl, and the output is made by output(env) once the stimulus times
-    are known."""
+    are known. An if block runs the branch its condition picks; the while loop runs once and must
+    then be done."""
     body = deck.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
     env, measures, waves = {"length": len}, {}, {}
+    blocks = []                 # [kind, condition, whether its lines run] of each open while or if
 
     def number(token):
         return env[token[2:]] if token.startswith("$&") else float(token)
 
+    def holds(condition):
+        expression = re.sub(r"\b(ge|gt|le|lt|eq|ne)\b", lambda match: OPERATORS[match.group(1)], condition)
+        return bool(eval(expression.replace("$&", ""), {"__builtins__": {}}, env))
+
     for line in (line.strip() for line in body.splitlines()):
         if not line or line.startswith(SKIPPED):
             continue
+
+        # BLOCKS
+        running = all(runs for _, _, runs in blocks)
+        if line.startswith(("while ", "if ")):
+            kind, condition = line.split(" ", 1)
+            blocks.append([kind, condition, running and holds(condition)])
+            assert kind == "if" or not running or blocks[-1][2], f"while loop never runs: {line}"
+            continue
+        if line == "else":
+            assert blocks and blocks[-1][0] == "if", "else outside an if"
+            blocks[-1][2] = not blocks[-1][2]
+            continue
+        if line == "end":
+            assert blocks, "end outside a block"
+            kind, condition, runs = blocks.pop()
+            assert kind == "if" or not runs or not holds(condition), \
+                f"while loop runs again: run_control steps one point ({condition})"
+            continue
+        if not running:
+            continue
+
         if line.startswith("compose "):
             name, keyword, *values = line.split()[1:]
             assert keyword == "values", line
@@ -66,8 +102,13 @@ def run_control(deck, output_node, output):
             elif match := FIND.match(line):
                 name, node, at = match.groups()
                 env[name] = level_at(waves[node], number(at))
+            elif match := EXTREME.match(line):
+                name, kind, node, start, stop = match.groups()
+                measures[name] = (node, kind)
+                env[name] = extreme(waves[node], kind, number(start), number(stop))
             else:
                 raise AssertionError(f"meas line not read: {line}")
         else:
             raise AssertionError(f"control line not read: {line}")
+    assert not blocks, f"{len(blocks)} blocks left open"
     return env, measures, waves

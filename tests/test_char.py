@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import (DELAY_TABLES, CharError, CellSpec, Setup, delay_jobs, delay_tables, load_cell,
-                        pin_cap_job, pin_capacitances, side_states)
+from adkin.cell import DELAY_TABLES, CellSpec, CellError, load_cell
+from adkin.char import Setup, delay_jobs, delay_tables, pin_cap_job, pin_capacitances, side_states
 from adkin.conditions import TT, ConditionError
 from adkin.measure import PIN_CAP_NAMES, pin_capacitance
 from adkin.sim.ngspice import run_deck
@@ -40,13 +40,13 @@ def test_cell_descriptions_load():
 
 
 def test_missing_cell_description_fails():
-    with pytest.raises(CharError, match="no cell description"):
+    with pytest.raises(CellError, match="no cell description"):
         load_cell("NOCELLx1")
 
 
 def test_garbled_cell_description_fails(tmp_path):
     (tmp_path / "DFFHQNx1.toml").write_text('name = "DFFHQNx1_ASAP7_75t_R"\nkind = \n')
-    with pytest.raises(CharError, match="DFFHQNx1.toml"):
+    with pytest.raises(CellError, match="DFFHQNx1.toml"):
         load_cell("DFFHQNx1", tmp_path)
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import (CharError, Setup, arc_measure, delay_jobs, delay_tables, load_cell, pin_cap_job,
-                        pin_capacitances, shipped_family, side_states)
+from adkin.cell import CellError, load_cell, shipped_family
+from adkin.char import Setup, arc_measure, delay_jobs, delay_tables, pin_cap_job, pin_capacitances, side_states
 from adkin.conditions import KIT_CORNERS, TT
 from adkin.library import cell_delay_index, header_for, shipped_delay_index
 from adkin.liberty.header import FIRST_CELL, check_agreement
@@ -48,6 +48,60 @@ def test_combinational_cells_load(cell, function, sense):
     assert arc["initial"] == {} and arc["ties"] == {}
 
 
+@pytest.mark.parametrize("cell, function, ties", [
+    ("NAND2x1", "!(A & B)", ({"B": 1}, {"A": 1})),
+    ("NOR2x1", "!(A | B)", ({"B": 0}, {"A": 0})),
+])
+def test_two_input_gates_load_with_the_other_input_non_controlling(cell, function, ties):
+    spec = load_cell(cell)
+    assert (spec.kind, spec.library) == ("combinational", "SIMPLE")
+    assert spec.inputs == ["A", "B"] and spec.outputs == ["Y"] and spec.clock_pin is None
+    assert spec.pins["Y"]["function"] == function
+    assert [(arc["related_pin"], arc["pin"], arc["timing_type"], arc["timing_sense"], arc["deck"], arc["ties"])
+            for arc in spec.arcs] == [("A", "Y", "combinational", "negative_unate", "comb_delay", ties[0]),
+                                      ("B", "Y", "combinational", "negative_unate", "comb_delay", ties[1])]
+
+
+GATE_CELL = '''name = "NAND2x1_ASAP7_75t_R"
+kind = "combinational"
+library = "SIMPLE"
+[pins.A]
+direction = "input"
+[pins.B]
+direction = "input"
+[pins.Y]
+direction = "output"
+function = "!(A & B)"
+[[arcs]]
+pin = "Y"
+related_pin = "A"
+timing_type = "combinational"
+timing_sense = "negative_unate"
+deck = "comb_delay"
+ties = {B = 1}
+[window]
+base_ps = 80
+per_ramp = 1.0
+per_ff_ps = 30
+'''
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ties = {B = 1}", "ties = {B = 0}"), "gives 1 then 1 as A rises with {'B': 0}, not negative_unate"),
+    (('timing_sense = "negative_unate"', 'timing_sense = "positive_unate"'),
+     "gives 1 then 0 as A rises with {'B': 1}, not positive_unate"),
+    (("ties = {B = 1}\n", ""), "'!(A & B)': no level given for B"),
+    (('function = "!(A & B)"\n', ""), "output Y has no function"),
+])
+def test_two_input_gate_ties_and_sense_are_checked(tmp_path, change, message):
+    (tmp_path / "NAND2x1.toml").write_text(GATE_CELL)
+    assert load_cell("NAND2x1", tmp_path).arcs[0]["ties"] == {"B": 1}
+    assert GATE_CELL.count(change[0]) == 1
+    (tmp_path / "NAND2x1.toml").write_text(GATE_CELL.replace(*change))
+    with pytest.raises(CellError, match=re.escape(message)):
+        load_cell("NAND2x1", tmp_path)
+
+
 COMB_CELL = '''name = "INVx1_ASAP7_75t_R"
 kind = "combinational"
 library = "INVBUF"
@@ -86,7 +140,7 @@ def test_combinational_description_errors(tmp_path, change, message):
     (tmp_path / "INVx1.toml").write_text(COMB_CELL)
     assert load_cell("INVx1", tmp_path).arcs[0]["ties"] == {}
     (tmp_path / "INVx1.toml").write_text(COMB_CELL.replace(*change))
-    with pytest.raises(CharError, match=re.escape(message)):
+    with pytest.raises(CellError, match=re.escape(message)):
         load_cell("INVx1", tmp_path)
 
 
@@ -102,12 +156,13 @@ def test_ties_reach_the_deck_as_voltages(tmp_path):
 
 # SHIPPED FAMILY AND DELAY INDEX
 def test_each_cell_takes_its_index_from_its_own_family():
-    assert [shipped_family(cell) for cell in ("INVx1", "BUFx2", "DFFHQNx1", "DFFHQNx3")] == \
-        ["INVBUF", "INVBUF", "SEQ", "SEQ"]
-    indices = shipped_delay_index(TT, ["INVx1", "BUFx2", "DFFHQNx1", "DFFHQNx3"])
+    cells = ("INVx1", "BUFx2", "DFFHQNx1", "DFFHQNx3", "NAND2x1", "NOR2x1")
+    assert [shipped_family(cell) for cell in cells] == ["INVBUF", "INVBUF", "SEQ", "SEQ", "SIMPLE", "SIMPLE"]
+    indices = shipped_delay_index(TT, cells)
     assert indices == {
         "INVx1_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X1), "BUFx2_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X2),
-        "DFFHQNx1_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X1), "DFFHQNx3_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X2)}
+        "DFFHQNx1_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X1), "DFFHQNx3_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X2),
+        "NAND2x1_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X1), "NOR2x1_ASAP7_75t_R": (SLEW_INDEX, LOAD_INDEX_X1)}
 
 
 def test_the_seq_file_has_no_inverter():
@@ -121,7 +176,7 @@ def test_unknown_family_fails():
         kit.shipped_liberty(TT, "NOFAMILY")
 
 
-# HEADER AGREEMENT OF THE SEQ AND INVBUF FILES
+# HEADER AGREEMENT OF THE SEQ FILE WITH THE INVBUF AND SIMPLE FILES
 def _invbuf_header():
     """Header of the shipped INVBUF file at TT, cut at its first cell."""
     with gzip.open(kit.shipped_liberty(TT, "INVBUF"), "rt") as stream:
@@ -139,8 +194,32 @@ def _planted(tmp_path, old, new, name="invbuf_planted.lib"):
 
 def test_shipped_files_agree_at_each_corner():
     for conditions in KIT_CORNERS:
-        check_agreement(kit.shipped_liberty(conditions), kit.shipped_liberty(conditions, "INVBUF"))
-    assert header_for(TT, "adkin_case").name == "adkin_case"
+        for family in ("INVBUF", "SIMPLE"):
+            check_agreement(kit.shipped_liberty(conditions), kit.shipped_liberty(conditions, family))
+        assert header_for(conditions, "adkin_case").name == "adkin_case"
+
+
+def test_simple_ff_file_agrees_with_the_seq_ff_header():
+    # The SIMPLE RVT FF file is the 2025 release: its operating conditions are named FF_0.77_0
+    # where the SEQ file has PVT_0P77V_0C, and its template loads run from 1.44 to 92.16 fF.
+    ff = next(conditions for conditions in KIT_CORNERS if conditions.process == "ff")
+    simple = kit.shipped_liberty(ff, "SIMPLE")
+    assert simple.name == "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"
+    with gzip.open(simple, "rt") as stream:
+        head = stream.read(20000)
+    assert "operating_conditions (FF_0.77_0)" in head
+    assert "PVT_0P77V_0C" in kit.shipped_liberty(ff).read_text()[:20000]
+    check_agreement(kit.shipped_liberty(ff), simple)
+
+    # each table keeps its own index, so the cells take the x1 loads all the same
+    index = shipped_delay_index(ff, ["NAND2x1", "NOR2x1"])
+    assert index["NAND2x1_ASAP7_75t_R"] == (SLEW_INDEX, LOAD_INDEX_X1)
+    assert index["NOR2x1_ASAP7_75t_R"] == (SLEW_INDEX, LOAD_INDEX_X1)
+
+
+def test_simple_family_has_a_file_for_each_kit_process():
+    for conditions in KIT_CORNERS:
+        assert kit.shipped_liberty(conditions, "SIMPLE").is_file()
 
 
 def test_planted_copy_that_agrees_passes(tmp_path):
@@ -156,10 +235,6 @@ def test_planted_copy_that_agrees_passes(tmp_path):
     ("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise"),
     ("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 49;", "input_threshold_pct_fall"),
     ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", "slew_derate_from_library"),
-    ("voltage_map (VDD, 0.7);", "voltage_map (VDD, 0.63);", "voltage_map (VDD)"),
-    ("    temperature : 25;", "    temperature : 0;", "operating_conditions temperature"),
-    ("    voltage : 0.7;", "    voltage : 0.77;", "operating_conditions voltage"),
-    ("operating_conditions (PVT_0P7V_25C)", "operating_conditions (PVT_0P77V_0C)", "operating_conditions name"),
 ])
 @pytest.mark.parametrize("order", ["seq first", "invbuf first"])
 def test_planted_disagreement_names_both_files_and_the_attribute(tmp_path, old, new, label, order):
@@ -169,6 +244,18 @@ def test_planted_disagreement_names_both_files_and_the_attribute(tmp_path, old, 
         check_agreement(first, second)
     message = str(caught.value)
     assert message.startswith(f"{label} is ") and str(seq) in message and str(planted) in message
+
+
+@pytest.mark.parametrize("old, new", [
+    ("operating_conditions (PVT_0P7V_25C)", "operating_conditions (TT_0.70_25)"),
+    ("default_operating_conditions : PVT_0P7V_25C;", "default_operating_conditions : TT_0.70_25;"),
+    ("    temperature : 25;", "    temperature : 0;"),
+    ("voltage_map (VDD, 0.7);", "voltage_map (VDD, 0.63);"),
+])
+def test_operating_conditions_and_voltage_map_are_not_compared(tmp_path, old, new):
+    # Only units, thresholds, derate and nominal PVT give the tables their meaning; the written
+    # library keeps the SEQ file's operating conditions and voltage map.
+    check_agreement(kit.shipped_liberty(TT), _planted(tmp_path, old, new))
 
 
 @pytest.mark.parametrize("order", ["seq first", "invbuf first"])

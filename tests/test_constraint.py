@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import CellResult, CharError, load_cell, logic_level
+from adkin.cell import CellError, load_cell, logic_level
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.constraint import (Bench, PointBisection, Run, bisect_points, clock_at_ps, constraint_rows,
                               constraint_tables, far_offset_ps)
@@ -55,7 +56,7 @@ def test_logic_levels_of_function_strings():
     assert logic_level("A | B & C", {"A": 1, "B": 0, "C": 0}) == 1
     for expression, message in (("(D", "unbalanced"), ("D &", "unexpected end"), ("D )", "unexpected"),
                                 ("Q", "no level given for Q")):
-        with pytest.raises(CharError, match=message):
+        with pytest.raises(CellError, match=message):
             logic_level(expression, {"D": 1})
 
 
@@ -93,7 +94,7 @@ def test_constraint_deck_places_both_edges_by_hand(bench):
 
 def test_offset_beyond_the_lead_time_fails():
     table = _table("setup_rising", "rise_constraint")
-    with pytest.raises(CharError, match="beyond the 620 ps"):
+    with pytest.raises(CellError, match="beyond the 620 ps"):
         Run(table, 5.0, 5.0, -620.5, 50.0, "step").point(0)
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from adkin.char import CellResult, load_cell
+from adkin.cell import load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.library import build_library, header_for, write_library_file
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import Setup, delay_jobs, load_cell
+from adkin.cell import load_cell
+from adkin.char import Setup, delay_jobs
 from adkin.conditions import TT
 from adkin.measure import DELAY_SLEW_NAMES, clock_to_q
 from deck_control import ramps_ps, run_control
@@ -100,7 +101,7 @@ def test_every_deck_uses_klu(template):
 
 
 def test_cell_spice_options_reach_every_deck_of_that_cell_only():
-    from adkin.char import load_cell as load
+    from adkin.cell import load_cell as load
     assert load("SDFHx2").spice_options == ("abstol=1e-10",)
     assert load("DFFHQNx1").spice_options == ()
     deck = _deck()
@@ -109,8 +110,8 @@ def test_cell_spice_options_reach_every_deck_of_that_cell_only():
 
 @pytest.mark.parametrize("option", ["abstol=1e-10; .include x", "ABSTOL=1", "abstol=", "reltol=1e-3 x"])
 def test_garbled_spice_option_fails(tmp_path, option):
-    from adkin.char import CharError, load_cell as load
+    from adkin.cell import CellError, load_cell as load
     text = (Path(__file__).parent.parent / "adkin" / "cells" / "DFFHQNx1.toml").read_text()
     (tmp_path / "DFFHQNx1.toml").write_text(text + f'\n[spice]\noptions = ["{option}"]\n')
-    with pytest.raises(CharError, match="is not name or name=number"):
+    with pytest.raises(CellError, match="is not name or name=number"):
         load("DFFHQNx1", cell_dir=tmp_path)

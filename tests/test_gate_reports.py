@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import CellResult, load_cell
+from adkin.cell import load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.constraint import constraint_tables
 from adkin.digests import code_digests

@@ -1,6 +1,11 @@
+import csv
+from types import SimpleNamespace
+
 import pytest
 
-from adkin.char import CellResult, load_cell
+from adkin import gates
+from adkin.cell import load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.gates import (GateError, run_gates, unseen_bound_ps, unseen_points, verification_points,
                          write_report, written_tables)
@@ -84,3 +89,51 @@ def test_ragged_table_fails(tmp_path, capsys):
         written_tables(parse_file(path))
     assert run_gates(path, "tt_0p70v_25c", tmp_path / "report.csv") == 1
     assert "FAIL gates: DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint: values are not" in capsys.readouterr().out
+
+
+# TABLE VALUE OF THE UNSEEN-POINT GATE
+# Rows are the data slew (index_1), columns the clock slew (index_2). Every corner differs and no
+# cell is a plane, so a nearest grid point, swapped axes or a value taken from another interval
+# misses the bilinear value at the middle of the cell.
+UNSEEN_INDEX = ([5.0, 20.0, 80.0, 320.0], [10.0, 40.0, 160.0])
+UNSEEN_RISE = [[2.0, 6.0, 20.0],
+               [4.0, 10.0, 28.0],
+               [9.0, 17.0, 41.0],
+               [15.0, 31.0, 70.0]]
+# mean of the four corners of each cell around the point, by hand
+UNSEEN_RISE_PS = {(12.5, 25.0): (2 + 6 + 4 + 10) / 4, (12.5, 100.0): (6 + 20 + 10 + 28) / 4,
+                  (200.0, 25.0): (9 + 17 + 15 + 31) / 4, (200.0, 100.0): (17 + 41 + 31 + 70) / 4}
+
+
+def test_unseen_gate_compares_with_the_bilinear_value_by_hand(tmp_path, monkeypatch):
+    result = CellResult(load_cell("DFFHQNx1"), 0.2916, delay_index=DFFHQNX1_INDEX)
+    result.constraints[("D", "CLK", "setup_rising", None)] = {
+        "rise_constraint": UNSEEN_RISE,
+        "fall_constraint": [[-value for value in row] for row in UNSEEN_RISE]}
+    library = write_library_file(build_library([result], header_for(TT, "adkin_case"), UNSEEN_INDEX),
+                                 tmp_path / "unseen.lib", "test")
+
+    # the bisection returns the hand value, so only the gate's own table value can make a row fail
+    def bisect_points(tasks, bench, work_dir, cache=None, workers=None, *args, **kwargs):
+        for task in tasks:
+            hand_ps = UNSEEN_RISE_PS[(task.data_slew_ps, task.clock_slew_ps)]
+            sign = 1 if task.table.constraint == "rise_constraint" else -1
+            task.bisection = SimpleNamespace(value_ps=sign * hand_ps, width_ps=0.5)
+            task.transients = 12
+        return tasks
+    monkeypatch.setattr(gates, "bisect_points", bisect_points)
+
+    report = tmp_path / "unseen.csv"
+    status = run_gates(library, "tt_0p70v_25c", report, netlist_dir=tmp_path / "netlists",
+                       work_dir=tmp_path / "work", gates=["unseen"])
+    rows = list(csv.DictReader(report.open()))
+    assert [(row["table"], float(row["data_slew_ps"]), float(row["clock_slew_ps"])) for row in rows] == [
+        (table, *point) for table in ("rise_constraint", "fall_constraint") for point in UNSEEN_RISE_PS]
+    for row in rows:
+        sign = 1 if row["table"] == "rise_constraint" else -1
+        wanted = sign * UNSEEN_RISE_PS[(float(row["data_slew_ps"]), float(row["clock_slew_ps"]))]
+        assert float(row["table_ps"]) == pytest.approx(wanted, abs=1e-3), \
+            (f"unseen-point table value {row['table_ps']} ps at {row['data_slew_ps']}, {row['clock_slew_ps']} ps "
+             f"of the {row['table']}, bilinear by hand {wanted:.3f} ps")
+        assert (row["error_ps"], row["result"]) == ("0.000", "pass")
+    assert status == 0

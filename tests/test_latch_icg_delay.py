@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from adkin import kit
-from adkin.char import (CharError, Setup, arc_edges, arc_jobs, arc_measure, arc_tables, delay_jobs, delay_tables,
-                        greatest_tables, load_cell, pin_cap_job, side_states)
+from adkin.cell import CellError, arc_edges, load_cell
+from adkin.char import (Setup, arc_jobs, arc_measure, arc_tables, delay_jobs, delay_tables, greatest_tables,
+                        pin_cap_job, side_states)
 from adkin.conditions import TT
 from adkin.measure import COMB_DELAY_NAMES, DELAY_SLEW_NAMES, MeasureError, clock_to_q, input_to_output
 from adkin.sim.ngspice import run_deck
@@ -161,7 +162,7 @@ def test_each_state_runs_in_its_own_jobs():
     names = [jobs[0].name.split(".", 4)[4] for arc in spec.arcs
              for jobs in arc_jobs(spec, arc, _setup(), [20.0], [1.44])]
     assert names == ["ENA1_SE0.s0", "ENA1_SE1.s0", "ENA0_SE1.s0", "ENA1_SE0.moves_ENA0.s0"]
-    with pytest.raises(CharError, match="has states, so its jobs need one of them"):
+    with pytest.raises(CellError, match="has states, so its jobs need one of them"):
         delay_jobs(spec, spec.arcs[0], _setup(), [20.0], [1.44])
 
 
@@ -263,7 +264,7 @@ def test_clock_gate_arc_errors(tmp_path, old, new, message):
     text = (CELL_DIR / "ICGx1.toml").read_text()
     assert old in text
     (tmp_path / "ICGx1.toml").write_text(text.replace(old, new))
-    with pytest.raises(CharError, match=re.escape(message)):
+    with pytest.raises(CellError, match=re.escape(message)):
         load_cell("ICGx1", tmp_path)
 
 
@@ -294,7 +295,7 @@ def test_latch_arc_errors(tmp_path, cell, old, new, message):
     text = (CELL_DIR / f"{cell}.toml").read_text()
     assert text.count(old) == 1
     (tmp_path / f"{cell}.toml").write_text(text.replace(old, new))
-    with pytest.raises(CharError, match=re.escape(message)):
+    with pytest.raises(CellError, match=re.escape(message)):
         load_cell(cell, tmp_path)
 
 

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from adkin import verify
-from adkin.char import load_cell
+from adkin.cell import load_cell
 from adkin.conditions import TT
 from adkin.constraint import (Bench, Run, after_closing_ps, constraint_tables, deck_names, high_phase_ps,
                               read_reference, simulate, step_passes)
@@ -333,15 +333,15 @@ def test_active_and_storing_edges(cell, active, storing):
 
 def test_latch_enable_that_is_not_the_clock_fails():
     import dataclasses
-    from adkin.char import CharError
+    from adkin.cell import CellError
     spec = load_cell("DHLx1")
     spec = dataclasses.replace(spec, latch={**spec.latch, "enable": "D"})
-    with pytest.raises(CharError, match="neither its clock pin CLK nor its inverse"):
+    with pytest.raises(CellError, match="neither its clock pin CLK nor its inverse"):
         constraint_tables(spec)
 
 
 def test_clock_gate_statetable_passes_the_pulse_on_either_enable():
-    from adkin.char import statetable_next
+    from adkin.cell import statetable_next
     statetable = load_cell("ICGx1").statetable
     levels = [statetable_next(statetable, {"CLK": 0, "ENA": ena, "SE": se}) for ena in (0, 1) for se in (0, 1)]
     assert levels == [0, 1, 1, 1]
@@ -352,9 +352,9 @@ def test_clock_gate_statetable_passes_the_pulse_on_either_enable():
     ('"L L H : - : H"', '"L L Q : - : H"', "are not L, H or -"),
 ])
 def test_garbled_statetable_in_a_cell_description_fails(tmp_path, old, new, message):
-    from adkin.char import CELL_DIR, CharError
+    from adkin.cell import CELL_DIR, CellError
     text = (CELL_DIR / "ICGx1.toml").read_text()
     assert text.count(old) == 1
     (tmp_path / "ICGx1.toml").write_text(text.replace(old, new))
-    with pytest.raises(CharError, match=message):
+    with pytest.raises(CellError, match=message):
         load_cell("ICGx1", tmp_path)

@@ -1,6 +1,7 @@
 import pytest
 
-from adkin.char import CellResult, load_cell
+from adkin.cell import load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT, ConditionSet
 from adkin.library import build_library, cell_delay_index, header_for, shipped_delay_index
 from adkin.liberty.model import group, complex_attribute, quoted, simple_attribute

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from adkin.char import CellResult, load_cell
+from adkin.cell import load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.library import build_library, cell_group, constraint_groups, delay_groups, header_for
 from adkin.liberty.model import Group, LibertyError, SimpleAttribute, table_template
@@ -210,7 +211,8 @@ def test_greatest_of_every_kind_in_both_orders(swap):
 
 def test_missing_when_table_leaves_its_edge_out_of_the_greatest():
     result = _icg()
-    del result.tables[("GCLK", "CLK", GATED)]["fall_transition"]
+    gated = result.tables[("GCLK", "CLK", GATED)]
+    del gated["cell_fall"], gated["fall_transition"]
     groups = delay_groups(result, "GCLK", SLEW_PS, LOAD_FF)
     assert [timing.attributes("when") and timing.value("when") for timing in groups] == [ENABLED, ENABLED, []]
     assert _kinds(groups[-1]) == ["cell_rise", "rise_transition"]
@@ -225,7 +227,8 @@ def test_no_unconditioned_group_without_any_measured_edge():
 
 def test_one_edged_when_arc_takes_no_part_in_the_other_edge():
     result = _icg()
-    del result.tables[("GCLK", "CLK", ENABLED)]["rise_transition"]
+    enabled = result.tables[("GCLK", "CLK", ENABLED)]
+    del enabled["cell_rise"], enabled["rise_transition"]
     groups = delay_groups(result, "GCLK", SLEW_PS, LOAD_FF)
     assert [_kinds(timing) for timing in groups] == [["cell_fall", "fall_transition"]] * 3
     assert groups[-1].value("timing_type") == "combinational"
@@ -236,13 +239,75 @@ def test_one_edged_when_arc_takes_no_part_in_the_other_edge():
         _cell(result)
 
 
-def test_edge_without_its_transition_is_not_written():
+def test_edge_without_either_table_is_not_written():
     result = _latch("DHLx1", 1.0)
-    del result.tables[("Q", "CLK", None)]["fall_transition"]
+    clock_tables = result.tables[("Q", "CLK", None)]
+    del clock_tables["cell_fall"], clock_tables["fall_transition"]
     clock, _ = delay_groups(result, "Q", SLEW_PS, LOAD_FF)
     assert _kinds(clock) == ["cell_rise", "rise_transition"]
-    del result.tables[("Q", "CLK", None)]["cell_rise"]
+    del clock_tables["cell_rise"], clock_tables["rise_transition"]
     assert [timing.value("related_pin") for timing in delay_groups(result, "Q", SLEW_PS, LOAD_FF)] == ["D"]
+
+
+@pytest.mark.parametrize("held, missing", [
+    ("cell_rise", "rise_transition"), ("rise_transition", "cell_rise"),
+    ("cell_fall", "fall_transition"), ("fall_transition", "cell_fall"),
+])
+def test_edge_with_one_of_its_tables_fails(held, missing):
+    result = _latch("DHLx1", 1.0)
+    del result.tables[("Q", "CLK", None)][missing]
+    with pytest.raises(LibertyError, match=f"^DHLx1_ASAP7_75t_R CLK->Q: {held} is measured but {missing} is missing$"):
+        _cell(result)
+
+
+@pytest.mark.parametrize("when, held, missing", [
+    (ENABLED, "cell_rise", "rise_transition"), (ENABLED, "fall_transition", "cell_fall"),
+    (GATED, "cell_fall", "fall_transition"), (GATED, "fall_transition", "cell_fall"),
+])
+def test_when_edge_with_one_of_its_tables_fails(when, held, missing):
+    result = _icg()
+    del result.tables[("GCLK", "CLK", when)][missing]
+    with pytest.raises(LibertyError) as error:
+        delay_groups(result, "GCLK", SLEW_PS, LOAD_FF)
+    assert str(error.value) == f"ICGx1_ASAP7_75t_R CLK->GCLK when {when}: {held} is measured but {missing} is missing"
+
+
+def test_edge_with_both_tables_is_written():
+    result = _latch("DHLx1", 1.0)
+    del result.tables[("Q", "D", None)]
+    (clock,) = delay_groups(result, "Q", SLEW_PS, LOAD_FF)
+    assert _kinds(clock) == list(KINDS)
+    assert _values(clock, "cell_fall") == _rows(220) and _values(clock, "fall_transition") == _rows(320)
+
+    result = _icg()
+    del result.tables[("GCLK", "CLK", ENABLED)]
+    (gated,) = delay_groups(result, "GCLK", SLEW_PS, LOAD_FF)
+    assert (gated.value("when"), _kinds(gated)) == (GATED, ["cell_fall", "fall_transition"])
+
+
+# WHEN AND PLAIN ARCS FROM ONE RELATED PIN
+def _mixed_icg(plain_first):
+    spec = load_cell("ICGx1")
+    plain = {key: value for key, value in spec.arcs[1].items() if key not in ("when", "sdf_cond")}
+    arcs = [plain, spec.arcs[0]] if plain_first else [spec.arcs[0], plain]
+    result = _icg(dataclasses.replace(spec, arcs=arcs))
+    result.tables[("GCLK", "CLK", None)] = result.tables.pop(("GCLK", "CLK", GATED))
+    return result
+
+
+@pytest.mark.parametrize("plain_first", [False, True])
+def test_when_and_plain_arcs_from_one_related_pin_fail(plain_first):
+    message = "ICGx1_ASAP7_75t_R CLK->GCLK: arcs with a when and arcs without one have no one unconditioned group"
+    with pytest.raises(LibertyError) as error:
+        _cell(_mixed_icg(plain_first))
+    assert str(error.value) == message
+
+
+def test_only_when_or_only_plain_arcs_from_one_related_pin_are_written():
+    assert [timing.attributes("when") != [] for timing in delay_groups(_icg(), "GCLK", SLEW_PS, LOAD_FF)] == \
+        [True, True, True, False]
+    assert [(timing.value("related_pin"), timing.attributes("when")) for timing in
+            delay_groups(_latch("DLLx2", 1.0), "Q", SLEW_PS, LOAD_FF)] == [("CLK", []), ("D", [])]
 
 
 def test_when_arcs_of_two_senses_fail():

@@ -29,6 +29,14 @@ def test_last_interval_of_both_axes_by_hand():
     assert bilinear(INDEX_1, INDEX_2, VALUES, 250.0, 100.0) == pytest.approx(expected, abs=1e-12)
 
 
+def test_last_interval_of_one_axis_and_first_of_the_other_by_hand():
+    # index_1 110 is 0.25 of the way from 40 to 320, index_2 27.5 is 0.25 from 10 to 80
+    expected = 0.75 * 0.75 * 2 + 0.25 * 0.75 * 5 + 0.75 * 0.25 * 7 + 0.25 * 0.25 * 17
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 110.0, 27.5) == pytest.approx(expected, abs=1e-12)
+    # index_1 31.25 is 0.75 of the way from 5 to 40, index_2 140 is 0.75 from 80 to 160
+    expected = 0.25 * 0.25 * 3 + 0.75 * 0.25 * 7 + 0.25 * 0.75 * 11 + 0.75 * 0.75 * 13
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 31.25, 140.0) == pytest.approx(expected, abs=1e-12)
+
 def test_axes_are_not_interchangeable():
     transposed = [list(row) for row in zip(*VALUES)]
     assert bilinear(INDEX_1, INDEX_2, VALUES, 40.0, 160.0) == 13.0

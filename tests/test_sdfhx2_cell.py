@@ -3,7 +3,8 @@ import itertools
 import pytest
 
 from adkin import kit
-from adkin.char import Setup, delay_jobs, load_cell, logic_level
+from adkin.cell import load_cell, logic_level
+from adkin.char import Setup, delay_jobs
 from adkin.conditions import TT
 from adkin.measure import DELAY_SLEW_NAMES, clock_to_q
 from adkin.sim.ngspice import run_deck

@@ -1,6 +1,7 @@
 import pytest
 
-from adkin.char import CellResult, CellSpec, CharError, check_ties, load_cell
+from adkin.cell import CellSpec, CellError, check_ties, load_cell
+from adkin.char import CellResult
 from adkin.conditions import TT
 from adkin.constraint import Bench, _render, constraint_tables
 from adkin.gates import WrittenTable, derived_problems, is_derived
@@ -48,7 +49,7 @@ def test_se_toggles_the_mux_only_where_d_and_si_differ():
                 ("setup_rising", "rise_constraint", "(D * !SI)")]
     assert (table.output_start, table.output_new) == (0, 1)     # SE rising picks SI low, so QN rises
 
-    with pytest.raises(CharError, match="the output does not change"):
+    with pytest.raises(CellError, match="the output does not change"):
         constraint_tables(_scan_cell([_entry("SE", "(D * SI)", {"D": 1, "SI": 1})]))
 
 
@@ -61,7 +62,7 @@ def test_se_toggles_the_mux_only_where_d_and_si_differ():
     (_entry("D", "(!SE * SI)", {"SE": 0, "SI": 1, "QN": 1}), "ties QN, which are not side inputs"),
 ])
 def test_bad_ties_fail(entry, message):
-    with pytest.raises(CharError, match=message):
+    with pytest.raises(CellError, match=message):
         constraint_tables(_scan_cell([entry]))
 
 
@@ -128,6 +129,26 @@ def test_no_greatest_without_every_when_table():
     assert plain.groups("rise_constraint") and not plain.groups("fall_constraint")
 
 
+@pytest.mark.parametrize("first", ["when", "plain"])
+def test_when_and_plain_constraints_of_one_type_fail(first):
+    result = _result()
+    plain = {"rise_constraint": [[1.0] * 3] * 3}
+    if first == "plain":
+        result.constraints = {("D", "CLK", "setup_rising", None): plain, **result.constraints}
+    else:
+        result.constraints[("D", "CLK", "setup_rising", None)] = plain
+    with pytest.raises(LibertyError, match=r"SDFHx2_ASAP7_75t_R pin D setup_rising from CLK: tables with a when "
+                                           r"and one without would give two unconditioned groups"):
+        constraint_groups(result, "D", _template())
+
+
+def test_plain_constraint_beside_when_tables_of_another_type_is_written():
+    result = _result()
+    result.constraints[("D", "CLK", "hold_rising", None)] = {"rise_constraint": [[1.0] * 3] * 3}
+    groups = constraint_groups(result, "D", _template())
+    assert [g.value("timing_type") for g in groups] == ["setup_rising"] * 3 + ["hold_rising"]
+
+
 def test_library_with_when_tables_reads_back(tmp_path):
     library = build_library([_result()], header_for(TT, "adkin_case"), (INDEX, INDEX))
     pin = library.group("cell").group("pin", "D")
@@ -165,6 +186,6 @@ def test_flop_without_when_has_no_derived_table():
 @pytest.mark.parametrize("ties, message", [({"CLK": 0}, "ties CLK, which"), ({"D": 1}, "ties D, which"),
                                            ({"SE": True}, "ties SE to True")])
 def test_an_arc_cannot_tie_its_driven_pins(ties, message):
-    with pytest.raises(CharError, match=message):
+    with pytest.raises(CellError, match=message):
         check_ties(_scan_cell([]), ties, "arc CLK->QN", driven=("CLK", "D"))
     check_ties(_scan_cell([]), {"SE": 0, "SI": 1}, "arc CLK->QN", driven=("CLK", "D"))

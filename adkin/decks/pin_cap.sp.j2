@@ -73,6 +73,18 @@ while k < length(index) - 1
   let tfe = tf + ramp
   let tstop = tfe + hold
 {% for name in inputs %}
+{% if init != "ic" and name == clock_pin and clock_active_edge == "fall" %}
+  * {{ name }} is active low: it idles high and its write pulse goes low, then it takes its level at ts
+  if mode_{{ name|lower }}[k] eq 2
+    alter @v{{ name|lower }}[pwl] = [ 0 $&vdd 100e-12 $&vdd 125e-12 0 200e-12 0 225e-12 $&vdd $&ts $&vdd $&tse 0 $&tp 0 $&tpe $&vdd $&tq $&vdd $&tqe 0 $&tr 0 $&tre $&vdd $&tf $&vdd $&tfe 0 ]
+  else
+    if mode_{{ name|lower }}[k] eq 1
+      alter @v{{ name|lower }}[pwl] = [ 0 $&vdd 100e-12 $&vdd 125e-12 0 200e-12 0 225e-12 $&vdd $&tstop $&vdd ]
+    else
+      alter @v{{ name|lower }}[pwl] = [ 0 $&vdd 100e-12 $&vdd 125e-12 0 200e-12 0 225e-12 $&vdd $&ts $&vdd $&tse 0 $&tstop 0 ]
+    end
+  end
+{% else %}
   if mode_{{ name|lower }}[k] eq 2
     alter @v{{ name|lower }}[pwl] = [ 0 0 {% if init != "ic" and name == clock_pin %}100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 {% endif %}$&tp 0 $&tpe $&vdd $&tq $&vdd $&tqe 0 $&tr 0 $&tre $&vdd $&tf $&vdd $&tfe 0 ]
   else
@@ -82,6 +94,7 @@ while k < length(index) - 1
       alter @v{{ name|lower }}[pwl] = [ 0 0 {% if init != "ic" and name == clock_pin %}100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 {% endif %}$&tstop 0 ]
     end
   end
+{% endif %}
 {% endfor %}
 
   * RUN

@@ -1,24 +1,25 @@
-// Two flops drive output ports, one through an inverter and one through a buffer.
+// A registered NAND of two inputs and a flop that drives an output port through a buffer.
 module flop_to_port (
   input      clk,
-  input      d_inv,
-  input      d_buf,
-  output reg q_inv,
+  input      a,
+  input      b,
+  input      d,
+  output reg q_nand,
   output     q_buf
 );
 
-  // INVERTER PATH
+  // NAND PATH
   // This flop is left behavioural for dfflibmap. The library's flops have QN only,
-  // so dfflibmap adds the inverter in front of q_inv and abc must map it.
+  // so dfflibmap adds an inverter, and abc must map it with the NAND.
   always @(posedge clk)
-    q_inv <= d_inv;
+    q_nand <= ~(a & b);
 
   // BUFFER PATH
-  // Both cells are instantiated because dfflibmap uses one cell for every
-  // behavioural flop and abc would remove a plain buffer.
+  // DFFHQNx1 is instantiated so that it is in the netlist whichever flop dfflibmap picks,
+  // and BUFx2 because abc would remove a plain buffer.
   wire qn_buf;
 
-  DFFHQNx3_ASAP7_75t_R flop_buf (.CLK(clk), .D(d_buf), .QN(qn_buf));
+  DFFHQNx1_ASAP7_75t_R flop_buf (.CLK(clk), .D(d), .QN(qn_buf));
   BUFx2_ASAP7_75t_R    buffer   (.A(qn_buf), .Y(q_buf));
 
 endmodule

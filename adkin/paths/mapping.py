@@ -1,8 +1,10 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,7 +15,7 @@ HERE = Path(__file__).parent
 DESIGN = HERE / "flop_to_port.v"
 SCRIPT = HERE / "map.tcl"
 TOP = "flop_to_port"
-FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R")
+FLOPS = ("DFFHQNx1_ASAP7_75t_R",)
 NEEDED = FLOPS + ("BUFx2_ASAP7_75t_R",)
 TIMEOUT = 120  # s, a run takes well under one
 
@@ -28,6 +30,7 @@ class Mapping:
     reasons: list[str] = field(default_factory=list)
     cells: dict[str, int] = field(default_factory=dict)
     stage: str = ""  # which netlist the counts are from
+    yosys_time_s: float | None = None
 
     @property
     def passed(self) -> bool:
@@ -36,10 +39,13 @@ class Mapping:
     def line(self) -> str:
         counts = ", ".join(f"{name} {count}" for name, count in sorted(self.cells.items()))
         if self.passed:
-            return f"PASS {self.library}: {counts}"
-        text = f"FAIL {self.library}: " + "; ".join(self.reasons)
-        if self.cells:
-            text += f"; cells {self.stage}: {counts}"
+            text = f"PASS {self.library}: {counts}"
+        else:
+            text = f"FAIL {self.library}: " + "; ".join(self.reasons)
+            if self.cells:
+                text += f"; cells {self.stage}: {counts}"
+        if self.yosys_time_s is not None:
+            text += f"; Yosys {self.yosys_time_s:.2f} s"
         return text
 
 
@@ -69,6 +75,21 @@ def inverters(library: Group) -> list[str]:
     return names
 
 
+def two_input_gates(library: Group) -> list[str]:
+    names = []
+    for cell in library.groups("cell"):
+        if any(cell.groups(kind) for kind in ("ff", "latch", "statetable")):
+            continue
+        pins = cell.groups("pin")
+        inputs = {pin.name for pin in pins if _direction(pin) == "input"}
+        outputs = [pin for pin in pins if _direction(pin) == "output"]
+        if len(inputs) != 2 or len(outputs) != 1:
+            continue
+        if set(re.findall(r"\w+", _pin_function(outputs[0]))) == inputs:
+            names.append(cell.name)
+    return names
+
+
 # YOSYS LOG
 
 def warnings(lines: list[str]) -> list[str]:
@@ -91,7 +112,7 @@ def _stat_cells(path: Path) -> dict[str, int]:
     return dict(modules[f"\\{TOP}"]["num_cells_by_type"])
 
 
-def judge(cells: dict[str, int], library_cells: set[str]) -> list[str]:
+def judge(cells: dict[str, int], library_cells: set[str], gates: set[str]) -> list[str]:
     reasons = []
     internal = sorted(name for name in cells if name.startswith("$"))
     if internal:
@@ -102,6 +123,8 @@ def judge(cells: dict[str, int], library_cells: set[str]) -> list[str]:
     for flop in FLOPS:
         if flop not in cells:
             reasons.append(f"no {flop} in the mapped netlist")
+    if cells and not any(name in gates for name in cells):
+        reasons.append("no two-input gate of the library in the mapped netlist, so the NAND was not mapped")
     if not cells:
         reasons.append("the mapped netlist holds no cells")
     return reasons
@@ -109,8 +132,8 @@ def judge(cells: dict[str, int], library_cells: set[str]) -> list[str]:
 
 # MAPPING
 
-def map_library(path: str | Path, timeout: float = TIMEOUT) -> Mapping:
-    path = Path(path)
+def map_library(path: str | Path, timeout: float = TIMEOUT, design: str | Path = DESIGN) -> Mapping:
+    path, design = Path(path), Path(design)
     result = Mapping(path)
 
     if not path.is_file():
@@ -122,13 +145,16 @@ def map_library(path: str | Path, timeout: float = TIMEOUT) -> Mapping:
         result.reasons.append(f"garbled library: {error}")
         return result
     library_cells = {cell.name for cell in library.groups("cell")}
+    gates = set(two_input_gates(library))
 
     missing = [name for name in NEEDED if name not in library_cells]
     if missing:
-        result.reasons.append(f"no {', '.join(missing)} in the library, which {DESIGN.name} needs")
+        result.reasons.append(f"no {', '.join(missing)} in the library, which {design.name} needs")
     if not inverters(library):
         result.reasons.append("no inverter in the library, so the $_NOT_ that dfflibmap adds for its "
                               "QN-only flop (next_state \"!D\") cannot be mapped")
+    if not gates:
+        result.reasons.append(f"no two-input gate in the library, which the registered NAND of {design.name} needs")
 
     yosys = shutil.which("yosys")
     if yosys is None:
@@ -137,13 +163,17 @@ def map_library(path: str | Path, timeout: float = TIMEOUT) -> Mapping:
 
     with tempfile.TemporaryDirectory(prefix="adkin-map-") as work:
         work = Path(work)
-        environment = dict(os.environ, ADKIN_LIBERTY=str(path.resolve()), ADKIN_DESIGN=str(DESIGN))
+        # abc can hang with TERM unset or dumb and a long TMPDIR, as a CI run may have
+        environment = dict(os.environ, ADKIN_LIBERTY=str(path.resolve()), ADKIN_DESIGN=str(design.resolve()),
+                           TMPDIR="/tmp")
+        start = time.monotonic()
         try:
             run = subprocess.run([yosys, "-c", str(SCRIPT)], cwd=work, env=environment,
                                  capture_output=True, text=True, timeout=timeout, check=False)
         except subprocess.TimeoutExpired:
             result.reasons.append(f"Yosys did not finish within {timeout:g} s")
             return result
+        result.yosys_time_s = time.monotonic() - start
         lines = (run.stdout + "\n" + run.stderr).splitlines()
 
         if run.returncode != 0:
@@ -162,7 +192,7 @@ def map_library(path: str | Path, timeout: float = TIMEOUT) -> Mapping:
                     result.reasons.append("Yosys wrote no statistics of the mapped netlist")
                     return result
                 result.cells, result.stage = _stat_cells(mapped), "mapped"
-                result.reasons += judge(result.cells, library_cells)
+                result.reasons += judge(result.cells, library_cells, gates)
             elif after_dfflibmap.is_file():
                 result.cells, result.stage = _stat_cells(after_dfflibmap), "after dfflibmap"
         except (ValueError, KeyError, TypeError) as error:

@@ -1,9 +1,11 @@
 * DFFHQNx1_ASAP7_75t_R operating point with CLK and D low, TT 0.70 V, by solver and initial-state method
-* Run from the project root after make netlists: ngspice -b tests/cases/retry/dffhqnx1_op_solver.sp
+* Run from the project root after make probe-env: ngspice -b tests/cases/retry/dffhqnx1_op_solver.sp
+* make probe-env prepares the netlists, links the kit's models from PDK_ROOT to build/models
+* and writes the .spiceinit that loads the BSIM-CMG OSDI model before ngspice reads the deck.
 
 .param vdd=0.7
 .temp 25
-.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.include "build/models/ngspice/7nm_TT.pm"
 .include "build/netlists/DFFHQNx1_ASAP7_75t_R.sp"
 
 vvdd VDD 0 {vdd}
@@ -17,7 +19,6 @@ cload QN 0 1f
 .ic v(xdut.n_m3_d)=0.7 v(xdut.n_m6_d)=0 v(xdut.n_m7_d)=0 v(xdut.n_m10_d)=0.7
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * An empty value after qn means ngspice found no solution and made no vector.

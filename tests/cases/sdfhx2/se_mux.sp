@@ -1,13 +1,13 @@
 * SDFHx2_ASAP7_75t_R, SE switches the mux between SI and D (D high, SI low), QN falls then rises, TT 0.70 V 25 C
-* Run from the project root after make netlists: ngspice -b tests/cases/sdfhx2/se_mux.sp
-* ngspice must load the BSIM-CMG model before it reads the deck, so a .spiceinit in the root
-* or in $HOME needs the line osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi (and set num_threads=1).
+* Run from the project root after make probe-env: ngspice -b tests/cases/sdfhx2/se_mux.sp
+* make probe-env prepares the netlists, links the kit's models from PDK_ROOT to build/models
+* and writes the .spiceinit that loads the BSIM-CMG OSDI model before ngspice reads the deck.
 
 .param vdd=0.7
 .temp 25
 .option klu
 
-.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.include "build/models/ngspice/7nm_TT.pm"
 .include "build/netlists/SDFHx2_ASAP7_75t_R.sp"
 
 * SUPPLIES AND STIMULUS

@@ -157,7 +157,8 @@ From the project's root, with `make netlists` done:
 build/venv/bin/python - <<'EOF'
 from pathlib import Path
 from adkin import kit
-from adkin.char import Setup, load_cell, pin_cap_job
+from adkin.cell import load_cell
+from adkin.char import Setup, pin_cap_job
 from adkin.conditions import TT
 from adkin.measure import PIN_CAP_NAMES, pin_capacitance
 from adkin.sim.ngspice import run_deck
