@@ -12,8 +12,11 @@ found while the setup and hold tables were built, rows L-1 to L-3 while
 the Liberty toolkit was built, rows K-1 to K-4 came from the review of
 step 1 (issue 8, repairs from the review of step 1), rows M-1, 2-4 and
 S-3 were found while SDFHx2, INVx1 and BUFx2 were added, and row C-1 while
-DHLx1, DLLx2 and ICGx1 were added. A part that is not built
-yet names the pending row that holds it.
+DHLx1, DLLx2 and ICGx1 were added. Rows 3-1 to 3-5 come from the third round
+(design review of the ADKIN plan, third round). Rows F-1 and F-2 come from the
+fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
+P-1, P-2 and M-2 were found while that issue was built. A part that is not built
+yet names the pending row or the issue that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -64,10 +67,11 @@ yet names the pending row that holds it.
        the signoff cells. That is not enough: ``abc -liberty`` refuses a
        library whose only combinational cells are an inverter and a buffer
        ("Library with only 2 cell classes cannot be used"), so the mapping
-       gate needs a third combinational function, which the locked cell
-       lists do not hold (row M-1).
-     - ``tests/test_mapping.py``; ``make map`` (not in ``make test``);
-       ``plan:paths:flop_to_port``.
+       gate needs a third combinational function. NAND2x1 and NOR2x1 joined
+       the locked cell lists (row M-1), and the gate now runs in
+       ``make test``.
+     - ``tests/test_mapping.py``; ``make map`` in ``make test`` on the CI
+       sample and every committed library.
    * - 5
      - Characterising and signing off everything inside CI does not fit 60
        minutes.
@@ -369,24 +373,25 @@ yet names the pending row that holds it.
      - A CI sample of DFFHQNx1 alone cannot be mapped (``$_NOT_`` left by
        ``dfflibmap``), so the mapping gate cannot run on it.
      - medium
-     - Not met. The locked cell list of ``signoff/adkin-ci.limits.toml``
-       holds DFFHQNx1 only, so the sample cannot gain INVx1 and BUFx2, and
-       even with them ``abc -liberty`` would refuse it (row M-1) and the
-       design also needs DFFHQNx3.
-     - ``plan:paths:flop_to_port``; the sample stays DFFHQNx1 only.
+     - The locked cell list of ``signoff/adkin-ci.limits.toml`` now holds
+       INVx1, BUFx2 and NAND2x1 beside DFFHQNx1, and the sample holds all
+       four on their own 7x7 indices. ``flop_to_port.v`` names DFFHQNx1 and
+       BUFx2 only, so it maps with the sample.
+     - ``make map`` in ``make test`` (the sample maps to BUFx2 1,
+       DFFHQNx1 2, INVx1 1, NAND2x1 1).
    * - M-1
      - ``abc -liberty`` needs at least three combinational functions in the
        library. With the flops, INVx1 and BUFx2 it stops ("Library with only
        2 cell classes cannot be used"), so ``flop_to_port.v`` cannot be
        mapped with any library the plan's cells can make.
      - high
-     - None inside the plan: a third combinational cell (for example a
-       NAND2) must join the locked cell lists, which is a change of the
-       specification. The gate is built and tested with a library that adds
-       a NAND2 cut from the shipped files at test time, and it is kept out of
-       ``make test`` until then.
+     - Closed. The specification added NAND2x1 and NOR2x1 to the locked
+       cell lists. Both are characterised at TT, and ``flop_to_port.v`` is a
+       registered NAND. The library without a third function class still
+       fails with ABC's message.
      - ``tests/test_mapping.py`` (the refusal is a test of its own);
-       ``plan:paths:flop_to_port``.
+       ``make map`` in the ``.ci/run`` of issue 15 passed on the CI sample,
+       its committed twin and the TT library.
    * - S-3
      - With CLK held low, SDFHx2 transients abort with "timestep too small"
        on solver noise of about 1e-10 V at its SE and CLK input nodes, at
@@ -412,3 +417,138 @@ yet names the pending row that holds it.
        the retry, or a retry that keeps ``.ic``, would mend it.
      - Probe runs of 2026-12-20 on that one point by both methods and with
        the longer settling; not in a test.
+   * - 3-1
+     - The step 2 constraint bracket (3 times clock-to-Q plus both slews on
+       each side) ends 2.05 to 2.19 ps wide at SS 320/320 ps, wider than the
+       2 ps verification step.
+     - high
+     - Not built yet: the narrower bracket with counted doublings and the
+       remade TT tables are issue 16, which runs before any other corner.
+     - Issue 16.
+   * - 3-2
+     - Training delay samples that leave 46.08 fF extrapolated lose the
+       scaled inverter, so a scaled library cannot be mapped.
+     - high
+     - Not built yet: the training grid and the scaled libraries are
+       release 2.
+     - ``plan:scaling:training_samples``, ``plan:scaling:scaled_libraries``.
+   * - 3-3
+     - Committed training libraries would be re-simulated by signoff on
+       every landing, and the CI sample's constraint tables were miscounted.
+     - high
+     - Not built yet: training samples are release 2. The CI sample now has
+       four constraint tables (D ``setup_rising`` and ``hold_rising``, rise
+       and fall).
+     - ``plan:scaling:training_samples``; ``.ci/run`` timing in
+       ``reports/ci_timing.md``.
+   * - 3-4
+     - A delay window scaled from TT by the clock-to-Q ratio misses the
+       output's settling at SS.
+     - high
+     - Not built yet: each corner's window from a long-window probe is
+       issue 17.
+     - ``adkin:liberty:ss_0p63v_100c/present``; issue 17.
+   * - 3-5
+     - The SIMPLE RVT FF file is a later release with its own
+       operating-condition name and template loads, so a header check that
+       compares operating conditions rejects it and leaves the FF library
+       without NAND2x1 and NOR2x1.
+     - low
+     - The family header check compares units, thresholds, slew derate and
+       nominal process, voltage and temperature only, ``kit.py`` names the
+       SIMPLE file of each corner (the 2025 FF file by its own name), and
+       every cell takes the index of its own tables.
+     - ``tests/test_comb_cells.py``
+       (``test_simple_ff_file_agrees_with_the_seq_ff_header``,
+       ``test_operating_conditions_and_voltage_map_are_not_compared``).
+   * - F-1
+     - The flop constraint deck ramps the data over the index slew instead
+       of slew/0.8. The CI sample's setup moves by up to 2.7 ps, pytest
+       passes, and remaking the library and gate report clears the digests,
+       because every own gate simulates with the same deck.
+     - high
+     - The flop, latch and clock-gate constraint decks are rendered through
+       the project's run code and their control blocks stepped by hand, for a
+       reference run and a bisection step, with unequal data and clock slews
+       in both orders and both initial-state methods: each ramp, both 50 %
+       crossings, the placed offset and the window, sample, hold-until and
+       high-phase times.
+     - ``tests/test_constraint_deck_stimulus.py``; fault
+       ``constraint_deck_data_ramp_over_slew`` in ``signoff/adkin-ci.toml``.
+   * - F-2
+     - The unseen-point gate takes its table value from the nearest grid
+       point. Pytest passes, and only the CI sample's wide intervals fail.
+     - medium
+     - The gate's own table value is checked in a gate run with the
+       bisection replaced by hand values, on a table of unequal axes whose
+       corners all differ, at the middle of the first and last interval of
+       each axis in every pairing; ``bilinear`` is tested off the grid in
+       both axes and in the last interval.
+     - ``tests/test_gates.py``, ``tests/test_lookup.py``; fault
+       ``unseen_point_nearest_value`` in ``signoff/adkin-ci.toml``.
+   * - W-1
+     - An edge with only one of its delay and transition tables was dropped
+       from the written library without a word.
+     - medium
+     - The writer fails naming the cell, the pins, the ``when`` and the
+       missing table.
+     - ``tests/test_library_latch_icg.py``
+       (``test_edge_with_one_of_its_tables_fails``,
+       ``test_when_edge_with_one_of_its_tables_fails``).
+   * - W-2
+     - A pin whose arcs from one related pin mix ``when`` and plain arcs got
+       no unconditioned group and no error.
+     - medium
+     - The writer fails naming the cell and both pins.
+     - ``tests/test_library_latch_icg.py``
+       (``test_when_and_plain_arcs_from_one_related_pin_fail``).
+   * - W-3
+     - A pin with a plain constraint table and ``when`` tables of the same
+       timing type got two unconditioned groups.
+     - medium
+     - The writer fails naming the cell, pin, timing type and related pin.
+       The cell description does not yet refuse such entries when it is
+       read, so the error comes when the library is written.
+     - ``tests/test_when_tables.py``
+       (``test_when_and_plain_constraints_of_one_type_fail``).
+   * - N-1
+     - NOR2x1 with both inputs low fails gmin and source stepping at the
+       default abstol (1 pA). ngspice falls back to a transient operating
+       point, a 7-point deck took about 500 s, and one point ended short.
+     - medium
+     - The cell's description adds ``.option abstol=1e-10``, as SDFHx2's
+       does (row S-3). A one-point deck then took 0.22 s against 8.7 s, with
+       the same delays to seven digits.
+     - The NOR2x1 run of issue 15 (196 transients, none failed);
+       ``tests/test_deck_stimulus.py`` (options reach that cell's decks only).
+   * - P-1
+     - The pin-capacitance write cycle pulsed the clock high for every cell,
+       so DLLx2 (enabled by ``!CLK``) was closed and reopened instead of
+       opened and closed. Retry path only.
+     - low
+     - The write pulse follows the clock's active edge: for DLLx2 CLK idles
+       high, falls and rises again, then takes the state's level. Every
+       other deck renders byte for byte as before. One DLLx2 run with the
+       write cycle gave the ``.ic`` values to six digits.
+     - ``tests/test_pin_cap_clock.py``.
+   * - P-2
+     - The probe decks under ``tests/cases/`` included the kit by an absolute
+       path and needed a hand-made ``.spiceinit``.
+     - low
+     - ``make probe-env`` links the kit's models to ``build/models`` and
+       writes ``.spiceinit`` from ``$PDK_ROOT``, and the decks include
+       ``build/models``. All ten probe decks ran by hand from the root.
+     - ``tests/test_probe_decks.py``.
+   * - M-2
+     - No real Yosys run ends with a ``$_`` cell left: ``dfflibmap`` stops on
+       a flop it cannot map (an asynchronous clear), so the one-cell limit of
+       the mapping gate's judge is tested on counts only. A ``bufif1``
+       tristate and a flop initial value map without a warning.
+     - low
+     - None. The asynchronous clear fails through Yosys's stop and a design
+       with a memory leaves ``$memrd`` and ``$memwr_v2``, which the judge
+       catches. ``flop_to_port.v`` holds no tristate and no initial value.
+     - ``tests/test_mapping.py``
+       (``test_flop_with_asynchronous_clear_fails``,
+       ``test_memory_left_in_the_mapped_netlist_fails``,
+       ``test_one_internal_cell_left_fails``).

@@ -2,7 +2,7 @@
 
 ```
 make char    # characterise DFFHQNx1 at tt_0p70v_25c into build/liberty/ (the embedded default)
-make test    # everything .ci/run runs: pytest, the CI sample afresh, the Liberty round trip, signoff, the own constraint gates and gate reports
+make test    # everything .ci/run runs: pytest, the CI sample afresh, the mapping gate, the Liberty round trip, signoff, the own constraint gates and gate reports
 ```
 
 ADKIN characterises the sequential cells of the ASAP7 7 nm kit (R flavour) with
@@ -31,21 +31,28 @@ the plan still owes.
 | `signoff/adkin.toml` | every committed library under `liberty/<condition>/` | `make signoff-lib` |
 | `signoff/adkin-ci.toml` | the CI sample, characterised afresh into `build/samples/ci/`, its `[[rebuilt]]` twin in `liberty/samples/ci/` and every planted fault | `make signoff-ci` |
 
-The `*.limits.toml` files are locked copies and are never edited here.
+The `*.limits.toml` files are locked copies and are never edited here. The
+specification locks nine corners: TT, the FF and SS kit corners and the six held-out
+TT conditions. A corner gets its `lib` in `signoff/adkin.toml` once its library is
+committed; until then its `adkin:liberty:<corner>/present` row stands on
+`signoff/pending`, so `signoff/adkin.toml` is `SIGNOFF OPEN` on those eight rows
+only. The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
+delay index.
 
 ## Targets
 
 | target | what it does |
 |---|---|
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
-| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2, ICGx1, INVx1 and BUFx2 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
-| `make map` | maps `adkin/paths/flop_to_port.v` with Yosys and every written library; not in `make test`, because `abc -liberty` refuses a library with only INVx1 and BUFx2 as combinational cells (`signoff/pending`) |
+| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2, ICGx1, INVx1, BUFx2, NAND2x1 and NOR2x1 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make map` | maps `adkin/paths/flop_to_port.v` (a registered NAND, and a DFFHQNx1 that drives a port through BUFx2) with Yosys and every committed library and the CI sample, one line per library with the mapped cells and the Yosys time; a library fails on a cell left unmapped, on a mapped netlist without a two-input gate or on a Yosys warning; part of `make test`, after `make sample` |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
 | `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on the TT library (`reports/gates/tt_0p70v_25c.csv`, committed) |
 | `make gates-check` | fails on a committed library with constraint tables whose gate report is missing, has a failed row, lacks a row or has a stale one |
 | `make gates-rerun` | bisects the fixed re-run list afresh and fails if a point misses its bound or differs from its report row by more than the row's final bracket width |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
-| `make netlists` | prepared netlists of all eight cells in `build/netlists/` |
+| `make netlists` | prepared netlists of all ten cells in `build/netlists/` |
+| `make probe-env` | the prepared netlists, the kit's models linked to `build/models` and a `.spiceinit` in the root that loads the BSIM-CMG OSDI model from `$PDK_ROOT`, so that the probe decks under `tests/cases/` run by hand from the root |
 | `make retry-row` | one delay row of DFFHQNx1 with `.ic` and with the write cycle of the retry, compared in `reports/retry_path.md` |
 | `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
 | `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
@@ -95,9 +102,20 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 - **When states.** A constraint measured under a `when` (SDFHx2's D, SE and SI) is
   simulated with the side pins held at the levels that make it true (`ties` in the cell
   description), and the pin's unconditioned table is the greatest of its `when` tables,
-  point by point. Combinational cells (INVx1, BUFx2) use `adkin/decks/comb_delay.sp.j2`,
-  chosen by the arc's `deck` key, and take their index from the shipped INVBUF file,
-  whose header must agree with the SEQ header in units, thresholds and conditions.
+  point by point.
+- **Combinational cells.** INVx1, BUFx2, NAND2x1 and NOR2x1 use
+  `adkin/decks/comb_delay.sp.j2`, chosen by the arc's `deck` key. NAND2x1 and NOR2x1 time
+  A to Y and B to Y with the other input at its non-controlling level (1 for the NAND, 0 for
+  the NOR), and a cell description whose ties would not let the output follow the related
+  pin with the arc's sense is refused. INVx1 and BUFx2 take their index from the shipped
+  INVBUF file, NAND2x1 and NOR2x1 from the SIMPLE file of the corner. Each of those headers
+  must agree with the SEQ header in units, thresholds, slew derate and nominal process,
+  voltage and temperature. Operating-condition names and template loads are not compared,
+  because the SIMPLE RVT FF file is a 2025 release that names its operating conditions
+  `FF_0.77_0` and overrides its template loads table by table. NOR2x1's decks add
+  `.option abstol=1e-10`, as SDFHx2's do: with both inputs low its operating point fails
+  gmin and source stepping at the default 1 pA, and a one-point deck then took 8.7 s
+  against 0.22 s, with the same delays to seven digits.
 - **Latches.** CLK to Q (`rising_edge` for DHLx1, `falling_edge` for DLLx2) is
   timed from the opening edge with D already at its new level. D to Q
   (`combinational`) uses the combinational deck with CLK held at the level that
@@ -179,6 +197,15 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 
 ## Notes
 
+- The probe decks under `tests/cases/` run by hand from the project root after
+  `make probe-env`, for example `ngspice -b tests/cases/review2/dhlx1_d_clk.sp`. The target
+  writes the `.spiceinit` they need from `$PDK_ROOT` rather than committing one, because the
+  kit's path differs between machines.
+- The committed TT library holds the eight cells of a9d4534 and NAND2x1 and NOR2x1,
+  merged by `python -m adkin lib merge` after
+  `python -m adkin char --cells NAND2x1 NOR2x1 --condition tt_0p70v_25c` (the header line
+  names the merge). The eight cells' text is unchanged by the merge. `make library` makes
+  all ten afresh.
 - The shipped header's `normalized_driver_waveform` is not copied, because our
   decks drive straight ramps and signoff would otherwise drive the shipped
   waveform.
