@@ -56,7 +56,7 @@ probe-env: netlists
 # COMMITTED LIBRARIES (made outside CI, judged in CI)
 library: venv
 	$(ADKIN) char --cells $(TT_CELLS) --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out liberty/$(TT) \
-	  --constraint-index $(CONSTRAINT_INDEX)
+	  --constraint-index $(CONSTRAINT_INDEX) --bisection-log build/bisection/$(TT).csv
 
 sample: venv
 	$(ADKIN) char --cells $(SAMPLE_CELLS) --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \

@@ -30,7 +30,8 @@ def cmd_char(args, argv):
                            work_dir=args.work or Path("build/work") / args.library_name,
                            netlist_dir=args.netlists, cache_dir=None if args.no_cache else args.cache,
                            workers=args.workers, retries=args.retries, constraint_index=constraint_index,
-                           timing_types=args.timing_types, delay=args.update is None)
+                           timing_types=args.timing_types, delay=args.update is None,
+                           bisection_log=args.bisection_log)
     missing = report_missing(results)
     if args.update:
         path = replace_constraints(args.update, results, constraint_index, _command_line(argv))
@@ -148,6 +149,19 @@ def lib_roundtrip(args, argv):
                            args.generator or _command_line(argv), notes)
 
 
+def lib_compare(args, argv):
+    from .liberty.compare import compare_files
+    text = compare_files(args.old, args.new, args.kinds, args.by_group)
+    if args.out is None:
+        print(text, end="")
+        return 0
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text, encoding="utf-8")
+    print(out)
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="python -m adkin")
@@ -172,6 +186,7 @@ def main(argv=None):
     char.add_argument("--constraint-index", type=float, nargs="+", default=None,
                       help="slews (ps) of both constraint axes; setup and hold are bisected on this grid")
     char.add_argument("--timing-types", nargs="+", default=None, help="only these constraint timing types")
+    char.add_argument("--bisection-log", default=None, help="CSV of every bisected point")
     char.add_argument("--update", default=None,
                       help="replace the constraint tables of this library instead of writing a new one")
     char.set_defaults(run=cmd_char)
@@ -267,6 +282,19 @@ def main(argv=None):
     lib_roundtrip_parser.add_argument("--generator", default=None,
                                       help="command named in the report (default: this command line)")
     lib_roundtrip_parser.set_defaults(run=cmd_lib, edit=lib_roundtrip)
+
+    lib_compare_parser = edits.add_parser(
+        "compare", help="greatest change new - old of each table and pin capacitance two libraries share")
+    lib_compare_parser.add_argument("old")
+    lib_compare_parser.add_argument("new")
+    lib_compare_parser.add_argument("--kinds", nargs="+", default=None,
+                                    help="table kinds and capacitances to compare (default: all of cell_rise, "
+                                         "cell_fall, rise_transition, fall_transition, rise_constraint, "
+                                         "fall_constraint, capacitance, rise_capacitance, fall_capacitance)")
+    lib_compare_parser.add_argument("--by-group", action="store_true",
+                                    help="one row per table instead of one per cell and kind")
+    lib_compare_parser.add_argument("-o", "--out", default=None, help="markdown file (default: print it)")
+    lib_compare_parser.set_defaults(run=cmd_lib, edit=lib_compare)
 
     args = parser.parse_args(argv)
     return args.run(args, argv)

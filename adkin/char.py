@@ -9,7 +9,7 @@ from . import decks, kit
 from .cell import (CLOCK_EDGES, DELAY_TABLES, EDGE_TABLES, CellSpec, CellError, arc_edges, arc_states,
                    load_cell)
 from .conditions import DEFAULT_SLEW_PS, STATED_LOAD_FF, ConditionSet
-from .constraint import Bench, characterise_constraints
+from .constraint import Bench, characterise_constraints, write_bisection_log
 from .measure import (COMB_DELAY_NAMES, DELAY_SLEW_NAMES, PIN_CAP_NAMES, MeasureError, clock_to_q, greatest,
                       input_to_output, pin_capacitance)
 from .sim.cache import Cache
@@ -244,7 +244,8 @@ def pin_capacitances(values_by_point, errors, states, vdd):
 
 # CONDITION SET
 def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_dir=None,
-                 workers=None, retries=1, constraint_index=None, timing_types=None, delay=True):
+                 workers=None, retries=1, constraint_index=None, timing_types=None, delay=True,
+                 bisection_log=None):
     """Delay, slew and pin capacitance (unless delay is False) on each cell's own delay_index
     (full cell name to slews in ps and loads in fF), then the constraint tables on constraint_index
     by bisection."""
@@ -280,9 +281,11 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
     constraint_rows, constraint_missing = {}, []
     if constraint_index is not None:
         bench = Bench(conditions, models, {spec.name: setup.netlist for spec, setup, *_ in plans})
-        constraint_rows, constraint_missing, _ = characterise_constraints(
+        constraint_rows, constraint_missing, tasks = characterise_constraints(
             [plan[0] for plan in plans], bench, *constraint_index, work_dir / "constraints", cache,
             workers, retries, timing_types)
+        if bisection_log:
+            write_bisection_log(tasks, bisection_log)
 
     cell_results = []
     for spec, _, jobs_by_arc, cap_job, states in plans:

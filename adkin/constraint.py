@@ -1,3 +1,4 @@
+import csv
 import sys
 from dataclasses import dataclass
 from functools import partial
@@ -8,8 +9,9 @@ from .cell import CellError, check_ties, logic_level
 from .conditions import STATED_LOAD_FF
 from .measure import (CONSTRAINT_NAMES, GATE_NAMES, GATE_REFERENCE_NAMES, HOLD_TYPES, LATCH_NAMES,
                       LATCH_REFERENCE_NAMES, LEAD_NAMES, PLACEMENT_TOLERANCE_PS, REFERENCE_NAMES, SETUP_TYPES,
-                      STEP_FRACTION, Bisection, MeasureError, bracket, check_placement, gate_pass, gate_reference,
-                      judge_bracket, latch_pass, latch_reference, latch_sample_ps, reference_run, window_pass)
+                      MAX_DOUBLINGS, STEP_FRACTION, Bisection, MeasureError, bracket, check_placement, gate_pass,
+                      gate_reference, judge_bracket, latch_pass, latch_reference, latch_sample_ps, moved_out,
+                      reference_run, window_pass)
 from .sim.pool import DeckJob, available_memory_bytes, choose_workers, run_jobs, usable_cores
 
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
@@ -194,6 +196,14 @@ def _ps(value):
 
 
 # DECKS
+def init_methods(table):
+    """A flop starts from a write cycle and retries with .ic. After .ic the operating point leaves the
+    floating nodes of the clocked stacks at their leakage level (DFFHQNx1's master keeper node at
+    0.67 V, where a clock pulse leaves 0.18 V), which made D-falling setup 2 to 3 ps optimistic.
+    Latches and the clock gate start from .ic."""
+    return ("write", "ic") if table.kind == "flip-flop" else ("ic", "write")
+
+
 @dataclass(frozen=True)
 class Bench:
     conditions: object
@@ -260,7 +270,8 @@ def simulate(runs, bench, work_dir, label, cache=None, workers=None, retries=1):
             jobs.append(DeckJob(
                 name=name, render=partial(_render, table, bench, purpose, points),
                 points=list(points), names=list(deck_names(table, purpose)),
-                includes=[bench.models, bench.netlists[table.spec.name]], osdi=[kit.osdi_file()]))
+                includes=[bench.models, bench.netlists[table.spec.name]], osdi=[kit.osdi_file()],
+                init_methods=init_methods(table)))
             members[name] = chunk
     results = run_jobs(jobs, Path(work_dir), cache=cache, retries=retries, workers=workers)
     peak = max((result.peak_rss_bytes for result in results.values()), default=0)
@@ -286,6 +297,9 @@ class PointBisection:
     bisection: Bisection = None
     error: str = None
     transients: int = 0
+    doublings: int = 0              # bracket ends moved out
+    ends_ps: tuple = None           # bracket ends before the steps
+    judged: list = None             # (stores, levels) of each end
 
     @property
     def value_ps(self):
@@ -380,7 +394,7 @@ def reference_deck(table, data_slew_ps, clock_slew_ps, bench):
     """Filled deck of one point's reference run, alone in its deck. It names the point's models,
     netlist and placement, so a gate report keys its row on it."""
     run = _reference_runs([PointBisection(table, data_slew_ps, clock_slew_ps)])[0]
-    return _render(table, bench, "reference", {0: run.point(0)}, "ic", [0])
+    return _render(table, bench, "reference", {0: run.point(0)}, init_methods(table)[0], [0])
 
 
 def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, step_fraction=STEP_FRACTION,
@@ -399,31 +413,58 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
         except (MeasureError, CellError) as error:
             _fail(task, run, f"reference run: {error}")
 
-    # BRACKET ENDS, judged by verify.py
+    # BRACKET ENDS, judged by verify.py; an end judged the wrong way is moved out and judged again
     going = [task for task in tasks if task.error is None]
-    runs = []
     for task in going:
-        safe, unsafe = bracket(task.table.timing_type, task.reference, task.clock_slew_ps, task.data_slew_ps)
-        for offset in (safe, unsafe):
-            sample = bracket_sample_ps(task.table, task.reference, offset, task.clock_slew_ps, task.data_slew_ps)
-            runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset, sample, "settled"))
-    try:
-        workers = simulate(runs, bench, work_dir / "bracket", "bracket", cache, workers, retries)
-    except CellError as error:
+        task.ends_ps = bracket(task.table.timing_type, task.reference, task.clock_slew_ps, task.data_slew_ps)
+        task.judged = [None, None]
+    for doubling in range(MAX_DOUBLINGS + 1):
+        runs, owners = [], []
         for task in going:
-            task.error = str(error)
-        going = []
-    for n, task in enumerate(going):
-        safe_run, unsafe_run = runs[2 * n], runs[2 * n + 1]
-        task.transients += 2
+            for side, offset in enumerate(task.ends_ps):
+                if task.judged[side] is None:
+                    sample = bracket_sample_ps(task.table, task.reference, offset, task.clock_slew_ps,
+                                               task.data_slew_ps)
+                    runs.append(Run(task.table, task.data_slew_ps, task.clock_slew_ps, offset, sample, "settled"))
+                    owners.append((task, side))
+        if not runs:
+            break
+        label = "bracket" if doubling == 0 else f"bracket_out{doubling}"
+        workers = simulate(runs, bench, work_dir / label, label, cache, workers, retries)
+        for run, (task, side) in zip(runs, owners):
+            task.transients += 1
+            try:
+                task.judged[side] = bracket_end_stores(task.table, _checked(run), vdd)
+            except (MeasureError, verify.VerifyError) as error:
+                _fail(task, run, f"bracket end {run.offset_ps:.3f} ps: {error}")
+        going = [task for task in going if task.error is None]
+        for task in going:
+            stores = tuple(stored for stored, _ in task.judged)
+            if stores == (True, False):
+                continue
+            where = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: bracket"
+            if doubling == MAX_DOUBLINGS:
+                try:
+                    judge_bracket(*stores, *task.ends_ps, tuple(f" ({levels})" for _, levels in task.judged))
+                except MeasureError as error:
+                    task.error = f"{where}: {error}"
+                continue
+            ends = moved_out(task.ends_ps, stores)
+            far = far_offset_ps(task.clock_slew_ps, task.data_slew_ps)
+            if max(abs(end) for end in ends) > far:
+                task.error = f"{where}: an end judged the wrong way moves out past the run's {far:g} ps"
+                continue
+            for side in (0, 1):
+                if ends[side] != task.ends_ps[side]:
+                    task.judged[side] = None
+                    task.doublings += 1
+            task.ends_ps = ends
+        going = [task for task in going if task.error is None]
+    for task in going:
         try:
-            judged = [bracket_end_stores(task.table, _checked(run), vdd) for run in (safe_run, unsafe_run)]
-            judge_bracket(judged[0][0], judged[1][0], safe_run.offset_ps, unsafe_run.offset_ps,
-                          tuple(f" ({levels})" for _, levels in judged))
-            task.bisection = Bisection(task.table.timing_type, safe_run.offset_ps, unsafe_run.offset_ps,
-                                       step_fraction)
-        except (MeasureError, verify.VerifyError) as error:
-            _fail(task, safe_run if safe_run.error else unsafe_run, f"bracket: {error}")
+            task.bisection = Bisection(task.table.timing_type, *task.ends_ps, step_fraction)
+        except MeasureError as error:
+            task.error = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: bracket: {error}"
 
     # STEPS
     step = 0
@@ -445,6 +486,14 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
         going = [task for task in going if task.error is None and not task.bisection.done]
         step += 1
         print(f"bisection: step {step} done, {len(going)} points still going", file=stream, flush=True)
+
+    # LAST BRACKET
+    for task in tasks:
+        if task.error is None:
+            try:
+                task.bisection.check_width()
+            except MeasureError as error:
+                task.error = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: {error}"
     return tasks
 
 
@@ -574,3 +623,32 @@ def characterise_constraints(specs, bench, index_1, index_2, work_dir, cache=Non
         bisect_points(tasks, bench, work_dir, cache, workers, retries)
     rows, missing = constraint_rows(tasks, index_1, index_2)
     return rows, missing, tasks
+
+
+BISECTION_LOG_FIELDS = ("cell", "pin", "timing_type", "constraint", "when", "data_slew_ps", "clock_slew_ps",
+                        "value_ps", "bracket_delay_ps", "first_span_ps", "span_ps", "last_bracket_ps",
+                        "doublings", "transients", "error")
+
+
+def write_bisection_log(tasks, path):
+    """One row per bisected point: its value, the reference delay the bracket came from, the span
+    before and after moving ends out, the last bracket, and the transients it took."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(BISECTION_LOG_FIELDS)
+        for task in tasks:
+            table, reference, bisection = task.table, task.reference, task.bisection
+            delay_ps = reference.bracket_delay_ps if reference is not None else None
+            first = 2 * (delay_ps + max(task.data_slew_ps, task.clock_slew_ps)) if delay_ps is not None else None
+            done = bisection is not None and bisection.done and task.error is None
+            writer.writerow([
+                table.spec.name, table.pin, table.timing_type, table.constraint, table.when or "",
+                f"{task.data_slew_ps:g}", f"{task.clock_slew_ps:g}",
+                f"{bisection.value_ps:.4f}" if done else "",
+                f"{delay_ps:.4f}" if delay_ps is not None else "", f"{first:.4f}" if first is not None else "",
+                f"{bisection.span_ps:.4f}" if bisection is not None else "",
+                f"{bisection.width_ps:.4f}" if done else "",
+                task.doublings, task.transients, task.error or ""])
+    return path

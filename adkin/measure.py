@@ -3,23 +3,26 @@ from dataclasses import dataclass
 
 # DECK OUTPUT NAMES
 DELAY_SLEW_NAMES = (
-    "t_clk_rise_1_50", "t_out_fall_50", "t_out_fall_90", "t_out_fall_10",
+    "t_clk_rise_1_50", "t_out_fall_50", "t_out_fall_90", "t_out_fall_10", "t_out_fall_10_rail",
     "v_before_fall", "v_after_fall", "t_window_1_end",
-    "t_clk_rise_2_50", "t_out_rise_50", "t_out_rise_10", "t_out_rise_90",
+    "t_clk_rise_2_50", "t_out_rise_50", "t_out_rise_10", "t_out_rise_90", "t_out_rise_90_rail",
     "v_before_rise", "v_after_rise", "t_window_2_end",
     "point_slew_ps", "point_load_ff",
 )
 
 COMB_DELAY_NAMES = (
     "t_in_rise_50", "t_in_fall_50",
-    "t_out_rise_50", "t_out_rise_10", "t_out_rise_90", "v_before_rise", "v_after_rise", "t_rise_window_end",
-    "t_out_fall_50", "t_out_fall_90", "t_out_fall_10", "v_before_fall", "v_after_fall", "t_fall_window_end",
+    "t_out_rise_50", "t_out_rise_10", "t_out_rise_90", "t_out_rise_90_rail", "v_before_rise", "v_after_rise",
+    "t_rise_window_end",
+    "t_out_fall_50", "t_out_fall_90", "t_out_fall_10", "t_out_fall_10_rail", "v_before_fall", "v_after_fall",
+    "t_fall_window_end",
     "point_slew_ps", "point_load_ff",
 )
 
 PIN_CAP_NAMES = ("q_rise", "q_fall")
 
 SETTLED_FRACTION = 0.02     # an output level counts as settled within 2 % of the supply of its rail
+RAIL_SHIFT_FRACTION = 0.005  # taking the swing to the rail moves the end of the slew by less than this share
 
 
 class MeasureError(ValueError):
@@ -44,6 +47,15 @@ def _settled(level, rail, vdd, what):
                            f"{rail:g} V rail (window too short or the cell did not switch)")
 
 
+def _rail_shift(transition_ps, end, end_at_rail, what):
+    """The output's distance from its rail at the window's end must move the slew's end point (90 %
+    of a rise, 10 % of a fall) by less than RAIL_SHIFT_FRACTION of the slew."""
+    shift_ps = abs(end_at_rail - end) * 1e12
+    if not shift_ps < RAIL_SHIFT_FRACTION * transition_ps:
+        raise MeasureError(f"{what}: taken to the rail it ends {shift_ps:.3f} ps later, not under "
+                           f"{RAIL_SHIFT_FRACTION:.1%} of the {transition_ps:.3f} ps slew (window too short)")
+
+
 def _ordered(earlier, later, what):
     if not earlier < later:
         raise MeasureError(f"{what}: {earlier * 1e12:.3f} ps is not before {later * 1e12:.3f} ps")
@@ -65,6 +77,7 @@ def clock_to_q(values, vdd, clock_edge="rise"):
     _ordered(v["t_out_fall_90"], v["t_out_fall_10"], "falling output 90 % and 10 % crossings")
     fall = EdgeResult((v["t_out_fall_50"] - v[first_clock]) * 1e12,
                       (v["t_out_fall_10"] - v["t_out_fall_90"]) * 1e12)
+    _rail_shift(fall.transition_ps, v["t_out_fall_10"], v["t_out_fall_10_rail"], "falling output 10 % point")
 
     # rising output on the second active edge
     _settled(v["v_before_rise"], 0.0, vdd, "output before the rising edge")
@@ -75,6 +88,7 @@ def clock_to_q(values, vdd, clock_edge="rise"):
     _ordered(v["t_out_rise_10"], v["t_out_rise_90"], "rising output 10 % and 90 % crossings")
     rise = EdgeResult((v["t_out_rise_50"] - v[second_clock]) * 1e12,
                       (v["t_out_rise_90"] - v["t_out_rise_10"]) * 1e12)
+    _rail_shift(rise.transition_ps, v["t_out_rise_90"], v["t_out_rise_90_rail"], "rising output 90 % point")
     return ClockToQ(cell_fall=fall, cell_rise=rise)
 
 
@@ -103,6 +117,8 @@ def input_to_output(values, vdd, timing_sense, edges=("rise", "fall")):
                  f"{output} output {earlier} % and {later} % crossings")
         measured[output] = EdgeResult((v[f"t_out_{output}_50"] - v[start]) * 1e12,
                                       (v[f"t_out_{output}_{later}"] - v[f"t_out_{output}_{earlier}"]) * 1e12)
+        _rail_shift(measured[output].transition_ps, v[f"t_out_{output}_{later}"],
+                    v[f"t_out_{output}_{later}_rail"], f"{output} output {later} % point")
 
     # the later input edge must start after the earlier edge's window
     first, second = sorted(inputs, key=lambda output: v[f"t_in_{inputs[output]}_50"])
@@ -139,9 +155,10 @@ REFERENCE_NAMES = CONSTRAINT_NAMES + ("t_out_50", "t_out_near_new")
 
 NEAR_RAIL_FRACTION = 0.1    # the output has its new value within 10 % of vdd of the new rail
 WINDOW_FACTOR = 1.1         # pass window, from the clock's 50 % crossing, over the reference settle time
-BRACKET_CLOCK_TO_Q = 3.0    # bracket half-span in reference clock-to-Q, plus both slews
 STEP_FRACTION = 1e-3        # the bisection stops once a step is below this share of the starting span
 MAX_STEPS = 12
+MAX_DOUBLINGS = 3           # times a bracket end judged the wrong way is moved out
+LAST_BRACKET_PS = 1.0       # widest last bracket, half the 2 ps verification step
 PLACEMENT_TOLERANCE_PS = 0.05
 
 SETUP_TYPES = ("setup_rising", "setup_falling")
@@ -219,9 +236,9 @@ def reference_run(values, old_rail, new_rail, vdd):
 
 def bracket(timing_type, reference, clock_slew_ps, data_slew_ps):
     """Safe and unsafe data offsets (data 50 % less clock 50 %, ps). Earlier data is safe for
-    setup; a later data change is safe for hold. The half span is three reference delays (clock to
-    output, or data to output for a latch) plus both slews."""
-    half_span_ps = BRACKET_CLOCK_TO_Q * reference.bracket_delay_ps + clock_slew_ps + data_slew_ps
+    setup; a later data change is safe for hold. The half span is the reference delay (clock to
+    output, or data to output for a latch) plus the larger of the two slews."""
+    half_span_ps = reference.bracket_delay_ps + max(clock_slew_ps, data_slew_ps)
     if timing_type in SETUP_TYPES:
         return -half_span_ps, half_span_ps
     if timing_type in HOLD_TYPES:
@@ -289,28 +306,51 @@ class Bisection:
     def width_ps(self):
         return abs(self.safe_ps - self.unsafe_ps)
 
+    def check_width(self):
+        if self.width_ps > LAST_BRACKET_PS:
+            raise BisectionError(f"last bracket {self.width_ps:.4f} ps is wider than {LAST_BRACKET_PS:g} ps")
+
     @property
     def value_ps(self):
         if not self.done:
             raise BisectionError(f"bisection stopped after {len(self.steps)} of {self.steps_needed} steps")
+        self.check_width()
         return constraint_value(self.timing_type, self.safe_ps)
 
 
-def bisect(timing_type, safe_ps, unsafe_ps, passes, stores, step_fraction=STEP_FRACTION, max_steps=MAX_STEPS):
+def moved_out(ends_ps, judged):
+    """Bracket ends after one round of judgements (safe end stores, unsafe end does not): an end
+    judged the wrong way doubles its distance from the clock edge."""
+    safe_ps, unsafe_ps = ends_ps
+    safe_stores, unsafe_stores = judged
+    return (safe_ps if safe_stores is True else 2 * safe_ps,
+            unsafe_ps if unsafe_stores is False else 2 * unsafe_ps)
+
+
+def bisect(timing_type, safe_ps, unsafe_ps, passes, stores, step_fraction=STEP_FRACTION, max_steps=MAX_STEPS,
+           max_doublings=MAX_DOUBLINGS):
     """Bisection with the run made by callables: passes(offset) is the window test of a step,
     stores(offset) the settled-level judgement of a bracket end (True, False, or an error)."""
-    bisection = Bisection(timing_type, safe_ps, unsafe_ps, step_fraction, max_steps)
-    judge_bracket(stores(safe_ps), stores(unsafe_ps), safe_ps, unsafe_ps)
+    ends = (safe_ps, unsafe_ps)
+    for doubling in range(max_doublings + 1):
+        judged = (stores(ends[0]), stores(ends[1]))
+        if judged == (True, False):
+            break
+        if doubling == max_doublings:
+            judge_bracket(*judged, *ends, doublings=max_doublings)
+        ends = moved_out(ends, judged)
+    bisection = Bisection(timing_type, *ends, step_fraction, max_steps)
     while not bisection.done:
         bisection.record(passes(bisection.next_offset()))
+    bisection.check_width()
     return bisection
 
 
-def judge_bracket(safe_stores, unsafe_stores, safe_ps, unsafe_ps, levels=("", "")):
+def judge_bracket(safe_stores, unsafe_stores, safe_ps, unsafe_ps, levels=("", ""), doublings=MAX_DOUBLINGS):
     if safe_stores is True and unsafe_stores is False:
         return
     raise BisectionError(
-        f"bracket judged the wrong way: the safe end {safe_ps:.3f} ps "
+        f"bracket judged the wrong way after {doublings} doublings: the safe end {safe_ps:.3f} ps "
         f"{'stores' if safe_stores else 'does not store'}{levels[0]}, the unsafe end {unsafe_ps:.3f} ps "
         f"{'stores' if unsafe_stores else 'does not store'}{levels[1]}")
 

@@ -1,7 +1,7 @@
 import pytest
 
 from adkin.measure import (Bisection, BisectionError, Reference, bisect, bracket, check_placement,
-                           constraint_value, reference_run, window_pass)
+                           constraint_value, moved_out, reference_run, window_pass)
 
 VDD = 0.7
 PS = 1e-12
@@ -36,9 +36,11 @@ def test_setup_and_hold_with_unequal_boundaries_keep_their_own_direction():
 
 
 def test_bracket_from_the_reference_follows_the_arc():
+    # clock-to-Q plus the larger of the two slews, whichever pin has it
     reference = Reference(clock_to_q_ps=50.0, settle_ps=62.0)
-    assert bracket("setup_rising", reference, 20.0, 40.0) == (-210.0, 210.0)
-    assert bracket("hold_rising", reference, 20.0, 40.0) == (210.0, -210.0)
+    assert bracket("setup_rising", reference, 20.0, 40.0) == (-90.0, 90.0)
+    assert bracket("setup_rising", reference, 45.0, 20.0) == (-95.0, 95.0)
+    assert bracket("hold_rising", reference, 20.0, 40.0) == (90.0, -90.0)
     assert reference.window_ps == pytest.approx(68.2)
     assert constraint_value("setup_rising", -9.5) == 9.5 and constraint_value("hold_rising", -9.5) == -9.5
 
@@ -66,13 +68,68 @@ def test_no_step_after_the_last_and_no_value_before_it():
         bisection.next_offset()
 
 
+# LAST BRACKET
+def test_last_bracket_just_over_one_ps_fails_and_just_under_passes():
+    # ten steps halve the span 1024 times
+    over = Bisection("setup_rising", -512.256, 512.256)
+    under = Bisection("setup_rising", -511.744, 511.744)
+    for bisection in (over, under):
+        while not bisection.done:
+            bisection.record(bisection.next_offset() <= 3.0)
+    assert over.width_ps == pytest.approx(1.0005, abs=1e-9) and under.width_ps == pytest.approx(0.9995, abs=1e-9)
+    with pytest.raises(BisectionError, match="last bracket 1.0005 ps is wider than 1 ps"):
+        over.value_ps
+    assert -3.0 <= under.value_ps <= -3.0 + under.width_ps
+    with pytest.raises(BisectionError, match="last bracket 1.0005 ps is wider than 1 ps"):
+        bisect("hold_rising", 512.256, -512.256, _cell("hold_rising", 3.0), _cell("hold_rising", 3.0))
+
+
 # BRACKET ENDS
 @pytest.mark.parametrize("safe_stores, unsafe_stores", [(False, False), (True, True), (False, True)])
 def test_bracket_judged_the_wrong_way_fails_without_a_value(safe_stores, unsafe_stores):
     def stores(offset):
         return safe_stores if offset < 0 else unsafe_stores
-    with pytest.raises(BisectionError, match="bracket judged the wrong way"):
+    with pytest.raises(BisectionError, match="bracket judged the wrong way after 3 doublings"):
         bisect("setup_rising", -100.0, 100.0, _cell("setup_rising", 0.0), stores)
+
+
+@pytest.mark.parametrize("timing_type, boundary_ps, ends_ps", [
+    # setup: the safe end is too close twice, then three times; the unsafe end twice
+    ("setup_rising", -150.0, (-200.0, 50.0)),
+    ("setup_rising", -350.0, (-400.0, 50.0)),
+    ("setup_rising", 150.0, (-50.0, 200.0)),
+    # hold: the same, mirrored
+    ("hold_rising", 150.0, (200.0, -50.0)),
+    ("hold_rising", -150.0, (50.0, -200.0)),
+])
+def test_an_end_judged_wrong_doubles_its_distance_from_the_clock_edge(timing_type, boundary_ps, ends_ps):
+    cell = _cell(timing_type, boundary_ps)
+    judged = []
+
+    def stores(offset):
+        judged.append(offset)
+        return cell(offset)
+
+    safe, unsafe = (-50.0, 50.0) if timing_type.startswith("setup") else (50.0, -50.0)
+    result = bisect(timing_type, safe, unsafe, cell, stores)
+    assert result.span_ps == abs(ends_ps[0] - ends_ps[1])
+    assert judged[-2:] == list(ends_ps)
+    assert 0 <= result.value_ps - (-boundary_ps if timing_type.startswith("setup") else boundary_ps) <= result.width_ps
+
+
+def test_moved_out_doubles_only_the_end_judged_wrong():
+    assert moved_out((-30.0, 40.0), (True, False)) == (-30.0, 40.0)
+    assert moved_out((-30.0, 40.0), (False, False)) == (-60.0, 40.0)
+    assert moved_out((-30.0, 40.0), (True, True)) == (-30.0, 80.0)
+    assert moved_out((30.0, -40.0), (False, True)) == (60.0, -80.0)
+
+
+def test_the_third_doubling_is_the_last():
+    # the safe end stores from -400 ps: 50, 100, 200, 400 takes three doublings; from -401 ps four
+    assert bisect("setup_rising", -50.0, 50.0, _cell("setup_rising", -400.0),
+                  _cell("setup_rising", -400.0)).span_ps == 450.0
+    with pytest.raises(BisectionError, match="after 3 doublings: the safe end -400.000 ps does not store"):
+        bisect("setup_rising", -50.0, 50.0, _cell("setup_rising", -401.0), _cell("setup_rising", -401.0))
 
 
 @pytest.mark.parametrize("timing_type, safe, unsafe", [

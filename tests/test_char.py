@@ -25,9 +25,9 @@ def _point_values(delay_ps, slew_ps, load_ff):
     return {
         "point_slew_ps": slew_ps, "point_load_ff": load_ff,
         "t_clk_rise_1_50": 100 * PS, "t_out_fall_50": (100 + delay_ps) * PS, "t_out_fall_90": 120 * PS,
-        "t_out_fall_10": 140 * PS, "v_before_fall": 0.7, "v_after_fall": 0.0, "t_window_1_end": 900 * PS,
+        "t_out_fall_10": 140 * PS, "t_out_fall_10_rail": 140 * PS, "v_before_fall": 0.7, "v_after_fall": 0.0, "t_window_1_end": 900 * PS,
         "t_clk_rise_2_50": 1000 * PS, "t_out_rise_50": (1000 + delay_ps + 1) * PS, "t_out_rise_10": 1010 * PS,
-        "t_out_rise_90": 1030 * PS, "v_before_rise": 0.0, "v_after_rise": 0.7, "t_window_2_end": 1900 * PS,
+        "t_out_rise_90": 1030 * PS, "t_out_rise_90_rail": 1030 * PS, "v_before_rise": 0.0, "v_after_rise": 0.7, "t_window_2_end": 1900 * PS,
     }
 
 

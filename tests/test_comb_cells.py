@@ -345,6 +345,8 @@ def test_crossings_at_half_vdd_and_slews_on_the_settled_swing(cell, inverting):
         # swing from 10 to 690 mV: 10 + 0.1 * 680 and 10 + 0.9 * 680
         "t_out_rise_10": ("y", 78.0, "rise"), "t_out_rise_90": ("y", 622.0, "rise"),
         "t_out_fall_90": ("y", 622.0, "fall"), "t_out_fall_10": ("y", 78.0, "fall"),
+        # the same end points with the swing taken to the 700 mV and 0 V rails
+        "t_out_rise_90_rail": ("y", 631.0, "rise"), "t_out_fall_10_rail": ("y", 69.0, "fall"),
     }
     assert set(measures) == set(wanted)
     for name, (node, level_mv, direction) in wanted.items():

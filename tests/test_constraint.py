@@ -224,3 +224,154 @@ def test_one_hold_point_in_ngspice(bench, tmp_path):
     index_1, index_2, first_row = _committed("DFFHQNx1_ASAP7_75t_R", "QN")
     assert index_1.startswith("5,") and index_2.split(", ")[1] == "1.44"
     assert abs(task.reference.clock_to_q_ps - first_row[1]) < 0.5
+
+
+# BRACKET ENDS MOVED OUT, LAST BRACKET
+def _fake_simulate(boundary_ps, clock_to_q_ps=50.0):
+    """Stands in for the ngspice rounds of bisect_points: D falling stores QN high when the data
+    edge comes at or before boundary_ps (setup_rising fall_constraint)."""
+    seen = []
+
+    def simulate(runs, bench, work_dir, label, cache=None, workers=None, retries=1):
+        seen.append((label, [run.offset_ps for run in runs]))
+        for run in runs:
+            point = run.point(0)
+            clock_s = point["clock_at_ps"] * 1e-12
+            stores = run.offset_ps <= boundary_ps
+            run.values = {"t_clock_50": clock_s, "t_data_50": point["data_at_ps"] * 1e-12,
+                          "point_clock_slew_ps": point["clock_slew_ps"], "point_data_slew_ps": point["data_slew_ps"],
+                          "point_offset_ps": point["offset_ps"], "v_out_before": 0.0,
+                          "v_out_sample": 0.7 if stores else 0.0, "v_out_end": 0.7 if stores else 0.0,
+                          "t_out_50": clock_s + clock_to_q_ps * 1e-12,
+                          "t_out_near_new": clock_s + (clock_to_q_ps + 10) * 1e-12}
+            run.error = None
+        return workers
+    return simulate, seen
+
+
+@pytest.mark.parametrize("boundary_ps, doublings, ends_ps", [
+    (-30.0, 0, (-90.0, 90.0)),          # c2q 50 plus the larger slew, 40 ps
+    (-150.0, 1, (-180.0, 90.0)),
+    (-700.0, 3, (-720.0, 90.0)),        # the third doubling, inside the run's 740 ps
+    (150.0, 1, (-90.0, 180.0)),         # the unsafe end stores and moves out
+])
+def test_bracket_ends_judged_wrong_move_out_in_the_rounds(bench, monkeypatch, tmp_path, boundary_ps, doublings,
+                                                         ends_ps):
+    fake, seen = _fake_simulate(boundary_ps)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    task = PointBisection(_table("setup_rising", "fall_constraint"), 40.0, 30.0)
+    bisect_points([task], bench, tmp_path)
+    assert task.error is None, task.error
+    assert task.doublings == doublings and task.ends_ps == pytest.approx(ends_ps, abs=1e-9)
+    assert [label for label, _ in seen[:doublings + 2]] == \
+        ["reference", "bracket"] + [f"bracket_out{n}" for n in range(1, doublings + 1)]
+    assert task.transients == 1 + 2 + doublings + 10
+    assert task.bisection.width_ps == pytest.approx((ends_ps[1] - ends_ps[0]) / 1024, rel=1e-9)
+    assert 0 <= task.value_ps + boundary_ps <= task.bisection.width_ps
+
+
+def test_bracket_end_wrong_after_the_third_doubling_fails_with_both_levels(bench, monkeypatch, tmp_path):
+    # 5 ps slews: 55, 110, 220, 440 ps and still no store at -500 ps, inside the run's 620 ps
+    fake, _ = _fake_simulate(-500.0)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    task = PointBisection(_table("setup_rising", "fall_constraint"), 5.0, 5.0)
+    bisect_points([task], bench, tmp_path)
+    assert task.doublings == 3 and task.bisection is None and task.transients == 1 + 2 + 3
+    assert "bracket judged the wrong way after 3 doublings: the safe end -440.000 ps does not store (0 V), " \
+        "the unsafe end 55.000 ps does not store (0 V)" in task.error
+
+
+def test_bracket_end_moved_past_the_run_fails(bench, monkeypatch, tmp_path):
+    # 80 ps data slew: 130, 260, 520 ps, and the next, 1040 ps, passes the run's 770 ps
+    fake, _ = _fake_simulate(-600.0)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    task = PointBisection(_table("setup_rising", "fall_constraint"), 80.0, 5.0)
+    bisect_points([task], bench, tmp_path)
+    assert task.doublings == 2 and task.bisection is None
+    assert task.error.endswith("an end judged the wrong way moves out past the run's 770 ps")
+
+
+def test_last_bracket_over_one_ps_fails_the_point_with_its_width(bench, monkeypatch, tmp_path):
+    # 320 ps slews: 370 ps each side, and one doubling of the safe end gives 1110 ps, 1.084 ps last
+    fake, _ = _fake_simulate(-500.0)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    task = PointBisection(_table("setup_rising", "fall_constraint"), 320.0, 320.0)
+    bisect_points([task], bench, tmp_path)
+    assert task.doublings == 1
+    assert task.error.endswith("last bracket 1.0840 ps is wider than 1 ps")
+
+    fake, _ = _fake_simulate(-300.0)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    task = PointBisection(_table("setup_rising", "fall_constraint"), 320.0, 320.0)
+    bisect_points([task], bench, tmp_path)
+    assert task.error is None and task.bisection.width_ps == pytest.approx(740 / 1024, rel=1e-9)
+
+
+def test_bisection_log_holds_spans_doublings_and_errors(bench, monkeypatch, tmp_path):
+    import csv
+    from adkin.constraint import write_bisection_log
+    fake, _ = _fake_simulate(-150.0)
+    monkeypatch.setattr("adkin.constraint.simulate", fake)
+    good = PointBisection(_table("setup_rising", "fall_constraint"), 40.0, 30.0)
+    failed = PointBisection(_table("setup_rising", "rise_constraint"), 5.0, 5.0)
+    bisect_points([good, failed], bench, tmp_path / "work")
+    assert failed.error     # a rise never stores against this fall-only stand-in
+    rows = list(csv.DictReader(open(write_bisection_log([good, failed], tmp_path / "log.csv"))))
+    assert [row["constraint"] for row in rows] == ["fall_constraint", "rise_constraint"]
+    assert {key: rows[0][key] for key in ("data_slew_ps", "clock_slew_ps", "bracket_delay_ps", "first_span_ps",
+                                          "span_ps", "last_bracket_ps", "doublings", "transients", "error")} == {
+        "data_slew_ps": "40", "clock_slew_ps": "30", "bracket_delay_ps": "50.0000", "first_span_ps": "180.0000",
+        "span_ps": "270.0000", "last_bracket_ps": f"{270 / 1024:.4f}", "doublings": "1", "transients": "14",
+        "error": ""}
+    assert 150.0 <= float(rows[0]["value_ps"]) <= 150.0 + 270 / 1024
+    assert rows[1]["value_ps"] == "" and rows[1]["error"] == failed.error
+
+
+# INITIAL STATE OF THE CONSTRAINT RUNS
+@pytest.mark.parametrize("cell, methods", [
+    ("DFFHQNx1", ("write", "ic")), ("DFFHQNx3", ("write", "ic")), ("SDFHx2", ("write", "ic")),
+    ("DHLx1", ("ic", "write")), ("DLLx2", ("ic", "write")), ("ICGx1", ("ic", "write"))])
+def test_flops_start_from_a_write_cycle_and_the_others_from_ic(cell, methods, monkeypatch, tmp_path):
+    from adkin.constraint import init_methods, simulate
+    tables = constraint_tables(load_cell(cell))
+    assert {init_methods(table) for table in tables} == {methods}
+
+    # the jobs of a round carry them to the pool
+    seen = []
+    monkeypatch.setattr("adkin.constraint.run_jobs",
+                        lambda jobs, *args, **kwargs: seen.extend(jobs) or {})
+    table = tables[0]
+    run = Run(table, 20.0, 20.0, -300.0, 100.0, "step")
+    with pytest.raises(KeyError):
+        simulate([run], Bench(TT, Path("models.pm"), {table.spec.name: Path("cell.sp")}), tmp_path, "step")
+    assert [job.init_methods for job in seen] == [methods]
+
+
+def test_reference_deck_of_a_flop_is_its_write_cycle_deck(bench):
+    from adkin.constraint import reference_deck
+    deck = reference_deck(_table("setup_rising", "fall_constraint"), 160.0, 20.0, bench)
+    assert " uic" in deck and "\n.ic v(" not in deck and "let d_store = 1*vdd" in deck
+
+
+@pytest.mark.ngspice
+def test_write_cycle_start_fails_a_setup_that_ic_passed(bench, tmp_path):
+    # DFFHQNx1 D falling at D 160 ps, CLK 20 ps: from .ic the step 20.5 ps before the clock passed
+    # (the old table held 19.43 ps); from a write cycle it fails (switching point about 21.5 ps)
+    from functools import partial
+    from adkin.constraint import _reference_runs, _render, deck_names, read_reference, simulate, step_passes
+    from adkin.sim.pool import DeckJob, run_jobs
+    table = _table("setup_rising", "fall_constraint")
+    (reference,) = _reference_runs([PointBisection(table, 160.0, 20.0)])
+    simulate([reference], bench, tmp_path / "reference", "reference", retries=0, workers=1)
+    window_ps = read_reference(table, reference.values, TT.vdd).window_ps
+    assert 78.9 < window_ps < 79.4
+    passed = {}
+    for init in ("write", "ic"):
+        step = Run(table, 160.0, 20.0, -20.5, window_ps, "step")
+        job = DeckJob(name=f"step.{init}", render=partial(_render, table, bench, "step", {0: step.point(0)}),
+                      points=[0], names=list(deck_names(table, "step")),
+                      includes=[bench.models, bench.netlists[table.spec.name]], osdi=[kit.osdi_file()],
+                      init_methods=(init,))
+        result = run_jobs([job], tmp_path / init, retries=0, workers=1)[job.name]
+        passed[init] = step_passes(table, result.values[0], TT.vdd)
+    assert passed == {"write": False, "ic": True}

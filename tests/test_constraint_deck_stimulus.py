@@ -4,7 +4,7 @@ from adkin import kit
 from adkin.cell import load_cell
 from adkin.conditions import TT
 from adkin.constraint import (Bench, PointBisection, Run, _reference_runs, _render, constraint_tables, deck_names,
-                              read_reference, reference_deck, step_sample_ps)
+                              init_methods, read_reference, reference_deck, step_sample_ps)
 from deck_control import run_control
 
 PS = 1e-12
@@ -57,7 +57,7 @@ def _reference(table, slews, bench, init, output):
     data_slew, clock_slew = slews
     (run,) = _reference_runs([PointBisection(table, data_slew, clock_slew)])
     deck = _render(table, bench, "reference", {0: run.point(0)}, init, [0])
-    if init == "ic":
+    if init == init_methods(table)[0]:
         assert deck == reference_deck(table, data_slew, clock_slew, bench)
     env, _, waves = run_control(deck, table.output.lower(), output)
     return run, env, waves
@@ -108,8 +108,8 @@ def _check_crossings(env, clock_50_ps, offset_ps, what):
 # Setup: D falls 30 ps before the clock (reference 700 ps before). Hold: D rises 15 ps after the
 # clock (reference 700 ps after).
 FLOP_CASES = [("setup_rising", "fall_constraint", -FAR_PS, -30.0), ("hold_rising", "rise_constraint", FAR_PS, 15.0)]
-# reference sample 2 (100 + 0.6 ramp + 18 x 1.44 fF): 2 x 133.42 and 2 x 155.92 ps
-FLOP_REFERENCE_SAMPLE_PS = {(40.0, 10.0): 266.84, (10.0, 40.0): 311.84}
+# reference sample 2 (100 + 0.6 ramp + 30 x 1.44 fF): 2 x 150.70 and 2 x 173.20 ps
+FLOP_REFERENCE_SAMPLE_PS = {(40.0, 10.0): 301.40, (10.0, 40.0): 346.40}
 FLOP_START_PS = {"ic": 0.0, "write": 400.0}     # the write cycle comes first and moves the point on
 
 

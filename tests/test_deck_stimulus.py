@@ -61,6 +61,8 @@ def test_delay_at_half_vdd_and_slews_at_10_and_90_percent_of_the_settled_swing()
         "t_out_fall_90": ("qn", 622.0, "fall"), "t_out_fall_10": ("qn", 78.0, "fall"),
         # rise from 10 to 680 mV: 10 + 0.1 * 670 and 10 + 0.9 * 670
         "t_out_rise_10": ("qn", 77.0, "rise"), "t_out_rise_90": ("qn", 613.0, "rise"),
+        # the end points with the swing taken to the rail: 0.1 * 690 and 10 + 0.9 * (700 - 10)
+        "t_out_fall_10_rail": ("qn", 69.0, "fall"), "t_out_rise_90_rail": ("qn", 631.0, "rise"),
     }
     assert set(measures) == set(wanted)
     for name, (node, level_mv, direction) in wanted.items():

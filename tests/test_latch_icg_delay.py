@@ -26,19 +26,19 @@ def _setup(ports=("VSS", "VDD", "PORTS"), netlist="netlist.sp", models="models.i
 
 
 # DECKS OF THE FLOPS AND THE COMBINATIONAL CELLS
-# The result cache is keyed by the deck text, so these must render as they did before the latch
-# and clock-gate options (index_1 row 40 ps, loads 1.44 and 5.76 fF).
+# The result cache is keyed by the deck text, so these change only on purpose: the hashes are
+# those of the decks with the end points taken to the rail (index_1 row 40 ps, loads 1.44 and 5.76 fF).
 FROZEN = {
-    ("DFFHQNx1", "ic"): "4b87ad2c26f53c3e3c8fab8f487d4a2062d22a3090aea30f99e4d80b066ac2c7",
-    ("DFFHQNx1", "write"): "9f1bfd92af36b99ff13cd72f45370771040c095f5488565dee4b94f80f8caf01",
-    ("DFFHQNx3", "ic"): "791e76c3db2b80c76dd7fb3adef49481256fe4a552eea5158b65a054c4580e8b",
-    ("DFFHQNx3", "write"): "617e805bd5e47019a21a907008a82e96ea2a9691ef0e80cf658c3c38c19b3aae",
-    ("SDFHx2", "ic"): "0ad01c367fbca6ad444a0796180edd5862f303c44912670ffcf35b51347fdd7c",
-    ("SDFHx2", "write"): "9d6b73ebfaac87205d87d439dbcf7500296fa67bfbddf29883e11e64f20e1fe6",
-    ("INVx1", "ic"): "dbff87b2e95e7f7d4d576b13578ee61e351d89abbea3ae951e56cb126c9a5e43",
-    ("INVx1", "write"): "eaf8ea45ec70597a219c9939246effdc51b9c5c75932d7b8e0c1c4f1190a13ab",
-    ("BUFx2", "ic"): "9f8f79965db57786ebce6a66bff9e64bdbc5153451be23f6c725b288dab7a0eb",
-    ("BUFx2", "write"): "ad2da2523531832429aebfd66826af2e7e904336df03aff2f542431fc2576ab7",
+    ("DFFHQNx1", "ic"): "c83ab10c6f7b184fa2ea213b2184599262e4660e043d4230b1633587253bee25",
+    ("DFFHQNx1", "write"): "bd2de27437013ca4bed31651ae172df39e219394baf94b37f8f4ac0601e79fe2",
+    ("DFFHQNx3", "ic"): "f62bd0534720937e1813b01d40660bf16afebf71dd3cf398adea87dc9b64ee28",
+    ("DFFHQNx3", "write"): "200e0092e5a66a3e4a629cbda7e84e1d6a8e0a5f8dc20680b0c13af8bfde9910",
+    ("SDFHx2", "ic"): "5c556c30a11b5b74f860f787d9f5b34b3bf86f3c42c42142ded2bd843d656ee8",
+    ("SDFHx2", "write"): "6c0e9b32c7fc849ed21f3beb2622cdbe376995f833ce6bd286562da7f9b937dd",
+    ("INVx1", "ic"): "e4bca52abcb910f991232d0da116852cd7fccf044f39e6cd57d0b4cf03cc0d9f",
+    ("INVx1", "write"): "777bc95ab4fd9aa2abd99cdbd74c3d98d071375df3f8837865e171d9e4ed30fd",
+    ("BUFx2", "ic"): "b3331fa65f285dface9266035b1a352e2316a758510c360b99415e0751a2b8d0",
+    ("BUFx2", "write"): "a1393dcd0c0dbb2bddd52b3d0be589387c620579e3c86d67ea00029383d1d3e0",
 }
 
 
@@ -173,9 +173,11 @@ def _comb_values(rise_ps, fall_ps, rise_slew_ps, fall_slew_ps, load_ff):
     return {
         "t_in_rise_50": 100 * PS, "t_out_rise_50": rise_50,
         "t_out_rise_10": rise_50 - rise_slew_ps / 2 * PS, "t_out_rise_90": rise_50 + rise_slew_ps / 2 * PS,
+        "t_out_rise_90_rail": rise_50 + rise_slew_ps / 2 * PS,
         "v_before_rise": 0.0, "v_after_rise": VDD, "t_rise_window_end": 900 * PS,
         "t_in_fall_50": 1000 * PS, "t_out_fall_50": fall_50,
         "t_out_fall_90": fall_50 - fall_slew_ps / 2 * PS, "t_out_fall_10": fall_50 + fall_slew_ps / 2 * PS,
+        "t_out_fall_10_rail": fall_50 + fall_slew_ps / 2 * PS,
         "v_before_fall": VDD, "v_after_fall": 0.0, "t_fall_window_end": 1900 * PS,
         "point_slew_ps": 20.0, "point_load_ff": load_ff,
     }

@@ -9,10 +9,12 @@ PS = 1e-12
 def _clean():
     return {
         "t_clk_rise_1_50": 100 * PS, "t_out_fall_50": 148 * PS, "t_out_fall_90": 138 * PS,
-        "t_out_fall_10": 158 * PS, "v_before_fall": 0.6999, "v_after_fall": 0.0012,
+        "t_out_fall_10": 158 * PS, "t_out_fall_10_rail": 158.05 * PS, "v_before_fall": 0.6999,
+        "v_after_fall": 0.0012,
         "t_window_1_end": 180 * PS,
         "t_clk_rise_2_50": 290 * PS, "t_out_rise_50": 339 * PS, "t_out_rise_10": 330 * PS,
-        "t_out_rise_90": 349 * PS, "v_before_rise": 0.00003, "v_after_rise": 0.6991,
+        "t_out_rise_90": 349 * PS, "t_out_rise_90_rail": 349.05 * PS, "v_before_rise": 0.00003,
+        "v_after_rise": 0.6991,
         "t_window_2_end": 370 * PS,
     }
 
@@ -39,6 +41,20 @@ def test_output_just_inside_settled_passes(name, level):
     values = _clean()
     values[name] = level
     clock_to_q(values, VDD)
+
+
+@pytest.mark.parametrize("name, slew_end_ps, shift_ps", [
+    # 0.5 % of the 20 ps fall is 0.1 ps, of the 19 ps rise 0.095 ps
+    ("t_out_fall_10_rail", 158.0, 0.1), ("t_out_rise_90_rail", 349.0, 0.095)])
+def test_rail_moving_the_end_of_the_slew_by_half_a_percent_fails(name, slew_end_ps, shift_ps):
+    values = _clean()
+    values[name] = (slew_end_ps + shift_ps * 0.99) * PS
+    clock_to_q(values, VDD)
+    values[name] = (slew_end_ps - shift_ps * 0.99) * PS
+    clock_to_q(values, VDD)
+    values[name] = (slew_end_ps + shift_ps * 1.01) * PS
+    with pytest.raises(MeasureError, match=r"taken to the rail it ends 0\.(096|101) ps later, not under 0\.5% of the"):
+        clock_to_q(values, VDD)
 
 
 @pytest.mark.parametrize("name, time_ps, message", [

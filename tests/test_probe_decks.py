@@ -10,7 +10,7 @@ from adkin import kit
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
-PROBE_FOLDERS = {"review2", "sdfhx2", "pin_cap", "retry"}
+PROBE_FOLDERS = {"review2", "sdfhx2", "pin_cap", "retry", "second_sim"}
 INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
 LOADER = re.compile(r"^\s*(?:pre_)?osdi\s+(\S+)", re.IGNORECASE)
 RUN_LINE = "* Run from the project root after make probe-env: ngspice -b {deck}"
@@ -57,7 +57,7 @@ def _kit_decks():
 # PROBE DECKS
 def test_every_probe_folder_has_kit_decks():
     assert {deck.parent.name for deck in _kit_decks()} == PROBE_FOLDERS
-    assert len(_kit_decks()) == 10
+    assert len(_kit_decks()) == 13
 
 
 @pytest.mark.parametrize("deck", _kit_decks(), ids=lambda deck: str(deck.relative_to(CASES)))

@@ -121,6 +121,12 @@ while k < length(index) - 1
   meas tran t_out_fall_90 when v({{ pin|lower }})=$&fall_90 fall=1 from=$&t0
   meas tran t_out_fall_10 when v({{ pin|lower }})=$&fall_10 fall=1 from=$&t0
 
+  * THE SAME END POINTS WITH THE SWING TAKEN TO THE RAIL
+  let rise_90_rail = rise_lo + 0.9*(vdd - rise_lo)
+  let fall_10_rail = 0.1*fall_hi
+  meas tran t_out_rise_90_rail when v({{ pin|lower }})=$&rise_90_rail rise=1 from=$&t0
+  meas tran t_out_fall_10_rail when v({{ pin|lower }})=$&fall_10_rail fall=1 from=$&t0
+
   * REPORT
   let t_{{ first }}_window_end = tw1
   let t_{{ second }}_window_end = tstop

@@ -60,7 +60,7 @@ while k < length(index) - 1
   let t0 = 400e-12
   let d_store = {{ data_store }}*vdd
   * a run can stop short with "timestep too small", near its stop time or in a data ramp, so
-  * this retry steps differently: it ends 3 ps later with a 1 ps step limit
+  * a run from power-up ends 3 ps later with a 1 ps step limit
   let stop_later = 3e-12
   let max_step = 1e-12
 {% endif %}

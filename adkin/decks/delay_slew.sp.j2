@@ -101,6 +101,9 @@ while k < length(index) - 1
   let fall_10 = fall_lo + 0.1*(fall_hi - fall_lo)
   meas tran t_out_fall_90 when v({{ pin|lower }})=$&fall_90 fall=1 from=$&t0
   meas tran t_out_fall_10 when v({{ pin|lower }})=$&fall_10 fall=1 from=$&t0
+  * the same 10 % point with the swing taken to the rail, to see how far the settled level is from it
+  let fall_10_rail = 0.1*fall_hi
+  meas tran t_out_fall_10_rail when v({{ pin|lower }})=$&fall_10_rail fall=1 from=$&t0
 
   * SECOND EDGE, {{ pin }} RISES
   meas tran t_clk_{{ clock_edge }}_2_50 when v({{ related_pin|lower }})=$&vmid {{ clock_edge }}=1 from=$&tc2
@@ -113,6 +116,8 @@ while k < length(index) - 1
   let rise_90 = rise_lo + 0.9*(rise_hi - rise_lo)
   meas tran t_out_rise_10 when v({{ pin|lower }})=$&rise_10 rise=1 from=$&t0
   meas tran t_out_rise_90 when v({{ pin|lower }})=$&rise_90 rise=1 from=$&t0
+  let rise_90_rail = rise_lo + 0.9*(vdd - rise_lo)
+  meas tran t_out_rise_90_rail when v({{ pin|lower }})=$&rise_90_rail rise=1 from=$&t0
 
   * REPORT
   let t_window_1_end = tw1

@@ -94,8 +94,11 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   edges come from one transient. The data pin moves only while the cell is closed.
   For DLLx2, whose opening edge is CLK falling, the whole clock waveform is
   inverted. The output window after each clock edge grows with the
-  clock ramp and the load, and the output must have settled within 2 % of its rail
-  at the window's end or the point fails.
+  clock ramp and the load. The output must have settled within 2 % of its rail at
+  the window's end, and the distance left to the rail must move the slew's end
+  point (90 % of a rise, 10 % of a fall) by less than 0.5 % of the slew, or the
+  point fails. The deck measures that end point a second time with the swing taken
+  to the rail, and the two crossings are compared.
 - **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
   from 10 % to 90 % of the settled swing (levels taken just before the edge and at
   the window's end).
@@ -135,11 +138,14 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   with the data 600 ps plus twice both slews on the safe side gives clock-to-Q and the
   settle time (clock 50 % to the output within 10 % of vdd of its new rail). The pass
   window is 1.1 times that settle time, and a step passes when the output is within
-  10 % of vdd of its new rail at the end of the window. The bracket is 3 times
-  clock-to-Q plus both slews on each side of the clock edge. Earlier data is the safe
-  side for setup and a later data change for hold, and both bracket ends are judged by
-  the settled-level test of `adkin/verify.py` before any step. Ten steps bring the
-  bracket below 1e-3 of its span, and the safe end is tabulated. The bisection itself
+  10 % of vdd of its new rail at the end of the window. The bracket is clock-to-Q
+  plus the larger of the two slews on each side of the clock edge. Earlier data is the
+  safe side for setup and a later data change for hold, and both bracket ends are judged
+  by the settled-level test of `adkin/verify.py` before any step. An end judged the
+  wrong way is moved out by doubling its distance from the clock edge, at most three
+  times, after which the point fails with both levels printed. Ten steps bring the
+  bracket below 1e-3 of its span, and the safe end is tabulated. A last bracket wider
+  than 1 ps, half the verification step, fails the point with its width. The bisection itself
   runs in Python (`adkin/measure.py`); each round of steps is one set of decks
   (`adkin/decks/constraint.sp.j2`) whose control loop runs one transient per point,
   because loading the models and netlist takes 0.09 s against about 0.57 s per
