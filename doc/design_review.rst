@@ -15,7 +15,9 @@ S-3 were found while SDFHx2, INVx1 and BUFx2 were added, and row C-1 while
 DHLx1, DLLx2 and ICGx1 were added. Rows 3-1 to 3-5 come from the third round
 (design review of the ADKIN plan, third round). Rows F-1 and F-2 come from the
 fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
-P-1, P-2 and M-2 were found while that issue was built. A part that is not built
+P-1, P-2 and M-2 were found while that issue was built. Rows I-1 and I-2 come
+from the second simulation of the TT tables (issue 16, repairs from the review of
+steps 2 to 5: constraint accuracy). A part that is not built
 yet names the pending row or the issue that holds it.
 
 .. list-table::
@@ -422,9 +424,16 @@ yet names the pending row or the issue that holds it.
        each side) ends 2.05 to 2.19 ps wide at SS 320/320 ps, wider than the
        2 ps verification step.
      - high
-     - Not built yet: the narrower bracket with counted doublings and the
-       remade TT tables are issue 16, which runs before any other corner.
-     - Issue 16.
+     - The bracket is clock-to-Q (D to Q for a latch, clock to GCLK for the
+       clock gate) plus the larger slew on each side. An end judged the wrong
+       way doubles its distance from the clock edge, at most three times, and
+       then the point fails with both levels. A last bracket over 1 ps fails
+       the point with its width. The TT constraint tables were made again
+       with it (``reports/constraints_tt.md``).
+     - ``tests/test_bisection.py`` (1.0005 ps fails, 0.9995 ps passes; the
+       third doubling is the last), ``tests/test_constraint.py`` (the rounds
+       of ``bisect_points`` with moved ends, an end moved past the run, a
+       last bracket of 1.084 ps); the TT remake of issue 16.
    * - 3-2
      - Training delay samples that leave 46.08 fF extrapolated lose the
        scaled inverter, so a scaled library cannot be mapped.
@@ -552,3 +561,41 @@ yet names the pending row or the issue that holds it.
        (``test_flop_with_asynchronous_clear_fails``,
        ``test_memory_left_in_the_mapped_netlist_fails``,
        ``test_one_internal_cell_left_fails``).
+   * - I-1
+     - DFFHQNx1 D ``setup_rising`` ``fall_constraint`` at TT was 1.7 to 3.2 ps
+       optimistic against an independent write-cycle run (19.43 against
+       21.86 ps at D 160 ps, CLK 20 ps). Cause: after ``.ic`` the operating
+       point leaves DFFHQNx1's master keeper node (``n_m16_d``, between NM16
+       and NM17) at its leakage level, 0.67 V, where a clock pulse leaves
+       0.18 V. When CLK rises the node shares charge with the master node
+       that D falling must pull up, so the flop stores faster than it ever
+       does in use. DFFHQNx3 moved the same way (2.2 ps), hold fall by about
+       1.2 ps, and SDFHx2 did not move. Neither the 2 ps step limit nor the
+       measurement was the cause.
+     - high
+     - Flop constraint runs start from a write cycle and retry with ``.ic``
+       (``init_methods`` in ``adkin/constraint.py``). The TT flop tables were
+       made again from it.
+     - ``tests/cases/second_sim/`` (hand-written decks with a write cycle,
+       both points, default step and 2 ps limit);
+       ``tests/test_constraint.py``
+       (``test_write_cycle_start_fails_a_setup_that_ic_passed``: the step
+       20.5 ps before the clock passes from ``.ic`` and fails from the write
+       cycle; ``test_flops_start_from_a_write_cycle_and_the_others_from_ic``).
+   * - I-2
+     - The settled test accepted an output 2 % short of its rail at the
+       window's end, which can cut a slew by 5.3 %. DHLx1 CLK to Q
+       ``rise_transition`` at 80 ps and 46.08 fF ended 1.5 mV short and read
+       2.61 ps (0.63 %) below an independent run.
+     - medium
+     - The delay decks measure the slew's end point again with the swing
+       taken to the rail, and a point whose rail moves that end point by
+       0.5 % of the slew or more fails. DFFHQNx1 and DHLx1 failed it at their
+       heaviest loads and got longer windows (30 ps per fF, from 18). Their
+       ``rise_transition`` moved by up to 3.77 ps (0.92 %) at 5 ps and
+       46.08 fF; no other cell's table moved.
+     - ``tests/test_measure.py``
+       (``test_rail_moving_the_end_of_the_slew_by_half_a_percent_fails``),
+       ``tests/test_deck_stimulus.py`` and ``tests/test_comb_cells.py`` (the
+       rail levels by hand); ``python -m adkin lib compare`` of the TT
+       library before and after.

@@ -88,7 +88,7 @@ def test_constraint_deck_places_both_edges_by_hand(bench):
 
     written = _render(table, bench, "reference", {0: point}, "write", [0])
     assert ".ic " not in written and " uic" in written and "let d_store = 1*vdd" in written
-    assert "  let max_step = 1e-12" in written and "  let stop_later = 3e-12" in written
+    assert "  let max_step = 2e-12" in written and "  let stop_later = 3e-12" in written
     assert "meas tran t_out_near_new when v(qn)=$&v_near_new rise=1 from=$&tc_start" in written
 
 

@@ -59,10 +59,10 @@ while k < length(index) - 1
   * then moves to its first level while {{ related_pin }} is low
   let t0 = 400e-12
   let d_store = {{ data_store }}*vdd
-  * a run can stop short with "timestep too small", near its stop time or in a data ramp, so
-  * a run from power-up ends 3 ps later with a 1 ps step limit
+  * a run can stop short with "timestep too small" near its stop time, so a run from power-up
+  * ends 3 ps later; the 2 ps step limit moves setup by 0.02 ps against none (tests/cases/second_sim)
   let stop_later = 3e-12
-  let max_step = 1e-12
+  let max_step = 2e-12
 {% endif %}
   let clock_ramp = clock_slew_ps[k]*1e-12/0.8
   let data_ramp = data_slew_ps[k]*1e-12/0.8

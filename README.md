@@ -77,6 +77,7 @@ name, line and column.
 | `python -m adkin lib split IN -o DIR` | one `<cell>.lib` per cell, each with the whole header |
 | `python -m adkin lib set IN PATH VALUE -o OUT` | a simple attribute in every group the path selects, e.g. `cell(DFF*)/pin(D)/timing[timing_type=hold_rising]/sdf_cond` |
 | `python -m adkin lib drop IN PATH -o OUT` | the groups (`kind(glob)`, `kind[attribute=value]`) or attributes (a bare name) the path selects |
+| `python -m adkin lib compare OLD NEW [--kinds KIND...] [--by-group] [-o FILE]` | pairs the delay, transition and constraint tables by cell, pin, timing group (`related_pin`, `timing_type`, `when`) and kind, and the pin capacitances by cell and pin, and gives the greatest change NEW − OLD of each pair (ps, fF) with its `index_1` and `index_2` point, both values and the change in % of the old value, one row per cell and kind (per table with `--by-group`); anything in one library only, or a pair on different indices, is listed by name |
 | `python -m adkin lib roundtrip FILE...` | parse, write and parse each file; the models must be equal and a second write must match the first byte for byte |
 
 Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
@@ -196,8 +197,15 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 - **Runs.** One deck per run folder and one thread per ngspice run; workers are
   min(cores, free memory / measured peak). Every point prints its index, its status
   and each measurement; a point with a missing or short status or a missing,
-  doubled or garbled value fails, is retried once with a write cycle from power-up
-  in place of `.ic`, and then has no value, so its table is not written. Only decks
+  doubled or garbled value fails, is retried once with the other initial state, and
+  then has no value, so its table is not written. Delay, pin capacitance, latch and
+  clock-gate decks start from `.ic` and retry with a write cycle from power-up. Flop
+  constraint decks start from the write cycle (one CLK pulse that stores the output's
+  starting value) and retry with `.ic`. After `.ic` the operating point leaves the
+  floating nodes of the clocked stacks at their leakage level. In DFFHQNx1 the master
+  keeper node between NM16 and NM17 sat at 0.67 V, where a clock pulse leaves it at
+  0.18 V, and that made D-falling setup 2.3 to 3.2 ps optimistic and hold about
+  1.2 ps optimistic at TT (the decks of `tests/cases/second_sim/`). Only decks
   whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the
   filled deck, the included files, the OSDI model and the ngspice version).
 
