@@ -197,11 +197,11 @@ def _ps(value):
 
 # DECKS
 def init_methods(table):
-    """A flop starts from a write cycle and retries with .ic. After .ic the operating point leaves the
-    floating nodes of the clocked stacks at their leakage level (DFFHQNx1's master keeper node at
-    0.67 V, where a clock pulse leaves 0.18 V), which made D-falling setup 2 to 3 ps optimistic.
-    Latches and the clock gate start from .ic."""
-    return ("write", "ic") if table.kind == "flip-flop" else ("ic", "write")
+    """Every constraint run starts from a write cycle and retries from the operating point (.ic for a
+    flop). The operating point leaves the floating nodes of the clocked stacks at their leakage
+    level (DFFHQNx1's master keeper node at 0.67 V, DLLx2's and ICGx1's keeper stack nodes too,
+    where a clock pulse leaves 0.16 to 0.18 V), which made D-falling setup 2 to 3 ps optimistic."""
+    return ("write", "ic")
 
 
 @dataclass(frozen=True)

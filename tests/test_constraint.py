@@ -328,10 +328,9 @@ def test_bisection_log_holds_spans_doublings_and_errors(bench, monkeypatch, tmp_
 
 
 # INITIAL STATE OF THE CONSTRAINT RUNS
-@pytest.mark.parametrize("cell, methods", [
-    ("DFFHQNx1", ("write", "ic")), ("DFFHQNx3", ("write", "ic")), ("SDFHx2", ("write", "ic")),
-    ("DHLx1", ("ic", "write")), ("DLLx2", ("ic", "write")), ("ICGx1", ("ic", "write"))])
-def test_flops_start_from_a_write_cycle_and_the_others_from_ic(cell, methods, monkeypatch, tmp_path):
+@pytest.mark.parametrize("cell", ["DFFHQNx1", "DFFHQNx3", "SDFHx2", "DHLx1", "DLLx2", "ICGx1"])
+def test_every_constraint_run_starts_from_a_write_cycle(cell, monkeypatch, tmp_path):
+    methods = ("write", "ic")
     from adkin.constraint import init_methods, simulate
     tables = constraint_tables(load_cell(cell))
     assert {init_methods(table) for table in tables} == {methods}

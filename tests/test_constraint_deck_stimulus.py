@@ -110,7 +110,20 @@ def _check_crossings(env, clock_50_ps, offset_ps, what):
 FLOP_CASES = [("setup_rising", "fall_constraint", -FAR_PS, -30.0), ("hold_rising", "rise_constraint", FAR_PS, 15.0)]
 # reference sample 2 (100 + 0.6 ramp + 30 x 1.44 fF): 2 x 150.70 and 2 x 173.20 ps
 FLOP_REFERENCE_SAMPLE_PS = {(40.0, 10.0): 301.40, (10.0, 40.0): 346.40}
-FLOP_START_PS = {"ic": 0.0, "write": 400.0}     # the write cycle comes first and moves the point on
+START_PS = {"ic": 0.0, "write": 400.0}     # the write cycle comes first and moves the point on
+
+
+def _check_write_pulse(wave, init, idle, what):
+    """A run from power-up pulses the clock once, 100 to 225 ps, away from its idle level and back."""
+    pulse = [edge for edge in _edges_ps(wave, 0.0) if edge[0] < START_PS["write"]]
+    if init == "ic":
+        assert pulse == [], f"{what}: a run from the operating point has no write pulse"
+        return
+    other = 1 - idle
+    wanted = [(100.0, 125.0, idle * VDD, other * VDD), (200.0, 225.0, other * VDD, idle * VDD)]
+    assert len(pulse) == 2, f"{what}: write pulse {pulse}"
+    for found, edge in zip(pulse, wanted):
+        assert found == pytest.approx(edge, rel=0, abs=TOLERANCE_PS), f"{what}: write pulse {pulse}"
 
 
 @pytest.mark.parametrize("init", ["ic", "write"])
@@ -120,7 +133,7 @@ def test_flop_deck_ramps_crossings_and_window_by_hand(bench, timing_type, constr
                                                      step_offset_ps, slews, init):
     table = _table("DFFHQNx1", "D", timing_type, constraint)
     data_ramp, clock_ramp, clock_at = SLEWS[slews]
-    start = FLOP_START_PS[init]
+    start = START_PS[init]
     clock_50 = start + clock_at
 
     def output(env):
@@ -177,6 +190,8 @@ def test_latch_deck_ramps_crossings_and_window_by_hand(bench, timing_type, const
                                                       step_offset_ps, slews, init):
     table = _table("DHLx1", "D", timing_type, constraint)
     data_ramp, clock_ramp, clock_at = SLEWS[slews]
+    start = START_PS[init]
+    clock_at += start
 
     # Q follows the D edge that brings the new value while the latch is open, and holds after closing
     def output(env):
@@ -187,8 +202,9 @@ def test_latch_deck_ramps_crossings_and_window_by_hand(bench, timing_type, const
     run, env, waves = _reference(table, slews, bench, init, output)
     what = f"latch_constraint.sp.j2 {init} reference"
     assert run.offset_ps == reference_offset_ps
-    _check_edges(waves["d"], 0.0, data_ramp, _latch_edges(table, clock_at, reference_offset_ps), f"{what} D")
-    _check_edges(waves["clk"], 0.0, clock_ramp, [(clock_at, 1, 0)], f"{what} CLK")
+    _check_edges(waves["d"], start, data_ramp, _latch_edges(table, clock_at, reference_offset_ps), f"{what} D")
+    _check_edges(waves["clk"], start, clock_ramp, [(clock_at, 1, 0)], f"{what} CLK")
+    _check_write_pulse(waves["clk"], init, 1, f"{what} CLK")
     _check_crossings(env, clock_at, reference_offset_ps, what)
     if table.lead:
         assert env["t_lead_50"] / PS == pytest.approx(clock_at - FAR_PS, abs=TOLERANCE_PS)
@@ -204,8 +220,9 @@ def test_latch_deck_ramps_crossings_and_window_by_hand(bench, timing_type, const
     # STEP
     run, env, waves = _step(table, slews, bench, init, step_offset_ps, env, output)
     what = f"latch_constraint.sp.j2 {init} step"
-    _check_edges(waves["d"], 0.0, data_ramp, _latch_edges(table, clock_at, step_offset_ps), f"{what} D")
-    _check_edges(waves["clk"], 0.0, clock_ramp, [(clock_at, 1, 0)], f"{what} CLK")
+    _check_edges(waves["d"], start, data_ramp, _latch_edges(table, clock_at, step_offset_ps), f"{what} D")
+    _check_edges(waves["clk"], start, clock_ramp, [(clock_at, 1, 0)], f"{what} CLK")
+    _check_write_pulse(waves["clk"], init, 1, f"{what} CLK")
     _check_crossings(env, clock_at, step_offset_ps, what)
     sample = LATCH_STEP_SAMPLE_PS[timing_type]
     assert (env["t_sample"] - env["t_clock_50"]) / PS == pytest.approx(sample, abs=TOLERANCE_PS), \
@@ -247,14 +264,17 @@ def test_clock_gate_deck_ramps_crossings_and_high_phase_by_hand(bench, timing_ty
                                                                step_pulses, slews, init):
     table = _table("ICGx1", "ENA", timing_type, constraint)
     data_ramp, clock_ramp, clock_at = SLEWS[slews]
+    start = START_PS[init]
+    clock_at += start
     clock_edges = [(clock_at, 0, 1), (clock_at + HIGH_PS[slews], 1, 0)]
 
     # REFERENCE
     run, env, waves = _reference(table, slews, bench, init, _gclk(True))
     what = f"icg_constraint.sp.j2 {init} reference"
     assert run.offset_ps == -FAR_PS
-    _check_edges(waves["ena"], 0.0, data_ramp, [(clock_at - FAR_PS, 0, 1)], f"{what} ENA")
-    _check_edges(waves["clk"], 0.0, clock_ramp, clock_edges, f"{what} CLK")
+    _check_edges(waves["ena"], start, data_ramp, [(clock_at - FAR_PS, 0, 1)], f"{what} ENA")
+    _check_edges(waves["clk"], start, clock_ramp, clock_edges, f"{what} CLK")
+    _check_write_pulse(waves["clk"], init, 0, f"{what} CLK")
     _check_crossings(env, clock_at, -FAR_PS, what)
     assert (env["tf"] - env["tc"]) / PS == pytest.approx(HIGH_PS[slews], abs=TOLERANCE_PS)
     _check_gate_levels(env, True, what)
@@ -263,8 +283,9 @@ def test_clock_gate_deck_ramps_crossings_and_high_phase_by_hand(bench, timing_ty
     # STEP
     run, env, waves = _step(table, slews, bench, init, step_offset_ps, env, _gclk(step_pulses))
     what = f"icg_constraint.sp.j2 {init} step"
-    _check_edges(waves["ena"], 0.0, data_ramp, [(clock_at + step_offset_ps, 1, 0)], f"{what} ENA")
-    _check_edges(waves["clk"], 0.0, clock_ramp, clock_edges, f"{what} CLK")
+    _check_edges(waves["ena"], start, data_ramp, [(clock_at + step_offset_ps, 1, 0)], f"{what} ENA")
+    _check_edges(waves["clk"], start, clock_ramp, clock_edges, f"{what} CLK")
+    _check_write_pulse(waves["clk"], init, 0, f"{what} CLK")
     _check_crossings(env, clock_at, step_offset_ps, what)
     assert (env["tf"] - env["tc"]) / PS == pytest.approx(HIGH_PS[slews], abs=TOLERANCE_PS)
     _check_gate_levels(env, step_pulses, what)

@@ -6,7 +6,7 @@ from adkin import verify
 from adkin.cell import load_cell
 from adkin.conditions import TT
 from adkin.constraint import (Bench, Run, after_closing_ps, constraint_tables, deck_names, high_phase_ps,
-                              read_reference, simulate, step_passes)
+                              init_methods, read_reference, simulate, step_passes)
 from adkin.measure import (GATE_NAMES, LATCH_NAMES, MeasureError, gate_pass, gate_reference, latch_pass,
                            latch_reference)
 from adkin.sim.ngspice import parse_output
@@ -190,9 +190,14 @@ def _fake_bench(tmp_path, cell, ports, output, pwl):
     return Bench(TT, models, {cell: netlist})
 
 
+# a run from the write cycle starts its point 400 ps after power-up
+START_PS = {"write": 400.0, "ic": 0.0}
+
+
 def _points_ps(run):
+    """Clock 50 % time of the run's first try, as the stand-in output's waveform sees it."""
     point = run.point(0)
-    return point["clock_at_ps"], point
+    return point["clock_at_ps"] + START_PS[init_methods(run.table)[0]], point
 
 
 def _latch_run(tmp_path, loss_ps, dip=False):

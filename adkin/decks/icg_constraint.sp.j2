@@ -1,4 +1,4 @@
-* {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} against {{ related_pin }}, {{ conditions.name }}, {{ purpose }} runs, step {{ init }}
+* {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} against {{ related_pin }}, {{ conditions.name }}, {{ purpose }} runs, init {{ init }}
 * One transient per point: {{ related_pin }} rises once, stays high for the high phase and falls.
 * {{ pin }} {{ "rises" if data_edge == "rise" else "falls" }} at its offset from the rising edge, both placed by their 50 % crossings.
 * {{ output }} either pulses (rises past 90 % of vdd and stays above 50 % until {{ related_pin }} falls)
@@ -48,32 +48,44 @@ while k < length(index) - 1
   * STIMULUS
   let point = index[k]
 {% if init == "ic" %}
+  * from the operating point with CLK low
+  let t0 = 0
   let stop_later = 0
-  let max_step = 2e-12
 {% else %}
-  * a run can stop short with "timestep too small", near its stop time or in a data ramp, so
-  * this retry steps differently: it ends 3 ps later with a 1 ps step limit
+  * write cycle from power-up: one {{ related_pin }} pulse with {{ pin }} at its first level, so the
+  * latch's stack nodes start where a clock pulse leaves them and not at the leakage level of the
+  * operating point; a run can stop short with "timestep too small" near its stop time, so this
+  * one ends 3 ps later
+  let t0 = 400e-12
   let stop_later = 3e-12
-  let max_step = 1e-12
 {% endif %}
+  let max_step = 2e-12
   let clock_ramp = clock_slew_ps[k]*1e-12/0.8
   let data_ramp = data_slew_ps[k]*1e-12/0.8
-  let tc = clock_at_ps[k]*1e-12
+  let tc = t0 + clock_at_ps[k]*1e-12
   let tc_start = tc - clock_ramp/2
   let tc_end = tc + clock_ramp/2
   let tf = tc + high_ps[k]*1e-12
   let tf_start = tf - clock_ramp/2
   let tf_end = tf + clock_ramp/2
-  let td = data_at_ps[k]*1e-12
+  let td = t0 + data_at_ps[k]*1e-12
   let td_start = td - data_ramp/2
   let td_end = td + data_ramp/2
-  let tstop = stop_ps[k]*1e-12 + stop_later
+  let tstop = t0 + stop_ps[k]*1e-12 + stop_later
+{% if init == "ic" %}
   alter @v{{ related_pin|lower }}[pwl] = [ 0 0 $&tc_start 0 $&tc_end $&vdd $&tf_start $&vdd $&tf_end 0 ]
+{% else %}
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 0 100e-12 0 125e-12 $&vdd 200e-12 $&vdd 225e-12 0 $&tc_start 0 $&tc_end $&vdd $&tf_start $&vdd $&tf_end 0 ]
+{% endif %}
   alter @v{{ pin|lower }}[pwl] = [ 0 $&d_first $&td_start $&d_first $&td_end $&d_second ]
 
   * RUN
   let tend = 0
+{% if init == "ic" %}
   tran 0.5p $&tstop 0 $&max_step
+{% else %}
+  tran 0.5p $&tstop 0 $&max_step uic
+{% endif %}
   let tend = time[length(time)-1]
   * tstop reaches tran rounded to 6 digits
   if tend ge tstop*(1 - 1e-5)

@@ -1,4 +1,4 @@
-* {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} against the closing {{ related_pin }} edge, {{ conditions.name }}, {{ purpose }} runs, step {{ init }}
+* {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} against the closing {{ related_pin }} edge, {{ conditions.name }}, {{ purpose }} runs, init {{ init }}
 * One transient per point: the latch is open from the start and {{ related_pin }} {{ "falls" if closing_edge == "fall" else "rises" }} once to close it.
 {% if lead %}
 * {{ pin }} moves to the value to be stored at the lead time, long before closing, and back at its offset.
@@ -58,29 +58,37 @@ while k < length(index) - 1
   * STIMULUS
   let point = index[k]
 {% if init == "ic" %}
+  * from the operating point with the latch open
+  let t0 = 0
   let stop_later = 0
-  let max_step = 2e-12
 {% else %}
-  * a run can stop short with "timestep too small", near its stop time or in a data ramp, so
-  * this retry steps differently: it ends 3 ps later with a 1 ps step limit
+  * write cycle from power-up: the latch closes and opens again once with {{ pin }} at its first
+  * level, so the keeper's stack nodes start where a clock pulse leaves them and not at the
+  * leakage level of the operating point; a run can stop short with "timestep too small" near its
+  * stop time, so this one ends 3 ps later
+  let t0 = 400e-12
   let stop_later = 3e-12
-  let max_step = 1e-12
 {% endif %}
+  let max_step = 2e-12
   let clock_ramp = clock_slew_ps[k]*1e-12/0.8
   let data_ramp = data_slew_ps[k]*1e-12/0.8
-  let tc = clock_at_ps[k]*1e-12
+  let tc = t0 + clock_at_ps[k]*1e-12
   let tc_start = tc - clock_ramp/2
   let tc_end = tc + clock_ramp/2
-  let tl = lead_at_ps[k]*1e-12
+  let tl = t0 + lead_at_ps[k]*1e-12
   let tl_start = tl - data_ramp/2
   let tl_end = tl + data_ramp/2
-  let td = data_at_ps[k]*1e-12
+  let td = t0 + data_at_ps[k]*1e-12
   let td_start = td - data_ramp/2
   let td_end = td + data_ramp/2
   let t_sample = tc + sample_ps[k]*1e-12
   let t_hold_until = tc + hold_until_ps[k]*1e-12
-  let tstop = stop_ps[k]*1e-12 + stop_later
+  let tstop = t0 + stop_ps[k]*1e-12 + stop_later
+{% if init == "ic" %}
   alter @v{{ related_pin|lower }}[pwl] = [ 0 $&c_open $&tc_start $&c_open $&tc_end $&c_closed ]
+{% else %}
+  alter @v{{ related_pin|lower }}[pwl] = [ 0 $&c_open 100e-12 $&c_open 125e-12 $&c_closed 200e-12 $&c_closed 225e-12 $&c_open $&tc_start $&c_open $&tc_end $&c_closed ]
+{% endif %}
 {% if lead %}
   alter @v{{ pin|lower }}[pwl] = [ 0 $&d_start $&tl_start $&d_start $&tl_end $&d_first $&td_start $&d_first $&td_end $&d_second ]
 {% else %}
@@ -89,7 +97,11 @@ while k < length(index) - 1
 
   * RUN
   let tend = 0
+{% if init == "ic" %}
   tran 0.5p $&tstop 0 $&max_step
+{% else %}
+  tran 0.5p $&tstop 0 $&max_step uic
+{% endif %}
   let tend = time[length(time)-1]
   * tstop reaches tran rounded to 6 digits
   if tend ge tstop*(1 - 1e-5)
