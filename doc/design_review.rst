@@ -573,11 +573,19 @@ yet names the pending row or the issue that holds it.
        1.2 ps, and SDFHx2 did not move. Neither the 2 ps step limit nor the
        measurement was the cause.
      - high
-     - Flop constraint runs start from a write cycle and retry with ``.ic``
-       (``init_methods`` in ``adkin/constraint.py``). The TT flop tables were
-       made again from it.
+     - Constraint runs start from a write cycle and retry from the operating
+       point (``init_methods`` in ``adkin/constraint.py``). The same check on
+       the latches and the clock gate, through the project's bisection with
+       a write cycle added, found DLLx2's keeper stack node ``n_m13_d`` at
+       0.67 V against 0.16 V: D-falling setup 2.1 ps (160/20) and 2.3 ps
+       (320/320) optimistic. ICGx1's ``n_m17_d`` moved the ENA tables by
+       0.34 to 0.72 ps, and DHLx1 by at most 0.11 ps. The latch and
+       clock-gate decks gained a write cycle (their old retry changed only
+       the step limit), and every TT constraint table was made again.
      - ``tests/cases/second_sim/`` (hand-written decks with a write cycle,
-       both points, default step and 2 ps limit);
+       both points, default step and 2 ps limit; the DLLx2 deck gives 39.02
+       and 14.89 ps from its write cycle against the remade table's bisection
+       at 39.09 and 15.55 ps, and 36.99 and 13.11 ps from the operating point);
        ``tests/test_constraint.py``
        (``test_write_cycle_start_fails_a_setup_that_ic_passed``: the step
        20.5 ps before the clock passes from ``.ic`` and fails from the write

@@ -198,14 +198,17 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   min(cores, free memory / measured peak). Every point prints its index, its status
   and each measurement; a point with a missing or short status or a missing,
   doubled or garbled value fails, is retried once with the other initial state, and
-  then has no value, so its table is not written. Delay, pin capacitance, latch and
-  clock-gate decks start from `.ic` and retry with a write cycle from power-up. Flop
-  constraint decks start from the write cycle (one CLK pulse that stores the output's
-  starting value) and retry with `.ic`. After `.ic` the operating point leaves the
-  floating nodes of the clocked stacks at their leakage level. In DFFHQNx1 the master
-  keeper node between NM16 and NM17 sat at 0.67 V, where a clock pulse leaves it at
-  0.18 V, and that made D-falling setup 2.3 to 3.2 ps optimistic and hold about
-  1.2 ps optimistic at TT (the decks of `tests/cases/second_sim/`). Only decks
+  then has no value, so its table is not written. Delay and pin capacitance decks
+  start from `.ic` and retry with a write cycle from power-up. Constraint decks start
+  from the write cycle (one CLK pulse that stores the flop's output, or closes and
+  reopens the latch, or pulses the clock gate, with the data pin at its first level)
+  and retry from the operating point (with `.ic` for a flop). The operating point
+  leaves the floating nodes of the clocked stacks at their leakage level, about
+  0.67 V, where a clock pulse leaves 0.16 to 0.18 V: DFFHQNx1's master keeper node
+  between NM16 and NM17, DLLx2's between NM13 and NM14 and ICGx1's between NM17 and
+  NM18. At TT that made D-falling setup 2.3 to 3.2 ps optimistic for DFFHQNx1, 2.1 to
+  2.3 ps for DLLx2, and moved the ICGx1 ENA tables by up to 0.72 ps (the decks of
+  `tests/cases/second_sim/`). Only decks
   whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the
   filled deck, the included files, the OSDI model and the ngspice version).
 
