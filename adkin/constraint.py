@@ -197,11 +197,12 @@ def _ps(value):
 
 # DECKS
 def init_methods(table):
-    """Every constraint run starts from a write cycle and retries from the operating point (.ic for a
-    flop). The operating point leaves the floating nodes of the clocked stacks at their leakage
-    level (DFFHQNx1's master keeper node at 0.67 V, DLLx2's and ICGx1's keeper stack nodes too,
-    where a clock pulse leaves 0.16 to 0.18 V), which made D-falling setup 2 to 3 ps optimistic."""
-    return ("write", "ic")
+    """Every constraint run starts from a write cycle, and its retry is the same write cycle stepped
+    at 1 ps. The operating point (.ic for a flop) is never used here: it leaves the floating nodes of
+    the clocked stacks at their leakage level (DFFHQNx1's master keeper node at 0.67 V, DLLx2's and
+    ICGx1's keeper stack nodes too, where a clock pulse leaves 0.16 to 0.18 V), which made D-falling
+    setup 2 to 3 ps optimistic, so a retry from it would give a wrong value rather than none."""
+    return ("write", "write_fine")
 
 
 @dataclass(frozen=True)

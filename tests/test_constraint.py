@@ -330,7 +330,7 @@ def test_bisection_log_holds_spans_doublings_and_errors(bench, monkeypatch, tmp_
 # INITIAL STATE OF THE CONSTRAINT RUNS
 @pytest.mark.parametrize("cell", ["DFFHQNx1", "DFFHQNx3", "SDFHx2", "DHLx1", "DLLx2", "ICGx1"])
 def test_every_constraint_run_starts_from_a_write_cycle(cell, monkeypatch, tmp_path):
-    methods = ("write", "ic")
+    methods = ("write", "write_fine")
     from adkin.constraint import init_methods, simulate
     tables = constraint_tables(load_cell(cell))
     assert {init_methods(table) for table in tables} == {methods}
@@ -350,6 +350,21 @@ def test_reference_deck_of_a_flop_is_its_write_cycle_deck(bench):
     from adkin.constraint import reference_deck
     deck = reference_deck(_table("setup_rising", "fall_constraint"), 160.0, 20.0, bench)
     assert " uic" in deck and "\n.ic v(" not in deck and "let d_store = 1*vdd" in deck
+
+
+@pytest.mark.parametrize("cell", ["DFFHQNx1", "DHLx1", "ICGx1"])
+def test_the_retry_is_the_write_cycle_stepped_at_1_ps(cell, bench, tmp_path):
+    from adkin.constraint import _render
+    table = constraint_tables(load_cell(cell))[0]
+    netlist = bench.netlists.get(table.spec.name) or kit.prepare_netlist(cell, tmp_path).resolve()
+    cell_bench = Bench(TT, bench.models, {table.spec.name: netlist})
+    point = Run(table, 20.0, 20.0, -30.0, 80.0, "step").point(0)
+    decks = {init: _render(table, cell_bench, "step", {0: point}, init, [0]) for init in ("write", "write_fine")}
+    for init, step in (("write", "2e-12"), ("write_fine", "1e-12")):
+        assert f"  let max_step = {step}" in decks[init] and " uic" in decks[init], init
+        assert "  let t0 = 400e-12" in decks[init] and "  let stop_later = 3e-12" in decks[init], init
+    assert decks["write"].replace("max_step = 2e-12", "max_step = 1e-12").replace(", init write\n", ", init write_fine\n") \
+        == decks["write_fine"]
 
 
 @pytest.mark.ngspice

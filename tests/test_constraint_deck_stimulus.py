@@ -110,7 +110,7 @@ def _check_crossings(env, clock_50_ps, offset_ps, what):
 FLOP_CASES = [("setup_rising", "fall_constraint", -FAR_PS, -30.0), ("hold_rising", "rise_constraint", FAR_PS, 15.0)]
 # reference sample 2 (100 + 0.6 ramp + 30 x 1.44 fF): 2 x 150.70 and 2 x 173.20 ps
 FLOP_REFERENCE_SAMPLE_PS = {(40.0, 10.0): 301.40, (10.0, 40.0): 346.40}
-START_PS = {"ic": 0.0, "write": 400.0}     # the write cycle comes first and moves the point on
+START_PS = {"ic": 0.0, "write": 400.0, "write_fine": 400.0}  # the write cycle comes first and moves the point on
 
 
 def _check_write_pulse(wave, init, idle, what):
@@ -126,7 +126,7 @@ def _check_write_pulse(wave, init, idle, what):
         assert found == pytest.approx(edge, rel=0, abs=TOLERANCE_PS), f"{what}: write pulse {pulse}"
 
 
-@pytest.mark.parametrize("init", ["ic", "write"])
+@pytest.mark.parametrize("init", ["ic", "write", "write_fine"])
 @pytest.mark.parametrize("slews", sorted(SLEWS), ids=_slew_id)
 @pytest.mark.parametrize("timing_type, constraint, reference_offset_ps, step_offset_ps", FLOP_CASES)
 def test_flop_deck_ramps_crossings_and_window_by_hand(bench, timing_type, constraint, reference_offset_ps,
@@ -183,7 +183,7 @@ def _latch_edges(table, clock_50, offset_ps):
     return [(clock_50 + offset_ps, table.data_first, table.data_second)]
 
 
-@pytest.mark.parametrize("init", ["ic", "write"])
+@pytest.mark.parametrize("init", ["ic", "write", "write_fine"])
 @pytest.mark.parametrize("slews", sorted(SLEWS), ids=_slew_id)
 @pytest.mark.parametrize("timing_type, constraint, reference_offset_ps, step_offset_ps", LATCH_CASES)
 def test_latch_deck_ramps_crossings_and_window_by_hand(bench, timing_type, constraint, reference_offset_ps,
@@ -257,7 +257,7 @@ def _check_gate_levels(env, pulses, what):
         assert (env["v_out_peak"], env["v_out_low_after"]) == (0.0, 0.0), what
 
 
-@pytest.mark.parametrize("init", ["ic", "write"])
+@pytest.mark.parametrize("init", ["ic", "write", "write_fine"])
 @pytest.mark.parametrize("slews", sorted(SLEWS), ids=_slew_id)
 @pytest.mark.parametrize("timing_type, constraint, step_offset_ps, step_pulses", GATE_CASES)
 def test_clock_gate_deck_ramps_crossings_and_high_phase_by_hand(bench, timing_type, constraint, step_offset_ps,

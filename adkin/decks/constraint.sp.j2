@@ -60,9 +60,10 @@ while k < length(index) - 1
   let t0 = 400e-12
   let d_store = {{ data_store }}*vdd
   * a run can stop short with "timestep too small" near its stop time, so a run from power-up
-  * ends 3 ps later; the 2 ps step limit moves setup by 0.02 ps against none (tests/cases/second_sim)
+  * ends 3 ps later; the 2 ps step limit moves setup by 0.02 ps against none (tests/cases/second_sim),
+  * and the retry (write_fine) steps at 1 ps
   let stop_later = 3e-12
-  let max_step = 2e-12
+  let max_step = {{ "1e-12" if init == "write_fine" else "2e-12" }}
 {% endif %}
   let clock_ramp = clock_slew_ps[k]*1e-12/0.8
   let data_ramp = data_slew_ps[k]*1e-12/0.8
