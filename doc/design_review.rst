@@ -15,7 +15,7 @@ S-3 were found while SDFHx2, INVx1 and BUFx2 were added, and row C-1 while
 DHLx1, DLLx2 and ICGx1 were added. Rows 3-1 to 3-5 come from the third round
 (design review of the ADKIN plan, third round). Rows F-1 and F-2 come from the
 fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
-P-1, P-2 and M-2 were found while that issue was built. Rows I-1 and I-2 come
+P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). A part that is not built
 yet names the pending row or the issue that holds it.
@@ -578,8 +578,12 @@ yet names the pending row or the issue that holds it.
        the latches and the clock gate, through the project's bisection with
        a write cycle added, found DLLx2's keeper stack node ``n_m13_d`` at
        0.67 V against 0.16 V: D-falling setup 2.1 ps (160/20) and 2.3 ps
-       (320/320) optimistic. ICGx1's ``n_m17_d`` moved the ENA tables by
-       0.34 to 0.72 ps, and DHLx1 by at most 0.11 ps. The latch and
+       (320/320) optimistic. The ICGx1 ENA tables moved by 0.34 to 0.72 ps
+       (``n_m17_d`` on the enabling edge, the nodes after NM2 and NM4 on the
+       disabling one), and DHLx1 by at most 0.11 ps. The ICGx1 probe decks
+       with a write cycle (``tests/cases/second_sim/icgx1_ena_*.sp``) switch
+       at 38.218 and 34.168 ps at 20/20 ps, against 37.710 and 34.572 ps
+       from the operating point; the new table holds 38.279 and 34.333 ps. The latch and
        clock-gate decks gained a write cycle (their old retry changed only
        the step limit), and every TT constraint table was made again.
      - ``tests/cases/second_sim/`` (hand-written decks with a write cycle,
@@ -607,3 +611,23 @@ yet names the pending row or the issue that holds it.
        ``tests/test_deck_stimulus.py`` and ``tests/test_comb_cells.py`` (the
        rail levels by hand); ``python -m adkin lib compare`` of the TT
        library before and after.
+   * - I-3
+     - The retry of a failed constraint point used the other initial state,
+       which after I-1 is the biased one: in the first remake at TT, four
+       latch points whose write-cycle run stopped with "timestep too small"
+       at its very end took their values from the operating point. For the
+       latches and the clock gate that retry had only changed the step
+       limit. Four SDFHx2 SE points stopped at the SE ramp from both starts,
+       which left two tables out.
+     - medium
+     - The retry repeats the write cycle with a 1 ps step limit
+       (``write_fine``), and the operating point is not used for
+       constraints. The failing SDFHx2 point ran clean at 1 ps by hand, and
+       the second remake wrote every table. A deck whose ngspice run exits
+       non-zero still loses all its points, also those that printed an ok
+       status before the stop; that is kept, because the exit status is the
+       only sign of a stop after the last status line.
+     - ``tests/test_constraint.py``
+       (``test_the_retry_is_the_write_cycle_stepped_at_1_ps``,
+       ``test_every_constraint_run_starts_from_a_write_cycle``); the second
+       ``make library`` of issue 16 (no point failed).

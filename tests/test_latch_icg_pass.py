@@ -303,13 +303,15 @@ def test_latch_hold_reads_q_at_the_closing_edge_not_after_the_moving_edge(tmp_pa
 
 
 # COMMITTED TABLES AGAINST THE HAND-WRITTEN PROBE DECKS
-# The probe decks of tests/cases/review2/ ran each cell at 20 ps data and clock slew and 1.44 fF,
-# with their own stimulus and no code of ours (reports/review2_probes.md). Each committed value must
-# lie on the safe side of the probe's switching point, within 0.3 ps of it.
+# The probe decks run each cell at 20 ps data and clock slew and 1.44 fF, with their own stimulus and
+# no code of ours. The ICGx1 rows are the write-cycle start of tests/cases/second_sim/icgx1_ena_rise.sp
+# and icgx1_ena_fall.sp, because the constraint runs start from the same write cycle. The latch rows
+# come from tests/cases/review2/dhlx1_d_clk.sp and dllx2_d_clk.sp (reports/review2_probes.md). Each
+# committed value must lie on the safe side of the probe's switching point, within 0.3 ps of it.
 PROBE_POINTS = [
     # cell, pin, timing_type, table, last failing and first passing placement of the probe (ps)
-    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "rise_constraint", 37.710, 37.715),
-    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "fall_constraint", 34.572, 34.573),
+    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "rise_constraint", 38.218, 38.219),
+    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "fall_constraint", 34.168, 34.169),
     ("DHLx1_ASAP7_75t_R", "D", "hold_falling", "rise_constraint", 2.5, 2.6),
     ("DLLx2_ASAP7_75t_R", "D", "hold_rising", "fall_constraint", -6.5, -6.0),
 ]

@@ -57,7 +57,7 @@ def _kit_decks():
 # PROBE DECKS
 def test_every_probe_folder_has_kit_decks():
     assert {deck.parent.name for deck in _kit_decks()} == PROBE_FOLDERS
-    assert len(_kit_decks()) == 14
+    assert len(_kit_decks()) == 16
 
 
 @pytest.mark.parametrize("deck", _kit_decks(), ids=lambda deck: str(deck.relative_to(CASES)))

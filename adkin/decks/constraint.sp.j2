@@ -60,8 +60,7 @@ while k < length(index) - 1
   let t0 = 400e-12
   let d_store = {{ data_store }}*vdd
   * a run can stop short with "timestep too small" near its stop time, so a run from power-up
-  * ends 3 ps later; the 2 ps step limit moves setup by 0.02 ps against none (tests/cases/second_sim),
-  * and the retry (write_fine) steps at 1 ps
+  * ends 3 ps later; the 2 ps step limit moves setup by 0.02 ps against none (tests/cases/second_sim)
   let stop_later = 3e-12
   let max_step = {{ "1e-12" if init == "write_fine" else "2e-12" }}
 {% endif %}

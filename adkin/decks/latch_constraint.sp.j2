@@ -69,7 +69,6 @@ while k < length(index) - 1
   let t0 = 400e-12
   let stop_later = 3e-12
 {% endif %}
-  * the retry from power-up (write_fine) steps at 1 ps
   let max_step = {{ "1e-12" if init == "write_fine" else "2e-12" }}
   let clock_ramp = clock_slew_ps[k]*1e-12/0.8
   let data_ramp = data_slew_ps[k]*1e-12/0.8

@@ -206,7 +206,8 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   leaves the floating nodes of the clocked stacks at their leakage level, about
   0.67 V, where a clock pulse leaves 0.16 to 0.18 V: DFFHQNx1's master keeper node
   between NM16 and NM17, DLLx2's between NM13 and NM14 and ICGx1's between NM17 and
-  NM18. At TT that made D-falling setup 2.3 to 3.2 ps optimistic for DFFHQNx1, 2.1 to
+  NM18 (on the enabling edge; with ENA falling that node is charged from either start,
+  and the nodes after NM2 and NM4 differ instead). At TT that made D-falling setup 2.3 to 3.2 ps optimistic for DFFHQNx1, 2.1 to
   2.3 ps for DLLx2, and moved the ICGx1 ENA tables by up to 0.72 ps (the decks of
   `tests/cases/second_sim/`). Only decks
   whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the

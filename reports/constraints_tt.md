@@ -1,47 +1,117 @@
 # Setup and hold at TT
 
-DFFHQNx1 and DFFHQNx3 carry `setup_rising` and `hold_rising` tables on D at
-tt_0p70v_25c, each with `rise_constraint` and `fall_constraint` on the 7x7 grid
-of 5 to 320 ps in both axes. The CI sample (DFFHQNx1 only) carries the same four
-tables on 5, 20 and 80 ps. Every figure below comes from runs made on
-2026-12-20 with ngspice 45 on the 8-core development machine, and each line
-names its run.
+Every constraint table of the ten-cell TT library
+(`liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib`) was made again for
+issue 16 by the method that every other condition set will use: the narrower
+bracket with counted doublings, a last bracket of at most 1 ps, and a write
+cycle before every constraint run. That is 48 tables of 7x7 points on DFFHQNx1,
+DFFHQNx3, SDFHx2, DHLx1, DLLx2 and ICGx1, each on 5 to 320 ps in both axes.
+Every figure below comes from runs made on 2026-12-20 with ngspice 45 on the
+8-core development machine, and each line names its run.
 
 ## Method in numbers
 
 | quantity | value |
 |---|---|
 | output load during the bisection | 1.44 fF |
+| start of every constraint run | a write cycle from power-up: one clock pulse with the data pin at its first level (it stores the flop's output, closes and reopens the latch, or pulses the clock gate), then the run 400 ps later |
+| retry | the same write cycle with a 1 ps step limit |
 | reference data offset | 600 ps plus twice the sum of both slews, on the safe side |
 | pass window | 1.1 times the reference settle time (clock 50 % to output within 10 % of vdd of its new rail) |
-| bracket | 3 times reference clock-to-Q plus both slews, each side of the clock edge |
-| steps | 10, so the final bracket is below 1e-3 of the span |
-| transient step limit | 2 ps (1 ps on the retry, which also ends 3 ps later) |
-| transients per bisection | 13 (1 reference, 2 bracket ends, 10 steps) at every point of both runs below, with no retry |
-| loading the TT models and the DFFHQNx1 netlist, no transient | 0.09 s wall (one `ngspice -b` run of a deck that only loads them) |
+| bracket | reference clock-to-Q (D to Q for a latch, clock to GCLK for the clock gate) plus the larger slew, each side of the clock edge |
+| an end judged the wrong way | moved out by doubling its distance from the clock edge, at most three times |
+| steps | 10, so the last bracket is below 1e-3 of the span |
+| last bracket | at most 1 ps, or the point fails with its width |
+| transient step limit | 2 ps |
 
-At the unseen points of `make gates-lib` the final bracket ran from 0.35 ps
-(DFFHQNx1 at D 7.5 ps, CLK 7.5 ps) to 1.59 ps (DFFHQNx3 at 240 ps, 240 ps).
-The safe end is tabulated, so a value lies on the safe side of the boundary
-by at most its bracket.
+The write cycle replaced `.ic` (and, for the latches and the clock gate, the
+bare operating point) because the operating point leaves the floating nodes
+of the clocked stacks at their leakage level. The second simulations behind
+that are in `tests/cases/second_sim/` and the review table (row I-1).
 
 ## Runs
 
-| run | transients | wall | per transient |
-|---|---|---|---|
-| `python -m adkin char --cells DFFHQNx1 DFFHQNx3 ... --constraint-index 5 10 20 40 80 160 320 --workers 6` (delay decks from the cache) | 5,096 constraint | 8 min 18 s on 6 workers | 0.57 core-s |
-| the same tables made again by `make library` from the cache | 0 | 4 s | |
-| CI sample, `char ... --no-cache --constraint-index 5 20 80` under `taskset -c 6,7` | 53 delay and capacitance, 468 constraint | 3 min 21 s on 2 cores | 1.81 s delay, 0.60 s constraint |
-| DFFHQNx1 `setup_rising` made again into a copy of the TT library (`char --timing-types setup_rising --update ... --no-cache`) | 1,274 | 2 min 23 s on 8 cores | |
-| `make gates-lib` (TT library, 56 points) | 488 | 1 min 8 s on 8 cores | |
-| `make gates-sample` (CI sample, 28 points) | 244 | 42 s on 8 cores | |
+| run | points | transients | wall | CPU |
+|---|---|---|---|---|
+| `make library`, first run (delay decks from the cache) | 2,352 | 30,592 constraint, 13.007 per point, at most 14 | 48 min 28 s on 8 cores | 362 min |
+| `make library` again with the write-cycle retry, from the cache where a deck had not changed | 2,352 | 30,612 counted, of which the decks of 6 step rounds and of 3 tables were simulated afresh | 14 min 44 s on 8 cores | 92 min |
+| `make sample-commit` (CI sample, DFFHQNx1 on 5, 20 and 80 ps) | 36 | 468 constraint | 23 min 15 s on 2 cores shared with another run | |
 
-One 7x7 table costs 637 transients, about 6 core-minutes: 72 s of wall time
-on 8 cores when two tables run alone, and 62 s a table on 6 workers when all
-eight run together. The two setup tables made again without the cache equal
-the committed ones digit for digit.
-The sample made twice with `--no-cache` (the run above and `make
-sample-commit`) gave the same file byte for byte apart from its first line.
+The first run left two SDFHx2 tables out (SE `setup_rising` and `hold_rising`
+`rise_constraint` when `(!D * SI)`), because 4 of their points stopped with
+"timestep too small" at the SE ramp from both the write cycle and `.ic`. The
+same point ran clean with a 1 ps step limit, so the retry became the write
+cycle at 1 ps, and the second run wrote every table. The second run's
+bisection log (`--bisection-log`) gives every figure of the next two sections.
+
+Every bracket end was judged the right way at first, except 36 points of
+ICGx1, where the clock-to-GCLK bracket at 5 to 20 ps slews left the enabling
+end too close. Each of them was moved out once and passed. No point failed.
+
+## Last bracket
+
+The old bracket's width is worked out from the same reference delays
+(2 (3 d + clock slew + data slew) / 1024), because that run kept no log.
+
+| cell | widest last bracket now | at D, CLK | widest by the old bracket | at D, CLK |
+|---|---|---|---|---|
+| DFFHQNx1 | 0.827 ps | 5, 320 ps | 1.856 ps | 320, 320 ps |
+| DFFHQNx3 | 0.859 ps | 5, 320 ps | 1.952 ps | 320, 320 ps |
+| SDFHx2 | 0.843 ps | 5, 320 ps | 1.904 ps | 320, 320 ps |
+| DHLx1 | 0.766 ps | 320, 5 ps | 1.673 ps | 320, 320 ps |
+| DLLx2 | 0.778 ps | 320, 5 ps | 1.708 ps | 320, 320 ps |
+| ICGx1 | 0.709 ps | 5, 320 ps | 1.500 ps | 320, 320 ps |
+
+The widest last bracket of the TT tables is 0.859 ps (DFFHQNx3 D
+`setup_rising` `rise_constraint` at D 5 ps, CLK 320 ps), against 1.952 ps by
+the old bracket.
+
+## Old and new tables
+
+`python -m adkin lib compare` of the TT library of f3f20be (old) against the
+one made here (new), greatest change NEW − OLD of each cell and constraint
+kind, in ps:
+
+| cell | kind | pin | timing group | change | D | CLK | old | new |
+|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | rise_constraint | D | CLK setup_rising | -2.30332 | 20 | 320 | -7.62129 | -9.92461 |
+| DFFHQNx1 | fall_constraint | D | CLK setup_rising | +3.6495 | 320 | 320 | -18.4988 | -14.8493 |
+| DFFHQNx3 | rise_constraint | D | CLK hold_rising | +1.9775 | 40 | 320 | 8.1334 | 10.1109 |
+| DFFHQNx3 | fall_constraint | D | CLK setup_rising | +3.5487 | 320 | 80 | 17.6263 | 21.175 |
+| SDFHx2 | rise_constraint | SE | CLK hold_rising when (D * !SI) | +3.4221 | 10 | 320 | 31.1372 | 34.5593 |
+| SDFHx2 | fall_constraint | D | CLK hold_rising when (!SE * !SI) | +5.8843 | 320 | 5 | -26.7131 | -20.8288 |
+| DHLx1 | rise_constraint | D | CLK hold_falling | -0.8972 | 320 | 40 | -25.9162 | -26.8134 |
+| DHLx1 | fall_constraint | D | CLK setup_falling | -1.1039 | 20 | 320 | 23.1523 | 22.0484 |
+| DLLx2 | rise_constraint | D | CLK setup_rising | -1.2813 | 320 | 320 | 43.0116 | 41.7303 |
+| DLLx2 | fall_constraint | D | CLK setup_rising | +2.9456 | 320 | 40 | 49.9296 | 52.8752 |
+| ICGx1 | rise_constraint | ENA | CLK hold_rising when !SE | -1.9776 | 40 | 320 | -91.5413 | -93.5189 |
+| ICGx1 | fall_constraint | ENA | CLK setup_rising when !SE | -1.8746 | 320 | 160 | 75.3251 | 73.4505 |
+
+The changes come from the write-cycle start and, up to the old last bracket
+(1.5 to 1.95 ps), from the narrower bracket. The largest, SDFHx2 D
+`hold_rising` `fall_constraint` when `(!SE * !SI)` at D 320 ps, CLK 5 ps, moved
+5.88 ps and was not looked into further; the own gates below judge the new
+table.
+
+## Second simulation at the points of issue 16
+
+Setup is positive when D must come before CLK. "Second simulation" is the
+hand-written deck with a write cycle of `tests/cases/second_sim/` (default
+step), and for the first two rows also the independent run quoted by the issue.
+
+| table | D, CLK | old table | new table | second simulation |
+|---|---|---|---|---|
+| DFFHQNx1 D `setup_rising` `fall_constraint` | 160, 20 ps | 19.43 | 21.76 | 21.53 (issue: 21.86) |
+| DFFHQNx1 D `setup_rising` `fall_constraint` | 320, 320 ps | −18.50 | −14.85 | −15.53 (issue: −15.26) |
+| DFFHQNx3 D `setup_rising` `fall_constraint` | 160, 20 ps | 20.10 | 22.17 | 22.27 |
+| SDFHx2 D `setup_rising` `fall_constraint` when `(!SE * SI)` | 160, 20 ps | 36.34 | 36.36 | 35.71 |
+| DFFHQNx1 D `hold_rising` `fall_constraint` | 160, 20 ps | −1.38 | −0.43 | −0.5 to −0.75 (our deck from the write cycle, 0.25 ps sweep) |
+| DLLx2 D `setup_rising` `fall_constraint` | 160, 20 ps | 37.29 | 39.09 | 39.02 |
+| DLLx2 D `setup_rising` `fall_constraint` | 320, 320 ps | 13.66 | 15.55 | 14.89 |
+
+Every new value agrees with its second simulation within 0.7 ps. All but one
+lie on the safe side of it, by 0.07 to 0.68 ps; DFFHQNx3 lies 0.10 ps below,
+where the second simulation's own sweep steps 0.25 ps.
 
 ## First attempts that failed
 
@@ -66,61 +136,24 @@ sample-commit`) gave the same file byte for byte apart from its first line.
 
 ## Own gates
 
-From `make gates-lib` and `make gates-sample` on the committed libraries.
+From `make gates-lib` on the remade TT library (7 min 49 s on 8 cores, 56 min
+of CPU) and `make gates-check gates-rerun` after it.
 
-| gate | library | points | failed | largest error | bound there |
+| gate | points | failed | largest error | bound there | its last bracket |
 |---|---|---|---|---|---|
-| constraint verification | TT | 24 | 0 | | stores at the table value, misses the window 2 ps closer |
-| constraint unseen points | TT | 32 | 0 | 1.80 ps (DFFHQNx3 hold_rising fall_constraint, D 240 ps, CLK 240 ps: ngspice 38.18 ps, table 36.38 ps) | 2 ps |
-| constraint verification | CI sample | 12 | 0 | | as above |
-| constraint unseen points | CI sample | 16 | 0 | 1.00 ps (setup_rising fall_constraint, D 12.5 ps, CLK 50 ps) | 2 ps |
+| constraint verification | 144 | 0 | | stores at the table value, misses the window 2 ps closer | |
+| constraint unseen points | 192 | 0 | 1.922 ps (ICGx1 SE `hold_rising` `rise_constraint` when `!ENA`, D 240 ps, CLK 240 ps: ngspice −109.627 ps, table −107.705 ps) | 5.481 ps | 0.545 ps |
 
-The verification windows of DFFHQNx1 setup_rising rise_constraint on the TT
-library were 72.85 ps at 5 ps slews, 84.26 ps at 40 ps and 127.76 ps at
-320 ps, so the window follows the clock slew as the design review asked
-(finding 3). The median unseen-point error on the TT library is 0.51 ps. The largest one
-sits at the point whose own final bracket is 1.59 ps, so this gate has little
-margin in the last interval.
-
-## Cross-checks by a second simulation
-
-- Clock-to-Q of the constraint deck's reference run against the delay deck's
-  `cell_rise` at CLK 5 ps and 1.44 fF on DFFHQNx1: 53.86 ps and 53.99 ps
-  (`tests/test_constraint.py::test_one_hold_point_in_ngspice`).
-- The same test bisects DFFHQNx1 hold_rising rise_constraint at D 5 ps,
-  CLK 5 ps with 7 steps: -2.68 ps with a 2.68 ps bracket, against -4.36 ps in
-  the TT library (10 steps).
-
-## Signoff
-
-`signoff run signoff/adkin.toml` and `signoff run signoff/adkin-ci.toml`, made
-by `make signoff` on the committed libraries. Every setup and hold item passed.
-
-| library | item | table | signoff |
-|---|---|---|---|
-| TT | DFFHQNx1 setup fall | -18.69 ps at CLK 80, D 10 ps | works at -16.69 ps, disturbed at -24.29 ps |
-| TT | DFFHQNx1 setup rise | 30.54 ps at CLK 5, D 160 ps | works at 32.54 ps, disturbed at 20.54 ps |
-| TT | DFFHQNx1 hold fall | 36.63 ps at CLK 160, D 20 ps | works at 38.63 ps, disturbed at 25.64 ps |
-| TT | DFFHQNx1 hold rise | -9.756 ps at CLK 40, D 80 ps | works at -7.756 ps, disturbed at -14.76 ps |
-| TT | DFFHQNx3 setup fall | -10.28 ps at CLK 40, D 5 ps | works at -8.275 ps, disturbed at -16.96 ps |
-| TT | DFFHQNx3 setup rise | 21.4 ps at CLK 10, D 80 ps | works at 23.4 ps, disturbed at 14.71 ps |
-| TT | DFFHQNx3 hold fall | 37.93 ps at CLK 160, D 20 ps | works at 39.94 ps, disturbed at 26.55 ps |
-| TT | DFFHQNx3 hold rise | -20.64 ps at CLK 5, D 160 ps | works at -18.63 ps, disturbed at -30.64 ps |
-| sample | setup fall | -5.088 ps at CLK 20, D 5 ps | works at -3.088 ps, disturbed at -9.98 ps |
-| sample | setup rise | 13.06 ps at CLK 5, D 20 ps | works at 15.06 ps, disturbed at 8.173 ps |
-| sample | hold fall | 15.11 ps at CLK 20, D 5 ps | works at 17.11 ps, disturbed at 10.22 ps |
-| sample | hold rise | -8.017 ps at CLK 5, D 20 ps | works at -6.017 ps, disturbed at -12.91 ps |
-
-Signoff compares constraints with the kit's tables but does not judge them:
-our setup and hold lie 25 % (TT library) and 28 % (sample) from the kit's at
-the median. Delay and slew stay at a kit median of 3.94 % and 3.92 %. Two
-entries of the sample are exactly 0 ps (setup_rising rise_constraint at D 5,
-CLK 80 ps, and hold_rising fall_constraint at D 80, CLK 5 ps), where the first
-step at offset 0 passed and every later one failed. Signoff did not pick
-either point, so the near-zero case of the design review (finding 15) was not
-met.
+The median unseen-point error is 0.35 ps, and the widest last bracket at an
+unseen point is 0.687 ps (DFFHQNx3 `setup_rising` `rise_constraint` at D 7.5 ps,
+CLK 240 ps), against 1.59 ps under the old bracket. The fixed re-run list (the
+four DFFHQNx1 tables at D 240 ps, CLK 240 ps) gave each row's value again to
+the digit, 13 transients each. `gates-check` found all 336 rows fresh.
 
 ## Fault 3
+
+The table below is from the run of a00aa28, with the old bracket and `.ic`;
+fault 3 is caught the same way by signoff's `faults` check in every `.ci/run`.
 
 The patch `tests/faults/bisection_pass_test_inverted.patch` inverts the pass
 test. `make sample-hold` then made the sample's hold tables again on a copy

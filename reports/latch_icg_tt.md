@@ -6,6 +6,12 @@ figure below comes from runs made on 2026-12-20 with ngspice 45 on the 8-core
 development machine, and each names its run. The method is in the README
 (latch and clock gate setup and hold).
 
+The constraint figures below belong to the tables as first made, from the
+operating point with the old bracket. Those tables were made again for
+issue 16 from a write cycle with the narrower bracket, and the new values,
+runs and last brackets are in the report on setup and hold at TT. DLLx2's
+D-falling setup moved by up to 2.95 ps with it (D 320 ps, CLK 40 ps).
+
 ## Tables
 
 | cell | delay arcs | constraint tables |
