@@ -219,11 +219,9 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   `make probe-env`, for example `ngspice -b tests/cases/review2/dhlx1_d_clk.sp`. The target
   writes the `.spiceinit` they need from `$PDK_ROOT` rather than committing one, because the
   kit's path differs between machines.
-- The committed TT library holds the eight cells of a9d4534 and NAND2x1 and NOR2x1,
-  merged by `python -m adkin lib merge` after
-  `python -m adkin char --cells NAND2x1 NOR2x1 --condition tt_0p70v_25c` (the header line
-  names the merge). The eight cells' text is unchanged by the merge. `make library` makes
-  all ten afresh.
+- The committed TT library is made by `make library` as a whole (the header line names the
+  command). The bisection log it writes to `build/bisection/` holds every constraint point's
+  reference delay, span, last bracket, doublings and transients.
 - The shipped header's `normalized_driver_waveform` is not copied, because our
   decks drive straight ramps and signoff would otherwise drive the shipped
   waveform.

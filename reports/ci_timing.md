@@ -24,6 +24,7 @@ in any of these runs.
 | `.ci/run` on a clean clone of commit 8ec5027 (five-cell TT library), empty HOME, `taskset -c 0,1` | 2 | 8 min 19 s |
 | `.ci/run` on a clean clone of commit a2675f4 (eight-cell TT library), empty HOME, `taskset -c 0,1` | 2 | 9 min 26 s |
 | `.ci/run` on a clean clone of commit 4a16913 (ten-cell TT library, four-cell CI sample, mapping gate, five faults), empty HOME, `taskset -c 0,1`, with ngspice runs on four other cores | 2 | 15 min 59 s |
+| `.ci/run` on a clean clone of commit d4df7e6 (TT constraints made again for issue 16, write-cycle constraint runs), empty HOME, `taskset -c 0,1`, with a signoff run on two other cores | 2 | 11 min 19 s |
 
 The run of 8c85781 ran with no other load on the machine and took 2 min 33 s
 for the CI sample, 1 min 7 s for `signoff run signoff/adkin-ci.toml`, 7 s for
@@ -73,6 +74,12 @@ check at 148 s for five faults, and the checks of `signoff run signoff/adkin.tom
 took 161 s together (`logic` 67 s, `arcs` 88 s for 213 items). `make map` gave
 0.25 to 0.33 s of Yosys per library.
 
+The run of d4df7e6 printed 921 passed tests in 69 s. `signoff run
+signoff/adkin-ci.toml` passed with its `faults` check at 109 s for five faults,
+fault 3 among them on the narrower bracket. `make gates-sample` checked 28
+points with none failed, `make gates-check` found the 336 rows of the TT gate
+report fresh, and `make gates-rerun` agreed at its 4 points.
+
 ## Transients
 
 One transient per grid point gives all four tables of the CLK to QN arc
@@ -100,6 +107,7 @@ measurements.
 | `taskset -c 0,1 make signoff-lib` on the five-cell TT library (DFFHQNx1, DFFHQNx3, SDFHx2, INVx1, BUFx2; 2026-12-20) | kit median error, plain: 3.79 % of 980 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); constraints 16.5 % from the kit's (not judged); 94 of 94 `arcs` items and 5 of 5 `logic` items passed; 127 items in 47 s wall on 2 cores with the netlists, 0.37 s an item |
 | `taskset -c 0,1 make signoff-lib` on the eight-cell TT library (adding DHLx1, DLLx2 and ICGx1; 2026-12-20) | kit median error, plain: 3.56 % of 2,156 entries (bound 25 %); constraints 18.6 % from the kit's (not judged); 177 of 177 `arcs`, 8 of 8 `logic` and 28 of 28 `liberty` items passed, SIGNOFF PASS; 216 items in 60 s wall on 2 cores with the netlists, 0.28 s an item |
 | `signoff run signoff/adkin.toml` in the `.ci/run` clone of 4a16913 (ten-cell TT library, NAND2x1 and NOR2x1 added by `lib merge`) | kit median error, plain: 3.40 % of 2,940 entries, DFFHQNx3 furthest at 3.94 % (bound 25 %); constraints 19 % from the kit's (not judged); 213 of 213 `arcs`, 10 of 10 `logic` and 34 of 42 `liberty` items passed, SIGNOFF OPEN on the eight `present` rows of the corners without a library |
+| `taskset -c 6,7 make signoff-lib` on the TT library of d4df7e6 (constraints made again for issue 16, DFFHQNx1 and DHLx1 delay tables with longer windows), with a `.ci/run` on cores 0 and 1 | kit median error, plain: 3.40 % of 2,940 entries (bound 25 %); constraints 18 % from the kit's (not judged); 213 of 213 `arcs`, 10 of 10 `logic` and 34 of 42 `liberty` items passed, SIGNOFF OPEN on the eight `present` rows; 70.5 s wall with the netlists; per cell DFFHQNx1 3.97 %, DHLx1 3.39 %, the other eight as below |
 | the per-entry file of the same check (`build/signoff/adkin/models/reference.tt_0p70v_25c.csv`), grouped by cell | median of the plain entries: NAND2x1 2.70 % and NOR2x1 2.35 % (392 each), INVx1 2.64 %, BUFx2 2.79 %, DFFHQNx1 3.92 %, DFFHQNx3 3.94 %, SDFHx2 3.90 %, DHLx1 3.37 %, DLLx2 3.17 %, ICGx1 3.61 %; the 2,940 entries together give signoff's 3.3974 % |
 | `signoff run signoff/adkin-ci.toml` in the `.ci/run` clone of 38787ef | kit median error of the sample: 3.92 % |
 | both | every `arcs` item passed: 20 on the TT library, 10 on the sample |
