@@ -10,8 +10,8 @@ from .conditions import STATED_LOAD_FF
 from .measure import (CONSTRAINT_NAMES, GATE_NAMES, GATE_REFERENCE_NAMES, HOLD_TYPES, LATCH_NAMES,
                       LATCH_REFERENCE_NAMES, LEAD_NAMES, PLACEMENT_TOLERANCE_PS, REFERENCE_NAMES, SETUP_TYPES,
                       MAX_DOUBLINGS, STEP_FRACTION, Bisection, MeasureError, bracket, check_placement, gate_pass,
-                      gate_reference, judge_bracket, latch_pass, latch_reference, latch_sample_ps, moved_out,
-                      reference_run, window_pass)
+                      gate_reference, latch_pass, latch_reference, latch_sample_ps, next_bracket, reference_run,
+                      window_pass)
 from .sim.pool import DeckJob, available_memory_bytes, choose_workers, run_jobs, usable_cores
 
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
@@ -440,17 +440,15 @@ def bisect_points(tasks, bench, work_dir, cache=None, workers=None, retries=1, s
                 _fail(task, run, f"bracket end {run.offset_ps:.3f} ps: {error}")
         going = [task for task in going if task.error is None]
         for task in going:
-            stores = tuple(stored for stored, _ in task.judged)
-            if stores == (True, False):
-                continue
             where = f"{task.table.name} at {task.data_slew_ps:g}, {task.clock_slew_ps:g} ps: bracket"
-            if doubling == MAX_DOUBLINGS:
-                try:
-                    judge_bracket(*stores, *task.ends_ps, tuple(f" ({levels})" for _, levels in task.judged))
-                except MeasureError as error:
-                    task.error = f"{where}: {error}"
+            try:
+                ends = next_bracket(task.ends_ps, tuple(stored for stored, _ in task.judged), doubling,
+                                    tuple(f" ({levels})" for _, levels in task.judged))
+            except MeasureError as error:
+                task.error = f"{where}: {error}"
                 continue
-            ends = moved_out(task.ends_ps, stores)
+            if ends is None:
+                continue
             far = far_offset_ps(task.clock_slew_ps, task.data_slew_ps)
             if max(abs(end) for end in ends) > far:
                 task.error = f"{where}: an end judged the wrong way moves out past the run's {far:g} ps"
@@ -641,8 +639,11 @@ def write_bisection_log(tasks, path):
         writer.writerow(BISECTION_LOG_FIELDS)
         for task in tasks:
             table, reference, bisection = task.table, task.reference, task.bisection
-            delay_ps = reference.bracket_delay_ps if reference is not None else None
-            first = 2 * (delay_ps + max(task.data_slew_ps, task.clock_slew_ps)) if delay_ps is not None else None
+            delay_ps = first = None
+            if reference is not None:
+                delay_ps = reference.bracket_delay_ps
+                safe_ps, unsafe_ps = bracket(table.timing_type, reference, task.clock_slew_ps, task.data_slew_ps)
+                first = abs(safe_ps - unsafe_ps)
             done = bisection is not None and bisection.done and task.error is None
             writer.writerow([
                 table.spec.name, table.pin, table.timing_type, table.constraint, table.when or "",

@@ -327,18 +327,26 @@ def moved_out(ends_ps, judged):
             unsafe_ps if unsafe_stores is False else 2 * unsafe_ps)
 
 
+def next_bracket(ends_ps, judged, doubling, levels=("", ""), max_doublings=MAX_DOUBLINGS):
+    """After round doubling (0 first) of bracket-end judgements: None when both ends are judged the
+    right way, the ends moved out while doublings are left, and a BisectionError after the last."""
+    if judged == (True, False):
+        return None
+    if doubling == max_doublings:
+        judge_bracket(*judged, *ends_ps, levels, doublings=max_doublings)
+    return moved_out(ends_ps, judged)
+
+
 def bisect(timing_type, safe_ps, unsafe_ps, passes, stores, step_fraction=STEP_FRACTION, max_steps=MAX_STEPS,
            max_doublings=MAX_DOUBLINGS):
     """Bisection with the run made by callables: passes(offset) is the window test of a step,
     stores(offset) the settled-level judgement of a bracket end (True, False, or an error)."""
     ends = (safe_ps, unsafe_ps)
     for doubling in range(max_doublings + 1):
-        judged = (stores(ends[0]), stores(ends[1]))
-        if judged == (True, False):
+        moved = next_bracket(ends, (stores(ends[0]), stores(ends[1])), doubling, max_doublings=max_doublings)
+        if moved is None:
             break
-        if doubling == max_doublings:
-            judge_bracket(*judged, *ends, doublings=max_doublings)
-        ends = moved_out(ends, judged)
+        ends = moved
     bisection = Bisection(timing_type, *ends, step_fraction, max_steps)
     while not bisection.done:
         bisection.record(passes(bisection.next_offset()))

@@ -1,7 +1,7 @@
 import pytest
 
 from adkin.measure import (Bisection, BisectionError, Reference, bisect, bracket, check_placement,
-                           constraint_value, moved_out, reference_run, window_pass)
+                           constraint_value, moved_out, next_bracket, reference_run, window_pass)
 
 VDD = 0.7
 PS = 1e-12
@@ -194,3 +194,10 @@ def test_data_edge_placed_elsewhere_fails():
         check_placement(_values(t_data_50=990.06 * PS), POINT)
     with pytest.raises(Exception, match="deck ran point_offset_ps -11"):
         check_placement(_values(point_offset_ps=-11.0), POINT)
+
+
+def test_next_bracket_keeps_moves_or_fails_after_the_last_doubling():
+    assert next_bracket((-30.0, 40.0), (True, False), 0) is None
+    assert next_bracket((-30.0, 40.0), (False, True), 2) == (-60.0, 80.0)
+    with pytest.raises(BisectionError, match=r"after 3 doublings: the safe end -30.000 ps does not store \(x\)"):
+        next_bracket((-30.0, 40.0), (False, False), 3, (" (x)", " (y)"))
