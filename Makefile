@@ -6,9 +6,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 ALL_CELLS := DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1
-TT_CELLS := $(ALL_CELLS)
 SAMPLE_CELLS := DFFHQNx1 INVx1 BUFx2 NAND2x1
 TT := tt_0p70v_25c
+# condition sets with a committed library
+LIB_CORNERS = $(notdir $(wildcard liberty/*_*v_*c))
+WORKERS ?=
+WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS))
 CONSTRAINT_INDEX := 5 10 20 40 80 160 320
 SAMPLE_CONSTRAINT_INDEX := 5 20 80
 SAMPLE_LIB := build/samples/ci/$(TT)/adkin_ci_$(TT).lib
@@ -23,6 +26,7 @@ ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_22
 	asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz) $(LARGEST_SHIPPED)
 OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
 
+.PHONY: bracket-ss corner-ratios
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
 	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all map
 
@@ -53,10 +57,13 @@ probe-env: netlists
 	  mkdir -p build && ln -sfn $$models build/models && \
 	  printf 'osdi %s\nset num_threads=1\n' $$osdi > .spiceinit
 
-# COMMITTED LIBRARIES (made outside CI, judged in CI)
-library: venv
-	$(ADKIN) char --cells $(TT_CELLS) --condition $(TT) --library-name adkin_seq_rvt_$(TT) --out liberty/$(TT) \
-	  --constraint-index $(CONSTRAINT_INDEX) --bisection-log build/bisection/$(TT).csv
+# COMMITTED LIBRARIES (made outside CI, judged in CI): make library-ss_0p63v_100c WORKERS=4
+library-%: venv
+	$(ADKIN) char --cells $(ALL_CELLS) --condition $* --library-name adkin_seq_rvt_$* --out liberty/$* \
+	  --constraint-index $(CONSTRAINT_INDEX) --bisection-log build/bisection/$*.csv \
+	  --window-report reports/windows/$*.csv $(WORKER_FLAG)
+
+library: library-$(TT)
 
 sample: venv
 	$(ADKIN) char --cells $(SAMPLE_CELLS) --condition $(TT) --library-name adkin_ci_$(TT) --out build/samples/ci/$(TT) --no-cache \
@@ -79,10 +86,23 @@ verify-sample: venv netlists
 gates-sample: venv netlists
 	$(ADKIN) gates $(SAMPLE_LIB) --condition $(TT) --no-cache --work build/work/gates-sample --report build/gates/sample.csv
 
-gates-lib: venv netlists
-	$(ADKIN) gates $(TT_LIB) --condition $(TT) --work build/work/gates-lib --report reports/gates/$(TT).csv
+gates-lib-%: venv netlists
+	$(ADKIN) gates liberty/$*/adkin_seq_rvt_$*.lib --condition $* --work build/work/gates-$* \
+	  --report reports/gates/$*.csv $(WORKER_FLAG)
+
+gates-lib: $(addprefix gates-lib-,$(LIB_CORNERS))
 
 gates: gates-sample gates-lib
+
+# ONE CONSTRAINT POINT AT THE SLOW CORNER: SPAN, LAST BRACKET, RESULT AND 2 PS CLOSER
+bracket-ss: venv
+	$(ADKIN) bracket-point --cell DFFHQNx3 --condition ss_0p63v_100c --pin D --timing-type setup_rising \
+	  --data-slew 320 --clock-slew 320 --workers 2
+
+# FF/TT AND SS/TT RATIOS OF THE COMMITTED KIT-CORNER LIBRARIES (A STUDY, NOT A GATE)
+corner-ratios: venv
+	$(ADKIN) corner-ratios --not-run ff="the FF constraint batch had not finished when this report was written" \
+	  -o reports/corners.md
 
 # COMMITTED GATE REPORTS: DIGESTS AND ROWS, THEN THE FIXED RE-RUN LIST AFRESH
 gates-check: venv netlists
@@ -130,4 +150,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample map roundtrip signoff gates-sample gates-check gates-rerun corners pending
+test: pytest sample map roundtrip signoff gates-sample gates-check gates-rerun bracket-ss corners pending

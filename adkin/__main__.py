@@ -33,6 +33,10 @@ def cmd_char(args, argv):
                            timing_types=args.timing_types, delay=args.update is None,
                            bisection_log=args.bisection_log)
     missing = report_missing(results)
+    if args.window_report:
+        from .window import write_window_report
+        windows = [result.window for result in results if result.window]
+        print(write_window_report(windows, conditions, args.window_report, _command_line(argv)))
     if args.update:
         path = replace_constraints(args.update, results, constraint_index, _command_line(argv))
     else:
@@ -59,6 +63,12 @@ def cmd_gates_rerun(args, argv):
     return rerun_reports(args.root, netlist_dir=args.netlists, work_dir=Path(args.work), workers=args.workers)
 
 
+def cmd_bracket_point(args, argv):
+    from .bracket_point import bracket_point
+    return bracket_point(args.cell, args.condition, args.pin, args.timing_type, args.data_slew, args.clock_slew,
+                         netlist_dir=args.netlists, work_dir=Path(args.work), workers=args.workers)
+
+
 def cmd_pending(args, argv):
     from .checks import check_pending
     return check_pending(Path(args.file))
@@ -72,6 +82,11 @@ def cmd_corners(args, argv):
 def cmd_map(args, argv):
     from .paths.mapping import check_libraries
     return check_libraries(args.libraries)
+
+
+def cmd_corner_ratios(args, argv):
+    from .corner_ratios import run_corner_ratios
+    return run_corner_ratios(args.tt, args.ff, args.ss, args.out, _command_line(argv), not_run=args.not_run)
 
 
 # LIBERTY EDITS
@@ -187,6 +202,7 @@ def main(argv=None):
                       help="slews (ps) of both constraint axes; setup and hold are bisected on this grid")
     char.add_argument("--timing-types", nargs="+", default=None, help="only these constraint timing types")
     char.add_argument("--bisection-log", default=None, help="CSV of every bisected point")
+    char.add_argument("--window-report", default=None, help="CSV of the window probes and each cell's window")
     char.add_argument("--update", default=None,
                       help="replace the constraint tables of this library instead of writing a new one")
     char.set_defaults(run=cmd_char)
@@ -219,6 +235,19 @@ def main(argv=None):
     gates_rerun.add_argument("--workers", type=int, default=None)
     gates_rerun.set_defaults(run=cmd_gates_rerun)
 
+    point = commands.add_parser(
+        "bracket-point", help="bisect one constraint point afresh, print its brackets, verify the result")
+    point.add_argument("--cell", required=True)
+    point.add_argument("--condition", required=True)
+    point.add_argument("--pin", required=True, help="constrained pin, e.g. D")
+    point.add_argument("--timing-type", required=True, help="e.g. setup_rising")
+    point.add_argument("--data-slew", type=float, required=True, help="constrained pin slew (ps), index_1")
+    point.add_argument("--clock-slew", type=float, required=True, help="related pin slew (ps), index_2")
+    point.add_argument("--netlists", default="build/netlists")
+    point.add_argument("--work", default="build/work/bracket-point")
+    point.add_argument("--workers", type=int, default=None)
+    point.set_defaults(run=cmd_bracket_point)
+
     pending = commands.add_parser("pending", help="print the pending list; fail on an accuracy-gate row")
     pending.add_argument("file", nargs="?", default="signoff/pending")
     pending.set_defaults(run=cmd_pending)
@@ -226,6 +255,18 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="fail if a committed library is under no judged corner")
     corners.add_argument("--root", default=".")
     corners.set_defaults(run=cmd_corners)
+
+    corner_ratios = commands.add_parser(
+        "corner-ratios", help="FF/TT and SS/TT ratios of every table at its index corners and centre (a study, "
+                              "not a gate)")
+    corner_ratios.add_argument("--tt", default="liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib")
+    corner_ratios.add_argument("--ff", default="liberty/ff_0p77v_0c/adkin_seq_rvt_ff_0p77v_0c.lib")
+    corner_ratios.add_argument("--ss", default="liberty/ss_0p63v_100c/adkin_seq_rvt_ss_0p63v_100c.lib")
+    corner_ratios.add_argument("--not-run", action="append", default=[], metavar="CORNER=REASON",
+                               help="leave out ff or ss on purpose and say why in the report; refused if its "
+                                    "library exists")
+    corner_ratios.add_argument("-o", "--out", required=True, help="markdown report")
+    corner_ratios.set_defaults(run=cmd_corner_ratios)
 
     mapping = commands.add_parser("map", help="map paths/flop_to_port.v in Yosys with each library; fail on a "
                                               "cell left unmapped or a warning")

@@ -14,6 +14,7 @@ from .measure import (COMB_DELAY_NAMES, DELAY_SLEW_NAMES, PIN_CAP_NAMES, Measure
                       input_to_output, pin_capacitance)
 from .sim.cache import Cache
 from .sim.pool import DeckJob, run_jobs
+from .window import PROBE_NAMES, PROBE_WINDOW_PS, SETTLED_BAND_PCT, cell_window, probe_point, settling_ps
 
 
 # DELAY DECKS
@@ -51,7 +52,7 @@ class Setup:
     ports: list
 
 
-def _render_delay(spec, arc, setup, grid_points, ties, init, points):
+def _render_delay(spec, arc, setup, grid_points, ties, init, points, window=None, probe=None):
     chosen = [grid_points[index] for index in points]
     vdd = setup.conditions.vdd
 
@@ -62,9 +63,10 @@ def _render_delay(spec, arc, setup, grid_points, ties, init, points):
         arc["deck"], spice_options=spec.spice_options, cell=spec.name, related_pin=arc["related_pin"], pin=arc["pin"],
         data_pin=arc.get("data_pin"), timing_sense=arc["timing_sense"], conditions=setup.conditions,
         clock_edge=CLOCK_EDGES.get(arc.get("timing_type")), data_start=arc["initial"].get(arc.get("data_pin")),
-        data_slew_ps=DEFAULT_SLEW_PS, window=spec.window, models=setup.models, netlist=setup.netlist,
-        ties=volts(ties), moves=volts(arc.get("moves", {})), ports=setup.ports, init=init,
-        ic=spec.ic_levels(vdd, arc["initial"]) if arc["initial"] else {}, points=chosen, names=arc_names(arc))
+        data_slew_ps=DEFAULT_SLEW_PS, window=window or spec.window, probe=probe, models=setup.models,
+        netlist=setup.netlist, ties=volts(ties), moves=volts(arc.get("moves", {})), ports=setup.ports, init=init,
+        ic=spec.ic_levels(vdd, arc["initial"]) if arc["initial"] else {}, points=chosen,
+        names=list(arc_names(arc)) + (list(PROBE_NAMES) if probe else []))
 
 
 def state_label(arc, ties):
@@ -76,9 +78,10 @@ def state_label(arc, ties):
     return label
 
 
-def delay_jobs(spec, arc, setup, index_1, index_2, ties=None):
+def delay_jobs(spec, arc, setup, index_1, index_2, ties=None, window=None):
     """One deck per index_1 row, so the rows of a table spread over the workers. An arc with states
-    runs in one of them (ties) at a time."""
+    runs in one of them (ties) at a time. window holds the window terms of the condition set (by
+    default the cell's own law)."""
     if ties is None:
         if "states" in arc:
             raise CellError(f"{spec.name} arc {arc['related_pin']}->{arc['pin']} has states, so its jobs "
@@ -97,15 +100,53 @@ def delay_jobs(spec, arc, setup, index_1, index_2, ties=None):
     for i in range(len(index_1)):
         points = [i * len(index_2) + j for j in range(len(index_2))]
         jobs.append(DeckJob(
-            name=f"{name}.s{i}", render=partial(_render_delay, spec, arc, setup, grid_points, ties),
+            name=f"{name}.s{i}", render=partial(_render_delay, spec, arc, setup, grid_points, ties, window=window),
             points=points, names=list(arc_names(arc)),
             includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()]))
     return jobs, grid_points
 
 
-def arc_jobs(spec, arc, setup, index_1, index_2):
+def arc_jobs(spec, arc, setup, index_1, index_2, window=None):
     """The jobs of each side state of the arc, in the order of arc_states."""
-    return [delay_jobs(spec, arc, setup, index_1, index_2, ties)[0] for ties in arc_states(arc)]
+    return [delay_jobs(spec, arc, setup, index_1, index_2, ties, window)[0] for ties in arc_states(arc)]
+
+
+# WINDOW PROBES
+def probe_job(spec, arc, setup, index_1, index_2):
+    """One transient of the arc's first side state at the largest slew and load, with a long window
+    and the settling measurements."""
+    slew_ps, load_ff = probe_point(index_1, index_2)
+    checked = setup.conditions.at(clock_slew_ps=slew_ps, load_ff=load_ff)
+    point = dict(index=0, clock_slew_ps=float(checked.clock_slew_ps), load_ff=float(checked.load_ff))
+    ties = arc_states(arc)[0]
+    window = {"base_ps": PROBE_WINDOW_PS, "per_ramp": 0, "per_ff_ps": 0}
+    name = f"{spec.name}.{setup.conditions.name}.window_probe.{arc['related_pin']}_{arc['pin']}"
+    if "states" in arc or arc.get("moves"):
+        name += "." + state_label(arc, ties)
+    return DeckJob(name=name, render=partial(_render_delay, spec, arc, setup, {0: point}, ties, window=window,
+                                             probe={"band_pct": SETTLED_BAND_PCT}),
+                   points=[0], names=list(arc_names(arc)) + list(PROBE_NAMES),
+                   includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()])
+
+
+def arc_label(spec, arc):
+    label = f"{spec.name} {arc['related_pin']}->{arc['pin']}"
+    return label + (f" when {arc['when']}" if "when" in arc else "")
+
+
+def probe_window(spec, jobs, results, index_1, index_2, vdd):
+    """The cell's delay window at the condition set from its arcs' probe results."""
+    settled = {}
+    for arc, job in zip(spec.arcs, jobs, strict=True):
+        result = results[job.name]
+        if result.errors:
+            raise MeasureError(f"window probe {job.name}: {min(result.errors.items())[1]}")
+        if 0 not in result.values:
+            raise MeasureError(f"window probe {job.name}: no values")
+        values = result.values[0]
+        arc_measure(arc)(values, vdd)
+        settled[arc_label(spec, arc)] = settling_ps(arc, values)
+    return cell_window(spec, settled, index_1, index_2)
 
 
 def side_states(spec):
@@ -149,6 +190,7 @@ class CellResult:
     constraints: dict = field(default_factory=dict)  # (pin, related_pin, timing_type) -> {kind: rows}
     missing: list = field(default_factory=list)     # tables left out, with the reason
     delay_index: tuple = None                        # (slews in ps, loads in fF) of the delay tables
+    window: object = None                            # CellWindow of the delay decks
 
 
 def delay_tables(values_by_point, errors, index_1, index_2, vdd, measure=clock_to_q, edges=tuple(EDGE_TABLES)):
@@ -198,9 +240,7 @@ def arc_tables(spec, arc, results_by_state, index_1, index_2, vdd):
     """The arc's tables from the job results of each of its states, the greatest over the states,
     or None and the lines naming the tables left out."""
     rows_by_state, missing = {}, []
-    label = f"{spec.name} {arc['related_pin']}->{arc['pin']}"
-    if "when" in arc:
-        label += f" when {arc['when']}"
+    label = arc_label(spec, arc)
     for number, (ties, results) in enumerate(zip(arc_states(arc), results_by_state, strict=True)):
         values, errors = {}, {}
         for result in results:
@@ -256,15 +296,34 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
     models = kit.model_file(conditions)
     cache = Cache(cache_dir) if cache_dir else None
 
-    plans = []
+    setups = []
     for cell in cells:
         spec = load_cell(cell)
         netlist = kit.prepare_netlist(spec.name, netlist_dir).resolve()
-        setup = Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))
+        setups.append((spec, Setup(conditions, netlist, models, kit.subckt_ports(netlist.read_text(), spec.name))))
         if delay and spec.name not in delay_index:
             raise CellError(f"{spec.name} has no delay index")
+
+    # WINDOW PROBES
+    windows, probe_missing = {}, {}
+    if delay:
+        probes = {spec.name: [probe_job(spec, arc, setup, *delay_index[spec.name]) for arc in spec.arcs]
+                  for spec, setup in setups}
+        probe_results = run_jobs([job for jobs in probes.values() for job in jobs], work_dir / "probe",
+                                 cache=cache, retries=retries, workers=workers)
+        for spec, _ in setups:
+            try:
+                windows[spec.name] = probe_window(spec, probes[spec.name], probe_results,
+                                                  *delay_index[spec.name], conditions.vdd)
+            except MeasureError as error:
+                probe_missing[spec.name] = f"{spec.name} delay and slew tables: {error}"
+
+    plans = []
+    for spec, setup in setups:
         index_1, index_2 = delay_index.get(spec.name, (None, None))
-        jobs_by_arc = [(arc, arc_jobs(spec, arc, setup, index_1, index_2)) for arc in (spec.arcs if delay else [])]
+        window = windows.get(spec.name)
+        jobs_by_arc = [(arc, arc_jobs(spec, arc, setup, index_1, index_2, window.window))
+                       for arc in (spec.arcs if window else [])]
         cap_job, states = pin_cap_job(spec, setup) if delay else (None, None)
         plans.append((spec, setup, jobs_by_arc, cap_job, states))
 
@@ -290,7 +349,10 @@ def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_di
     cell_results = []
     for spec, _, jobs_by_arc, cap_job, states in plans:
         index_1, index_2 = delay_index.get(spec.name, (None, None))
-        outcome = CellResult(spec, kit.cell_area_um2(spec.name), delay_index=delay_index.get(spec.name))
+        outcome = CellResult(spec, kit.cell_area_um2(spec.name), delay_index=delay_index.get(spec.name),
+                             window=windows.get(spec.name))
+        if spec.name in probe_missing:
+            outcome.missing.append(probe_missing[spec.name])
         for arc, state_jobs in jobs_by_arc:
             tables, missing = arc_tables(spec, arc, [[results[job.name] for job in jobs] for jobs in state_jobs],
                                          index_1, index_2, conditions.vdd)

@@ -155,7 +155,7 @@ REFERENCE_NAMES = CONSTRAINT_NAMES + ("t_out_50", "t_out_near_new")
 
 NEAR_RAIL_FRACTION = 0.1    # the output has its new value within 10 % of vdd of the new rail
 WINDOW_FACTOR = 1.1         # pass window, from the clock's 50 % crossing, over the reference settle time
-STEP_FRACTION = 1e-3        # the bisection stops once a step is below this share of the starting span
+STEP_FRACTION = 1e-3        # the bisection stops once a step is below this share of the span and 1 ps
 MAX_STEPS = 12
 MAX_DOUBLINGS = 3           # times a bracket end judged the wrong way is moved out
 LAST_BRACKET_PS = 1.0       # widest last bracket, half the 2 ps verification step
@@ -276,9 +276,11 @@ class Bisection:
         self.unsafe_ps = unsafe_ps
         self.span_ps = abs(safe_ps - unsafe_ps)
 
-        # whole count of steps up front, so that a limit too low fails before any run
+        # Whole count of steps up front, so that a limit too low fails before any run. A span over
+        # 1024 ps (slow corners, ends moved out) takes the steps that bring its last bracket to 1 ps.
         self.steps_needed = 1
-        while not 0.5 ** self.steps_needed < step_fraction:
+        while not (0.5 ** self.steps_needed < step_fraction
+                   and self.span_ps * 0.5 ** self.steps_needed <= LAST_BRACKET_PS):
             self.steps_needed += 1
         if self.steps_needed > max_steps:
             raise BisectionError(f"count limit exhausted: a step below {step_fraction:g} of the span "

@@ -17,7 +17,8 @@ DHLx1, DLLx2 and ICGx1 were added. Rows 3-1 to 3-5 come from the third round
 fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
 P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
-steps 2 to 5: constraint accuracy). A part that is not built
+steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
+FF and SS kit corners were built (issue 17). A part that is not built
 yet names the pending row or the issue that holds it.
 
 .. list-table::
@@ -430,10 +431,11 @@ yet names the pending row or the issue that holds it.
        then the point fails with both levels. A last bracket over 1 ps fails
        the point with its width. The TT constraint tables were made again
        with it (``reports/constraints_tt.md``).
-     - ``tests/test_bisection.py`` (1.0005 ps fails, 0.9995 ps passes; the
-       third doubling is the last), ``tests/test_constraint.py`` (the rounds
-       of ``bisect_points`` with moved ends, an end moved past the run, a
-       last bracket of 1.084 ps); the TT remake of issue 16.
+     - ``tests/test_bisection.py`` (a last bracket of 1.0005 ps fails its
+       width check and 0.9995 ps passes; the third doubling is the last),
+       ``tests/test_constraint.py`` (the rounds of ``bisect_points`` with
+       moved ends, an end moved past the run); the TT remake of issue 16;
+       ``make bracket-ss`` (row B-1).
    * - 3-2
      - Training delay samples that leave 46.08 fF extrapolated lose the
        scaled inverter, so a scaled library cannot be mapped.
@@ -454,9 +456,17 @@ yet names the pending row or the issue that holds it.
      - A delay window scaled from TT by the clock-to-Q ratio misses the
        output's settling at SS.
      - high
-     - Not built yet: each corner's window from a long-window probe is
-       issue 17.
-     - ``adkin:liberty:ss_0p63v_100c/present``; issue 17.
+     - Each cell's delay window at a condition set is one length for every
+       slew and load: twice the longest 2 % settling time of its arcs in one
+       probe transient per arc at the largest slew and load, with a 6000 ps
+       window. A first version scaled the cell's own window law by one
+       factor from the same probe; at TT it shrank DFFHQNx3's window at
+       small loads below what the output needs (9 points failed the
+       rail-shift test, the first at 5 ps and 0.72 fF), because the law's
+       shape is not the output's, so it was dropped.
+     - ``tests/test_window.py``; ``tests/test_window_settling.py`` (the SS
+       decks of DFFHQNx1 at 5 ps, 46.08 fF and SDFHx2 at 5 ps, 92.16 fF
+       against their 2 % settling time); ``reports/windows/<condition>.csv``.
    * - 3-5
      - The SIMPLE RVT FF file is a later release with its own
        operating-condition name and template loads, so a header check that
@@ -631,3 +641,50 @@ yet names the pending row or the issue that holds it.
        (``test_the_retry_is_the_write_cycle_stepped_at_1_ps``,
        ``test_every_constraint_run_starts_from_a_write_cycle``); the second
        ``make library`` of issue 16 (no point failed).
+   * - B-1
+     - The bisection took a fixed ten steps, so a span over 1024 ps left a
+       last bracket over 1 ps and failed the point. DFFHQNx3 D
+       ``setup_rising`` ``rise_constraint`` at SS 320/320 ps spans 992.66 ps
+       (last bracket 0.969 ps), so a reference delay 9 % longer or a doubled
+       end at 320 ps would have failed the point.
+     - medium
+     - The step count is the least that brings the step below 1e-3 of the
+       span and the last bracket to 1 ps, at most twelve (4096 ps). No TT
+       point spans more than 879.46 ps and no SS point more than 992.70 ps,
+       so every table of both keeps ten steps; the widest SS last bracket is
+       0.969 ps.
+     - ``tests/test_bisection.py``
+       (``test_span_just_over_1024_ps_takes_an_eleventh_step``,
+       ``test_span_beyond_the_step_limit_fails_before_any_run``),
+       ``tests/test_constraint.py``
+       (``test_span_over_1024_ps_takes_an_eleventh_step``),
+       ``tests/test_bracket_point.py``; ``make bracket-ss``.
+   * - W-4
+     - The window probe runs only the first side state of an arc, its 2 %
+       band is one-sided (an overshoot past the final level would go
+       unseen), and at points other than the probe point the margin over
+       the settling time is larger but not measured.
+     - low
+     - None. The other side states of ICGx1 and the latches switch the same
+       output stage, CMOS outputs of these cells do not overshoot their
+       rail, and every delay point still passes the 2 % settled test and
+       the 0.5 % rail-shift test or fails.
+     - ``tests/test_window_settling.py`` (settling against the window at
+       5 ps and the largest load at SS); the rail-shift test of every point.
+   * - N-2
+     - The first line of each prepared netlist names the command that wrote
+       it: ``python -m adkin netlists`` when ``char`` prepares it and the
+       whole ``make netlists`` command line otherwise. The cache key and the
+       gate digests hash the whole file, so decks keyed while the other line
+       stood miss the cache. The SS constraint batch ran under both lines
+       (``make signoff-ci`` rewrote them in between), and 3,173 of its decks
+       were found again only by a one-off lookup under the other line.
+     - medium
+     - None yet. Values do not depend on it, because the simulated circuit
+       is the same. A fixed first line, or a key that leaves out the
+       netlist's comment line, would mend it, but either changes every
+       cache key and every gate digest, so the TT and SS gate reports would
+       be made again in full.
+     - The ``make library-ss_0p63v_100c`` run of issue 17 (the one-off
+       lookup is not committed); gate rows are always made after ``make
+       netlists``, so ``make gates-check`` in CI sees the same line.

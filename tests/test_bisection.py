@@ -69,19 +69,36 @@ def test_no_step_after_the_last_and_no_value_before_it():
 
 
 # LAST BRACKET
-def test_last_bracket_just_over_one_ps_fails_and_just_under_passes():
-    # ten steps halve the span 1024 times
+def test_span_just_over_1024_ps_takes_an_eleventh_step():
+    # ten steps halve the span 1024 times; a wider span steps on until its last bracket is 1 ps or less
     over = Bisection("setup_rising", -512.256, 512.256)
     under = Bisection("setup_rising", -511.744, 511.744)
+    assert (over.steps_needed, under.steps_needed) == (11, 10)
     for bisection in (over, under):
         while not bisection.done:
             bisection.record(bisection.next_offset() <= 3.0)
-    assert over.width_ps == pytest.approx(1.0005, abs=1e-9) and under.width_ps == pytest.approx(0.9995, abs=1e-9)
-    with pytest.raises(BisectionError, match="last bracket 1.0005 ps is wider than 1 ps"):
-        over.value_ps
+    assert round(over.width_ps, 9) == 0.50025 and round(under.width_ps, 9) == 0.9995
+    assert -3.0 <= over.value_ps <= -3.0 + over.width_ps
     assert -3.0 <= under.value_ps <= -3.0 + under.width_ps
+    assert bisect("hold_rising", 512.256, -512.256, _cell("hold_rising", 3.0),
+                  _cell("hold_rising", 3.0)).width_ps <= 1.0
+
+
+def test_span_beyond_the_step_limit_fails_before_any_run():
+    # twelve steps reach 4096 ps
+    assert Bisection("setup_rising", -2048.0, 2048.0).steps_needed == 12
+    with pytest.raises(BisectionError, match="needs 13 steps, the limit is 12"):
+        Bisection("setup_rising", -2048.5, 2048.5)
+
+
+def test_last_bracket_just_over_one_ps_fails_its_width_check():
+    over = Bisection("setup_rising", -10.0, 10.0)
+    under = Bisection("setup_rising", -10.0, 10.0)
+    over.safe_ps, over.unsafe_ps = -3.0005, -2.0
+    under.safe_ps, under.unsafe_ps = -2.9995, -2.0
     with pytest.raises(BisectionError, match="last bracket 1.0005 ps is wider than 1 ps"):
-        bisect("hold_rising", 512.256, -512.256, _cell("hold_rising", 3.0), _cell("hold_rising", 3.0))
+        over.check_width()
+    under.check_width()
 
 
 # BRACKET ENDS

@@ -291,14 +291,14 @@ def test_bracket_end_moved_past_the_run_fails(bench, monkeypatch, tmp_path):
     assert task.error.endswith("an end judged the wrong way moves out past the run's 770 ps")
 
 
-def test_last_bracket_over_one_ps_fails_the_point_with_its_width(bench, monkeypatch, tmp_path):
-    # 320 ps slews: 370 ps each side, and one doubling of the safe end gives 1110 ps, 1.084 ps last
+def test_span_over_1024_ps_takes_an_eleventh_step(bench, monkeypatch, tmp_path):
+    # 320 ps slews: 370 ps each side, and one doubling of the safe end gives 1110 ps, 0.542 ps last
     fake, _ = _fake_simulate(-500.0)
     monkeypatch.setattr("adkin.constraint.simulate", fake)
     task = PointBisection(_table("setup_rising", "fall_constraint"), 320.0, 320.0)
     bisect_points([task], bench, tmp_path)
-    assert task.doublings == 1
-    assert task.error.endswith("last bracket 1.0840 ps is wider than 1 ps")
+    assert task.doublings == 1 and task.error is None
+    assert len(task.bisection.steps) == 11 and task.bisection.width_ps == pytest.approx(1110 / 2048, rel=1e-9)
 
     fake, _ = _fake_simulate(-300.0)
     monkeypatch.setattr("adkin.constraint.simulate", fake)

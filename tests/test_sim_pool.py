@@ -69,14 +69,16 @@ def test_retries_run_out(tmp_path):
     assert result.failed == [1] and 1 not in result.values
     assert sorted(result.values) == [0, 2]
     assert "try2 (ic) point 1: status 'short'" in result.errors[1]
+    assert result.retried == ()
 
 
-def test_retry_with_second_init_method(tmp_path):
+def test_retry_with_second_init_method(tmp_path, capsys):
     cache = Cache(tmp_path / "cache")
     result = run_jobs([job("dff.s0", fail="ic 1")], tmp_path / "run", cache=cache, retries=1,
                       ngspice=fake_ngspice(tmp_path))["dff.s0"]
     assert calls(tmp_path) == ["ic 0 1 2", "write 1"]
-    assert result.failed == []
+    assert result.failed == [] and result.retried == (1,)
+    assert re.fullmatch(r"\[1/1\] dff\.s0: 3 points, 0 failed, 1 retried, \d+\.\d s", capsys.readouterr().err.strip())
     assert result.values[1] == {"t_clk_rise_50": 2e-10, "t_qn_fall_50": 2.01e-10}
     assert "* init write\n* points 1\n" in (tmp_path / "run" / "dff.s0" / "try1" / "deck.sp").read_text()
     assert len(list((tmp_path / "cache").iterdir())) == 1
@@ -86,7 +88,7 @@ def test_no_retry_when_retries_is_zero(tmp_path):
     result = run_jobs([job("dff.s0", fail="ic 1")], tmp_path / "run", retries=0,
                       ngspice=fake_ngspice(tmp_path))["dff.s0"]
     assert calls(tmp_path) == ["ic 0 1 2"]
-    assert result.failed == [1]
+    assert result.failed == [1] and result.retried == ()
 
 
 # JOBS

@@ -126,6 +126,14 @@ while k < length(index) - 1
   let fall_10_rail = 0.1*fall_hi
   meas tran t_out_rise_90_rail when v({{ pin|lower }})=$&rise_90_rail rise=1 from=$&t0
   meas tran t_out_fall_10_rail when v({{ pin|lower }})=$&fall_10_rail fall=1 from=$&t0
+{% if probe %}
+
+  * WINDOW PROBE: THE LAST ENTRY OF {{ pin }} INTO {{ '%g' % probe.band_pct }} % OF ITS SWING ABOUT THE LEVEL AT THE WINDOW'S END
+  let fall_band = fall_lo + {{ probe.band_pct / 100 }}*(fall_hi - fall_lo)
+  let rise_band = rise_hi - {{ probe.band_pct / 100 }}*(rise_hi - rise_lo)
+  meas tran t_out_{{ first }}_settled when v({{ pin|lower }})=$&{{ first }}_band {{ first }}=last from=$&tr to=$&tw1
+  meas tran t_out_{{ second }}_settled when v({{ pin|lower }})=$&{{ second }}_band {{ second }}=last from=$&tf to=$&tstop
+{% endif %}
 
   * REPORT
   let t_{{ first }}_window_end = tw1

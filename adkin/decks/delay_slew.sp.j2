@@ -118,6 +118,14 @@ while k < length(index) - 1
   meas tran t_out_rise_90 when v({{ pin|lower }})=$&rise_90 rise=1 from=$&t0
   let rise_90_rail = rise_lo + 0.9*(vdd - rise_lo)
   meas tran t_out_rise_90_rail when v({{ pin|lower }})=$&rise_90_rail rise=1 from=$&t0
+{% if probe %}
+
+  * WINDOW PROBE: THE LAST ENTRY OF {{ pin }} INTO {{ '%g' % probe.band_pct }} % OF ITS SWING ABOUT THE LEVEL AT THE WINDOW'S END
+  let fall_band = fall_lo + {{ probe.band_pct / 100 }}*(fall_hi - fall_lo)
+  let rise_band = rise_hi - {{ probe.band_pct / 100 }}*(rise_hi - rise_lo)
+  meas tran t_out_fall_settled when v({{ pin|lower }})=$&fall_band fall=last from=$&tc1 to=$&tw1
+  meas tran t_out_rise_settled when v({{ pin|lower }})=$&rise_band rise=last from=$&tc2 to=$&tstop
+{% endif %}
 
   * REPORT
   let t_window_1_end = tw1

@@ -28,6 +28,7 @@ class JobResult:
     runs: int  # ngspice runs, 0 when every deck came from the cache
     wall_seconds: float
     peak_rss_bytes: int
+    retried: tuple = ()  # points that failed a try and have values from a later one
 
     @property
     def failed(self) -> list[int]:
@@ -86,6 +87,7 @@ def _run_job(job: DeckJob, run_root: Path, cache: Cache | None, version: str | N
     values, errors = {}, {}
     pending = list(job.points)
     runs, wall_seconds, peak_rss_bytes = 0, 0.0, 0
+    failed_once = set()
 
     # The init method cycles, so retries beyond the last method repeat from the first.
     for attempt in range(retries + 1):
@@ -119,18 +121,21 @@ def _run_job(job: DeckJob, run_root: Path, cache: Cache | None, version: str | N
                 previous = errors.get(index)
                 note = f"try{attempt} ({method}) {point.error}"
                 errors[index] = f"{previous} | {note}" if previous else note
+                failed_once.add(index)
 
         pending = [index for index in pending if index in errors]
         if not pending:
             break
 
-    return JobResult(job.name, values, errors, runs, wall_seconds, peak_rss_bytes)
+    retried = tuple(sorted(index for index in failed_once if index in values))
+    return JobResult(job.name, values, errors, runs, wall_seconds, peak_rss_bytes, retried)
 
 
 def _report(done: int, total: int, result: JobResult) -> None:
     cost = "cached" if result.cached else f"{result.wall_seconds:.1f} s"
+    retried = f", {len(result.retried)} retried" if result.retried else ""
     print(f"[{done}/{total}] {result.name}: {len(result.values) + len(result.errors)} points, "
-          f"{len(result.failed)} failed, {cost}", file=sys.stderr, flush=True)
+          f"{len(result.failed)} failed{retried}, {cost}", file=sys.stderr, flush=True)
 
 
 def run_jobs(jobs: list[DeckJob], run_root: Path, cache: Cache | None = None, retries: int = 1,

@@ -35,19 +35,29 @@ The `*.limits.toml` files are locked copies and are never edited here. The
 specification locks nine corners: TT, the FF and SS kit corners and the six held-out
 TT conditions. A corner gets its `lib` in `signoff/adkin.toml` once its library is
 committed; until then its `adkin:liberty:<corner>/present` row stands on
-`signoff/pending`, so `signoff/adkin.toml` is `SIGNOFF OPEN` on those eight rows
-only. The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
+`signoff/pending`. TT and the SS kit corner are committed, so `signoff/adkin.toml`
+is `SIGNOFF OPEN` on the seven rows of FF and the six held-out conditions only.
+The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
 delay index.
+
+Each committed condition set has its library in `liberty/<condition>/`, its window
+report in `reports/windows/` and its constraint gate report in `reports/gates/`.
+Every condition set uses the same decks, bracket, pass tests and per-cell index
+(the shipped SEQ, INVBUF and SIMPLE RVT indices are the same at TT, FF and SS),
+with the kit's models and the shipped header of its corner. The FF constraint
+batch was started and stopped before its bisection steps; its decks stay in the
+cache of the machine that ran them.
 
 ## Targets
 
 | target | what it does |
 |---|---|
 | `make char` | DFFHQNx1 at TT into `build/liberty/tt_0p70v_25c/` |
-| `make library` | DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2, ICGx1, INVx1, BUFx2, NAND2x1 and NOR2x1 at TT into `liberty/tt_0p70v_25c/` (committed, run outside CI) |
+| `make library-<condition>` | DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2, ICGx1, INVx1, BUFx2, NAND2x1 and NOR2x1 at one condition set into `liberty/<condition>/` with its window report in `reports/windows/` (committed, run outside CI; `WORKERS=N` sets the pool) |
+| `make library` | the same at TT |
 | `make map` | maps `adkin/paths/flop_to_port.v` (a registered NAND, and a DFFHQNx1 that drives a port through BUFx2) with Yosys and every committed library and the CI sample, one line per library with the mapped cells and the Yosys time; a library fails on a cell left unmapped, on a mapped netlist without a two-input gate or on a Yosys warning; part of `make test`, after `make sample` |
 | `make sample`, `make sample-commit` | the CI sample into `build/samples/ci/`, then copied to `liberty/samples/ci/` |
-| `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on the TT library (`reports/gates/tt_0p70v_25c.csv`, committed) |
+| `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on every committed library (`make gates-lib-<condition>`, into the committed `reports/gates/<condition>.csv`) |
 | `make gates-check` | fails on a committed library with constraint tables whose gate report is missing, has a failed row, lacks a row or has a stale one |
 | `make gates-rerun` | bisects the fixed re-run list afresh and fails if a point misses its bound or differs from its report row by more than the row's final bracket width |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
@@ -56,6 +66,8 @@ delay index.
 | `make retry-row` | one delay row of DFFHQNx1 with `.ic` and with the write cycle of the retry, compared in `reports/retry_path.md` |
 | `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
 | `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
+| `make bracket-ss` | bisects DFFHQNx3 D `setup_rising` at ss_0p63v_100c, 320/320 ps, afresh; prints per table the starting span, the steps and doublings, the last bracket and the result, then checks that the cell stores at the result and misses 2 ps closer; fails on a last bracket over 1 ps, a failed verification or a run that could not be made; part of `make test` |
+| `make corner-ratios` | the FF/TT and SS/TT ratio study of the kit-corner libraries into `reports/corners.md` (not a gate); a corner whose library is not committed yet is named with `--not-run` and its reason, and the option is refused once that library exists |
 | `make signoff` | both signoff configurations, whole |
 | `make corners` | fails if a committed library belongs to no corner that signoff judges |
 | `make pending` | prints `signoff/pending`; fails if a row names an accuracy gate |
@@ -94,12 +106,26 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   then makes it fall on one active clock edge and rise on the next, so both output
   edges come from one transient. The data pin moves only while the cell is closed.
   For DLLx2, whose opening edge is CLK falling, the whole clock waveform is
-  inverted. The output window after each clock edge grows with the
-  clock ramp and the load. The output must have settled within 2 % of its rail at
+  inverted. The output must have settled within 2 % of its rail at
   the window's end, and the distance left to the rail must move the slew's end
   point (90 % of a rise, 10 % of a fall) by less than 0.5 % of the slew, or the
   point fails. The deck measures that end point a second time with the swing taken
   to the rail, and the two crossings are compared.
+- **Delay windows.** The delay decks of a cell use one window length at every slew
+  and load of a condition set, from a probe: one transient of each delay arc at the
+  largest slew and load of the cell's index, with a 6000 ps window, which measures
+  the 2 % settling time of each output edge (the output's last entry into 2 % of its
+  swing about its level at the window's end). The window is twice the longest
+  settling time over the cell's arcs and edges, rounded up to 0.001 ps. Twice is
+  needed because the 0.5 % rail-shift test asks for the output within about 0.1 % of
+  its rail, which an exponential tail reaches 1.7 times later than 2 %. A cell whose
+  probe fails or does not settle within half the probe window loses its delay
+  tables. `reports/windows/<condition>.csv` holds each probe's settling time and the
+  cell's window. The window law of the cell description (`[window]`) is no longer
+  used by the delay decks, because scaling it by one factor left DFFHQNx3's window at
+  TT too short at small loads. The constraint decks still use it: their reference
+  runs sample at twice the law at 1.44 fF, and their pass window comes from the
+  reference run's settle time.
 - **Delay and slew.** Delay is CLK at 50 % of vdd to QN at 50 % of vdd. Slew runs
   from 10 % to 90 % of the settled swing (levels taken just before the edge and at
   the window's end).
@@ -144,9 +170,12 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   safe side for setup and a later data change for hold, and both bracket ends are judged
   by the settled-level test of `adkin/verify.py` before any step. An end judged the
   wrong way is moved out by doubling its distance from the clock edge, at most three
-  times, after which the point fails with both levels printed. Ten steps bring the
-  bracket below 1e-3 of its span, and the safe end is tabulated. A last bracket wider
-  than 1 ps, half the verification step, fails the point with its width. The bisection itself
+  times, after which the point fails with both levels printed. The bisection takes
+  the least number of steps that brings the bracket below 1e-3 of its span and to
+  1 ps or less (ten up to a 1024 ps span, at most twelve), and the safe end is
+  tabulated. A last bracket wider than 1 ps, half the verification step, fails the
+  point with its width, and a span that would need more than twelve steps fails
+  before any run. The bisection itself
   runs in Python (`adkin/measure.py`); each round of steps is one set of decks
   (`adkin/decks/constraint.sp.j2`) whose control loop runs one transient per point,
   because loading the models and netlist takes 0.09 s against about 0.57 s per
@@ -202,7 +231,7 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   start from `.ic` and retry with a write cycle from power-up. Constraint decks start
   from the write cycle (one CLK pulse that stores the flop's output, or closes and
   reopens the latch, or pulses the clock gate, with the data pin at its first level)
-  and retry from the operating point (with `.ic` for a flop). The operating point
+  and retry with the same write cycle at a 1 ps step limit. The operating point
   leaves the floating nodes of the clocked stacks at their leakage level, about
   0.67 V, where a clock pulse leaves 0.16 to 0.18 V: DFFHQNx1's master keeper node
   between NM16 and NM17, DLLx2's between NM13 and NM14 and ICGx1's between NM17 and

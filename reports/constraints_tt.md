@@ -20,7 +20,7 @@ Every figure below comes from runs made on 2026-12-20 with ngspice 45 on the
 | pass window | 1.1 times the reference settle time (clock 50 % to output within 10 % of vdd of its new rail) |
 | bracket | reference clock-to-Q (D to Q for a latch, clock to GCLK for the clock gate) plus the larger slew, each side of the clock edge |
 | an end judged the wrong way | moved out by doubling its distance from the clock edge, at most three times |
-| steps | 10, so the last bracket is below 1e-3 of the span |
+| steps | the least that bring the step below 1e-3 of the span and the last bracket to 1 ps: 10 at every TT point, whose spans are at most 879.46 ps (a span over 1024 ps takes more, since issue 17) |
 | last bracket | at most 1 ps, or the point fails with its width |
 | transient step limit | 2 ps |
 
