@@ -50,20 +50,23 @@ def _project(tmp_path):
 
 def test_library_under_no_corner_fails(tmp_path, capsys):
     root = _project(tmp_path)
-    for name in ("liberty/tt_0p70v_25c/a.lib", "liberty/ss_0p63v_100c/a.lib",
+    # a training condition, which no signoff corner holds
+    for name in ("liberty/tt_0p70v_25c/a.lib", "liberty/tt_0p80v_125c/a.lib",
                  "liberty/samples/ci/tt_0p70v_25c/a.lib"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text("library (a) { }\n")
     assert check_corner_coverage(root) == 1
     out = capsys.readouterr().out
-    assert "liberty/ss_0p63v_100c/a.lib belongs to no corner" in out
+    assert "liberty/tt_0p80v_125c/a.lib belongs to no corner" in out
     assert "tt_0p70v_25c/a.lib belongs" not in out
 
 
 def test_every_library_judged_passes(tmp_path):
+    # TT's lib is in the locked file, SS's in the project's own configuration
     root = _project(tmp_path)
-    (root / "liberty/tt_0p70v_25c").mkdir(parents=True)
-    (root / "liberty/tt_0p70v_25c/a.lib").write_text("library (a) { }\n")
+    for corner in ("tt_0p70v_25c", "ss_0p63v_100c"):
+        (root / "liberty" / corner).mkdir(parents=True)
+        (root / "liberty" / corner / "a.lib").write_text("library (a) { }\n")
     assert check_corner_coverage(root) == 0
 
 
