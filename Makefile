@@ -101,8 +101,7 @@ bracket-ss: venv
 
 # FF/TT AND SS/TT RATIOS OF THE COMMITTED KIT-CORNER LIBRARIES (A STUDY, NOT A GATE)
 corner-ratios: venv
-	$(ADKIN) corner-ratios --not-run ff="the FF constraint batch had not finished when this report was written" \
-	  -o reports/corners.md
+	$(ADKIN) corner-ratios -o reports/corners.md
 
 # COMMITTED GATE REPORTS: DIGESTS AND ROWS, THEN THE FIXED RE-RUN LIST AFRESH
 gates-check: venv netlists

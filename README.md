@@ -35,8 +35,8 @@ The `*.limits.toml` files are locked copies and are never edited here. The
 specification locks nine corners: TT, the FF and SS kit corners and the six held-out
 TT conditions. A corner gets its `lib` in `signoff/adkin.toml` once its library is
 committed; until then its `adkin:liberty:<corner>/present` row stands on
-`signoff/pending`. TT and the SS kit corner are committed, so `signoff/adkin.toml`
-is `SIGNOFF OPEN` on the seven rows of FF and the six held-out conditions only.
+`signoff/pending`. TT and both kit corners are committed, so `signoff/adkin.toml`
+is `SIGNOFF OPEN` on the six rows of the held-out conditions only.
 The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
 delay index.
 
@@ -44,9 +44,7 @@ Each committed condition set has its library in `liberty/<condition>/`, its wind
 report in `reports/windows/` and its constraint gate report in `reports/gates/`.
 Every condition set uses the same decks, bracket, pass tests and per-cell index
 (the shipped SEQ, INVBUF and SIMPLE RVT indices are the same at TT, FF and SS),
-with the kit's models and the shipped header of its corner. The FF constraint
-batch was started and stopped before its bisection steps; its decks stay in the
-cache of the machine that ran them.
+with the kit's models and the shipped header of its corner.
 
 ## Targets
 
@@ -67,7 +65,7 @@ cache of the machine that ran them.
 | `make roundtrip` | the Liberty round trip on a fixed list: the shipped SEQ RVT TT, FF and SS files, the INVBUF RVT TT file, the largest shipped file and every library we write |
 | `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
 | `make bracket-ss` | bisects DFFHQNx3 D `setup_rising` at ss_0p63v_100c, 320/320 ps, afresh; prints per table the starting span, the steps and doublings, the last bracket and the result, then checks that the cell stores at the result and misses 2 ps closer; fails on a last bracket over 1 ps, a failed verification or a run that could not be made; part of `make test` |
-| `make corner-ratios` | the FF/TT and SS/TT ratio study of the kit-corner libraries into `reports/corners.md` (not a gate); a corner whose library is not committed yet is named with `--not-run` and its reason, and the option is refused once that library exists |
+| `make corner-ratios` | the FF/TT and SS/TT ratio study of the kit-corner libraries into `reports/corners.md` (not a gate); `python -m adkin corner-ratios --not-run CORNER=REASON` leaves out a corner whose library is not committed, and the option is refused once that library exists |
 | `make signoff` | both signoff configurations, whole |
 | `make corners` | fails if a committed library belongs to no corner that signoff judges |
 | `make pending` | prints `signoff/pending`; fails if a row names an accuracy gate |

@@ -1,10 +1,11 @@
-# Kit corners: SS beside TT
+# Kit corners: FF and SS beside TT
 
 The ten cells were characterised directly at the SS kit corner (ss_0p63v_100c:
-`7nm_SS.pm`, 0.63 V, 100 C, the shipped SEQ, INVBUF and SIMPLE RVT SS headers)
-with the decks, bracket, pass tests and per-cell index of TT. The TT delay and
-slew tables were made again with the probe windows, and the FF corner was
-started but not finished. Every figure below comes from runs on 2026-12-20 with
+`7nm_SS.pm`, 0.63 V, 100 C) and the FF kit corner (ff_0p77v_0c: `7nm_FF.pm`,
+0.77 V, 0 C), each under the shipped SEQ, INVBUF and SIMPLE RVT headers of its
+corner, with the decks, bracket, pass tests and per-cell index of TT. The TT delay
+and slew tables were made again with the probe windows. The FF section at the end
+gives the FF figures. Every figure below comes from runs on 2026-12-20 with
 ngspice 45 on the 8-core development machine, and each names its run. Most of
 these runs shared the machine with other ngspice runs (load 8 to 10), so their
 seconds per transient are higher than on an idle machine.
@@ -133,7 +134,27 @@ Kit median per cell, from signoff's per-entry file of the same run:
 
 ## FF
 
-The FF constraint batch reached the bisection steps and was stopped, so no FF
-library, gate report or window report is committed and
-`adkin:liberty:ff_0p77v_0c/present` stays on `signoff/pending`. The FF/TT half of
-`reports/corners.md` is marked not run.
+| run | wall | core time |
+|---|---|---|
+| constraint batch, five passes (3, 1, 2, 6 and 7 workers, each restart taking finished decks from the cache) | last pass 44 min 26 s | not measured in full |
+| probe, delay, slew and capacitance batch (2 workers) | 30 min 4 s | 2,809 s |
+| `make library-ff_0p77v_0c WORKERS=8` from the batches' cache | 1 min 40 s | |
+
+| figure | FF |
+|---|---|
+| transients, constraint | DFFHQNx1, DFFHQNx3, DHLx1, DLLx2 2,548 each; SDFHx2 15,288; ICGx1 5,124 |
+| transients, delay, slew, capacitance and probe | as at SS (918) |
+| steps and doublings | 10 steps at every point; ICGx1 28 doublings, one each |
+| greatest span, widest last bracket | 803.36 ps (DFFHQNx3), 0.785 ps (DFFHQNx3) |
+| windows | 0.66 to 0.72 times TT (DFFHQNx1 1,027.7 ps, SDFHx2 1,062.3 ps) |
+| seconds per transient | constraint reference 1.39, bracket end 1.42; `delay_slew` 5.09, `comb_delay` 3.05, `pin_cap` 2.35, probe 22.9 |
+| retries | NAND2x1 28 points (A to Y from `.ic`: the operating point failed gmin and source stepping, singular at the node between its NMOS, at 4 of the 7 loads of each row, and the power-up retry ran clean), SDFHx2 10, ICGx1 3, DHLx1 3, DFFHQNx3 1; no point failed |
+| mapping | BUFx2 1, DFFHQNx1 2, INVx1 1, NAND2x1 1, 0.53 s of Yosys |
+| `make gates-lib-ff_0p77v_0c WORKERS=6` | 336 rows, all pass, 15 min 13 s, 4,753 core-s; worst unseen ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240 ps, 1.436 of 3.892 ps; nearest its bound SDFHx2 SE `hold_rising` `fall_constraint` when (!D * SI) at 240/240 ps, 1.023 of 2.000 ps; median unseen error 0.29 ps, widest unseen bracket 0.619 ps |
+| signoff `arcs` | 213 items, all pass |
+| signoff `reference`, kit median of delay and slew | 2.18 % of 2,940 entries (per cell: DFFHQNx1 2.28 %, DFFHQNx3 2.57 %, SDFHx2 2.47 %, DHLx1 2.10 %, DLLx2 2.03 %, ICGx1 2.19 %, INVx1 2.27 %, BUFx2 1.72 %, NAND2x1 2.18 %, NOR2x1 1.85 %) |
+
+Signoff of TT, FF and SS together (`taskset -c 0,1`, `signoff run signoff/adkin.toml`,
+with the FF gates on the other six cores) took 5 min 9 s for 778 items: `arcs`
+639, `logic` 30, `reference` 3, `liberty` 102 of 108 with the six held-out rows
+open.
