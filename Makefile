@@ -15,7 +15,6 @@ WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS))
 CONSTRAINT_INDEX := 5 10 20 40 80 160 320
 SAMPLE_CONSTRAINT_INDEX := 5 20 80
 SAMPLE_LIB := build/samples/ci/$(TT)/adkin_ci_$(TT).lib
-TT_LIB := liberty/$(TT)/adkin_seq_rvt_$(TT).lib
 
 FLOW_HOME ?= /opt/orfs/flow
 SHIPPED_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM

@@ -11,8 +11,10 @@ def _command_line(argv):
 
 
 def cmd_netlists(args, argv):
+    # Same first line as char and the gates write, because the cache key and the gate digests hash
+    # the whole file.
     for cell in args.cells:
-        path = kit.prepare_netlist(cell, args.out, command=_command_line(argv))
+        path = kit.prepare_netlist(cell, args.out)
         print(path)
     return 0
 

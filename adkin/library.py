@@ -3,7 +3,8 @@ from pathlib import Path
 
 from . import kit
 from .cell import DELAY_TABLES, EDGE_TABLES, CellError, shipped_family, statetable_rows
-from .liberty.header import check_agreement, check_header, read_header
+from .conditions import KIT_CORNERS
+from .liberty.header import check_agreement, check_header, read_header, restate_conditions
 from .liberty.model import LibertyError, group, quoted, simple_attribute, table, table_template
 from .liberty.parse import parse_file
 from .liberty.write import write_library
@@ -15,11 +16,15 @@ CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
 
 
 def header_for(conditions, library_name, families=None):
-    """The header of the corner's shipped SEQ file. Every other shipped family (by default each one
+    """The header of the process's shipped SEQ file. Every other shipped family (by default each one
     the kit knows) must agree with it in units, thresholds and operating conditions, because its
-    cells are written under this header."""
+    cells are written under this header. At a kit corner the shipped header must state the
+    corner's supply and temperature as it is; at any other condition set (the kit ships no file
+    there) they are re-stated to the condition's values, and checked again."""
     path = kit.shipped_liberty(conditions)
     header = read_header(path, TEMPLATES, library_name)
+    if conditions not in KIT_CORNERS:
+        header = restate_conditions(header, conditions.vdd, conditions.temp_c)
     check_header(header, conditions.vdd, conditions.temp_c)
     for family in kit.SHIPPED_FAMILIES if families is None else families:
         if family != "SEQ":

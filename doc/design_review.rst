@@ -680,11 +680,10 @@ yet names the pending row or the issue that holds it.
        (``make signoff-ci`` rewrote them in between), and 3,173 of its decks
        were found again only by a one-off lookup under the other line.
      - medium
-     - None yet. Values do not depend on it, because the simulated circuit
-       is the same. A fixed first line, or a key that leaves out the
-       netlist's comment line, would mend it, but either changes every
-       cache key and every gate digest, so the TT and SS gate reports would
-       be made again in full.
-     - The ``make library-ss_0p63v_100c`` run of issue 17 (the one-off
-       lookup is not committed); gate rows are always made after ``make
-       netlists``, so ``make gates-check`` in CI sees the same line.
+     - Fixed in issue 18. ``python -m adkin netlists`` now writes the same
+       first line as ``char``, the gates and the gate-report check, whatever
+       its arguments. Those three always wrote the plain line, so no cache
+       key and no gate digest changed, and no gate report was made again.
+     - ``test_netlists_command_writes_what_char_writes`` (both ways of
+       preparing INVx1 leave the same bytes; it fails on the code before
+       the fix).

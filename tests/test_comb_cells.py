@@ -7,7 +7,7 @@ import pytest
 from adkin import kit
 from adkin.cell import CellError, load_cell, shipped_family
 from adkin.char import Setup, arc_measure, delay_jobs, delay_tables, pin_cap_job, pin_capacitances, side_states
-from adkin.conditions import KIT_CORNERS, TT
+from adkin.conditions import KIT_CORNERS, TT, condition_set
 from adkin.library import cell_delay_index, header_for, shipped_delay_index
 from adkin.liberty.header import FIRST_CELL, check_agreement
 from adkin.liberty.model import LibertyError
@@ -453,3 +453,32 @@ def test_comb_deck_and_pin_cap_in_ngspice(tmp_path, cell):
     rise_ff, fall_ff = pin_capacitance(result.points[0].values, VDD)
     assert not problems and capacitance["A"] == (max(rise_ff, fall_ff), rise_ff, fall_ff)
     assert abs(rise_ff - fall_ff) <= 0.005 * fall_ff, (rise_ff, fall_ff)
+
+
+@pytest.mark.parametrize("name, temp_c, operating", [
+    ("tt_0p63v_m40c", -40, "PVT_0P63V_M40C"), ("tt_0p63v_25c", 25, "PVT_0P63V_25C"),
+    ("tt_0p63v_125c", 125, "PVT_0P63V_125C"),
+])
+def test_header_for_a_condition_the_kit_ships_no_file_for(name, temp_c, operating):
+    """The TT header with its supply and temperature set to the condition; signoff compares the
+    supply pins with voltage_map, so 0.7 V must not stay there."""
+    header = header_for(condition_set(name), "adkin_case")
+    assert header.values("voltage_map")[1] == "0.63"
+    assert [header.value("nom_voltage"), header.value("nom_temperature")] == ["0.63", f"{temp_c}"]
+    assert header.group("operating_conditions").name == operating == header.value("default_operating_conditions")
+
+
+def test_header_for_a_kit_corner_is_never_restated(tmp_path, monkeypatch):
+    """A shipped file that states another supply at its own kit corner is an error, not a header to mend."""
+    text = kit.shipped_liberty(TT).read_text()
+    text = text[:FIRST_CELL.search(text).start()] + "}\n"
+    assert text.count("voltage_map (VDD, 0.7);") == 1
+    planted = tmp_path / "seq_planted.lib"
+    planted.write_text(text.replace("voltage_map (VDD, 0.7);", "voltage_map (VDD, 0.77);"))
+    shipped = kit.shipped_liberty
+    monkeypatch.setattr(kit, "shipped_liberty",
+                        lambda conditions, family="SEQ": planted if family == "SEQ" else shipped(conditions, family))
+    with pytest.raises(LibertyError, match=re.escape("voltage_map (VDD) is 0.77 in the header, but the condition's vdd is 0.7")):
+        header_for(TT, "adkin_case", families=["SEQ"])
+    header = header_for(condition_set("tt_0p63v_25c"), "adkin_case", families=["SEQ"])
+    assert header.values("voltage_map")[1] == "0.63"

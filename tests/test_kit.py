@@ -103,3 +103,13 @@ def test_garbled_lef_without_size_fails(tmp_path):
     lef.write_text("MACRO DFFHQNx1_ASAP7_75t_R\n  CLASS CORE ;\nEND DFFHQNx1_ASAP7_75t_R\n")
     with pytest.raises(kit.KitError, match="has no SIZE"):
         kit.cell_area_um2("DFFHQNx1", lef)
+
+
+def test_netlists_command_writes_what_char_writes(tmp_path, capsys):
+    """Row N-2: `make netlists` and char must leave the same bytes, or decks keyed under one miss under the other."""
+    from adkin.__main__ import main
+    by_char = kit.prepare_netlist("INVx1", tmp_path / "char").read_bytes()
+    assert main(["netlists", "--cells", "INVx1", "--out", str(tmp_path / "make")]) == 0
+    by_command = (tmp_path / "make" / "INVx1_ASAP7_75t_R.sp").read_bytes()
+    assert by_command.splitlines()[0] == by_char.splitlines()[0]
+    assert by_command == by_char

@@ -5,7 +5,7 @@ import pytest
 
 from adkin import kit
 from adkin.conditions import condition_set
-from adkin.liberty.header import check_header, read_header
+from adkin.liberty.header import check_header, operating_conditions_name, read_header, restate_conditions
 from adkin.liberty.model import ComplexAttribute, Group, LibertyError, SimpleAttribute, Value
 from adkin.liberty.parse import LibertySyntaxError
 
@@ -197,3 +197,75 @@ def test_check_refuses_bad_condition(header_tt):
         check_header(header_tt, float("nan"), 25)
     with pytest.raises(LibertyError, match="temp_c must be a finite number"):
         check_header(header_tt, 0.7, "25")
+
+
+# CONDITIONS THE KIT SHIPS NO FILE FOR
+
+@pytest.mark.parametrize("corner, vdd, temp_c", [("TT", 0.7, 25), ("FF", 0.77, 0), ("SS", 0.63, 100)])
+def test_operating_conditions_named_as_the_kit_names_its_own(corner, vdd, temp_c):
+    shipped = read_header(shipped_seq_lib(corner), ["delay_template_7x7"], "adkin_seq")
+    assert operating_conditions_name(vdd, temp_c) == shipped.group("operating_conditions").name
+
+
+@pytest.mark.parametrize("vdd, temp_c, name", [
+    (0.63, -40, "PVT_0P63V_M40C"), (0.63, 25, "PVT_0P63V_25C"), (0.63, 125, "PVT_0P63V_125C"),
+    (0.77, -40, "PVT_0P77V_M40C"), (0.6, -0.5, "PVT_0P6V_M0P5C"),
+])
+def test_operating_conditions_name_of_a_held_out_condition(vdd, temp_c, name):
+    assert operating_conditions_name(vdd, temp_c) == name
+
+
+@pytest.mark.parametrize("vdd, temp_c, message", [
+    (0, 25, "vdd must be above 0 V"), (-0.63, 25, "vdd must be above 0 V"),
+    (float("nan"), 25, "vdd must be a finite number"), (0.63, "25", "temp_c must be a finite number"),
+])
+def test_operating_conditions_name_refuses_bad_condition(vdd, temp_c, message):
+    with pytest.raises(LibertyError, match=message):
+        operating_conditions_name(vdd, temp_c)
+
+
+def test_restated_header_holds_the_condition(header_tt):
+    before = copy.deepcopy(header_tt)
+    restated = restate_conditions(header_tt, 0.63, -40)
+    check_header(restated, 0.63, -40)
+    assert header_tt == before, "the shipped header was changed in place"
+    with pytest.raises(LibertyError, match="nom_voltage is 0.63 in the header, but the condition's vdd is 0.7"):
+        check_header(restated, 0.7, 25)
+    with pytest.raises(LibertyError, match="nom_temperature is -40 in the header, but the condition's temp_c is 25"):
+        check_header(restated, 0.63, 25)
+    assert [_label(item) for item in restated.items] == \
+        [_label(item) if not (isinstance(item, Group) and item.kind == "operating_conditions")
+         else "operating_conditions (PVT_0P63V_M40C)" for item in header_tt.items]
+    assert [item.texts for item in restated.attributes("voltage_map")] == [("VDD", "0.63"), ("VSS", "0"), ("GND", "0")]
+    conditions = restated.group("operating_conditions")
+    assert [(item.name, item.value.text) for item in conditions.items] == \
+        [("process", "1"), ("temperature", "-40"), ("voltage", "0.63")]
+    assert restated.value("default_operating_conditions") == "PVT_0P63V_M40C"
+    kept = ("nom_process", "time_unit", "input_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+    assert [restated.value(name) for name in kept] == [header_tt.value(name) for name in kept]
+    assert restated.groups("lu_table_template") == header_tt.groups("lu_table_template")
+
+
+def test_restated_at_the_shipped_condition_is_the_shipped_header(header_tt):
+    assert restate_conditions(header_tt, 0.7, 25) == header_tt
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("voltage_map", "0 voltage_map entries for VDD"),
+    ("operating_conditions (PVT_0P7V_25C)", "0 operating_conditions groups"),
+    ("nom_temperature", "has no nom_temperature attribute"),
+    ("default_operating_conditions", "has no default_operating_conditions attribute"),
+])
+def test_restate_refuses_a_header_without_the_item(header_tt, drop, message):
+    changed = copy.deepcopy(header_tt)
+    changed.items = [item for item in changed.items
+                     if not (_label(item) == drop and (drop != "voltage_map" or item.texts[0] == "VDD"))]
+    with pytest.raises(LibertyError, match=message):
+        restate_conditions(changed, 0.63, 25)
+
+
+def test_restate_refuses_two_vdd_entries(header_tt):
+    changed = copy.deepcopy(header_tt)
+    changed.items.insert(0, ComplexAttribute("voltage_map", (Value("VDD"), Value("0.7"))))
+    with pytest.raises(LibertyError, match="2 voltage_map entries for VDD"):
+        restate_conditions(changed, 0.63, 25)

@@ -113,6 +113,10 @@ def test_cell_without_its_tables_has_no_timing_group():
     assert not cell.group("pin", "QN").groups("timing")
 
 
-def test_header_of_another_supply_fails():
-    with pytest.raises(LibertyError, match="nom_voltage"):
-        header_for(ConditionSet("tt", 0.63, 25), "adkin_case")
+def test_header_of_another_supply_is_restated():
+    """Issue 18 turned this case round: TT at 0.63 V has no shipped file, so the TT header is
+    re-stated there (a kit corner's own header that states another supply still fails,
+    test_comb_cells.py)."""
+    header = header_for(ConditionSet("tt", 0.63, 25), "adkin_case")
+    assert header.value("nom_voltage") == "0.63"
+    assert header.group("operating_conditions").name == "PVT_0P63V_25C"

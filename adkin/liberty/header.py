@@ -7,7 +7,8 @@ from pathlib import Path
 from typing import Iterable
 
 from adkin.liberty.model import (
-    ComplexAttribute, Group, LibertyError, SimpleAttribute, format_number, group,
+    ComplexAttribute, Group, LibertyError, SimpleAttribute, complex_attribute, format_number, group,
+    simple_attribute,
 )
 from adkin.liberty.parse import parse_text, read_text
 
@@ -194,6 +195,63 @@ def check_header(header: Group, vdd: float, temp_c: float) -> None:
     # must not scale them.
     _expect("slew_derate_from_library", _number(header, "slew_derate_from_library"), 1,
             "the measured slew scale")
+
+
+# CONDITIONS THE KIT SHIPS NO FILE FOR
+
+def operating_conditions_name(vdd: float, temp_c: float) -> str:
+    """The kit's own form, PVT_0P7V_25C, PVT_0P77V_0C, PVT_0P63V_100C; a temperature below zero
+    takes M, as the condition-set names do (PVT_0P63V_M40C)."""
+    vdd = _condition("vdd", vdd)
+    temp_c = _condition("temp_c", temp_c)
+    if vdd <= 0:
+        raise LibertyError(f"vdd must be above 0 V, got {vdd!r}")
+    sign = "M" if temp_c < 0 else ""
+    return f"PVT_{format_number(vdd).replace('.', 'P')}V_{sign}{format_number(abs(temp_c)).replace('.', 'P')}C"
+
+
+def restate_conditions(header: Group, vdd: float, temp_c: float) -> Group:
+    """The header of a shipped file with its supply and temperature set to a condition the kit
+    ships no file for: voltage_map (VDD), nom_voltage, nom_temperature, the operating conditions
+    (named as the kit names its own) and default_operating_conditions. Units, thresholds,
+    templates and nom_process stay as shipped. check_header is to be run on the result."""
+    vdd = _condition("vdd", vdd)
+    temp_c = _condition("temp_c", temp_c)
+    name = operating_conditions_name(vdd, temp_c)
+    supplies = [item for item in header.attributes("voltage_map")
+                if isinstance(item, ComplexAttribute) and item.texts[:1] == ("VDD",)]
+    if len(supplies) != 1:
+        raise LibertyError(f"the header has {len(supplies)} voltage_map entries for VDD, expected one")
+    if len(header.groups("operating_conditions")) != 1:
+        raise LibertyError(f"the header has {len(header.groups('operating_conditions'))} "
+                           "operating_conditions groups, expected one")
+    for label in ("nom_voltage", "nom_temperature", "default_operating_conditions"):
+        header.value(label)
+    replaced = {
+        "nom_voltage": simple_attribute("nom_voltage", vdd),
+        "nom_temperature": simple_attribute("nom_temperature", temp_c),
+        "default_operating_conditions": simple_attribute("default_operating_conditions", name),
+    }
+    items = []
+    for item in header.items:
+        if isinstance(item, SimpleAttribute) and item.name in replaced:
+            items.append(replaced[item.name])
+        elif item is supplies[0]:
+            items.append(complex_attribute("voltage_map", "VDD", vdd))
+        elif isinstance(item, Group) and item.kind == "operating_conditions":
+            for label in ("voltage", "temperature"):
+                item.value(label)
+            kept = []
+            for entry in item.items:
+                if isinstance(entry, SimpleAttribute) and entry.name == "voltage":
+                    entry = simple_attribute("voltage", vdd)
+                elif isinstance(entry, SimpleAttribute) and entry.name == "temperature":
+                    entry = simple_attribute("temperature", temp_c)
+                kept.append(entry)
+            items.append(group("operating_conditions", name, items=kept))
+        else:
+            items.append(item)
+    return Group(header.kind, header.names, items)
 
 
 # AGREEMENT OF TWO SHIPPED FILES

@@ -46,6 +46,19 @@ Every condition set uses the same decks, bracket, pass tests and per-cell index
 (the shipped SEQ, INVBUF and SIMPLE RVT indices are the same at TT, FF and SS),
 with the kit's models and the shipped header of its corner.
 
+The kit ships no library at the held-out TT conditions (0.63 V and 0.77 V at −40,
+25 and 125 C). Their libraries are made with the TT models and take the header
+of the shipped TT SEQ file with its supply and temperature re-stated:
+`voltage_map (VDD, ...)`, `nom_voltage`, `nom_temperature` and the one
+`operating_conditions` group, named as the kit names its own (`PVT_0P63V_M40C`,
+`PVT_0P63V_25C`, `PVT_0P63V_125C`) and given as `default_operating_conditions`.
+Units, thresholds, templates and `nom_process` stay as shipped. At a kit corner
+the shipped header is used as it stands and must already state the corner's
+supply and temperature. Signoff judges a held-out library with `arcs` (every
+written table simulated again), `logic` and `liberty`, as at the kit corners.
+Its `reference` check has no shipped table there and compares nothing, so none
+of these libraries' figures is compared with the kit's tables.
+
 ## Targets
 
 | target | what it does |
