@@ -25,7 +25,7 @@ ROUNDTRIP_SHIPPED := $(addprefix $(SHIPPED_NLDM)/,asap7sc7p5t_SEQ_RVT_TT_nldm_22
 	asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz) $(LARGEST_SHIPPED)
 OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
 
-.PHONY: bracket-ss corner-ratios
+.PHONY: bracket-ss corner-ratios temperature-0p63v
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
 	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all map
 
@@ -101,6 +101,12 @@ bracket-ss: venv
 # FF/TT AND SS/TT RATIOS OF THE COMMITTED KIT-CORNER LIBRARIES (A STUDY, NOT A GATE)
 corner-ratios: venv
 	$(ADKIN) corner-ratios -o reports/corners.md
+
+# TREND FROM -40 C TO 25 C TO 125 C OF THE THREE TT LIBRARIES AT 0.63 V (A STUDY, NOT A GATE)
+temperature-0p63v: venv
+	$(ADKIN) temperature-trend --cold liberty/tt_0p63v_m40c/adkin_seq_rvt_tt_0p63v_m40c.lib \
+	  --room liberty/tt_0p63v_25c/adkin_seq_rvt_tt_0p63v_25c.lib --hot liberty/tt_0p63v_125c/adkin_seq_rvt_tt_0p63v_125c.lib \
+	  -o reports/temperature_0p63v.md
 
 # COMMITTED GATE REPORTS: DIGESTS AND ROWS, THEN THE FIXED RE-RUN LIST AFRESH
 gates-check: venv netlists

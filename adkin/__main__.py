@@ -91,6 +91,11 @@ def cmd_corner_ratios(args, argv):
     return run_corner_ratios(args.tt, args.ff, args.ss, args.out, _command_line(argv), not_run=args.not_run)
 
 
+def cmd_temperature_trend(args, argv):
+    from .temperature_trend import run_temperature_trend
+    return run_temperature_trend(args.cold, args.room, args.hot, args.out, _command_line(argv))
+
+
 # LIBERTY EDITS
 
 def cmd_lib(args, argv):
@@ -269,6 +274,15 @@ def main(argv=None):
                                     "library exists")
     corner_ratios.add_argument("-o", "--out", required=True, help="markdown report")
     corner_ratios.set_defaults(run=cmd_corner_ratios)
+
+    temperature_trend = commands.add_parser(
+        "temperature-trend", help="trend of every table from -40 C to 25 C to 125 C at 0.63 V, and where it "
+                                  "changes sign across the table (a study, not a gate)")
+    temperature_trend.add_argument("--cold", default="liberty/tt_0p63v_m40c/adkin_seq_rvt_tt_0p63v_m40c.lib")
+    temperature_trend.add_argument("--room", default="liberty/tt_0p63v_25c/adkin_seq_rvt_tt_0p63v_25c.lib")
+    temperature_trend.add_argument("--hot", default="liberty/tt_0p63v_125c/adkin_seq_rvt_tt_0p63v_125c.lib")
+    temperature_trend.add_argument("-o", "--out", required=True, help="markdown report")
+    temperature_trend.set_defaults(run=cmd_temperature_trend)
 
     mapping = commands.add_parser("map", help="map paths/flop_to_port.v in Yosys with each library; fail on a "
                                               "cell left unmapped or a warning")

@@ -98,6 +98,7 @@ class Library:
     entries: dict[tuple, Entry]
     cell_kinds: dict[str, str]
     directions: dict[tuple[str, str], str]
+    group: Group | None = field(default=None, repr=False)
 
 
 def _check_units(library: Group, path: Path) -> None:
@@ -131,7 +132,7 @@ def read_corner_library(path: str | Path, corner: str) -> Library:
             name = ", ".join(value.text for value in pin.names)
             directions[(cell.name, name)] = pin.value("direction") if pin.attributes("direction") else ""
     return Library(corner, path, library.name, first_line[1] if first_line else None, side.entries, kinds,
-                   directions)
+                   directions, library)
 
 
 @dataclass(frozen=True)

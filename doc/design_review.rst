@@ -18,7 +18,8 @@ fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
 P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
-FF and SS kit corners were built (issue 17). A part that is not built
+FF and SS kit corners were built (issue 17), and row T-1 while the held-out
+TT conditions at 0.63 V were built (issue 18). A part that is not built
 yet names the pending row or the issue that holds it.
 
 .. list-table::
@@ -270,10 +271,12 @@ yet names the pending row or the issue that holds it.
        at D 240 ps, CLK 240 ps (DFFHQNx3 hold_rising fall_constraint); a
        re-run on another host that flips a last step could fail it.
      - medium
-     - None yet. The step count follows the plan (1e-3 of the span); two
-       more steps at large slews would take the bracket to 0.4 ps for 26
-       more transients per table point. That is a plan change for the next
-       review.
+     - Fixed with row B-1 (issue 17). The bisection takes steps until its
+       last bracket is at most 1 ps as well as below 1e-3 of the span, and
+       fails a point that would need more than twelve. The widest
+       ``bracket_ps`` of the committed gate reports is 0.687 ps (TT), 0.619 ps
+       (FF) and 0.79 ps (SS). The 1.80 ps figure above is of the library
+       before that change.
      - ``make gates-lib`` in ``make test``; the figures are in
        ``reports/constraints_tt.md``.
    * - S-2
@@ -687,3 +690,14 @@ yet names the pending row or the issue that holds it.
      - ``test_netlists_command_writes_what_char_writes`` (both ways of
        preparing INVx1 leave the same bytes; it fails on the code before
        the fix).
+   * - T-1
+     - The temperature report reads three libraries by role (−40, 25 and
+       125 C). One given in the wrong place, or a copy whose header was not
+       re-stated, would give a report with the trend reversed or flat.
+     - medium
+     - Each library's ``nom_temperature`` and ``nom_voltage`` must equal the
+       condition it is read as, and the three must hold the same cells,
+       kinds, pins, tables and indices, or no report is written.
+     - ``tests/test_temperature_trend.py`` (wrong header condition, wrong
+       order, missing header item, mismatched index, a table at one
+       temperature only, a cell of another kind).

@@ -79,6 +79,7 @@ of these libraries' figures is compared with the kit's tables.
 | `make roundtrip-all` | the round trip on every shipped ASAP7 Liberty file and our own, into `reports/liberty_roundtrip.md` with parse and write times beside OpenSTA's `read_liberty` |
 | `make bracket-ss` | bisects DFFHQNx3 D `setup_rising` at ss_0p63v_100c, 320/320 ps, afresh; prints per table the starting span, the steps and doublings, the last bracket and the result, then checks that the cell stores at the result and misses 2 ps closer; fails on a last bracket over 1 ps, a failed verification or a run that could not be made; part of `make test` |
 | `make corner-ratios` | the FF/TT and SS/TT ratio study of the kit-corner libraries into `reports/corners.md` (not a gate); `python -m adkin corner-ratios --not-run CORNER=REASON` leaves out a corner whose library is not committed, and the option is refused once that library exists |
+| `make temperature-0p63v` | the trend from −40 C to 25 C to 125 C of every table and input pin capacitance of the three TT libraries at 0.63 V into `reports/temperature_0p63v.md` (not a gate): per class and cell the trend at the sampled points and the 125 C / −40 C ratio at the centre and corners (differences in ps for setup and hold), and for each table whose sign changes across its grid the points where it falls and where it rises. A step counts beyond 0.5 % of the colder value (1 ps for setup and hold). A missing file, a header whose `nom_temperature` or `nom_voltage` is not the condition it is read as, or libraries whose tables or indices differ fail |
 | `make signoff` | both signoff configurations, whole |
 | `make corners` | fails if a committed library belongs to no corner that signoff judges |
 | `make pending` | prints `signoff/pending`; fails if a row names an accuracy gate |
