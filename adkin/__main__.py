@@ -204,7 +204,8 @@ def main(argv=None):
     char.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
     char.add_argument("--work", default=None, help="run folders (default build/work/<library>)")
     char.add_argument("--workers", type=int, default=None)
-    char.add_argument("--retries", type=int, default=1)
+    char.add_argument("--retries", type=int, default=None,
+                      help="retries after the first try of a deck (default: each init method once)")
     char.add_argument("--constraint-index", type=float, nargs="+", default=None,
                       help="slews (ps) of both constraint axes; setup and hold are bisected on this grid")
     char.add_argument("--timing-types", nargs="+", default=None, help="only these constraint timing types")

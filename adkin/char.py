@@ -32,6 +32,13 @@ DELAY_DECKS = {
 }
 
 
+# Delay, slew and probe decks start from the operating point, then from a write cycle, then from a
+# write cycle at abstol 1e-10. The last rung is for the ICGx1 probe at tt_0p63v_m40c with ENA
+# moved, which stops with "timestep too small" at an internal node of the gate stage about 3 ns
+# after the last edge from both starts, and runs clean at 1e-10 (the abstol of NOR2x1 and SDFHx2).
+DELAY_INIT_METHODS = ("ic", "write", "write_abstol")
+
+
 def arc_names(arc):
     names, _ = DELAY_DECKS[arc["deck"]]
     return names(arc)
@@ -102,7 +109,7 @@ def delay_jobs(spec, arc, setup, index_1, index_2, ties=None, window=None):
         jobs.append(DeckJob(
             name=f"{name}.s{i}", render=partial(_render_delay, spec, arc, setup, grid_points, ties, window=window),
             points=points, names=list(arc_names(arc)),
-            includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()]))
+            includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()], init_methods=DELAY_INIT_METHODS))
     return jobs, grid_points
 
 
@@ -126,7 +133,7 @@ def probe_job(spec, arc, setup, index_1, index_2):
     return DeckJob(name=name, render=partial(_render_delay, spec, arc, setup, {0: point}, ties, window=window,
                                              probe={"band_pct": SETTLED_BAND_PCT}),
                    points=[0], names=list(arc_names(arc)) + list(PROBE_NAMES),
-                   includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()])
+                   includes=[setup.models, setup.netlist], osdi=[kit.osdi_file()], init_methods=DELAY_INIT_METHODS)
 
 
 def arc_label(spec, arc):
@@ -284,7 +291,7 @@ def pin_capacitances(values_by_point, errors, states, vdd):
 
 # CONDITION SET
 def characterise(cells, conditions, delay_index, work_dir, netlist_dir, cache_dir=None,
-                 workers=None, retries=1, constraint_index=None, timing_types=None, delay=True,
+                 workers=None, retries=None, constraint_index=None, timing_types=None, delay=True,
                  bisection_log=None):
     """Delay, slew and pin capacitance (unless delay is False) on each cell's own delay_index
     (full cell name to slews in ps and loads in fF), then the constraint tables on constraint_index

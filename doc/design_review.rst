@@ -18,8 +18,8 @@ fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
 P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
-FF and SS kit corners were built (issue 17), and row T-1 while the held-out
-TT conditions at 0.63 V were built (issue 18). A part that is not built
+FF and SS kit corners were built (issue 17), and rows T-1 and R-1 while the
+held-out TT conditions at 0.63 V were built (issue 18). A part that is not built
 yet names the pending row or the issue that holds it.
 
 .. list-table::
@@ -701,3 +701,22 @@ yet names the pending row or the issue that holds it.
      - ``tests/test_temperature_trend.py`` (wrong header condition, wrong
        order, missing header item, mismatched index, a table at one
        temperature only, a cell of another kind).
+   * - R-1
+     - At tt_0p63v_m40c the ICGx1 window probe with ENA moved (320 ps,
+       46.08 fF) stops with "timestep too small" at ``xdut.n_m9_g`` from
+       ``.ic`` (at 9.39 ns) and from the write cycle (at 17.18 ns), about
+       3 ns after the last edge. Gear integration and a 2 ps step limit
+       stop the same way. ICGx1 would have had no window there, so no
+       delay table.
+     - high
+     - A third rung on the delay, slew and probe decks: the write cycle at
+       ``abstol=1e-10`` (NOR2x1's and SDFHx2's own setting), which runs
+       clean in 21.8 s. Without a ``--retries`` count every deck now runs
+       each of its initial states once. The ``.ic`` and write decks are
+       byte for byte as before, so no cache key, table or gate row of TT,
+       FF or SS changed.
+     - ``test_icg_probe_at_0p63v_m40c_runs_on_the_last_rung`` (the last
+       rung runs, and its CLK rise agrees within 0.05 ps with the unmoved
+       probe at the default abstol); the ladder tests of
+       ``tests/test_sim_pool.py``; the three-rung deck text in
+       ``tests/test_window.py``.

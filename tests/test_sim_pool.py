@@ -121,3 +121,36 @@ def test_render_fault_stops_the_run(tmp_path):
     with pytest.raises(ZeroDivisionError):
         run_jobs([job("dff.s0"), broken, job("dff.s2")], tmp_path / "run", workers=1,
                  ngspice=fake_ngspice(tmp_path))
+
+
+def ladder_job(name, fails):
+    """A job on the delay decks' three init methods; fails lists (method, point) pairs."""
+    def render(method, points):
+        marks = [f"* init {method}", f"* points {' '.join(map(str, points))}", f"* names {' '.join(NAMES)}"]
+        return "\n".join(marks + [f"* fail {how} {point}" for how, point in fails]) + "\n"
+    return DeckJob(name=name, render=render, points=[0, 1, 2], names=NAMES, includes=[], osdi=[],
+                   init_methods=("ic", "write", "write_abstol"))
+
+
+def test_without_a_count_each_init_method_runs_once(tmp_path):
+    result = run_jobs([ladder_job("icg.s0", [("ic", 1), ("write", 1)])], tmp_path / "run",
+                      ngspice=fake_ngspice(tmp_path))["icg.s0"]
+    assert calls(tmp_path) == ["ic 0 1 2", "write 1", "write_abstol 1"]
+    assert result.failed == [] and result.retried == (1,)
+    assert result.values[1] == {"t_clk_rise_50": 2e-10, "t_qn_fall_50": 2.01e-10}
+
+
+def test_without_a_count_the_ladder_does_not_cycle(tmp_path):
+    result = run_jobs([ladder_job("icg.s0", [("all", 1)]), job("dff.s0", fail="all 2")], tmp_path / "run",
+                      workers=1, ngspice=fake_ngspice(tmp_path))
+    assert calls(tmp_path) == ["ic 0 1 2", "write 1", "write_abstol 1", "ic 0 1 2", "write 2"]
+    assert result["icg.s0"].failed == [1] and result["icg.s0"].runs == 3
+    assert result["dff.s0"].failed == [2] and result["dff.s0"].runs == 2
+    assert "try2 (write_abstol) point 1: status 'short'" in result["icg.s0"].errors[1]
+
+
+def test_a_count_below_the_ladder_stops_short_of_its_last_rung(tmp_path):
+    result = run_jobs([ladder_job("icg.s0", [("ic", 1), ("write", 1)])], tmp_path / "run", retries=1,
+                      ngspice=fake_ngspice(tmp_path))["icg.s0"]
+    assert calls(tmp_path) == ["ic 0 1 2", "write 1"]
+    assert result.failed == [1]

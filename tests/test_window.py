@@ -415,3 +415,18 @@ def test_probe_deck_is_the_normal_deck_and_the_probe_block(cell):
     added = sorted(line[2:] for line in changes)
     assert added[0] == "" and added[1].startswith("  * WINDOW PROBE: ")
     assert [line.split()[0] for line in added[2:]] == ["echo", "echo", "let", "let", "meas", "meas"]
+
+
+# RETRY LADDER OF THE DELAY AND PROBE DECKS
+def test_delay_and_probe_decks_end_on_a_write_cycle_at_abstol_1e_10():
+    spec = load_cell("ICGx1")
+    arc = spec.arcs[0]
+    jobs, _ = delay_jobs(spec, arc, _setup("ICGx1"), [40], [0.72], ties=dict(arc["states"][0]))
+    for job in (jobs[0], probe_job(spec, arc, _setup("ICGx1"), INDEX_1, INDEX_2)):
+        assert job.init_methods == ("ic", "write", "write_abstol")
+        decks = {method: job.render(method, job.points) for method in job.init_methods}
+        assert all("abstol" not in decks[method] for method in ("ic", "write"))
+        assert decks["write_abstol"].count("\n.option abstol=1e-10\n") == 1
+        # the last rung is the write cycle with one more option line, nothing else
+        assert decks["write_abstol"].replace(".option abstol=1e-10\n", "", 1) == \
+            decks["write"].replace("init write", "init write_abstol", 1)

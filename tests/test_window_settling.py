@@ -3,13 +3,14 @@ import math
 import re
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from adkin import kit, window
 from adkin.cell import load_cell
-from adkin.char import Setup, arc_measure, delay_jobs, probe_job
+from adkin.char import Setup, arc_measure, arc_states, delay_jobs, probe_job
 from adkin.conditions import condition_set
 from adkin.sim.pool import run_jobs
 
@@ -113,3 +114,34 @@ def check_window_exceeds_settling(conditions, report, work_dir, out, capsys):
 @pytest.mark.ngspice
 def test_window_exceeds_the_settling_time_at_ss(tmp_path, capsys):
     check_window_exceeds_settling(SS, SS_REPORT, tmp_path, ROOT / "build" / "window_settling_ss.txt", capsys)
+
+
+@pytest.mark.ngspice
+def test_icg_probe_at_0p63v_m40c_runs_on_the_last_rung(tmp_path):
+    """The ICGx1 probe with ENA moved stops with "timestep too small" from .ic and from the write
+    cycle at tt_0p63v_m40c. Its last rung (abstol 1e-10) must run, and its CLK rise, before ENA
+    moves, must agree with the probe of the same state without the move run at the default abstol."""
+    conditions = condition_set("tt_0p63v_m40c")
+    spec = load_cell("ICGx1")
+    netlist = kit.prepare_netlist("ICGx1", tmp_path / "netlists").resolve()
+    setup = Setup(conditions, netlist, kit.model_file(conditions), kit.subckt_ports(netlist.read_text(), spec.name))
+    moved = next(arc for arc in spec.arcs if arc.get("moves"))
+    still = next(arc for arc in spec.arcs if not arc.get("moves") and arc["related_pin"] == "CLK"
+                 and arc_states(arc)[0] == arc_states(moved)[0])
+    index_1, index_2 = [5.0, 320.0], [0.72, 46.08]
+    jobs = [replace(probe_job(spec, moved, setup, index_1, index_2), init_methods=("write_abstol",)),
+            replace(probe_job(spec, still, setup, index_1, index_2), init_methods=("write",))]
+    assert jobs[0].name != jobs[1].name
+    results = run_jobs(jobs, tmp_path / "runs", cache=None, workers=2)
+    for job in jobs:
+        assert not results[job.name].errors, f"{job.name}: {results[job.name].errors}"
+    moved_values, still_values = (results[job.name].values[0] for job in jobs)
+    assert set(window.settling_ps(moved, moved_values)) == {"fall"}     # the arc writes GCLK fall only
+    fall_ps = (moved_values["t_out_fall_settled"] - moved_values["t_in_fall_50"]) * 1e12
+    rise_ps = (moved_values["t_out_rise_settled"] - moved_values["t_in_rise_50"]) * 1e12
+
+    # 2 % settling of the last-rung run of 2026-12-21 (596.31 and 737.39 ps)
+    assert fall_ps == pytest.approx(596.31, rel=0, abs=1.0)
+    assert rise_ps == pytest.approx(737.39, rel=0, abs=1.0)
+    for name in ("t_out_rise_50", "t_out_rise_10", "t_out_rise_90"):
+        assert moved_values[name] * 1e12 == pytest.approx(still_values[name] * 1e12, rel=0, abs=0.05), name

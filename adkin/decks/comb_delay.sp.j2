@@ -12,6 +12,9 @@
 {% if spice_options %}
 .option {{ spice_options|join(' ') }}
 {% endif %}
+{% if init == "write_abstol" %}
+.option abstol=1e-10
+{% endif %}
 
 .include "{{ models }}"
 .include "{{ netlist }}"

@@ -64,8 +64,8 @@ def available_memory_bytes(meminfo: Path = Path("/proc/meminfo")) -> int:
     raise RuntimeError(f"no MemAvailable line in {meminfo}")
 
 
-def _check_jobs(jobs, run_root: Path, retries: int, workers) -> None:
-    if retries < 0:
+def _check_jobs(jobs, run_root: Path, retries: int | None, workers) -> None:
+    if retries is not None and retries < 0:
         raise ValueError(f"retries must be 0 or more, got {retries}")
     if workers is not None and workers < 1:
         raise ValueError(f"workers must be 1 or more, got {workers}")
@@ -83,14 +83,16 @@ def _check_jobs(jobs, run_root: Path, retries: int, workers) -> None:
 
 
 def _run_job(job: DeckJob, run_root: Path, cache: Cache | None, version: str | None,
-             retries: int, ngspice: str) -> JobResult:
+             retries: int | None, ngspice: str) -> JobResult:
     values, errors = {}, {}
     pending = list(job.points)
     runs, wall_seconds, peak_rss_bytes = 0, 0.0, 0
     failed_once = set()
 
-    # The init method cycles, so retries beyond the last method repeat from the first.
-    for attempt in range(retries + 1):
+    # Without a count each init method runs once. With one, the methods cycle, so retries beyond
+    # the last method repeat from the first.
+    attempts = len(job.init_methods) if retries is None else retries + 1
+    for attempt in range(attempts):
         method = job.init_methods[attempt % len(job.init_methods)]
         deck_text = job.render(method, list(pending))
         key = deck_key(deck_text, [*job.includes, *job.osdi], version) if cache is not None else None
@@ -138,7 +140,7 @@ def _report(done: int, total: int, result: JobResult) -> None:
           f"{len(result.failed)} failed{retried}, {cost}", file=sys.stderr, flush=True)
 
 
-def run_jobs(jobs: list[DeckJob], run_root: Path, cache: Cache | None = None, retries: int = 1,
+def run_jobs(jobs: list[DeckJob], run_root: Path, cache: Cache | None = None, retries: int | None = None,
              workers: int | None = None, ngspice: str = "ngspice") -> dict[str, JobResult]:
     run_root = Path(run_root)
     _check_jobs(jobs, run_root, retries, workers)

@@ -238,9 +238,14 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 - **Runs.** One deck per run folder and one thread per ngspice run; workers are
   min(cores, free memory / measured peak). Every point prints its index, its status
   and each measurement; a point with a missing or short status or a missing,
-  doubled or garbled value fails, is retried once with the other initial state, and
-  then has no value, so its table is not written. Delay and pin capacitance decks
-  start from `.ic` and retry with a write cycle from power-up. Constraint decks start
+  doubled or garbled value fails, is retried with each further initial state of its
+  deck, and then has no value, so its table is not written. Delay, slew and window
+  probe decks start from `.ic`, retry with a write cycle from power-up, and then with
+  the same write cycle at `abstol=1e-10`. That last rung is for the ICGx1 probe with
+  ENA moved at tt_0p63v_m40c, which stops with "timestep too small" at an internal
+  node of the gate stage about 3 ns after CLK falls from both other starts (139 s
+  for the three tries, probe run of 2026-12-21). Pin capacitance decks start from
+  `.ic` and retry with the write cycle. Constraint decks start
   from the write cycle (one CLK pulse that stores the flop's output, or closes and
   reopens the latch, or pulses the clock gate, with the data pin at its first level)
   and retry with the same write cycle at a 1 ps step limit. The operating point
