@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -113,3 +114,14 @@ def test_netlists_command_writes_what_char_writes(tmp_path, capsys):
     by_command = (tmp_path / "make" / "INVx1_ASAP7_75t_R.sp").read_bytes()
     assert by_command.splitlines()[0] == by_char.splitlines()[0]
     assert by_command == by_char
+
+
+def test_prepared_netlist_already_right_is_not_written_again(tmp_path):
+    first = kit.prepare_netlist("INVx1", tmp_path)
+    stamp = first.stat().st_mtime_ns
+    os.utime(first, ns=(stamp - 10**9, stamp - 10**9))
+    assert kit.prepare_netlist("INVx1", tmp_path) == first
+    assert first.stat().st_mtime_ns == stamp - 10**9
+    first.write_text(first.read_text().replace("INVx1", "INVx2", 1))
+    kit.prepare_netlist("INVx1", tmp_path)
+    assert first.read_text() == kit.prepare_netlist("INVx1", tmp_path / "again").read_text()
