@@ -123,7 +123,7 @@ roundtrip-all: venv
 	$(ADKIN) lib roundtrip $(sort $(wildcard $(SHIPPED_NLDM)/*.lib $(SHIPPED_NLDM)/*.lib.gz)) $(OWN_LIBS) \
 	  --workers 4 --report reports/liberty_roundtrip.md --speed $(LARGEST_SHIPPED) --generator "make roundtrip-all"
 
-# RETRY PATH: ONE DELAY ROW WITH .ic AND WITH THE WRITE CYCLE, INTO THE COMMITTED REPORT
+# RETRY PATH: ONE DELAY ROW FROM EACH START METHOD, INTO THE COMMITTED REPORT
 .PHONY: retry-row
 retry-row: venv probe-env
 	$(PYTHON) -m adkin.retry_check --cell DFFHQNx1 --condition $(TT) --slew 20 --workers 2 \

@@ -12,17 +12,22 @@ from pathlib import Path
 
 from . import kit
 from .cell import load_cell
-from .char import Setup, arc_measure, delay_jobs, delay_tables
+from .char import DELAY_INIT_METHODS, Setup, arc_measure, delay_jobs, delay_tables
 from .conditions import condition_set
 from .library import shipped_delay_index
 from .sim.ngspice import ngspice_version
 from .sim.pool import run_jobs
 
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-METHODS = ("ic", "write")
+METHODS = DELAY_INIT_METHODS
 TOLERANCE_PS = 0.1
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_DECK = Path("tests/cases/retry/dffhqnx1_op_solver.sp")    # from ROOT, as its .include is
+BRANCHES = {
+    "ic": "`.ic`, operating point first",
+    "write": "write cycle, `tran ... uic`",
+    "write_abstol": "write cycle at `abstol=1e-10`, `tran ... uic`",
+}
 
 
 class RetryCheckError(RuntimeError):
@@ -34,24 +39,28 @@ class RetryCheckError(RuntimeError):
 class Figure:
     load_ff: float
     kind: str
-    ic_ps: float | None
-    write_ps: float | None
-    failure: str | None = None
+    values_ps: dict         # method -> ps, None where the point failed
+    differences_ps: dict    # later method -> ps less the first method, None where either failed
+    failures: dict          # method -> reason, failed methods only
 
     @property
     def failed(self):
-        return self.failure is not None or not all(
-            value is not None and math.isfinite(value) for value in (self.ic_ps, self.write_ps))
+        return bool(self.failures)
 
     @property
-    def difference_ps(self):
-        return None if self.failed else self.write_ps - self.ic_ps
+    def failure(self):
+        return "; ".join(f"{method}: {reason}" for method, reason in self.failures.items()) or None
 
 
 @dataclass(frozen=True)
 class Comparison:
     figures: tuple
     tolerance_ps: float
+    methods: tuple
+
+    @property
+    def later(self):
+        return self.methods[1:]
 
     @property
     def failed(self):
@@ -59,39 +68,45 @@ class Comparison:
 
     @property
     def over(self):
-        return [figure for figure in self.figures
-                if not figure.failed and abs(figure.difference_ps) > self.tolerance_ps]
+        """(figure, method) pairs over the tolerance, method by method."""
+        return [(figure, method) for method in self.later for figure in self.figures
+                if figure.differences_ps[method] is not None
+                and abs(figure.differences_ps[method]) > self.tolerance_ps]
 
-    @property
-    def worst(self):
-        compared = [figure for figure in self.figures if not figure.failed]
-        return max(compared, key=lambda figure: abs(figure.difference_ps)) if compared else None
+    def worst(self, method):
+        compared = [figure for figure in self.figures if figure.differences_ps[method] is not None]
+        return max(compared, key=lambda figure: abs(figure.differences_ps[method])) if compared else None
 
     @property
     def passed(self):
         return bool(self.figures) and not self.failed and not self.over
 
 
-def compare(loads_ff, rows, problems, tolerance_ps=TOLERANCE_PS):
+def compare(loads_ff, rows, problems, tolerance_ps=TOLERANCE_PS, methods=METHODS):
     """rows[method][kind] holds one value per load (ps, None where the point failed) and
-    problems[method] maps a load position to its failure."""
+    problems[method] maps a load position to its failure. Every later method is compared
+    with the first."""
     if not tolerance_ps > 0:
         raise ValueError(f"tolerance {tolerance_ps} ps must be above zero")
+    if len(methods) < 2 or len(set(methods)) != len(methods):
+        raise ValueError(f"methods {methods} must name at least two different starts")
+    base = methods[0]
     figures = []
     for kind in FIGURES:
         for position, load_ff in enumerate(loads_ff):
-            values, reasons = {}, []
-            for method in METHODS:
+            values, failures = {}, {}
+            for method in methods:
                 row = rows.get(method, {}).get(kind, [])
                 values[method] = row[position] if position < len(row) else None
                 reason = problems.get(method, {}).get(position)
                 if reason:
-                    reasons.append(f"{method}: {reason}")
+                    failures[method] = reason
                 elif values[method] is None or not math.isfinite(values[method]):
-                    reasons.append(f"{method}: no value")
-            figures.append(Figure(load_ff, kind, values["ic"], values["write"],
-                                  "; ".join(reasons) if reasons else None))
-    return Comparison(tuple(figures), tolerance_ps)
+                    failures[method] = "no value"
+            differences = {method: None if base in failures or method in failures
+                           else values[method] - values[base] for method in methods[1:]}
+            figures.append(Figure(load_ff, kind, values, differences, failures))
+    return Comparison(tuple(figures), tolerance_ps, tuple(methods))
 
 
 # RUN
@@ -108,8 +123,16 @@ class RowRun:
     qn_before_v: dict       # method -> QN at the first clock edge by load position
 
 
+def check_methods(methods=METHODS):
+    """The report's text describes exactly these start methods in this order, ic first."""
+    if tuple(methods) != tuple(BRANCHES):
+        raise RetryCheckError(f"the report describes the start methods {', '.join(BRANCHES)}, "
+                              f"not {', '.join(methods) or 'none'}")
+
+
 def run_row(cell, condition, slew_ps, work_dir, netlist_dir, workers=2, tolerance_ps=TOLERANCE_PS):
-    """One index_1 row of the cell's first arc, once with .ic and once with the write cycle."""
+    """One index_1 row of the cell's first arc, once with each start method."""
+    check_methods()
     conditions = condition_set(condition)
     spec = load_cell(cell)
     index_1, index_2 = shipped_delay_index(conditions, [spec.name])[spec.name]
@@ -178,6 +201,8 @@ def _signed(value):
 
 def write_report(path, row, probe, command, run_seconds, vdd):
     comparison = row.comparison
+    methods, later = comparison.methods, comparison.later
+    check_methods(methods)
     commit = _git("rev-parse", "--short", "HEAD")
     if _git("status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
@@ -187,27 +212,43 @@ def write_report(path, row, probe, command, run_seconds, vdd):
         f"Generated by `{command}` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC on "
         f"{platform.node()}, commit {commit}, {ngspice_version()}. Do not edit by hand.",
         "",
-        "Every delay and slew point is first run with `.ic` on the cell's storage nodes, and a point "
-        "that fails is run once more with the other method of `adkin/decks/delay_slew.sp.j2`. In "
-        "that method the transient starts from power-up with `uic`, one CLK pulse with D low stores "
-        "QN high, and the measured sequence starts one output window after the pulse. No "
-        "characterisation run so far has needed the retry, so we ran one whole index_1 row with "
-        "each method and compare the four figures point by point.",
+        "The delay, slew and window-probe decks can start a transient in three ways:",
+        "",
+        "- `ic` solves the operating point with `.ic` on the cell's storage nodes.",
+        "- `write` starts from power-up with `uic`. One CLK pulse with D low stores QN high, and the "
+        "measured sequence starts one output window after the pulse. A combinational cell has no "
+        "pulse and only settles for one window.",
+        "- `write_abstol` is the same write cycle at `.option abstol=1e-10`.",
+        "",
+        "Every point is first run with `ic`. A point that fails is run again with `write`, and a point "
+        "that still fails with `write_abstol`. In the FF and SS kit-corner runs of issue 17 the points "
+        "below failed from `ic` and have their library values from a later start, so the starts must "
+        "agree. We run one whole index_1 row with each start and compare the four figures point by point.",
+        "",
+        "| corner | cell | points from a later start |",
+        "| --- | --- | --- |",
+        "| FF | NAND2x1 | 28 |",
+        "| FF | SDFHx2 | 10 |",
+        "| FF | ICGx1 | 3 |",
+        "| FF | DHLx1 | 3 |",
+        "| FF | DFFHQNx3 | 1 |",
+        "| SS | DLLx2 | 3 |",
+        "| SS | SDFHx2 | 2 |",
+        "| SS | ICGx1 | 1 |",
         "",
         "## Run",
         "",
         f"The row is {row.cell} CLK to QN at {row.condition} with a {row.slew_ps:g} ps clock slew, "
-        f"over the loads {', '.join(f'{load:g}' for load in row.loads_ff)} fF. Both decks are made "
+        f"over the loads {', '.join(f'{load:g}' for load in row.loads_ff)} fF. Each deck is made "
         "by `adkin.char.delay_jobs` and run through `adkin.sim.pool.run_jobs` with no cache and no "
-        "retry, each in its own run folder with one ngspice thread. No other row, arc, cell or "
+        "retry, in its own run folder with one ngspice thread. No other row, arc, cell or "
         "condition set was run.",
         "",
         "| method | deck branch | run folder | transients | ngspice wall |",
         "| --- | --- | --- | --- | --- |",
     ]
-    branches = {"ic": "`.ic`, operating point first", "write": "write cycle, `tran ... uic`"}
-    for method in METHODS:
-        lines.append(f"| {method} | {branches[method]} | `{row.run_root / row.job_names[method]}` | "
+    for method in methods:
+        lines.append(f"| {method} | {BRANCHES[method]} | `{row.run_root / row.job_names[method]}` | "
                      f"{len(row.loads_ff)} | {row.wall_seconds[method]:.1f} s |")
     lines += [
         "",
@@ -215,36 +256,50 @@ def write_report(path, row, probe, command, run_seconds, vdd):
         "",
         "## Comparison",
         "",
-        "Figures are in ps, and the difference is write less ic. The deck echoes times with six "
-        "significant digits, so a time near 2 ns carries 0.01 ps, and a difference of a few "
+        "Figures are in ps, and each difference is the later method less ic. The deck echoes times "
+        "with six significant digits, so a time near 2 ns carries 0.01 ps, and a difference of a few "
         "0.001 ps is rounding.",
         "",
-        "| load_ff | figure | ic | write | difference |",
-        "| --- | --- | --- | --- | --- |",
+        f"| load_ff | figure | {' | '.join(methods)} | {' | '.join(f'{method} less ic' for method in later)} |",
+        f"| {' | '.join(['---'] * (2 + len(methods) + len(later)))} |",
     ]
     for figure in comparison.figures:
-        lines.append(f"| {figure.load_ff:g} | {figure.kind} | {_ps(figure.ic_ps)} | {_ps(figure.write_ps)} | "
-                     f"{_signed(figure.difference_ps)} |")
+        values = [_ps(figure.values_ps[method] if method not in figure.failures else None) for method in methods]
+        differences = [_signed(figure.differences_ps[method]) for method in later]
+        lines.append(f"| {figure.load_ff:g} | {figure.kind} | {' | '.join(values)} | {' | '.join(differences)} |")
     lines += ["", f"## Differences over {comparison.tolerance_ps:g} ps", ""]
     if comparison.over:
-        lines += [f"- {figure.kind} at {figure.load_ff:g} fF: {_signed(figure.difference_ps)} ps"
-                  for figure in comparison.over]
+        lines += [f"- {figure.kind} at {figure.load_ff:g} fF, {method}: {_signed(figure.differences_ps[method])} ps"
+                  for figure, method in comparison.over]
     else:
         lines.append("None.")
-    worst = comparison.worst
-    if worst is not None:
-        lines += ["", f"The largest difference is {_signed(worst.difference_ps)} ps, {worst.kind} at "
-                      f"{worst.load_ff:g} fF."]
+
+    lines += [
+        "",
+        "## Largest differences",
+        "",
+        "QN falls on the first clock edge after the initial state and rises on the second, after one "
+        "whole cycle that every method runs alike. Falling and rising give the largest difference "
+        "among the falling and the rising figures, in ps.",
+        "",
+        "| method | largest | figure | load_ff | falling | rising |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for method in later:
+        worst = comparison.worst(method)
         by_edge = {}
         for figure in comparison.figures:
-            if not figure.failed:
+            difference = figure.differences_ps[method]
+            if difference is not None:
                 edge = "rise" if "rise" in figure.kind else "fall"
-                by_edge[edge] = max(by_edge.get(edge, 0.0), abs(figure.difference_ps))
-        if len(by_edge) == 2:
-            lines += ["", f"QN falls on the first clock edge after the initial state and rises on the "
-                          f"second, after one whole cycle that both methods run alike. The falling "
-                          f"figures differ by up to {by_edge['fall']:.3f} ps and the rising ones by up "
-                          f"to {by_edge['rise']:.3f} ps."]
+                by_edge[edge] = max(by_edge.get(edge, 0.0), abs(difference))
+        edges = [f"{by_edge[edge]:.3f}" if edge in by_edge else "none" for edge in ("fall", "rise")]
+        if worst is None:
+            lines.append(f"| {method} | none | | | {' | '.join(edges)} |")
+        else:
+            lines.append(f"| {method} | {_signed(worst.differences_ps[method])} | {worst.kind} | "
+                         f"{worst.load_ff:g} | {' | '.join(edges)} |")
+
     lines += ["", "## Failed points", ""]
     if comparison.failed:
         lines += [f"- {figure.kind} at {figure.load_ff:g} fF: {figure.failure}" for figure in comparison.failed]
@@ -255,15 +310,15 @@ def write_report(path, row, probe, command, run_seconds, vdd):
         "",
         "## QN at the first clock edge",
         "",
-        "QN is given in mV below vdd at the start of the first clock ramp. In the write method it "
+        "QN is given in mV below vdd at the start of the first clock ramp. In the write methods it "
         "has had one output window to settle since the write pulse.",
         "",
-        "| load_ff | ic | write |",
-        "| --- | --- | --- |",
+        f"| load_ff | {' | '.join(methods)} |",
+        f"| {' | '.join(['---'] * (1 + len(methods)))} |",
     ]
     for position, load_ff in enumerate(row.loads_ff):
         cells = []
-        for method in METHODS:
+        for method in methods:
             level = row.qn_before_v[method].get(position)
             cells.append("failed" if level is None else f"{(vdd - level) * 1e3:.3f}")
         lines.append(f"| {load_ff:g} | {' | '.join(cells)} |")
@@ -311,9 +366,9 @@ def main(argv=None):
     print(write_report(args.report, row, probe, command, time.monotonic() - start,
                        condition_set(args.condition).vdd))
     comparison = row.comparison
-    for figure in comparison.over:
-        print(f"over {comparison.tolerance_ps:g} ps: {figure.kind} at {figure.load_ff:g} fF, "
-              f"{figure.difference_ps:+.3f} ps", file=sys.stderr)
+    for figure, method in comparison.over:
+        print(f"over {comparison.tolerance_ps:g} ps: {figure.kind} at {figure.load_ff:g} fF, {method} "
+              f"{figure.differences_ps[method]:+.3f} ps", file=sys.stderr)
     for figure in comparison.failed:
         print(f"failed: {figure.kind} at {figure.load_ff:g} fF: {figure.failure}", file=sys.stderr)
     return 0 if comparison.passed else 1

@@ -18,8 +18,8 @@ fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
 P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
-FF and SS kit corners were built (issue 17), and rows T-1 and R-1 while the
-held-out TT conditions at 0.63 V were built (issue 18). A part that is not built
+FF and SS kit corners were built (issue 17), and rows T-1, R-1 and R-2 while
+the held-out TT conditions at 0.63 V were built (issue 18). A part that is not built
 yet names the pending row or the issue that holds it.
 
 .. list-table::
@@ -720,3 +720,19 @@ yet names the pending row or the issue that holds it.
        probe at the default abstol); the ladder tests of
        ``tests/test_sim_pool.py``; the three-rung deck text in
        ``tests/test_window.py``.
+   * - R-2
+     - The retry report described two starts and said no characterisation
+       had needed a retry, but the FF and SS kit-corner runs of issue 17
+       took 51 points from a later start, and a third start
+       (``write_abstol``) now exists. Its one row (DFFHQNx1 CLK to QN at TT)
+       never needs a retry, so no point that took a later start's value is
+       compared with another start.
+     - low
+     - The retry row runs and compares every start of the ladder against
+       ``.ic``, figure by figure at 0.1 ps, and fails before any run if the
+       ladder changes without the report's text. The points that took a
+       later start stay uncompared; a run of those points from the third
+       start would compare them with the second.
+     - ``tests/test_retry_check.py``; ``make retry-row`` of 2026-12-21
+       (largest difference from ``ic`` 0.016 ps for ``write``, 0.026 ps
+       for ``write_abstol``).
