@@ -1,0 +1,72 @@
+# Held-out TT conditions at 0.63 V
+
+The ten cells are characterised directly at the held-out TT conditions
+tt_0p63v_m40c, tt_0p63v_25c and tt_0p63v_125c (`7nm_TT.pm`, 0.63 V, at −40, 25
+and 125 C) with the decks, bracket, pass tests, per-cell index and probe windows
+of the kit corners. The kit ships no library there, so each library carries the
+header of the shipped TT SEQ file with its supply and temperature re-stated
+(`PVT_0P63V_125C` and so on), and signoff's `reference` check compares none of
+its figures. Every figure below comes from runs of 2026-12-21 with ngspice 45 on
+the 8-core development machine. The runs shared the machine with each other and
+with `.ci/run`, so their seconds per transient are higher than on an idle
+machine.
+
+Only tt_0p63v_125c is committed so far. The other two stand on
+`signoff/pending` until their libraries are.
+
+## tt_0p63v_125c
+
+| run | what | wall | core time |
+|---|---|---|---|
+| constraint batch (7 workers) | 2,352 constraint points, 30,628 transients | 1 h 36 min 57 s | 38,941 s |
+| probe, delay, slew and capacitance batch (5 workers) | 15 probes, 918 transients in all | 18 min 19 s | 5,134 s |
+| `make library-tt_0p63v_125c WORKERS=5` | the library from the batches' cache | 1 min 37 s | |
+| `make gates-lib-tt_0p63v_125c WORKERS=5` | 144 verification rows and 192 unseen points | 17 min 49 s | 4,586 s |
+| `taskset -c 0,1 make signoff-lib` (TT, FF, SS and tt_0p63v_125c) | 1,038 items, 257 of them at tt_0p63v_125c | 10 min 16 s | |
+
+Seconds per transient: constraint reference 1.33, bracket end 1.27, step 1.33,
+`delay_slew` 8.05, `comb_delay` 4.63, `pin_cap` 2.28 and window probe 20.2.
+
+**Retries.** Eight constraint decks needed their second start (the write cycle
+at a 1 ps step): 18 points of SDFHx2, 3 of DLLx2 and 1 of DHLx1. No delay, slew,
+probe or capacitance deck needed a retry, and no point failed.
+
+**Windows.** Each cell's window is 1.26 to 1.30 times its TT window.
+
+| cell | probe point | TT window (ps) | tt_0p63v_125c window (ps) | ratio |
+|---|---|---:|---:|---:|
+| DFFHQNx1 | 320 ps, 46.08 fF | 1,508.6 | 1,951.5 | 1.29 |
+| DFFHQNx3 | 320 ps, 92.16 fF | 1,152.2 | 1,473.5 | 1.28 |
+| SDFHx2 | 320 ps, 92.16 fF | 1,549.7 | 1,998.6 | 1.29 |
+| DHLx1 | 320 ps, 46.08 fF | 1,475.7 | 1,910.3 | 1.29 |
+| DLLx2 | 320 ps, 92.16 fF | 1,480.1 | 1,897.6 | 1.28 |
+| ICGx1 | 320 ps, 46.08 fF | 1,381.4 | 1,801.6 | 1.30 |
+| INVx1 | 320 ps, 46.08 fF | 1,520.0 | 1,916.0 | 1.26 |
+| BUFx2 | 320 ps, 92.16 fF | 1,452.0 | 1,875.6 | 1.29 |
+| NAND2x1 | 320 ps, 46.08 fF | 1,542.7 | 1,945.7 | 1.26 |
+| NOR2x1 | 320 ps, 46.08 fF | 1,488.7 | 1,889.5 | 1.27 |
+
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`). The worst
+unseen point is ICGx1 SE `hold_rising` `rise_constraint` when !ENA at 240/240
+ps, 1.965 ps against a 5.842 ps bound. Nearest its bound is SDFHx2 SI
+`setup_rising` `fall_constraint` when (D * SE) at 7.5/240 ps, 1.483 of 2.000 ps.
+The median unseen error is 0.39 ps and the widest last bracket 0.731 ps.
+
+**Signoff.** At this corner `arcs` passed 213 of 213 items, `logic` 10 of 10
+and `liberty` 34 of 34. `reference` notes that the kit ships none of its cells
+at tt, 0.63 V, 125 C. The whole run of four corners took 10 min 16 s on 2 cores
+while eight other ngspice runs shared the machine (the three corners before took
+5 min 9 s under a lighter load).
+
+**Mapping.** `flop_to_port.v` maps to BUFx2 1, DFFHQNx1 2, INVx1 1 and NAND2x1 1
+(0.39 s of Yosys).
+
+## ICGx1 probe at tt_0p63v_m40c
+
+A probe-only run at tt_0p63v_m40c (DFFHQNx1, DHLx1 and ICGx1) found that the
+ICGx1 probe with ENA moved stops with "timestep too small" at an internal node of
+the gate stage from `.ic` and from the write cycle. The delay, slew and probe
+decks now have a third start, the write cycle at `abstol=1e-10`, on which it runs
+clean (139 s for the three tries). Its windows there are DFFHQNx1 1,624.8 ps,
+DHLx1 1,585.8 ps and ICGx1 1,474.8 ps, 1.07 to 1.08 times TT, so at the largest
+slew and load the cold library settles faster than the hot one at 0.63 V.
