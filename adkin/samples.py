@@ -26,7 +26,7 @@ def training_condition(name):
     except ConditionError as error:
         raise SampleError(f"sample file {name}: {error}") from None
     if is_held_out(conditions):
-        raise SampleError(f"{name} is held out: the fit never reads a sample there, only the direct library")
+        raise SampleError(f"{name} is held out: no training sample may stand there")
     if conditions not in TRAINING:
         raise SampleError(f"{name} is not a training condition set (supplies 0.60, 0.70, 0.80 V "
                           "at -40, 25, 125 C of each process)")
