@@ -35,9 +35,9 @@ The `*.limits.toml` files are locked copies and are never edited here. The
 specification locks nine corners: TT, the FF and SS kit corners and the six held-out
 TT conditions. A corner gets its `lib` in `signoff/adkin.toml` once its library is
 committed; until then its `adkin:liberty:<corner>/present` row stands on
-`signoff/pending`. TT, both kit corners and tt_0p63v_125c are committed, so
-`signoff/adkin.toml` is `SIGNOFF OPEN` on the rows of the five other held-out
-conditions only.
+`signoff/pending`. TT, both kit corners, tt_0p63v_25c and tt_0p63v_125c are
+committed, so `signoff/adkin.toml` is `SIGNOFF OPEN` on the rows of the four other
+held-out conditions only.
 The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
 delay index.
 

@@ -11,8 +11,8 @@ the 8-core development machine. The runs shared the machine with each other and
 with `.ci/run`, so their seconds per transient are higher than on an idle
 machine.
 
-Only tt_0p63v_125c is committed so far. The other two stand on
-`signoff/pending` until their libraries are.
+tt_0p63v_125c and tt_0p63v_25c are committed. tt_0p63v_m40c stands on
+`signoff/pending` until its library is.
 
 ## tt_0p63v_125c
 
@@ -31,20 +31,21 @@ Seconds per transient: constraint reference 1.33, bracket end 1.27, step 1.33,
 at a 1 ps step): 18 points of SDFHx2, 3 of DLLx2 and 1 of DHLx1. No delay, slew,
 probe or capacitance deck needed a retry, and no point failed.
 
-**Windows.** Each cell's window is 1.26 to 1.30 times its TT window.
+**Windows.** Each cell's window is 1.26 to 1.30 times its TT window. The table
+gives both committed conditions.
 
-| cell | probe point | TT window (ps) | tt_0p63v_125c window (ps) | ratio |
-|---|---|---:|---:|---:|
-| DFFHQNx1 | 320 ps, 46.08 fF | 1,508.6 | 1,951.5 | 1.29 |
-| DFFHQNx3 | 320 ps, 92.16 fF | 1,152.2 | 1,473.5 | 1.28 |
-| SDFHx2 | 320 ps, 92.16 fF | 1,549.7 | 1,998.6 | 1.29 |
-| DHLx1 | 320 ps, 46.08 fF | 1,475.7 | 1,910.3 | 1.29 |
-| DLLx2 | 320 ps, 92.16 fF | 1,480.1 | 1,897.6 | 1.28 |
-| ICGx1 | 320 ps, 46.08 fF | 1,381.4 | 1,801.6 | 1.30 |
-| INVx1 | 320 ps, 46.08 fF | 1,520.0 | 1,916.0 | 1.26 |
-| BUFx2 | 320 ps, 92.16 fF | 1,452.0 | 1,875.6 | 1.29 |
-| NAND2x1 | 320 ps, 46.08 fF | 1,542.7 | 1,945.7 | 1.26 |
-| NOR2x1 | 320 ps, 46.08 fF | 1,488.7 | 1,889.5 | 1.27 |
+| cell | probe point | TT (ps) | tt_0p63v_25c (ps) | tt_0p63v_125c (ps) | 25 C / TT | 125 C / TT |
+|---|---|---:|---:|---:|---:|---:|
+| DFFHQNx1 | 320 ps, 46.08 fF | 1,508.6 | 1,775.8 | 1,951.5 | 1.18 | 1.29 |
+| DFFHQNx3 | 320 ps, 92.16 fF | 1,152.2 | 1,361.1 | 1,473.5 | 1.18 | 1.28 |
+| SDFHx2 | 320 ps, 92.16 fF | 1,549.7 | 1,822.8 | 1,998.6 | 1.18 | 1.29 |
+| DHLx1 | 320 ps, 46.08 fF | 1,475.7 | 1,734.8 | 1,910.3 | 1.18 | 1.29 |
+| DLLx2 | 320 ps, 92.16 fF | 1,480.1 | 1,735.4 | 1,897.6 | 1.17 | 1.28 |
+| ICGx1 | 320 ps, 46.08 fF | 1,381.4 | 1,620.7 | 1,801.6 | 1.17 | 1.30 |
+| INVx1 | 320 ps, 46.08 fF | 1,520.0 | 1,750.7 | 1,916.0 | 1.15 | 1.26 |
+| BUFx2 | 320 ps, 92.16 fF | 1,452.0 | 1,700.6 | 1,875.6 | 1.17 | 1.29 |
+| NAND2x1 | 320 ps, 46.08 fF | 1,542.7 | 1,775.1 | 1,945.7 | 1.15 | 1.26 |
+| NOR2x1 | 320 ps, 46.08 fF | 1,488.7 | 1,734.2 | 1,889.5 | 1.16 | 1.27 |
 
 **Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`). The worst
 unseen point is ICGx1 SE `hold_rising` `rise_constraint` when !ENA at 240/240
@@ -60,6 +61,39 @@ while eight other ngspice runs shared the machine (the three corners before took
 
 **Mapping.** `flop_to_port.v` maps to BUFx2 1, DFFHQNx1 2, INVx1 1 and NAND2x1 1
 (0.39 s of Yosys).
+
+## tt_0p63v_25c
+
+| run | what | wall | core time |
+|---|---|---|---|
+| constraint batch, four passes (1, 3, 6 then 8 workers) | 2,352 constraint points, 30,628 transients | 2 h 32 min in all, the last pass 31 min 56 s | 36,670 s in finished decks |
+| probe, delay, slew and capacitance batch (8 workers) | 15 probes, 918 transients in all | 11 min 28 s | 4,960 s |
+| `make library-tt_0p63v_25c WORKERS=8` | the library from the batches' cache | 2 min 9 s | |
+| `make gates-lib-tt_0p63v_25c WORKERS=8` | 144 verification rows and 192 unseen points | 8 min 37 s | 3,909 s |
+
+Each pass but the last was stopped and started again with more workers as cores
+came free, and took its finished decks from the cache. The core time is the sum
+of the finished decks' ngspice time, so decks lost at a stop are not in it.
+Seconds per transient: constraint reference 1.52, bracket end 1.37, step 1.13,
+`delay_slew` 7.56, `comb_delay` 4.55, `pin_cap` 2.40 and window probe 19.6.
+
+**Retries.** Constraint decks: 4 points of SDFHx2, 3 of DFFHQNx3 and 3 of DHLx1
+took the second start. Delay decks: 7 points of BUFx2 and one ICGx1
+pin-capacitance state needed a retry, and no point failed. Three of the BUFx2
+points needed the third start (the write cycle at `abstol=1e-10`): the window
+probe (320 ps, 92.16 fF) and two points of one `comb_delay` row. From `.ic` and
+from the write cycle these stop with "timestep too small" at `xdut.n_m0_g`.
+Without the third start BUFx2 would have had no window, and so no tables, at
+this condition.
+
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_25c.csv`). The worst
+unseen point is ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240
+ps, 2.691 ps against a 6.702 ps bound. Nearest its bound is SDFHx2 SE
+`setup_rising` `rise_constraint` when (D * !SI) at 7.5/240 ps, 1.666 of 2.000
+ps. The median unseen error is 0.42 ps and the widest last bracket 0.745 ps.
+
+**Mapping.** `flop_to_port.v` maps to BUFx2 1, DFFHQNx1 2, INVx1 1 and NAND2x1 1
+(0.32 s of Yosys).
 
 ## ICGx1 probe at tt_0p63v_m40c
 
