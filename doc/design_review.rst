@@ -711,7 +711,9 @@ yet names the pending row or the issue that holds it.
      - high
      - A third rung on the delay, slew and probe decks: the write cycle at
        ``abstol=1e-10`` (NOR2x1's and SDFHx2's own setting), which runs
-       clean in 21.8 s. Without a ``--retries`` count every deck now runs
+       clean in 21.8 s. At tt_0p63v_25c the BUFx2 probe and two points of
+       one ``comb_delay`` row stopped the same way at ``xdut.n_m0_g`` and
+       took their values from this start; signoff's ``arcs`` judges them. Without a ``--retries`` count every deck now runs
        each of its initial states once. The ``.ic`` and write decks are
        byte for byte as before, so no cache key, table or gate row of TT,
        FF or SS changed.
