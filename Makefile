@@ -27,7 +27,7 @@ OWN_LIBS = $(sort $(wildcard liberty/*/*.lib liberty/samples/*/*/*.lib))
 
 .PHONY: bracket-ss corner-ratios temperature-0p63v
 .PHONY: char netlists library sample sample-commit sample-hold test pytest signoff signoff-ci signoff-lib pending \
-	corners venv gates gates-sample gates-lib gates-check gates-rerun verify-sample roundtrip roundtrip-all map
+	corners venv gates gates-sample gates-lib gates-check gates-rerun delay-rerun verify-sample roundtrip roundtrip-all map
 
 venv: $(VENV)/.installed
 
@@ -115,6 +115,10 @@ gates-check: venv netlists
 gates-rerun: venv netlists
 	$(ADKIN) gates-rerun
 
+# DELAY RE-RUN: ONE POINT OF EACH ARC WHOSE SIGNOFF BENCH CANNOT RUN (THE 'tool:' ROWS OF signoff/pending)
+delay-rerun: venv netlists
+	$(ADKIN) delay-rerun --workers 2
+
 # LIBERTY ROUND TRIP: A FIXED LIST IN CI, EVERY SHIPPED FILE INTO THE COMMITTED REPORT
 roundtrip: venv
 	$(ADKIN) lib roundtrip $(ROUNDTRIP_SHIPPED) $(OWN_LIBS) $(SAMPLE_LIB) --workers 2
@@ -154,4 +158,4 @@ corners: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest sample map roundtrip signoff gates-sample gates-check gates-rerun bracket-ss corners pending
+test: pytest sample map roundtrip signoff gates-sample gates-check gates-rerun delay-rerun bracket-ss corners pending

@@ -65,6 +65,11 @@ def cmd_gates_rerun(args, argv):
     return rerun_reports(args.root, netlist_dir=args.netlists, work_dir=Path(args.work), workers=args.workers)
 
 
+def cmd_delay_rerun(args, argv):
+    from .delay_rerun import run_delay_rerun
+    return run_delay_rerun(args.root, netlist_dir=args.netlists, work_dir=Path(args.work), workers=args.workers)
+
+
 def cmd_bracket_point(args, argv):
     from .bracket_point import bracket_point
     return bracket_point(args.cell, args.condition, args.pin, args.timing_type, args.data_slew, args.clock_slew,
@@ -242,6 +247,15 @@ def main(argv=None):
     gates_rerun.add_argument("--work", default="build/work/gates-rerun")
     gates_rerun.add_argument("--workers", type=int, default=None)
     gates_rerun.set_defaults(run=cmd_gates_rerun)
+
+    delay_rerun = commands.add_parser(
+        "delay-rerun", help="simulate one point of each delay arc that signoff cannot run again and compare "
+                            "with the committed tables")
+    delay_rerun.add_argument("--root", default=".")
+    delay_rerun.add_argument("--netlists", default="build/netlists")
+    delay_rerun.add_argument("--work", default="build/work/delay-rerun")
+    delay_rerun.add_argument("--workers", type=int, default=None)
+    delay_rerun.set_defaults(run=cmd_delay_rerun)
 
     point = commands.add_parser(
         "bracket-point", help="bisect one constraint point afresh, print its brackets, verify the result")

@@ -30,11 +30,18 @@ def read_pending(path):
     return rows
 
 
+def tool_cannot_run(key, reason):
+    """A signoff bench that could not run at all (its item ends in /run) is no missed figure, and
+    stands as a 'tool:' row while the project's own check stands in."""
+    parts = key.split(":")
+    return len(parts) == 3 and parts[2].endswith("/run") and "*" not in key and reason.startswith("tool:")
+
+
 def gate_rows(rows):
     flagged = []
     for number, key, reason in rows:
         parts = key.split(":")
-        if len(parts) >= 2 and parts[1] in SIGNOFF_GATES:
+        if len(parts) >= 2 and parts[1] in SIGNOFF_GATES and not tool_cannot_run(key, reason):
             flagged.append((number, key, f"signoff's {parts[1]} is an accuracy gate"))
         elif OWN_GATES & set(re.split(r"[:/]", key)):
             flagged.append((number, key, "names one of the project's accuracy gates"))

@@ -169,7 +169,7 @@ def constraint_groups(result, pin_name, template):
     return groups
 
 
-def _arc_edges(arc, where):
+def arc_timing_types(arc, where):
     """Timing type of each output edge the arc writes: one group for both, or one group per edge."""
     if ("timing_type" in arc) == ("timing_types" in arc):
         raise LibertyError(f"{where}: an arc needs exactly one of timing_type and timing_types")
@@ -185,7 +185,7 @@ def _edge_tables(arc, rows, where):
     """Timing type and tables of each measured edge of the arc. An edge must hold both its delay and
     its transition table or neither."""
     edges = {}
-    for edge, timing_type in _arc_edges(arc, where).items():
+    for edge, timing_type in arc_timing_types(arc, where).items():
         held = [kind for kind in EDGE_TABLES[edge] if kind in rows]
         if len(held) == 1:
             (missing,) = [kind for kind in EDGE_TABLES[edge] if kind not in rows]
@@ -198,7 +198,7 @@ def _edge_tables(arc, rows, where):
 
 def _unconditioned_type(arcs, where):
     types = {"combinational" if timing_type in COMBINATIONAL_TYPES else timing_type
-             for arc in arcs for timing_type in _arc_edges(arc, where).values()}
+             for arc in arcs for timing_type in arc_timing_types(arc, where).values()}
     senses = {arc["timing_sense"] for arc in arcs}
     if len(types) != 1 or len(senses) != 1:
         raise LibertyError(f"{where}: when arcs of timing types {sorted(types)} and senses {sorted(senses)} "
@@ -235,7 +235,7 @@ def delay_groups(result, pin_name, index_1, index_2):
         timing_type, timing_sense = _unconditioned_type(arcs, where)
         greatest = {}
         for edge, kinds in EDGE_TABLES.items():
-            wanted = [edges for arc, edges in measured if edge in _arc_edges(arc, where)]
+            wanted = [edges for arc, edges in measured if edge in arc_timing_types(arc, where)]
             if wanted and all(edge in edges for edges in wanted):
                 for kind in kinds:
                     greatest[kind] = greatest_of_when([edges[edge][1][kind] for edges in wanted])
@@ -251,7 +251,7 @@ def _check_tables(result):
     for key, rows in result.tables.items():
         if key not in arcs:
             raise LibertyError(f"{spec.name}: tables under {key} belong to no arc of the cell")
-        edges = _arc_edges(arcs[key], f"{spec.name} {key[1]}->{key[0]}")
+        edges = arc_timing_types(arcs[key], f"{spec.name} {key[1]}->{key[0]}")
         unknown = set(rows) - {kind for edge in edges for kind in EDGE_TABLES[edge]}
         if unknown:
             raise LibertyError(f"{spec.name}: tables under {key} hold kinds {sorted(unknown)} "

@@ -18,7 +18,7 @@ fault score of the review of steps 2 to 5 (issue 15), and rows W-1 to W-3, N-1,
 P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
-FF and SS kit corners were built (issue 17), and rows T-1, R-1 and R-2 while
+FF and SS kit corners were built (issue 17), and rows T-1, R-1 to R-3 and O-1 while
 the held-out TT conditions at 0.63 V were built (issue 18). A part that is not built
 yet names the pending row or the issue that holds it.
 
@@ -705,13 +705,16 @@ yet names the pending row or the issue that holds it.
      - At tt_0p63v_m40c the ICGx1 window probe with ENA moved (320 ps,
        46.08 fF) stops with "timestep too small" at ``xdut.n_m9_g`` from
        ``.ic`` (at 9.39 ns) and from the write cycle (at 17.18 ns), about
-       3 ns after the last edge. Gear integration and a 2 ps step limit
-       stop the same way. ICGx1 would have had no window there, so no
-       delay table.
+       3 ns after the last edge (the probe-only run of 2026-12-21, and
+       the same times to four digits in ``make
+       library-tt_0p63v_m40c WORKERS=7`` of 2026-12-21). In the probe-only
+       run Gear integration and a 2 ps step limit stopped the same way.
+       ICGx1 would have had no window there, so no delay table.
      - high
      - A third rung on the delay, slew and probe decks: the write cycle at
        ``abstol=1e-10`` (NOR2x1's and SDFHx2's own setting), which runs
-       clean in 21.8 s. At tt_0p63v_25c the BUFx2 probe and two points of
+       clean (the three tries took 127.2 s in ``make
+       library-tt_0p63v_m40c``). At tt_0p63v_25c the BUFx2 probe and two points of
        one ``comb_delay`` row stopped the same way at ``xdut.n_m0_g`` and
        took their values from this start; signoff's ``arcs`` judges them. Without a ``--retries`` count every deck now runs
        each of its initial states once. The ``.ic`` and write decks are
@@ -738,3 +741,46 @@ yet names the pending row or the issue that holds it.
      - ``tests/test_retry_check.py``; ``make retry-row`` of 2026-12-21
        (largest difference from ``ic`` 0.016 ps for ``write``, 0.026 ps
        for ``write_abstol``).
+   * - R-3
+     - At tt_0p63v_m40c the operating point of the ``.ic`` start fails in
+       gmin and source stepping at every clock-to-output point of the
+       five storage cells, every D to Q point of DHLx1, every point of
+       ICGx1's arc with ENA moved and every point of BUFx2 (``make
+       library-tt_0p63v_m40c WORKERS=7`` of 2026-12-21). Those values come
+       from the write cycle, and 40 of BUFx2's 49 delay points and its
+       probe from the third start, whose first two stop at
+       ``xdut.n_m0_g``. No point there has a ``.ic`` value to compare with.
+     - medium
+     - None in the method: the ladder is the designed path, and a failed
+       start costs about 2 s a point. The values of the later starts are
+       judged as a whole by signoff's ``arcs`` at that corner, which
+       builds its own benches and starts.
+     - ``make signoff-lib`` in ``.ci/run`` (``arcs`` at
+       tt_0p63v_m40c); ``reports/held_out_0p63v.md`` gives the retry
+       counts per cell.
+   * - O-1
+     - At tt_0p63v_m40c signoff's own benches find no operating point for
+       the six storage cells: ngspice reports a singular matrix and
+       "Transient op failed, timestep too small" in 9 of the 17 transients
+       of DFFHQNx1's first ``arcs`` deck, and in 13 of 17 on signoff's
+       retry at abstol 1e-8. ``arcs`` errors on DFFHQNx1, DFFHQNx3,
+       SDFHx2, DHLx1, DLLx2 and ICGx1 and judges none of their tables
+       there, and ``logic`` errors on SDFHx2 and ICGx1 (one-corner signoff
+       runs of 2026-12-21, ``taskset -c 0,1``). In hand runs of a copy of
+       that deck, ``rshunt`` of 1e9 to 1e11 ohm on every node lets it
+       converge and 1e12 ohm does not. Such a shunt would pull every node
+       without a DC path toward ground, the floating nodes of the clocked
+       stacks among them, whose starting level moved DFFHQNx1's D-falling
+       setup by 2 to 3 ps at TT, so it is not configured.
+     - high
+     - The items stand on ``signoff/pending`` as ``tool:`` rows, which
+       ``make pending`` accepts only for a bench's ``run`` item of one
+       named cell. ``make delay-rerun`` simulates one point of each of
+       those cells' first delay arc again (320 ps and the least load, all
+       four tables within 0.1 ps), and the gate report of tt_0p63v_m40c
+       verifies storing at each tabulated setup and hold. Neither is
+       independent of our decks, and nothing checks those tables between
+       grid points at that condition.
+     - ``make delay-rerun`` and ``make pending`` in ``.ci/run``;
+       ``tests/test_delay_rerun.py`` (the re-run list equals the
+       ``tool:`` rows, swapped edges fail); ``tests/test_checks.py``.

@@ -30,6 +30,27 @@ def test_part_rows_pass(key):
     assert not gate_rows([(1, key, "reason")])
 
 
+RUN_ITEM = "adkin:arcs:DFFHQNx1_ASAP7_75t_R/tt_0p63v_m40c/run"
+
+
+@pytest.mark.parametrize("key", [RUN_ITEM, "adkin:logic:ICGx1_ASAP7_75t_R/tt_0p63v_m40c/run",
+                                 "adkin:reference:tt_0p63v_m40c/run"])
+def test_tool_row_of_a_bench_that_could_not_run_passes(key):
+    assert not gate_rows([(1, key, "tool: signoff's bench finds no operating point")])
+
+
+@pytest.mark.parametrize("key, reason", [
+    (RUN_ITEM, "signoff's bench finds no operating point"),                         # not a tool row
+    (RUN_ITEM, "see tool: signoff's bench"),                                        # tool: not first
+    ("adkin:arcs:DFFHQNx1_ASAP7_75t_R/tt_0p63v_m40c/cell_rise", "tool: 6 % off"),  # a measured item
+    ("adkin:arcs:DFFHQNx1_ASAP7_75t_R/tt_0p63v_m40c/runs", "tool: no bench"),       # not the run item
+    ("adkin:arcs:*/tt_0p63v_m40c/run", "tool: no bench"),                           # every cell at once
+    ("adkin:arcs", "tool: no bench"),
+])
+def test_other_rows_on_a_signoff_gate_are_flagged(key, reason):
+    assert gate_rows([(1, key, reason)])
+
+
 def test_row_without_reason_fails():
     with pytest.raises(CheckError, match="not a row"):
         read_pending(CASES / "garbled.txt")

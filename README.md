@@ -35,9 +35,9 @@ The `*.limits.toml` files are locked copies and are never edited here. The
 specification locks nine corners: TT, the FF and SS kit corners and the six held-out
 TT conditions. A corner gets its `lib` in `signoff/adkin.toml` once its library is
 committed; until then its `adkin:liberty:<corner>/present` row stands on
-`signoff/pending`. TT, both kit corners, tt_0p63v_25c and tt_0p63v_125c are
-committed, so `signoff/adkin.toml` is `SIGNOFF OPEN` on the rows of the four other
-held-out conditions only.
+`signoff/pending`. TT, both kit corners and the three held-out conditions at 0.63 V
+are committed, so `signoff/adkin.toml` is `SIGNOFF OPEN` on the rows of the three
+held-out conditions at 0.77 V only.
 The CI sample holds DFFHQNx1, INVx1, BUFx2 and NAND2x1, each on its own 7x7
 delay index.
 
@@ -60,6 +60,19 @@ written table simulated again), `logic` and `liberty`, as at the kit corners.
 Its `reference` check has no shipped table there and compares nothing, so none
 of these libraries' figures is compared with the kit's tables.
 
+At tt_0p63v_m40c signoff's own benches find no operating point for the six storage
+cells (DFFHQNx1, DFFHQNx3, SDFHx2, DHLx1, DLLx2 and ICGx1). ngspice reports a
+singular matrix and "Transient op failed, timestep too small", also on signoff's
+retry at a looser abstol. Signoff's `arcs` then judges none of their tables there,
+and its `logic` judges neither SDFHx2 nor ICGx1. These items stand on
+`signoff/pending` as `tool:` rows. Our decks start from a write cycle with `uic`
+and do not need that operating point. Two own checks stand in. `make delay-rerun`
+simulates one point of each cell's first delay arc again and compares every table
+of the arc. The gate report of tt_0p63v_m40c verifies that each cell stores at its
+tabulated setup and hold. Neither is independent of our decks, and nothing checks
+those cells' tables between grid points at that condition. `arcs` judges the four
+combinational cells there as usual.
+
 ## Targets
 
 | target | what it does |
@@ -72,6 +85,7 @@ of these libraries' figures is compared with the kit's tables.
 | `make gates` | constraint verification and unseen points in full on the CI sample (`build/gates/sample.csv`) and on every committed library (`make gates-lib-<condition>`, into the committed `reports/gates/<condition>.csv`) |
 | `make gates-check` | fails on a committed library with constraint tables whose gate report is missing, has a failed row, lacks a row or has a stale one |
 | `make gates-rerun` | bisects the fixed re-run list afresh and fails if a point misses its bound or differs from its report row by more than the row's final bracket width |
+| `make delay-rerun` | simulates afresh, at the largest slew and least load, the first delay arc of each cell whose signoff bench cannot run at a condition set (the `tool:` rows of `signoff/pending`: the six storage cells at tt_0p63v_m40c), with the cell's committed window, and fails unless every table of that arc agrees within 0.1 ps with the committed library; part of `make test` |
 | `make sample-hold`, `make verify-sample` | fault 3's build (the sample's hold tables made again in place) and its own test |
 | `make netlists` | prepared netlists of all ten cells in `build/netlists/` |
 | `make probe-env` | the prepared netlists, the kit's models linked to `build/models` and a `.spiceinit` in the root that loads the BSIM-CMG OSDI model from `$PDK_ROOT`, so that the probe decks under `tests/cases/` run by hand from the root |
@@ -245,7 +259,12 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   the same write cycle at `abstol=1e-10`. That last rung is for the ICGx1 probe with
   ENA moved at tt_0p63v_m40c, which stops with "timestep too small" at an internal
   node of the gate stage about 3 ns after CLK falls from both other starts (139 s
-  for the three tries, probe run of 2026-12-21). Pin capacitance decks start from
+  for the three tries, probe run of 2026-12-21). At tt_0p63v_m40c the `.ic` start
+  fails in gmin and source stepping at every clock-to-output point of the
+  flip-flops and latches, every D to Q point of DHLx1, every point of ICGx1's arc
+  with ENA moved and every point of BUFx2. Those values come from the write cycle,
+  and 40 of BUFx2's 49 delay points and its probe from the third start
+  (`reports/held_out_0p63v.md`). Pin capacitance decks start from
   `.ic` and retry with the write cycle. Constraint decks start
   from the write cycle (one CLK pulse that stores the flop's output, or closes and
   reopens the latch, or pulses the clock gate, with the data pin at its first level)

@@ -11,8 +11,8 @@ the 8-core development machine. The runs shared the machine with each other and
 with `.ci/run`, so their seconds per transient are higher than on an idle
 machine.
 
-tt_0p63v_125c and tt_0p63v_25c are committed. tt_0p63v_m40c stands on
-`signoff/pending` until its library is.
+All three are committed. At tt_0p63v_m40c signoff's benches cannot judge the
+six storage cells (see Signoff per condition below).
 
 ## tt_0p63v_125c
 
@@ -32,20 +32,23 @@ at a 1 ps step): 18 points of SDFHx2, 3 of DLLx2 and 1 of DHLx1. No delay, slew,
 probe or capacitance deck needed a retry, and no point failed.
 
 **Windows.** Each cell's window is 1.26 to 1.30 times its TT window. The table
-gives both committed conditions.
+gives all three conditions.
 
-| cell | probe point | TT (ps) | tt_0p63v_25c (ps) | tt_0p63v_125c (ps) | 25 C / TT | 125 C / TT |
-|---|---|---:|---:|---:|---:|---:|
-| DFFHQNx1 | 320 ps, 46.08 fF | 1,508.6 | 1,775.8 | 1,951.5 | 1.18 | 1.29 |
-| DFFHQNx3 | 320 ps, 92.16 fF | 1,152.2 | 1,361.1 | 1,473.5 | 1.18 | 1.28 |
-| SDFHx2 | 320 ps, 92.16 fF | 1,549.7 | 1,822.8 | 1,998.6 | 1.18 | 1.29 |
-| DHLx1 | 320 ps, 46.08 fF | 1,475.7 | 1,734.8 | 1,910.3 | 1.18 | 1.29 |
-| DLLx2 | 320 ps, 92.16 fF | 1,480.1 | 1,735.4 | 1,897.6 | 1.17 | 1.28 |
-| ICGx1 | 320 ps, 46.08 fF | 1,381.4 | 1,620.7 | 1,801.6 | 1.17 | 1.30 |
-| INVx1 | 320 ps, 46.08 fF | 1,520.0 | 1,750.7 | 1,916.0 | 1.15 | 1.26 |
-| BUFx2 | 320 ps, 92.16 fF | 1,452.0 | 1,700.6 | 1,875.6 | 1.17 | 1.29 |
-| NAND2x1 | 320 ps, 46.08 fF | 1,542.7 | 1,775.1 | 1,945.7 | 1.15 | 1.26 |
-| NOR2x1 | 320 ps, 46.08 fF | 1,488.7 | 1,734.2 | 1,889.5 | 1.16 | 1.27 |
+| cell | probe point | TT (ps) | tt_0p63v_m40c (ps) | tt_0p63v_25c (ps) | tt_0p63v_125c (ps) | −40 C / TT | 25 C / TT | 125 C / TT |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| DFFHQNx1 | 320 ps, 46.08 fF | 1,508.6 | 1,624.8 | 1,775.8 | 1,951.5 | 1.08 | 1.18 | 1.29 |
+| DFFHQNx3 | 320 ps, 92.16 fF | 1,152.2 | 1,261.2 | 1,361.1 | 1,473.5 | 1.09 | 1.18 | 1.28 |
+| SDFHx2 | 320 ps, 92.16 fF | 1,549.7 | 1,670.6 | 1,822.8 | 1,998.6 | 1.08 | 1.18 | 1.29 |
+| DHLx1 | 320 ps, 46.08 fF | 1,475.7 | 1,585.8 | 1,734.8 | 1,910.3 | 1.07 | 1.18 | 1.29 |
+| DLLx2 | 320 ps, 92.16 fF | 1,480.1 | 1,595.8 | 1,735.4 | 1,897.6 | 1.08 | 1.17 | 1.28 |
+| ICGx1 | 320 ps, 46.08 fF | 1,381.4 | 1,474.8 | 1,620.7 | 1,801.6 | 1.07 | 1.17 | 1.30 |
+| INVx1 | 320 ps, 46.08 fF | 1,520.0 | 1,605.9 | 1,750.7 | 1,916.0 | 1.06 | 1.15 | 1.26 |
+| BUFx2 | 320 ps, 92.16 fF | 1,452.0 | 1,553.2 | 1,700.6 | 1,875.6 | 1.07 | 1.17 | 1.29 |
+| NAND2x1 | 320 ps, 46.08 fF | 1,542.7 | 1,627.4 | 1,775.1 | 1,945.7 | 1.05 | 1.15 | 1.26 |
+| NOR2x1 | 320 ps, 46.08 fF | 1,488.7 | 1,597.5 | 1,734.2 | 1,889.5 | 1.07 | 1.16 | 1.27 |
+
+At the largest slew and load every cell settles faster the colder it is at
+0.63 V, so the cold library has the shortest windows of the three.
 
 **Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`). The worst
 unseen point is ICGx1 SE `hold_rising` `rise_constraint` when !ENA at 240/240
@@ -95,12 +98,80 @@ ps. The median unseen error is 0.42 ps and the widest last bracket 0.745 ps.
 **Mapping.** `flop_to_port.v` maps to BUFx2 1, DFFHQNx1 2, INVx1 1 and NAND2x1 1
 (0.32 s of Yosys).
 
-## ICGx1 probe at tt_0p63v_m40c
+## tt_0p63v_m40c
 
-A probe-only run at tt_0p63v_m40c (DFFHQNx1, DHLx1 and ICGx1) found that the
-ICGx1 probe with ENA moved stops with "timestep too small" at an internal node of
-the gate stage from `.ic` and from the write cycle. The delay, slew and probe
-decks now have a third start, the write cycle at `abstol=1e-10`, on which it runs
-clean (139 s for the three tries). Its windows there are DFFHQNx1 1,624.8 ps,
-DHLx1 1,585.8 ps and ICGx1 1,474.8 ps, 1.07 to 1.08 times TT, so at the largest
-slew and load the cold library settles faster than the hot one at 0.63 V.
+| run | what | wall | core time |
+|---|---|---|---|
+| `make library-tt_0p63v_m40c WORKERS=7`, probes, delay, slew and capacitance | 15 probes, 918 transients in all | 21 min 7 s | 7,771 s |
+| the same run, constraints | 2,352 constraint points, 30,628 transients | 1 h 28 min 46 s | 36,918 s |
+| `taskset -c 2-7 make gates-lib-tt_0p63v_m40c WORKERS=6` | 144 verification rows and 192 unseen points | 13 min 41 s | 4,014 s |
+
+The whole library run took 1 h 49 min 53 s from probes to the written library,
+on an otherwise idle machine. Core times are the sums of the decks' wall times
+in the run's progress lines. Seconds per transient: constraint reference 1.53,
+bracket end 1.35, step 1.14, `delay_slew` 13.65, `comb_delay` 6.28, `pin_cap`
+5.75 and window probe 21.9. The delay figures hold the failed first start of
+each retried point. Every constraint point took ten steps, the greatest span
+was 955.66 ps, the widest last bracket 0.933 ps (DFFHQNx3 D `setup_rising`
+`rise_constraint` at 5/320 ps), and ICGx1 needed 52 doublings. No point failed.
+
+**Retries.** The `.ic` start fails at this condition in gmin and source
+stepping, so these points took their values from the write cycle:
+
+| cell | delay and slew points retried | of | capacitance states retried | of |
+|---|---:|---:|---:|---:|
+| DFFHQNx1 | 49 (CLK to QN) and the probe | 49 | 4 | 4 |
+| DFFHQNx3 | 49 (CLK to QN) and the probe | 49 | 4 | 4 |
+| SDFHx2 | 49 (CLK to QN) and the probe | 49 | 32 | 32 |
+| DHLx1 | 98 (CLK to Q and D to Q) and both probes | 98 | 0 | 4 |
+| DLLx2 | 49 (CLK to Q) and one probe | 98 | 4 | 4 |
+| ICGx1 | 98 (the arc with ENA moved, and its probe) | 196 | 12 | 12 |
+| BUFx2 | 49 and the probe | 49 | 1 | 1 |
+| NAND2x1 | 0 | 98 | 4 | 4 |
+| INVx1, NOR2x1 | 0 | 49, 98 | 0 | 1, 4 |
+
+Of BUFx2's points, 40 of the 49 and the probe also failed from the write cycle
+("timestep too small" at `xdut.n_m0_g`) and took the third start, the write
+cycle at `abstol=1e-10`. The ICGx1 probe with ENA moved took the third start
+too: it stopped at `xdut.n_m9_g` at 9.39 ns from `.ic` and at 17.18 ns from the
+write cycle, the same times as in the probe-only run before, and its three tries
+took 127.2 s. Constraint decks start from the write cycle and retried 18 points
+of ICGx1 and 16 of SDFHx2 with the 1 ps step limit.
+
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_m40c.csv`). The worst
+unseen point is ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240
+ps, 2.529 ps against a 7.353 ps bound. Nearest its bound is DLLx2 D
+`setup_rising` `fall_constraint` at 7.5/240 ps, 1.276 of 2.000 ps. The median
+unseen error is 0.47 ps and the widest last bracket 0.750 ps.
+
+**Mapping.** `flop_to_port.v` maps to BUFx2 1, DFFHQNx1 2, INVx1 1 and NAND2x1 1
+(0.68 s of Yosys).
+
+## Signoff per condition
+
+Each condition was signed off alone beside TT with a configuration in `build/`
+that includes the locked limits and adds that corner's `lib` only
+(`taskset -c 0,1 signoff run`, 2026-12-21, with the gate run of tt_0p63v_m40c on
+six other cores for the first two). The TT library alone took 118 s for 258
+items. A condition's seconds are the whole run less that.
+
+| condition | items at the condition | passed | seconds on 2 cores |
+|---|---:|---:|---:|
+| tt_0p63v_m40c | 104 | 96 (arcs 54 of 60, logic 8 of 10, liberty 34 of 34) | 482 |
+| tt_0p63v_25c | 257 | 257 | 76 |
+| tt_0p63v_125c | 257 | 257 | 82 |
+
+At tt_0p63v_m40c signoff's benches find no operating point for DFFHQNx1,
+DFFHQNx3, SDFHx2, DHLx1, DLLx2 and ICGx1. ngspice reports a singular matrix and
+"Transient op failed, timestep too small" in 9 of the 17 transients of
+DFFHQNx1's first `arcs` deck, and in 13 of 17 on signoff's own retry at abstol
+1e-8. `arcs` then has one `run` item in error for each of the six cells instead
+of its table items, and `logic` errors on SDFHx2 and ICGx1. Those eight items
+stand on `signoff/pending` as `tool:` rows, and the failed benches with their
+retries make this corner cost about six times the others. `arcs` judged the
+four combinational cells there, 54 items, all passed. `make delay-rerun`
+stands in for the storage cells' delay tables: it simulated one point of each
+cell's first delay arc again (320 ps and the least load, 24 tables), and every
+table agreed with the library to the printed digit (26 s on 6 workers). The
+gate report above stands in for their function. Neither is independent of our
+decks.
