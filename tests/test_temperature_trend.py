@@ -416,3 +416,31 @@ def test_time_unit_other_than_ps_fails(tmp_path, capsys):
     assert not out.exists()
     assert "times must be in 1ps" in capsys.readouterr().err
 
+
+
+# COMMITTED REPORT AGAINST A HAND CALCULATION
+
+COMMITTED_REPORT = Path(__file__).parents[1] / "reports" / "temperature_0p63v.md"
+DFF_CELL_RISE = "cell(DFFHQNx1_ASAP7_75t_R)/pin(QN)/timing[timing_type=rising_edge]/cell_rise(*)"
+DFF_SETUP_RISE = "cell(DFFHQNx1_ASAP7_75t_R)/pin(D)/timing[timing_type=setup_rising]/rise_constraint(*)"
+
+
+def _committed_entry(condition, path, row, column):
+    library = read_library(Path(__file__).parents[1] / "liberty" / condition / f"adkin_seq_rvt_{condition}.lib")
+    (table,) = select(library, path)
+    return float(table.values("values")[row].split(",")[column])
+
+
+def test_committed_report_agrees_with_a_hand_calculation():
+    # DFFHQNx1 QN cell_rise at 320 ps, 0.72 fF: 113.79 / 129.86 = 0.87625, both steps falling.
+    # Swapping -40 C and 125 C would give 1.1412, swapping -40 C and 25 C 0.9186 for the whole span.
+    conditions = ("tt_0p63v_m40c", "tt_0p63v_25c", "tt_0p63v_125c")
+    assert [_committed_entry(name, DFF_CELL_RISE, 6, 0) for name in conditions] == [129.86, 123.88, 113.79]
+    # D setup_rising rise_constraint at 5 ps, 320 ps: -12.0999 - (-29.4016) = +17.3017 ps, both steps rising.
+    assert [_committed_entry(name, DFF_SETUP_RISE, 0, 6) for name in conditions] == [-29.4016, -21.1673, -12.0999]
+
+    lines = COMMITTED_REPORT.read_text(encoding="utf-8").splitlines()
+    assert ("| clock-to-Q | DFFHQNx1_ASAP7_75t_R QN (CLK rising_edge) cell_rise | (n,1) | 320 ps, 0.72 fF | 129.86 "
+            "| 123.88 | 113.79 | 0.9540 | 0.9186 | 0.8763 | ↓↓ | falls |") in lines
+    assert ("| setup | DFFHQNx1_ASAP7_75t_R D (CLK setup_rising) rise_constraint | (1,n) | 5 ps, 320 ps | -29.4016 "
+            "| -21.1673 | -12.0999 | +8.23 | +9.07 | +17.30 | ↑↑ | rises |") in lines
