@@ -744,7 +744,7 @@ yet names the pending row or the issue that holds it.
    * - R-3
      - At tt_0p63v_m40c the operating point of the ``.ic`` start fails in
        gmin and source stepping at every clock-to-output point of the
-       five storage cells, every D to Q point of DHLx1, every point of
+       flip-flops and latches, every D to Q point of DHLx1, every point of
        ICGx1's arc with ENA moved and every point of BUFx2 (``make
        library-tt_0p63v_m40c WORKERS=7`` of 2026-12-21). Those values come
        from the write cycle, and 40 of BUFx2's 49 delay points and its
@@ -752,12 +752,13 @@ yet names the pending row or the issue that holds it.
        ``xdut.n_m0_g``. No point there has a ``.ic`` value to compare with.
      - medium
      - None in the method: the ladder is the designed path, and a failed
-       start costs about 2 s a point. The values of the later starts are
-       judged as a whole by signoff's ``arcs`` at that corner, which
-       builds its own benches and starts.
-     - ``make signoff-lib`` in ``.ci/run`` (``arcs`` at
-       tt_0p63v_m40c); ``reports/held_out_0p63v.md`` gives the retry
-       counts per cell.
+       start costs about 2 s a point. Signoff's ``arcs`` judges BUFx2's
+       values at that corner with its own benches and starts. It cannot
+       run the flip-flops, latches and ICGx1 there (row O-1), whose values
+       only ``make delay-rerun`` simulates again.
+     - ``make signoff-lib`` in ``.ci/run`` (``arcs`` of BUFx2 at
+       tt_0p63v_m40c); ``make delay-rerun``; ``reports/held_out_0p63v.md``
+       gives the retry counts per cell.
    * - O-1
      - At tt_0p63v_m40c signoff's own benches find no operating point for
        the six storage cells: ngspice reports a singular matrix and
@@ -778,7 +779,8 @@ yet names the pending row or the issue that holds it.
        named cell. ``make delay-rerun`` simulates one point of each of
        those cells' first delay arc again (320 ps and the least load, all
        four tables within 0.1 ps), and the gate report of tt_0p63v_m40c
-       verifies storing at each tabulated setup and hold. Neither is
+       shows each cell storing at its tabulated setup and hold at three
+       diagonal points of every constraint table. Neither is
        independent of our decks, and nothing checks those tables between
        grid points at that condition.
      - ``make delay-rerun`` and ``make pending`` in ``.ci/run``;

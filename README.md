@@ -68,8 +68,9 @@ and its `logic` judges neither SDFHx2 nor ICGx1. These items stand on
 `signoff/pending` as `tool:` rows. Our decks start from a write cycle with `uic`
 and do not need that operating point. Two own checks stand in. `make delay-rerun`
 simulates one point of each cell's first delay arc again and compares every table
-of the arc. The gate report of tt_0p63v_m40c verifies that each cell stores at its
-tabulated setup and hold. Neither is independent of our decks, and nothing checks
+of the arc. The gate report of tt_0p63v_m40c shows each cell storing at its
+tabulated setup and hold at three diagonal points of every constraint table.
+Neither is independent of our decks, and nothing checks
 those cells' tables between grid points at that condition. `arcs` judges the four
 combinational cells there as usual.
 
