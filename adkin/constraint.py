@@ -161,7 +161,7 @@ class Run:
     data_slew_ps: float
     clock_slew_ps: float
     offset_ps: float
-    sample_ps: float            # flop and latch: output sample after the clock's 50 % crossing
+    sample_ps: float            # output sample after the clock's 50 % crossing
     purpose: str                # reference, step or settled
     values: dict = None
     error: str = None
@@ -184,6 +184,9 @@ class Run:
                          stop_ps=_ps(clock_at + max(hold_until, data_end) + 2.0))
         elif self.table.kind == "clock-gate":
             high = high_phase_ps(spec, self.clock_slew_ps)
+            if not self.sample_ps < high - self.clock_slew_ps / 0.8 / 2:
+                raise CellError(f"{self.table.name}: sample {self.sample_ps:.3f} ps after CLK rises is not "
+                                f"before CLK starts to fall")
             low_again = high + self.clock_slew_ps / 0.8 / 2 + 5.0
             point.update(high_ps=_ps(high), stop_ps=_ps(clock_at + max(low_again, data_end) + 2.0))
         else:
@@ -328,7 +331,8 @@ def _checked(run):
 
 # PASS TESTS BY CELL KIND
 def _reference_sample_ps(table, clock_slew_ps):
-    """A flop's reference samples late; a latch's at the closing edge; a clock gate's run has no sample."""
+    """A flop's reference samples late; a latch's at the closing edge; a clock gate's reference is
+    read from its 90 % crossing, so its sample is unused."""
     if table.kind == "flip-flop":
         return reference_sample_ps(table.spec, clock_slew_ps)
     return 0.0
@@ -351,8 +355,6 @@ def cause_offset_ps(table, offset_ps, clock_slew_ps, data_slew_ps):
 def step_sample_ps(table, reference, offset_ps, clock_slew_ps, data_slew_ps):
     if table.kind == "latch":
         return latch_sample_ps(cause_offset_ps(table, offset_ps, clock_slew_ps, data_slew_ps), reference.window_ps)
-    if table.kind == "clock-gate":
-        return 0.0
     return reference.window_ps
 
 
@@ -380,7 +382,8 @@ def bracket_end_stores(table, values, vdd):
         return verify.latch_holds(values, new, vdd), f"{values['v_out_sample']:.4g} V, worst {values['v_out_worst']:.4g} V"
     if table.kind == "clock-gate":
         return (verify.gate_holds(values, bool(table.output_new), vdd),
-                f"peak {values['v_out_peak']:.4g} V, then {values['v_out_low_after']:.4g} V")
+                f"peak {values['v_out_peak']:.4g} V, {values['v_out_sample']:.4g} V at the sample, then "
+                f"{values['v_out_low_after']:.4g} V")
     return verify.settled_state(values["v_out_sample"], old, new, vdd) == "stores", f"{values['v_out_sample']:.4g} V"
 
 
@@ -518,9 +521,8 @@ def _verify_runs(task, reference, vdd):
         samples = [verify.latch_sample_ps(cause_offset_ps(table, placed, task.clock_slew_ps, task.data_slew_ps),
                                           window_ps) for placed in (offset, closer)]
     elif table.kind == "clock-gate":
-        if not verify.gate_holds(reference.values, True, vdd):
-            raise verify.VerifyError("GCLK does not pulse in the reference run")
-        samples = [0.0, 0.0]
+        window_ps = verify.gate_window_ps(reference.values, vdd)
+        samples = [window_ps, window_ps]
     else:
         settle_ps, window_ps = verify.reference_window_ps(reference.values, vdd, table.output_new * vdd)
         samples = [verify.settled_sample_ps(offset, task.data_slew_ps, settle_ps), window_ps]
@@ -534,20 +536,28 @@ def _verdict(task, reference, at_table, closer, vdd):
         new = table.output_new * vdd
         problems = verify.judge_pass_test(table.timing_type, task.table_ps, at_table.values, closer.values,
                                           lambda values: verify.latch_holds(values, new, vdd))
-        return verify.PassVerdict(task.table_ps, problems,
-                                  f"holds ({at_table.values['v_out_sample']:.3f} V, worst "
-                                  f"{at_table.values['v_out_worst']:.3f} V)",
-                                  f"loses it ({closer.values['v_out_sample']:.3f} V, worst "
-                                  f"{closer.values['v_out_worst']:.3f} V)")
+        return verify.PassVerdict(task.table_ps, problems, _latch_levels(at_table, new, vdd),
+                                  _latch_levels(closer, new, vdd))
     if table.kind == "clock-gate":
         pulses = bool(table.output_new)
         problems = verify.judge_pass_test(table.timing_type, task.table_ps, at_table.values, closer.values,
                                           lambda values: verify.gate_holds(values, pulses, vdd))
-        return verify.PassVerdict(task.table_ps, problems,
-                                  f"{'pulses' if pulses else 'stays low'} (peak {at_table.values['v_out_peak']:.3f} V)",
-                                  f"{verify.gate_state(closer.values, vdd)} (peak {closer.values['v_out_peak']:.3f} V)")
+        return verify.PassVerdict(task.table_ps, problems, _gate_levels(at_table, vdd),
+                                  _gate_levels(closer, vdd))
     return verify.judge(table.timing_type, task.table_ps, reference.values, at_table.values, closer.values, vdd,
                         table.output_start * vdd, table.output_new * vdd)
+
+
+def _latch_levels(run, new, vdd):
+    values = run.values
+    return (f"{'holds' if verify.latch_holds(values, new, vdd) else 'loses it'} ({values['v_out_sample']:.3f} V, "
+            f"worst {values['v_out_worst']:.3f} V)")
+
+
+def _gate_levels(run, vdd):
+    values = run.values
+    return (f"{verify.gate_state(values, vdd)} (peak {values['v_out_peak']:.3f} V, {values['v_out_sample']:.3f} V "
+            f"at the {run.sample_ps:.2f} ps window's end)")
 
 
 def verify_points(tasks, bench, work_dir, cache=None, workers=None, retries=1):

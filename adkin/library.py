@@ -7,6 +7,7 @@ from .conditions import KIT_CORNERS
 from .liberty.header import check_agreement, check_header, read_header, restate_conditions
 from .liberty.model import LibertyError, group, quoted, simple_attribute, table, table_template
 from .liberty.parse import parse_file
+from .liberty.roundtrip import OWN_FIRST_LINE
 from .liberty.write import write_library
 
 DELAY_TEMPLATE = "delay_template_7x7"
@@ -361,6 +362,9 @@ def replace_constraints(path, cell_results, constraint_index, command):
     """Put freshly measured constraint tables in place of the same timing groups of a written library.
     They must have been measured on the grid of the library's own constraint template."""
     path = Path(path)
+    first_line = OWN_FIRST_LINE.fullmatch(path.read_text().split("\n", 1)[0])
+    if first_line is None:
+        raise LibertyError(f"{path}: its first line does not name the ADKIN command that wrote it")
     library = parse_file(path)
     templates = [item for item in library.groups("lu_table_template") if item.name.startswith("constraint_template")]
     if len(templates) != 1:
@@ -386,5 +390,7 @@ def replace_constraints(path, cell_results, constraint_index, command):
             place = pin.items.index(old[0])
             pin.items[:] = [item for item in pin.items if not any(item is timing for timing in old)]
             pin.items[place:place] = new
-    path.write_text(write_library(library, command))
+    cells = " ".join(result.spec.name for result in cell_results)
+    path.write_text(write_library(library, f"{first_line.group(1)}; constraint tables of {cells} then replaced "
+                                           f"by: {command}"))
     return path

@@ -410,10 +410,12 @@ def latch_sample_ps(offset_ps, window_ps):
 
 
 # CLOCK GATES
-# GCLK either pulses, rising past 90 % of vdd and staying above 50 % until CLK falls, or stays below
-# 10 % of vdd through the whole high phase. Near the enabling boundary runts of any height appear.
+# An enabling edge passes when GCLK is within 10 % of vdd of its high rail at the window's end (1.1
+# reference settle times after the CLK 50 % crossing) and stays above 50 % from there until CLK falls.
+# A disabling edge passes when GCLK stays below 10 % of vdd through the whole high phase. Near the
+# enabling boundary runts of any height appear, and a pulse can come arbitrarily late.
 GATE_NAMES = (
-    "t_clock_50", "t_data_50", "v_out_before", "v_out_peak", "v_out_low_after",
+    "t_clock_50", "t_data_50", "v_out_before", "v_out_peak", "v_out_sample", "v_out_low_after",
     "point_clock_slew_ps", "point_data_slew_ps", "point_offset_ps",
 )
 GATE_REFERENCE_NAMES = GATE_NAMES + ("t_out_50", "t_out_90")
@@ -422,21 +424,23 @@ LOW_FRACTION = 0.1
 
 
 def gate_pass(values, pulses, vdd):
-    peak, low_after = values["v_out_peak"], values["v_out_low_after"]
-    if not (math.isfinite(peak) and math.isfinite(low_after)):
-        return False
     if pulses:
-        return peak >= PULSE_FRACTION * vdd and low_after > vdd / 2
-    return peak < LOW_FRACTION * vdd
+        sample, low_after = values["v_out_sample"], values["v_out_low_after"]
+        return near_rail(sample, vdd, vdd) and math.isfinite(low_after) and low_after > vdd / 2
+    peak = values["v_out_peak"]
+    return math.isfinite(peak) and peak < LOW_FRACTION * vdd
 
 
 def gate_reference(values, vdd):
-    """Clock to GCLK delay and settle time of the run with the enabling edge far before the clock."""
+    """Clock to GCLK delay and settle time (CLK 50 % to GCLK 90 %) of the run with the enabling edge
+    far before the clock. Its GCLK must pulse fully; the window it sets is judged only in the steps."""
     if not near_rail(values["v_out_before"], 0.0, vdd):
         raise MeasureError(f"GCLK is {values['v_out_before']:.4g} V before the clock edge, not low")
-    if not gate_pass(values, True, vdd):
-        raise MeasureError(f"GCLK peaks at {values['v_out_peak']:.4g} V and falls to "
-                           f"{values['v_out_low_after']:.4g} V, so the reference run does not pulse")
+    peak, low_after = values["v_out_peak"], values["v_out_low_after"]
+    if not (math.isfinite(peak) and math.isfinite(low_after) and peak >= PULSE_FRACTION * vdd
+            and low_after > vdd / 2):
+        raise MeasureError(f"GCLK peaks at {peak:.4g} V and falls to {low_after:.4g} V, so the reference "
+                           f"run does not pulse")
     _ordered(values["t_clock_50"], values["t_out_50"], "reference GCLK before the clock edge")
     _ordered(values["t_out_50"], values["t_out_90"], "reference GCLK 50 % and 90 % crossings")
     return Reference(clock_to_q_ps=(values["t_out_50"] - values["t_clock_50"]) * 1e12,

@@ -103,7 +103,8 @@ class PassVerdict:
 
     @property
     def summary(self):
-        return "; ".join(self.problems) or f"{self.at_table}; {CLOSER_PS:g} ps closer {self.closer}"
+        levels = f"{self.at_table}; {CLOSER_PS:g} ps closer {self.closer}"
+        return f"{'; '.join(self.problems)}; measured: {levels}" if self.problems else levels
 
 
 def judge(timing_type, table_ps, reference, at_table, closer, vdd, old_rail, new_rail):
@@ -128,7 +129,8 @@ def judge(timing_type, table_ps, reference, at_table, closer, vdd, old_rail, new
 
 # LATCHES AND CLOCK GATES
 # The same pass tests as the bisection, written again here: a latch holds its new value from the
-# sample to the hold-until time, and GCLK pulses fully or stays below 10 % of vdd.
+# sample to the hold-until time, and GCLK is near its high rail at the window's end and above 50 %
+# from then until CLK falls, or stays below 10 % of vdd.
 HALF = 0.5
 PULSE_LEVEL = 0.9
 LOW_LEVEL = 0.1
@@ -168,14 +170,34 @@ def latch_sample_ps(offset_ps, window_ps):
     return max(0.0, offset_ps + window_ps)
 
 
+def gate_window_ps(reference, vdd):
+    """Window after the CLK 50 % crossing: 1.1 times the reference run's time from there until GCLK
+    passes 90 % of vdd. The reference GCLK must pulse fully."""
+    peak = _number(reference, "v_out_peak")
+    low_after = _number(reference, "v_out_low_after")
+    if peak < PULSE_LEVEL * vdd or low_after <= HALF * vdd:
+        raise VerifyError(f"GCLK does not pulse in the reference run (peak {peak:.4g} V, then {low_after:.4g} V)")
+    settle_ps = (_number(reference, "t_out_90") - _number(reference, "t_clock_50")) * 1e12
+    if not settle_ps > 0:
+        raise VerifyError(f"reference settle time {settle_ps:.3f} ps is not positive")
+    return WINDOW_FACTOR * settle_ps
+
+
 def gate_state(values, vdd):
-    """'pulses', 'low', or 'runt' for anything between, which neither test passes."""
+    """'pulses' when GCLK is near its high rail at the window's end and stays above 50 %, 'low' when
+    it never passes 10 % of vdd, 'late' for a full pulse that misses the window, and 'runt' for anything
+    else. Only 'pulses' passes an enabling edge and only 'low' a disabling one."""
     peak = _number(values, "v_out_peak")
+    sample = _number(values, "v_out_sample")
     low_after = _number(values, "v_out_low_after")
-    if peak >= PULSE_LEVEL * vdd and low_after > HALF * vdd:
-        return "pulses"
     if peak < LOW_LEVEL * vdd:
         return "low"
+    if low_after <= HALF * vdd:
+        return "runt"
+    if abs(sample - vdd) <= RAIL_FRACTION * vdd:
+        return "pulses"
+    if peak >= PULSE_LEVEL * vdd:
+        return "late"
     return "runt"
 
 

@@ -245,16 +245,21 @@ def _gclk(pulses):
     return output
 
 
-def _check_gate_levels(env, pulses, what):
-    """The deck takes the lowest level from the 90 % crossing on, which on a pulse that stays high
-    is that crossing's own level, or without one the level at the end of the high phase."""
+def _check_gate_levels(env, pulses, sample_ps, what):
+    """The deck samples GCLK sample_ps after the CLK 50 % crossing and takes the lowest level from
+    the later of that and the 90 % crossing, which on a pulse that stays high is the level there, or
+    without a 90 % crossing the level at the end of the high phase. The reference samples at the CLK
+    crossing, where GCLK is still low; a step samples at the window's end, after the ramp's end."""
+    assert (env["t_sample"] - env["t_clock_50"]) / PS == pytest.approx(sample_ps, abs=TOLERANCE_PS), what
     if pulses:
         assert (env["t_out_90"] - env["t_clock_50"]) / PS == pytest.approx(56.0, abs=TOLERANCE_PS), what
         assert env["v_out_peak"] == VDD, what
-        assert env["v_out_low_after"] == pytest.approx(0.63, rel=0, abs=1e-9), what
+        level = 0.63 if sample_ps < 56.0 else VDD
+        assert env["v_out_low_after"] == pytest.approx(level, rel=0, abs=1e-9), what
+        assert env["v_out_sample"] == pytest.approx(0.0 if sample_ps == 0 else VDD, rel=0, abs=1e-9), what
     else:
         assert "t_out_90" not in env, what
-        assert (env["v_out_peak"], env["v_out_low_after"]) == (0.0, 0.0), what
+        assert (env["v_out_peak"], env["v_out_sample"], env["v_out_low_after"]) == (0.0, 0.0, 0.0), what
 
 
 @pytest.mark.parametrize("init", ["ic", "write", "write_fine"])
@@ -277,7 +282,7 @@ def test_clock_gate_deck_ramps_crossings_and_high_phase_by_hand(bench, timing_ty
     _check_write_pulse(waves["clk"], init, 0, f"{what} CLK")
     _check_crossings(env, clock_at, -FAR_PS, what)
     assert (env["tf"] - env["tc"]) / PS == pytest.approx(HIGH_PS[slews], abs=TOLERANCE_PS)
-    _check_gate_levels(env, True, what)
+    _check_gate_levels(env, True, 0.0, what)
     assert (env["t_out_50"] - env["t_clock_50"]) / PS == pytest.approx(40.0, abs=TOLERANCE_PS)
 
     # STEP
@@ -288,7 +293,7 @@ def test_clock_gate_deck_ramps_crossings_and_high_phase_by_hand(bench, timing_ty
     _check_write_pulse(waves["clk"], init, 0, f"{what} CLK")
     _check_crossings(env, clock_at, step_offset_ps, what)
     assert (env["tf"] - env["tc"]) / PS == pytest.approx(HIGH_PS[slews], abs=TOLERANCE_PS)
-    _check_gate_levels(env, step_pulses, what)
+    _check_gate_levels(env, step_pulses, WINDOW_PS, what)
 
 
 # STEPPING OF THE CONTROL BLOCK

@@ -1,8 +1,8 @@
 * {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} against {{ related_pin }}, {{ conditions.name }}, {{ purpose }} runs, init {{ init }}
 * One transient per point: {{ related_pin }} rises once, stays high for the high phase and falls.
 * {{ pin }} {{ "rises" if data_edge == "rise" else "falls" }} at its offset from the rising edge, both placed by their 50 % crossings.
-* {{ output }} either pulses (rises past 90 % of vdd and stays above 50 % until {{ related_pin }} falls)
-* or stays low (peak below 10 % of vdd) through the high phase.
+* {{ output }} either pulses (within 10 % of vdd of its high rail at the sample time and above 50 % from
+* there until {{ related_pin }} falls) or stays low (peak below 10 % of vdd) through the high phase.
 
 .param vdd={{ conditions.vdd }}
 .param load={{ load_ff }}f
@@ -36,10 +36,11 @@ let d_second = {{ data_second }}*vdd
 compose index values {% for p in points %}{{ p.index }} {% endfor %}0
 compose clock_slew_ps values {% for p in points %}{{ p.clock_slew_ps }} {% endfor %}0
 compose data_slew_ps values {% for p in points %}{{ p.data_slew_ps }} {% endfor %}0
-* rising clock and data 50 % times, high phase, end of run; compose takes "a -b" for a
-* difference, so every entry is a positive time
+* rising clock and data 50 % times, sample time after the clock, high phase, end of run; compose
+* takes "a -b" for a difference, so every entry is a positive time
 compose clock_at_ps values {% for p in points %}{{ p.clock_at_ps }} {% endfor %}0
 compose data_at_ps values {% for p in points %}{{ p.data_at_ps }} {% endfor %}0
+compose sample_ps values {% for p in points %}{{ p.sample_ps }} {% endfor %}0
 compose high_ps values {% for p in points %}{{ p.high_ps }} {% endfor %}0
 compose stop_ps values {% for p in points %}{{ p.stop_ps }} {% endfor %}0
 let k = 0
@@ -65,6 +66,7 @@ while k < length(index) - 1
   let tc = t0 + clock_at_ps[k]*1e-12
   let tc_start = tc - clock_ramp/2
   let tc_end = tc + clock_ramp/2
+  let t_sample = tc + sample_ps[k]*1e-12
   let tf = tc + high_ps[k]*1e-12
   let tf_start = tf - clock_ramp/2
   let tf_end = tf + clock_ramp/2
@@ -95,15 +97,20 @@ while k < length(index) - 1
   end
 
   * EDGES AND LEVELS OVER THE HIGH PHASE
-  * The lowest level is taken after the first 90 % crossing; without one it is the level at the
-  * end of the high phase, which the pulse test does not read.
+  * The lowest level is taken after both the first 90 % crossing and the sample time; without a
+  * 90 % crossing it is the level at the end of the high phase, which the pulse test does not read.
   meas tran t_clock_50 when v({{ related_pin|lower }})=$&vmid rise=1 from=$&tc_start
   meas tran t_data_50 when v({{ pin|lower }})=$&vmid {{ data_edge }}=1 from=$&td_start
   meas tran v_out_before find v({{ output|lower }}) at=$&tc_start
   meas tran v_out_peak max v({{ output|lower }}) from=$&tc_start to=$&tf_start
+  meas tran v_out_sample find v({{ output|lower }}) at=$&t_sample
   if v_out_peak ge v90
     meas tran t_out_90 when v({{ output|lower }})=$&v90 rise=1 from=$&tc_start
-    meas tran v_out_low_after min v({{ output|lower }}) from=$&t_out_90 to=$&tf_start
+    let t_low_from = t_out_90
+    if t_sample gt t_out_90
+      let t_low_from = t_sample
+    end
+    meas tran v_out_low_after min v({{ output|lower }}) from=$&t_low_from to=$&tf_start
   else
     meas tran v_out_low_after find v({{ output|lower }}) at=$&tf_start
   end

@@ -3,8 +3,10 @@
 * The stimulus and the GCLK levels are those of tests/cases/review2/icgx1_ena_rise.sp. Every sweep runs
 * twice. The write start begins at power-up (uic) with one CLK pulse (50 % at 112.5 ps and 212.5 ps)
 * while ENA is low and SE is tied low, and the review stimulus follows 400 ps later. The operating-point
-* start is the review deck itself. A row passes when GCLK rises past 90 % of vdd and stays above 50 %
-* until the CLK fall ramp begins. Each line starting "probe" is a result.
+* start is the review deck itself. A row passes when GCLK is within 10 % of vdd of its high rail 1.1
+* reference settle times after the CLK 50 % crossing (the settle time runs from there to GCLK 90 % in
+* the reference run of the same start) and stays above 50 % from then until the CLK fall ramp begins.
+* Each line starting "probe" is a result.
 
 .param vdd=0.7
 .temp 25
@@ -55,6 +57,7 @@ let previous_pass = 0
 let bracketed = 1
 let low_after = 0
 let step_ps = 0
+let window = 0
 
 let variant = 0
 while variant < length(write_start) - 1
@@ -87,11 +90,15 @@ while variant < length(write_start) - 1
   meas tran gclk_end_v find v(gclk) at=$&high_end
   meas tran n_m17_d_at_ena_v find v(xdut.n_m17_d) at=$&ena_start
   meas tran n_m17_d_before_clk_v find v(xdut.n_m17_d) at=$&t_before_clk
-  echo "probe reference start $&from_write ena_rise_offset_ps -300 gclk_max_v $&gclk_max_v gclk_min_v $&gclk_min_v gclk_end_v $&gclk_end_v n_m17_d_at_ena_v $&n_m17_d_at_ena_v n_m17_d_before_clk_v $&n_m17_d_before_clk_v"
+  meas tran t_ref_90 when v(gclk)=$&v90 rise=1 from=$&clk_rise_mid
+  let settle_ps = (t_ref_90 - clk_rise_mid)*1e12
+  let window = 1.1*(t_ref_90 - clk_rise_mid)
+  let window_ps = window*1e12
+  echo "probe reference start $&from_write ena_rise_offset_ps -300 gclk_max_v $&gclk_max_v gclk_min_v $&gclk_min_v gclk_end_v $&gclk_end_v n_m17_d_at_ena_v $&n_m17_d_at_ena_v n_m17_d_before_clk_v $&n_m17_d_before_clk_v settle_ps $&settle_ps window_ps $&window_ps"
   destroy all
 
   * SWEEP
-  echo "columns: row start ena_rise_offset_ps gclk_before_v gclk_peak_v gclk_low_after_v gclk_end_v shape gclk_rise_50_ps gclk_fall_50_ps n_m17_d_before_clk_v pass"
+  echo "columns: row start ena_rise_offset_ps gclk_before_v gclk_peak_v gclk_window_v gclk_low_after_v gclk_end_v shape gclk_rise_50_ps gclk_fall_50_ps n_m17_d_before_clk_v pass"
   let row_first = -60
   let s = 0
   while s < length(row_step)
@@ -120,6 +127,8 @@ while variant < length(write_start) - 1
       meas tran gclk_peak_v max v(gclk) from=$&clk_rise_mid to=$&high_end
       meas tran gclk_end_v find v(gclk) at=$&high_end
       meas tran n_m17_d_before_clk_v find v(xdut.n_m17_d) at=$&t_before_clk
+      let t_window = clk_rise_mid + window
+      meas tran gclk_window_v find v(gclk) at=$&t_window
       set shape = low
       if gclk_peak_v gt v10
         set shape = runt
@@ -134,12 +143,12 @@ while variant < length(write_start) - 1
         set shape = high
       end
 
-      * pulse test: past 90 %, then above 50 % until the CLK fall ramp
+      * pulse test: within 10 % of vdd of the rail at the window's end, then above 50 % until the
+      * CLK fall ramp
       let pass = 0
       let low_after = gclk_end_v
-      if gclk_peak_v ge v90
-        meas tran t_90 when v(gclk)=$&v90 rise=1 from=$&clk_rise_mid
-        meas tran gclk_low_after_v min v(gclk) from=$&t_90 to=$&high_end
+      if gclk_window_v ge v90
+        meas tran gclk_low_after_v min v(gclk) from=$&t_window to=$&high_end
         let low_after = gclk_low_after_v
         if low_after gt vmid
           let pass = 1
@@ -159,7 +168,7 @@ while variant < length(write_start) - 1
           set fall_ps = "$&fall"
         end
       end
-      echo "row $&s $&from_write $&offset_ps $&gclk_before_v $&gclk_peak_v $&low_after $&gclk_end_v $shape $rise_ps $fall_ps $&n_m17_d_before_clk_v $&pass"
+      echo "row $&s $&from_write $&offset_ps $&gclk_before_v $&gclk_peak_v $&gclk_window_v $&low_after $&gclk_end_v $shape $rise_ps $fall_ps $&n_m17_d_before_clk_v $&pass"
 
       if pass ne previous_pass
         let flips = flips + 1
