@@ -10,9 +10,9 @@ The factor k of a class and corner is chosen to make the worst error |k TT - cor
 
 | library | file | name | made by | version |
 |---|---|---|---|---|
-| TT | liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib | adkin_seq_rvt_tt_0p70v_25c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p70v_25c --library-name adkin_seq_rvt_tt_0p70v_25c --out liberty/tt_0p70v_25c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p70v_25c.csv --window-report reports/windows/tt_0p70v_25c.csv --workers 2` | commit 6492b59 |
-| FF | liberty/ff_0p77v_0c/adkin_seq_rvt_ff_0p77v_0c.lib | adkin_seq_rvt_ff_0p77v_0c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition ff_0p77v_0c --library-name adkin_seq_rvt_ff_0p77v_0c --out liberty/ff_0p77v_0c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/ff_0p77v_0c.csv --window-report reports/windows/ff_0p77v_0c.csv --workers 8` | commit 72454c2 |
-| SS | liberty/ss_0p63v_100c/adkin_seq_rvt_ss_0p63v_100c.lib | adkin_seq_rvt_ss_0p63v_100c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition ss_0p63v_100c --library-name adkin_seq_rvt_ss_0p63v_100c --out liberty/ss_0p63v_100c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/ss_0p63v_100c.csv --window-report reports/windows/ss_0p63v_100c.csv --workers 6` | commit 6492b59 |
+| TT | liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib | adkin_seq_rvt_tt_0p70v_25c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p70v_25c --library-name adkin_seq_rvt_tt_0p70v_25c --out liberty/tt_0p70v_25c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p70v_25c.csv --window-report reports/windows/tt_0p70v_25c.csv --workers 2; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition tt_0p70v_25c --library-name adkin_seq_rvt_tt_0p70v_25c --out liberty/tt_0p70v_25c --constraint-index 5 10 20 40 80 160 320 --update liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib --bisection-log build/bisection/tt_0p70v_25c_icgx1.csv --work build/work/icg-tt_0p70v_25c --workers 5` | commit 76f2adf |
+| FF | liberty/ff_0p77v_0c/adkin_seq_rvt_ff_0p77v_0c.lib | adkin_seq_rvt_ff_0p77v_0c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition ff_0p77v_0c --library-name adkin_seq_rvt_ff_0p77v_0c --out liberty/ff_0p77v_0c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/ff_0p77v_0c.csv --window-report reports/windows/ff_0p77v_0c.csv --workers 8; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition ff_0p77v_0c --library-name adkin_seq_rvt_ff_0p77v_0c --out liberty/ff_0p77v_0c --constraint-index 5 10 20 40 80 160 320 --update liberty/ff_0p77v_0c/adkin_seq_rvt_ff_0p77v_0c.lib --bisection-log build/bisection/ff_0p77v_0c_icgx1.csv --work build/work/icg-ff_0p77v_0c --workers 5` | commit 585e6b6 |
+| SS | liberty/ss_0p63v_100c/adkin_seq_rvt_ss_0p63v_100c.lib | adkin_seq_rvt_ss_0p63v_100c | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition ss_0p63v_100c --library-name adkin_seq_rvt_ss_0p63v_100c --out liberty/ss_0p63v_100c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/ss_0p63v_100c.csv --window-report reports/windows/ss_0p63v_100c.csv --workers 6; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition ss_0p63v_100c --library-name adkin_seq_rvt_ss_0p63v_100c --out liberty/ss_0p63v_100c --constraint-index 5 10 20 40 80 160 320 --update liberty/ss_0p63v_100c/adkin_seq_rvt_ss_0p63v_100c.lib --bisection-log build/bisection/ss_0p63v_100c_icgx1.csv --work build/work/icg-ss_0p63v_100c --workers 5` | commit 6492b59 with uncommitted changes |
 
 ## Classes
 
@@ -42,8 +42,8 @@ The clock gate's delays and constraints are kept apart, and its setup apart from
 | setup | 14 | -0.153 | 2.308 | sign change | 0.7568 | no | DFFHQNx1_ASAP7_75t_R D (CLK setup_rising) rise_constraint (n,1), TT 40.86 ps, FF 25.12 ps | 5.80 of 2.00 ps |
 | hold | 14 | -0.308 | 2.921 | sign change | 0.7348 | no | DHLx1_ASAP7_75t_R D (CLK hold_falling) rise_constraint (n,n), TT 18.39 ps, FF 19.05 ps | 5.54 of 2.00 ps |
 | clock gating delay | 2 | 0.627 | 0.785 | 1.253 | 0.7136 | no | ICGx1_ASAP7_75t_R GCLK (CLK combinational) cell_fall (n,1), TT 49.41 ps, FF 38.79 ps | 3.53 of 2.00 ps |
-| clock gating setup | 4 | 0.658 | 0.887 | 1.349 | 0.7406 | no | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint (n,1), TT 68.98 ps, FF 45.36 ps | 5.73 of 2.27 ps |
-| clock gating hold | 4 | 0.645 | 0.885 | 1.373 | 0.7322 | no | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint (n,n), TT -73.68 ps, FF -62.38 ps | 8.44 of 3.12 ps |
+| clock gating setup | 4 | 0.658 | 0.887 | 1.349 | 0.7406 | no | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint (n,n), TT 74.39 ps, FF 63.06 ps | 7.96 of 3.15 ps |
+| clock gating hold | 4 | 0.645 | 0.957 | 1.484 | 0.7418 | no | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint (n,n), TT -64.47 ps, FF -56.28 ps | 8.45 of 2.81 ps |
 | combinational | 12 | 0.398 | 0.811 | 2.039 | 0.6654 | no | NAND2x1_ASAP7_75t_R Y (A combinational) cell_rise (n,1), TT 58.37 ps, FF 47.31 ps | 8.47 of 2.37 ps |
 | output slew | 28 | 0.670 | 0.943 | 1.408 | 0.7811 | no | NOR2x1_ASAP7_75t_R Y (B combinational) rise_transition (1,n), TT 402.1 ps, FF 269.4 ps | 44.71 of 13.47 ps |
 | pin capacitance | 63 | 1.079 | 1.126 | 1.044 | 1.1020 | yes | SDFHx2_ASAP7_75t_R D rise_capacitance, TT 0.5034 fF, FF 0.5669 fF | 0.0122 of 0.0283 fF |
@@ -58,7 +58,7 @@ The clock gate's delays and constraints are kept apart, and its setup apart from
 | hold | 14 | -0.519 | 1.771 | sign change | 1.1483 | no | DFFHQNx3_ASAP7_75t_R D (CLK hold_rising) fall_constraint (n,1), TT -10.66 ps, SS 1.679 ps | 13.92 of 2.00 ps |
 | clock gating delay | 2 | 1.210 | 1.633 | 1.349 | 1.3900 | no | ICGx1_ASAP7_75t_R GCLK (CLK combinational) cell_fall (n,1), TT 49.41 ps, SS 59.79 ps | 8.89 of 2.99 ps |
 | clock gating setup | 4 | 1.179 | 1.558 | 1.322 | 1.3419 | no | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint (1,1), TT 32.75 ps, SS 51.03 ps | 7.07 of 2.55 ps |
-| clock gating hold | 4 | 1.180 | 1.558 | 1.321 | 1.3429 | no | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint (n,n), TT -67.31 ps, SS -79.41 ps | 10.97 of 3.97 ps |
+| clock gating hold | 4 | 1.135 | 1.544 | 1.360 | 1.2977 | no | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint (n,n), TT -58.1 ps, SS -65.92 ps | 9.47 of 3.30 ps |
 | combinational | 12 | 1.143 | 1.648 | 1.442 | 1.3580 | no | NOR2x1_ASAP7_75t_R Y (B combinational) cell_rise (1,n), TT 190.3 ps, SS 313.6 ps | 55.23 of 15.68 ps |
 | output slew | 28 | 1.233 | 1.685 | 1.367 | 1.4241 | no | DFFHQNx3_ASAP7_75t_R QN (CLK rising_edge) fall_transition (n,1), TT 28.46 ps, SS 47.96 ps | 7.43 of 2.40 ps |
 | pin capacitance | 63 | 0.926 | 0.952 | 1.028 | 0.9387 | yes | SDFHx2_ASAP7_75t_R D rise_capacitance, TT 0.5034 fF, SS 0.466 fF | 0.0065 of 0.0233 fF |
@@ -138,9 +138,9 @@ The clock gate's delays and constraints are kept apart, and its setup apart from
 
 | cell | arc | table | FF (1,1) | (1,n) | (n,1) | (n,n) | centre | SS (1,1) | (1,n) | (n,1) | (n,n) | centre |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ICGx1_ASAP7_75t_R | ENA (CLK setup_rising) | rise_constraint | 0.722 (-8.6) | 0.774 (-19.2) | 0.658 (-23.6) | 0.721 (-33.6) | 0.784 (-10.4) | 1.522 (+16.2) | 1.225 (+19.1) | 1.454 (+31.3) | 1.281 (+33.9) | 1.326 (+15.8) |
+| ICGx1_ASAP7_75t_R | ENA (CLK setup_rising) | rise_constraint | 0.710 (-10.2) | 0.800 (-19.0) | 0.658 (-25.0) | 0.735 (-34.8) | 0.771 (-12.0) | 1.552 (+19.4) | 1.231 (+21.9) | 1.477 (+34.8) | 1.280 (+36.7) | 1.355 (+18.6) |
 | ICGx1_ASAP7_75t_R | ENA (CLK setup_rising) | fall_constraint | 0.713 (-9.4) | 0.885 (-3.3) | 0.788 (-17.3) | 0.848 (-11.3) | 0.760 (-9.3) | 1.558 (+18.3) | 1.375 (+10.6) | 1.273 (+22.2) | 1.188 (+14.0) | 1.414 (+16.0) |
-| ICGx1_ASAP7_75t_R | SE (CLK setup_rising) | rise_constraint | 0.725 (-8.7) | 0.782 (-18.6) | 0.675 (-23.7) | 0.729 (-33.8) | 0.789 (-10.4) | 1.517 (+16.4) | 1.234 (+19.9) | 1.431 (+31.4) | 1.274 (+34.1) | 1.320 (+15.8) |
+| ICGx1_ASAP7_75t_R | SE (CLK setup_rising) | rise_constraint | 0.712 (-10.2) | 0.794 (-19.7) | 0.674 (-25.0) | 0.746 (-34.3) | 0.778 (-11.8) | 1.547 (+19.5) | 1.230 (+22.0) | 1.454 (+34.9) | 1.280 (+37.7) | 1.352 (+18.7) |
 | ICGx1_ASAP7_75t_R | SE (CLK setup_rising) | fall_constraint | 0.713 (-9.5) | 0.887 (-3.3) | 0.761 (-17.9) | 0.837 (-11.1) | 0.741 (-9.7) | 1.550 (+18.3) | 1.341 (+9.9) | 1.277 (+20.7) | 1.179 (+12.1) | 1.445 (+16.7) |
 
 ### clock gating hold
@@ -148,9 +148,9 @@ The clock gate's delays and constraints are kept apart, and its setup apart from
 | cell | arc | table | FF (1,1) | (1,n) | (n,1) | (n,n) | centre | SS (1,1) | (1,n) | (n,1) | (n,n) | centre |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | ICGx1_ASAP7_75t_R | ENA (CLK hold_rising) | rise_constraint | 0.723 (+8.5) | 0.772 (+19.2) | 0.645 (+24.3) | 0.719 (+33.6) | 0.782 (+10.5) | 1.515 (-15.8) | 1.226 (-19.1) | 1.449 (-30.6) | 1.283 (-33.8) | 1.324 (-15.6) |
-| ICGx1_ASAP7_75t_R | ENA (CLK hold_rising) | fall_constraint | 0.713 (+9.4) | 0.883 (+3.2) | 0.786 (+17.3) | 0.847 (+11.3) | 0.760 (+9.3) | 1.558 (-18.3) | 1.383 (-10.6) | 1.275 (-22.2) | 1.190 (-14.0) | 1.415 (-15.9) |
+| ICGx1_ASAP7_75t_R | ENA (CLK hold_rising) | fall_constraint | 0.735 (+6.2) | 0.957 (+0.8) | 0.802 (+13.9) | 0.873 (+8.2) | 0.799 (+6.2) | 1.544 (-12.7) | 1.292 (-5.6) | 1.236 (-16.6) | 1.139 (-8.9) | 1.356 (-11.0) |
 | ICGx1_ASAP7_75t_R | SE (CLK hold_rising) | rise_constraint | 0.726 (+8.6) | 0.780 (+18.5) | 0.679 (+23.0) | 0.727 (+33.8) | 0.789 (+10.4) | 1.511 (-15.9) | 1.235 (-19.8) | 1.438 (-31.4) | 1.275 (-34.1) | 1.318 (-15.6) |
-| ICGx1_ASAP7_75t_R | SE (CLK hold_rising) | fall_constraint | 0.713 (+9.5) | 0.885 (+3.3) | 0.759 (+17.9) | 0.836 (+11.0) | 0.741 (+9.7) | 1.550 (-18.3) | 1.348 (-9.9) | 1.279 (-20.7) | 1.180 (-12.1) | 1.445 (-16.6) |
+| ICGx1_ASAP7_75t_R | SE (CLK hold_rising) | fall_constraint | 0.738 (+6.2) | 0.957 (+0.9) | 0.783 (+13.8) | 0.852 (+8.6) | 0.773 (+6.8) | 1.537 (-12.8) | 1.284 (-5.6) | 1.236 (-15.0) | 1.135 (-7.8) | 1.387 (-11.5) |
 
 ### combinational
 
