@@ -19,9 +19,9 @@ A ratio is the warmer value over the colder one. Setup and hold, the clock gate'
 
 | temperature | file | name | nom_temperature | nom_voltage | made by | version |
 |---|---|---|---:|---:|---|---|
-| −40 C | liberty/tt_0p63v_m40c/adkin_seq_rvt_tt_0p63v_m40c.lib | adkin_seq_rvt_tt_0p63v_m40c | -40 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_m40c --library-name adkin_seq_rvt_tt_0p63v_m40c --out liberty/tt_0p63v_m40c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_m40c.csv --window-report reports/windows/tt_0p63v_m40c.csv --workers 7` | commit 6a2286c |
-| 25 C | liberty/tt_0p63v_25c/adkin_seq_rvt_tt_0p63v_25c.lib | adkin_seq_rvt_tt_0p63v_25c | 25 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_25c --library-name adkin_seq_rvt_tt_0p63v_25c --out liberty/tt_0p63v_25c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_25c.csv --window-report reports/windows/tt_0p63v_25c.csv --workers 8` | commit c82e41f |
-| 125 C | liberty/tt_0p63v_125c/adkin_seq_rvt_tt_0p63v_125c.lib | adkin_seq_rvt_tt_0p63v_125c | 125 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_125c --library-name adkin_seq_rvt_tt_0p63v_125c --out liberty/tt_0p63v_125c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_125c.csv --window-report reports/windows/tt_0p63v_125c.csv --workers 5` | commit 5417332 |
+| −40 C | liberty/tt_0p63v_m40c/adkin_seq_rvt_tt_0p63v_m40c.lib | adkin_seq_rvt_tt_0p63v_m40c | -40 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_m40c --library-name adkin_seq_rvt_tt_0p63v_m40c --out liberty/tt_0p63v_m40c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_m40c.csv --window-report reports/windows/tt_0p63v_m40c.csv --workers 7; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition tt_0p63v_m40c --library-name adkin_seq_rvt_tt_0p63v_m40c --out liberty/tt_0p63v_m40c --constraint-index 5 10 20 40 80 160 320 --update liberty/tt_0p63v_m40c/adkin_seq_rvt_tt_0p63v_m40c.lib --bisection-log build/bisection/tt_0p63v_m40c_icgx1.csv --work build/work/icg-tt_0p63v_m40c --workers 3` | commit 6a2286c with uncommitted changes |
+| 25 C | liberty/tt_0p63v_25c/adkin_seq_rvt_tt_0p63v_25c.lib | adkin_seq_rvt_tt_0p63v_25c | 25 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_25c --library-name adkin_seq_rvt_tt_0p63v_25c --out liberty/tt_0p63v_25c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_25c.csv --window-report reports/windows/tt_0p63v_25c.csv --workers 8; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition tt_0p63v_25c --library-name adkin_seq_rvt_tt_0p63v_25c --out liberty/tt_0p63v_25c --constraint-index 5 10 20 40 80 160 320 --update liberty/tt_0p63v_25c/adkin_seq_rvt_tt_0p63v_25c.lib --bisection-log build/bisection/tt_0p63v_25c_icgx1.csv --work build/work/icg-tt_0p63v_25c --workers 5` | commit c82e41f with uncommitted changes |
+| 125 C | liberty/tt_0p63v_125c/adkin_seq_rvt_tt_0p63v_125c.lib | adkin_seq_rvt_tt_0p63v_125c | 125 | 0.63 | `python -m adkin char --cells DFFHQNx1 DFFHQNx3 SDFHx2 DHLx1 DLLx2 ICGx1 INVx1 BUFx2 NAND2x1 NOR2x1 --condition tt_0p63v_125c --library-name adkin_seq_rvt_tt_0p63v_125c --out liberty/tt_0p63v_125c --constraint-index 5 10 20 40 80 160 320 --bisection-log build/bisection/tt_0p63v_125c.csv --window-report reports/windows/tt_0p63v_125c.csv --workers 5; constraint tables of ICGx1_ASAP7_75t_R then replaced by: python -m adkin char --cells ICGx1 --condition tt_0p63v_125c --library-name adkin_seq_rvt_tt_0p63v_125c --out liberty/tt_0p63v_125c --constraint-index 5 10 20 40 80 160 320 --update liberty/tt_0p63v_125c/adkin_seq_rvt_tt_0p63v_125c.lib --bisection-log build/bisection/tt_0p63v_125c_icgx1.csv --work build/work/icg-tt_0p63v_125c --workers 5` | commit 5417332 with uncommitted changes |
 
 ## Classes
 
@@ -62,8 +62,8 @@ The trend of a cell and class is taken over the sampled points of all its tables
 | hold | DHLx1_ASAP7_75t_R | 2 | mixed: flat 4, rises 3, falls 3 | -0.13 to +0.90 | -1.26 to +0.32 | -29.10 to -23.87 | +20.30 to +31.11 | -8.37 to +10.80 | 40 | 43 | 15 |
 | hold | DLLx2_ASAP7_75t_R | 2 | mixed: rises 4, flat 3, falls 2, falls in one step 1 | -0.65 to -0.12 | -2.26 to -1.69 | -20.24 to -15.32 | +19.48 to +30.98 | +8.51 to +13.06 | 36 | 49 | 13 |
 | clock gating delay | ICGx1_ASAP7_75t_R | 2 | mixed: rises 6, falls 3, rises in one step 1 | 1.0181 to 1.0576 | 1.0764 to 1.0940 | 1.1133 to 1.1637 | 0.6855 to 0.7470 | 0.9856 to 1.0758 | 61 | 35 | 2 |
-| clock gating setup | ICGx1_ASAP7_75t_R | 4 | mixed: falls 10, rises 6, rises in one step 2, falls in one step 2 | -0.86 to +2.58 | +4.35 to +4.74 | -26.02 to +9.89 | -26.01 to -14.09 | -45.79 to -19.61 | 81 | 101 | 14 |
-| clock gating hold | ICGx1_ASAP7_75t_R | 4 | mixed: rises 10, falls 6, rises in one step 2, falls in one step 2 | -2.58 to +0.99 | -4.73 to -3.90 | -9.92 to +25.99 | +14.75 to +26.01 | +19.58 to +45.77 | 102 | 81 | 13 |
+| clock gating setup | ICGx1_ASAP7_75t_R | 4 | mixed: falls 10, rises 6, rises in one step 2, falls in one step 2 | -0.90 to +2.58 | +4.35 to +5.16 | -23.55 to +9.89 | -26.01 to -13.39 | -43.94 to -19.61 | 84 | 101 | 11 |
+| clock gating hold | ICGx1_ASAP7_75t_R | 4 | mixed: rises 10, falls 7, rises in one step 2, falls in one step 1 | -3.07 to +0.99 | -4.70 to -3.90 | -13.41 to +25.99 | +14.75 to +26.74 | +16.83 to +45.77 | 98 | 84 | 14 |
 | combinational | INVx1_ASAP7_75t_R | 2 | mixed: rises 7, falls 2, rises in one step 1 | 1.0257 to 1.0424 | 1.0518 to 1.0772 | 1.1114 to 1.1664 | 0.5776 to 0.7198 | 1.0210 to 1.0355 | 58 | 38 | 2 |
 | combinational | BUFx2_ASAP7_75t_R | 2 | mixed: rises 7, falls 2, falls in one step 1 | 1.0477 to 1.0661 | 1.0647 to 1.1078 | 1.1168 to 1.1609 | 0.7226 to 0.8056 | 0.9769 to 1.0600 | 66 | 31 | 1 |
 | combinational | NAND2x1_ASAP7_75t_R | 4 | mixed: rises 12, falls 4, changes 3, rises in one step 1 | 1.0165 to 1.0528 | 1.0587 to 1.1110 | 1.1149 to 1.1665 | 0.5262 to 0.7168 | 0.9992 to 1.0382 | 118 | 73 | 5 |
@@ -202,26 +202,26 @@ These sampled points have a trend other than the most common one of their cell a
 | clock gating delay | ICGx1_ASAP7_75t_R GCLK (CLK combinational) cell_fall | (n,1) | 320 ps, 0.72 fF | 74.06 | 62.3 | 50.77 | 0.8412 | 0.8149 | 0.6855 | ↓↓ | falls |
 | clock gating delay | ICGx1_ASAP7_75t_R GCLK (CLK combinational) cell_fall | (n,n) | 320 ps, 46.08 fF | 245.15 | 243.47 | 241.61 | 0.9931 | 0.9924 | 0.9856 | ↓↓ | falls |
 | clock gating delay | ICGx1_ASAP7_75t_R GCLK (CLK combinational) cell_fall | centre | 40 ps, 5.76 fF | 45.8 | 46.62 | 46.63 | 1.0179 | 1.0002 | 1.0181 | ↑· | rises in one step |
-| clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint | (1,1) | 5 ps, 5 ps | 34.7907 | 37.1687 | 39.1541 | +2.38 | +1.99 | +4.36 | ↑↑ | rises |
-| clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint | centre | 40 ps, 40 ps | 56.0995 | 56.4668 | 55.2431 | +0.37 | -1.22 | -0.86 | ·↓ | falls in one step |
+| clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint | (1,1) | 5 ps, 5 ps | 39.9786 | 42.5837 | 44.9611 | +2.61 | +2.38 | +4.98 | ↑↑ | rises |
+| clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint | centre | 40 ps, 40 ps | 61.6153 | 61.9922 | 60.7141 | +0.38 | -1.28 | -0.90 | ·↓ | falls in one step |
 | clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint | (1,1) | 5 ps, 5 ps | 37.4529 | 39.8762 | 41.8003 | +2.42 | +1.92 | +4.35 | ↑↑ | rises |
 | clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint | (1,n) | 5 ps, 320 ps | 25.5843 | 30.9906 | 34.7513 | +5.41 | +3.76 | +9.17 | ↑↑ | rises |
 | clock gating setup | ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint | centre | 40 ps, 40 ps | 43.7227 | 45.416 | 46.3028 | +1.69 | +0.89 | +2.58 | ↑· | rises in one step |
-| clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) rise_constraint | (1,1) | 5 ps, 5 ps | 35.2003 | 37.6675 | 39.6687 | +2.47 | +2.00 | +4.47 | ↑↑ | rises |
-| clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) rise_constraint | centre | 40 ps, 40 ps | 56.9067 | 57.2754 | 56.1772 | +0.37 | -1.10 | -0.73 | ·↓ | falls in one step |
+| clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) rise_constraint | (1,1) | 5 ps, 5 ps | 40.3882 | 43.1537 | 45.5491 | +2.77 | +2.40 | +5.16 | ↑↑ | rises |
+| clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) rise_constraint | centre | 40 ps, 40 ps | 62.288 | 62.9355 | 61.7816 | +0.65 | -1.15 | -0.51 | ·↓ | falls in one step |
 | clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) fall_constraint | (1,1) | 5 ps, 5 ps | 37.726 | 40.375 | 42.4619 | +2.65 | +2.09 | +4.74 | ↑↑ | rises |
 | clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) fall_constraint | (1,n) | 5 ps, 320 ps | 25.5843 | 30.9906 | 35.4752 | +5.41 | +4.48 | +9.89 | ↑↑ | rises |
 | clock gating setup | ICGx1_ASAP7_75t_R SE (CLK setup_rising) fall_constraint | centre | 40 ps, 40 ps | 43.3191 | 44.877 | 45.5022 | +1.56 | +0.63 | +2.18 | ↑· | rises in one step |
 | clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) rise_constraint | (1,1) | 5 ps, 5 ps | -34.4494 | -36.67 | -38.3456 | -2.22 | -1.68 | -3.90 | ↓↓ | falls |
 | clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) rise_constraint | centre | 40 ps, 40 ps | -55.965 | -56.332 | -54.9762 | -0.37 | +1.36 | +0.99 | ·↑ | rises in one step |
-| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | (1,1) | 5 ps, 5 ps | -37.3847 | -39.805 | -41.7268 | -2.42 | -1.92 | -4.34 | ↓↓ | falls |
-| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | (1,n) | 5 ps, 320 ps | -24.8319 | -30.2527 | -34.0273 | -5.42 | -3.77 | -9.20 | ↓↓ | falls |
-| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | centre | 40 ps, 40 ps | -43.5881 | -45.2812 | -46.1694 | -1.69 | -0.89 | -2.58 | ↓· | falls in one step |
+| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | (1,1) | 5 ps, 5 ps | -25.3706 | -27.6212 | -29.7454 | -2.25 | -2.12 | -4.37 | ↓↓ | falls |
+| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | (1,n) | 5 ps, 320 ps | -9.02977 | -17.7089 | -22.4435 | -8.68 | -4.73 | -13.41 | ↓↓ | falls |
+| clock gating hold | ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint | centre | 40 ps, 40 ps | -33.0947 | -35.0391 | -36.1616 | -1.94 | -1.12 | -3.07 | ↓↓ | falls |
 | clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) rise_constraint | (1,1) | 5 ps, 5 ps | -34.859 | -37.1687 | -38.9336 | -2.31 | -1.76 | -4.07 | ↓↓ | falls |
 | clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) rise_constraint | centre | 40 ps, 40 ps | -56.7722 | -57.1406 | -56.0437 | -0.37 | +1.10 | +0.73 | ·↑ | rises in one step |
-| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | (1,1) | 5 ps, 5 ps | -37.6577 | -40.3037 | -42.3884 | -2.65 | -2.08 | -4.73 | ↓↓ | falls |
-| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | (1,n) | 5 ps, 320 ps | -24.8319 | -30.2527 | -34.7513 | -5.42 | -4.50 | -9.92 | ↓↓ | falls |
-| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | centre | 40 ps, 40 ps | -43.1845 | -44.7422 | -45.2353 | -1.56 | -0.49 | -2.05 | ↓· | falls in one step |
+| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | (1,1) | 5 ps, 5 ps | -25.7119 | -28.0487 | -30.4069 | -2.34 | -2.36 | -4.70 | ↓↓ | falls |
+| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | (1,n) | 5 ps, 320 ps | -9.78225 | -18.4468 | -23.1675 | -8.66 | -4.72 | -13.39 | ↓↓ | falls |
+| clock gating hold | ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint | centre | 40 ps, 40 ps | -32.5566 | -34.5 | -35.3609 | -1.94 | -0.86 | -2.80 | ↓· | falls in one step |
 | combinational | INVx1_ASAP7_75t_R Y (A combinational) cell_rise | (n,1) | 320 ps, 0.72 fF | 65.63 | 52.35 | 37.91 | 0.7977 | 0.7242 | 0.5776 | ↓↓ | falls |
 | combinational | INVx1_ASAP7_75t_R Y (A combinational) cell_fall | (n,1) | 320 ps, 0.72 fF | 57.303 | 49.518 | 41.246 | 0.8641 | 0.8329 | 0.7198 | ↓↓ | falls |
 | combinational | INVx1_ASAP7_75t_R Y (A combinational) cell_fall | (n,n) | 320 ps, 46.08 fF | 290.06 | 295.174 | 296.16 | 1.0176 | 1.0033 | 1.0210 | ↑· | rises in one step |
@@ -1529,31 +1529,31 @@ It rises then falls at (4,3) 40 ps, 2.88 fF (↑↓); (5,5) 80 ps, 11.52 fF (↑
 
 ### ICGx1_ASAP7_75t_R ENA (CLK setup_rising) rise_constraint
 
-Class clock gating setup. From −40 C to 125 C it rises at 11 of 49 grid points, falls at 31 and is flat at 7.
+Class clock gating setup. From −40 C to 125 C it rises at 13 of 49 grid points, falls at 31 and is flat at 5.
 
-It rises from −40 C to 125 C at (1,1) 5 ps, 5 ps; (1,2) 5 ps, 10 ps; (1,3) 5 ps, 20 ps; (2,1) 10 ps, 5 ps; (2,2) 10 ps, 10 ps; (2,3) 10 ps, 20 ps; (3,1) 20 ps, 5 ps; (3,2) 20 ps, 10 ps; (3,3) 20 ps, 20 ps; (4,1) 40 ps, 5 ps; (4,2) 40 ps, 10 ps.
+It rises from −40 C to 125 C at (1,1) 5 ps, 5 ps; (1,2) 5 ps, 10 ps; (1,3) 5 ps, 20 ps; (1,4) 5 ps, 40 ps; (2,1) 10 ps, 5 ps; (2,2) 10 ps, 10 ps; (2,3) 10 ps, 20 ps; (3,1) 20 ps, 5 ps; (3,2) 20 ps, 10 ps; (3,3) 20 ps, 20 ps; (4,1) 40 ps, 5 ps; (4,2) 40 ps, 10 ps; (4,3) 40 ps, 20 ps.
 
-Courses over the two steps: falls 33, rises 12, flat 4.
+Courses over the two steps: falls 33, rises 14, flat 2.
 
-It rises at (1,1) 5 ps, 5 ps (↑↑); (1,2) 5 ps, 10 ps (↑↑); (1,3) 5 ps, 20 ps (↑↑); (2,1) 10 ps, 5 ps (↑↑); (2,2) 10 ps, 10 ps (↑↑); (2,3) 10 ps, 20 ps (↑·); (3,1) 20 ps, 5 ps (↑↑); (3,2) 20 ps, 10 ps (↑↑); (3,3) 20 ps, 20 ps (↑·); (4,1) 40 ps, 5 ps (↑·); (4,2) 40 ps, 10 ps (↑·); (4,3) 40 ps, 20 ps (↑·).
+It rises at (1,1) 5 ps, 5 ps (↑↑); (1,2) 5 ps, 10 ps (↑↑); (1,3) 5 ps, 20 ps (↑↑); (1,4) 5 ps, 40 ps (↑·); (2,1) 10 ps, 5 ps (↑↑); (2,2) 10 ps, 10 ps (↑↑); (2,3) 10 ps, 20 ps (↑·); (2,4) 10 ps, 40 ps (↑·); (3,1) 20 ps, 5 ps (↑↑); (3,2) 20 ps, 10 ps (↑↑); (3,3) 20 ps, 20 ps (↑·); (4,1) 40 ps, 5 ps (↑↑); (4,2) 40 ps, 10 ps (↑·); (4,3) 40 ps, 20 ps (↑·).
 
 | point | index | −40 C | 25 C | 125 C | −40 C to 25 C | 25 C to 125 C | −40 C to 125 C | steps | trend |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| (1,1) | 5 ps, 5 ps | 34.7907 | 37.1687 | 39.1541 | +2.38 | +1.99 | +4.36 | ↑↑ | rises |
-| (1,n) | 5 ps, 320 ps | 113.625 | 103.302 | 87.6021 | -10.32 | -15.70 | -26.02 | ↓↓ | falls |
-| (n,1) | 320 ps, 5 ps | 96.4684 | 90.7973 | 81.7013 | -5.67 | -9.10 | -14.77 | ↓↓ | falls |
-| (n,n) | 320 ps, 320 ps | 173.071 | 154.215 | 127.418 | -18.86 | -26.80 | -45.65 | ↓↓ | falls |
-| centre | 40 ps, 40 ps | 56.0995 | 56.4668 | 55.2431 | +0.37 | -1.22 | -0.86 | ·↓ | falls in one step |
+| (1,1) | 5 ps, 5 ps | 39.9786 | 42.5837 | 44.9611 | +2.61 | +2.38 | +4.98 | ↑↑ | rises |
+| (1,n) | 5 ps, 320 ps | 124.912 | 114.37 | 101.358 | -10.54 | -13.01 | -23.55 | ↓↓ | falls |
+| (n,1) | 320 ps, 5 ps | 101.754 | 96.0993 | 87.6795 | -5.65 | -8.42 | -14.07 | ↓↓ | falls |
+| (n,n) | 320 ps, 320 ps | 185.11 | 166.021 | 141.173 | -19.09 | -24.85 | -43.94 | ↓↓ | falls |
+| centre | 40 ps, 40 ps | 61.6153 | 61.9922 | 60.7141 | +0.38 | -1.28 | -0.90 | ·↓ | falls in one step |
 
 | constrained_pin_transition \ related_pin_transition | 5 | 10 | 20 | 40 | 80 | 160 | 320 |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 5 | +4.36 ↑↑ | +3.87 ↑↑ | +2.86 ↑↑ | +0.97 ·· | -2.26 ·↓ | -9.59 ↓↓ | -26.02 ↓↓ |
-| 10 | +4.08 ↑↑ | +3.60 ↑↑ | +2.55 ↑· | +0.83 ·· | -2.53 ·↓ | -10.06 ↓↓ | -26.08 ↓↓ |
-| 20 | +3.64 ↑↑ | +3.10 ↑↑ | +2.06 ↑· | +0.39 ·· | -3.08 ·↓ | -10.18 ↓↓ | -26.95 ↓↓ |
-| 40 | +2.25 ↑· | +1.89 ↑· | +0.83 ↑· | -0.86 ·↓ | -4.14 ↓↓ | -11.60 ↓↓ | -27.90 ↓↓ |
-| 80 | -0.33 ·· | -0.73 ·↓ | -1.92 ·↓ | -3.51 ·↓ | -7.08 ↓↓ | -14.72 ↓↓ | -31.19 ↓↓ |
-| 160 | -5.60 ↓↓ | -6.13 ↓↓ | -6.83 ↓↓ | -9.08 ↓↓ | -12.53 ↓↓ | -19.58 ↓↓ | -36.11 ↓↓ |
-| 320 | -14.77 ↓↓ | -15.58 ↓↓ | -16.55 ↓↓ | -18.54 ↓↓ | -21.79 ↓↓ | -29.69 ↓↓ | -45.65 ↓↓ |
+| 5 | +4.98 ↑↑ | +4.42 ↑↑ | +3.11 ↑↑ | +1.06 ↑· | -1.97 ·↓ | -9.09 ↓↓ | -23.55 ↓↓ |
+| 10 | +4.76 ↑↑ | +4.14 ↑↑ | +2.75 ↑· | +0.92 ↑· | -2.25 ·↓ | -9.56 ↓↓ | -23.61 ↓↓ |
+| 20 | +4.23 ↑↑ | +3.66 ↑↑ | +2.30 ↑· | +0.34 ·· | -2.79 ·↓ | -9.68 ↓↓ | -24.48 ↓↓ |
+| 40 | +3.00 ↑↑ | +2.38 ↑· | +1.16 ↑· | -0.90 ·↓ | -3.85 ·↓ | -11.10 ↓↓ | -25.43 ↓↓ |
+| 80 | +0.35 ·· | -0.06 ·↓ | -1.47 ·↓ | -3.54 ·↓ | -6.58 ↓↓ | -13.82 ↓↓ | -28.73 ↓↓ |
+| 160 | -4.84 ↓↓ | -5.73 ↓↓ | -6.80 ↓↓ | -8.72 ↓↓ | -11.87 ↓↓ | -19.10 ↓↓ | -33.64 ↓↓ |
+| 320 | -14.07 ↓↓ | -14.89 ↓↓ | -15.86 ↓↓ | -18.55 ↓↓ | -21.84 ↓↓ | -28.45 ↓↓ | -43.94 ↓↓ |
 
 ### ICGx1_ASAP7_75t_R ENA (CLK setup_rising) fall_constraint
 
@@ -1613,59 +1613,61 @@ It falls at (1,1) 5 ps, 5 ps (↓↓); (1,2) 5 ps, 10 ps (↓↓); (1,3) 5 ps, 2
 
 ### ICGx1_ASAP7_75t_R ENA (CLK hold_rising) fall_constraint
 
-Class clock gating hold. From −40 C to 125 C it rises at 19 of 49 grid points, falls at 29 and is flat at 1.
+Class clock gating hold. From −40 C to 125 C it rises at 17 of 49 grid points, falls at 30 and is flat at 2.
 
-It rises from −40 C to 125 C at (5,1) 80 ps, 5 ps; (5,2) 80 ps, 10 ps; (5,3) 80 ps, 20 ps; (5,4) 80 ps, 40 ps; (5,5) 80 ps, 80 ps; (6,1) 160 ps, 5 ps; (6,2) 160 ps, 10 ps; (6,3) 160 ps, 20 ps; (6,4) 160 ps, 40 ps; (6,5) 160 ps, 80 ps; (6,6) 160 ps, 160 ps; (6,7) 160 ps, 320 ps; (7,1) 320 ps, 5 ps; (7,2) 320 ps, 10 ps; (7,3) 320 ps, 20 ps; (7,4) 320 ps, 40 ps; (7,5) 320 ps, 80 ps; (7,6) 320 ps, 160 ps; (7,7) 320 ps, 320 ps.
+It rises from −40 C to 125 C at (5,1) 80 ps, 5 ps; (5,2) 80 ps, 10 ps; (5,3) 80 ps, 20 ps; (6,1) 160 ps, 5 ps; (6,2) 160 ps, 10 ps; (6,3) 160 ps, 20 ps; (6,4) 160 ps, 40 ps; (6,5) 160 ps, 80 ps; (6,6) 160 ps, 160 ps; (6,7) 160 ps, 320 ps; (7,1) 320 ps, 5 ps; (7,2) 320 ps, 10 ps; (7,3) 320 ps, 20 ps; (7,4) 320 ps, 40 ps; (7,5) 320 ps, 80 ps; (7,6) 320 ps, 160 ps; (7,7) 320 ps, 320 ps.
 
-Courses over the two steps: falls 29, rises 20, flat 0.
+Courses over the two steps: falls 30, rises 17, falls then rises 2, flat 0.
 
-It rises at (5,1) 80 ps, 5 ps (·↑); (5,2) 80 ps, 10 ps (·↑); (5,3) 80 ps, 20 ps (·↑); (5,4) 80 ps, 40 ps (·↑); (5,5) 80 ps, 80 ps (·↑); (5,6) 80 ps, 160 ps (·↑); (6,1) 160 ps, 5 ps (↑↑); (6,2) 160 ps, 10 ps (↑↑); (6,3) 160 ps, 20 ps (↑↑); (6,4) 160 ps, 40 ps (↑↑); (6,5) 160 ps, 80 ps (↑↑); (6,6) 160 ps, 160 ps (↑↑); (6,7) 160 ps, 320 ps (↑↑); (7,1) 320 ps, 5 ps (↑↑); (7,2) 320 ps, 10 ps (↑↑); (7,3) 320 ps, 20 ps (↑↑); (7,4) 320 ps, 40 ps (↑↑); (7,5) 320 ps, 80 ps (↑↑); (7,6) 320 ps, 160 ps (↑↑); (7,7) 320 ps, 320 ps (↑↑).
+It rises at (5,1) 80 ps, 5 ps (·↑); (5,2) 80 ps, 10 ps (·↑); (5,3) 80 ps, 20 ps (·↑); (5,4) 80 ps, 40 ps (·↑); (6,1) 160 ps, 5 ps (↑↑); (6,2) 160 ps, 10 ps (↑↑); (6,3) 160 ps, 20 ps (↑↑); (6,4) 160 ps, 40 ps (↑↑); (6,5) 160 ps, 80 ps (↑↑); (6,6) 160 ps, 160 ps (·↑); (7,1) 320 ps, 5 ps (↑↑); (7,2) 320 ps, 10 ps (↑↑); (7,3) 320 ps, 20 ps (↑↑); (7,4) 320 ps, 40 ps (↑↑); (7,5) 320 ps, 80 ps (↑↑); (7,6) 320 ps, 160 ps (↑↑); (7,7) 320 ps, 320 ps (↑↑).
+
+It falls then rises at (5,5) 80 ps, 80 ps (↓↑); (6,7) 160 ps, 320 ps (↓↑).
 
 | point | index | −40 C | 25 C | 125 C | −40 C to 25 C | 25 C to 125 C | −40 C to 125 C | steps | trend |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| (1,1) | 5 ps, 5 ps | -37.3847 | -39.805 | -41.7268 | -2.42 | -1.92 | -4.34 | ↓↓ | falls |
-| (1,n) | 5 ps, 320 ps | -24.8319 | -30.2527 | -34.0273 | -5.42 | -3.77 | -9.20 | ↓↓ | falls |
-| (n,1) | 320 ps, 5 ps | -110.344 | -99.4131 | -87.6795 | +10.93 | +11.73 | +22.66 | ↑↑ | rises |
-| (n,n) | 320 ps, 320 ps | -96.3175 | -87.0688 | -76.7403 | +9.25 | +10.33 | +19.58 | ↑↑ | rises |
-| centre | 40 ps, 40 ps | -43.5881 | -45.2812 | -46.1694 | -1.69 | -0.89 | -2.58 | ↓· | falls in one step |
+| (1,1) | 5 ps, 5 ps | -25.3706 | -27.6212 | -29.7454 | -2.25 | -2.12 | -4.37 | ↓↓ | falls |
+| (1,n) | 5 ps, 320 ps | -9.02977 | -17.7089 | -22.4435 | -8.68 | -4.73 | -13.41 | ↓↓ | falls |
+| (n,1) | 320 ps, 5 ps | -97.1291 | -86.158 | -74.3947 | +10.97 | +11.76 | +22.73 | ↑↑ | rises |
+| (n,n) | 320 ps, 320 ps | -81.2679 | -75.2629 | -64.4329 | +6.00 | +10.83 | +16.83 | ↑↑ | rises |
+| centre | 40 ps, 40 ps | -33.0947 | -35.0391 | -36.1616 | -1.94 | -1.12 | -3.07 | ↓↓ | falls |
 
 | constrained_pin_transition \ related_pin_transition | 5 | 10 | 20 | 40 | 80 | 160 | 320 |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 5 | -4.34 ↓↓ | -4.80 ↓↓ | -5.11 ↓↓ | -5.48 ↓↓ | -5.36 ↓↓ | -6.01 ↓↓ | -9.20 ↓↓ |
-| 10 | -3.87 ↓↓ | -4.24 ↓↓ | -4.61 ↓↓ | -4.93 ↓↓ | -4.65 ↓↓ | -5.58 ↓↓ | -8.41 ↓↓ |
-| 20 | -3.02 ↓↓ | -3.44 ↓↓ | -3.73 ↓↓ | -4.10 ↓↓ | -3.90 ↓↓ | -4.67 ↓↓ | -7.58 ↓↓ |
-| 40 | -1.50 ↓· | -1.77 ↓· | -2.14 ↓· | -2.58 ↓· | -2.39 ↓· | -2.85 ↓↓ | -5.12 ↓↓ |
-| 80 | +2.40 ·↑ | +1.89 ·↑ | +1.74 ·↑ | +1.35 ·↑ | +1.51 ·↑ | +0.74 ·↑ | -1.77 ↓· |
-| 160 | +10.09 ↑↑ | +9.62 ↑↑ | +9.34 ↑↑ | +9.06 ↑↑ | +8.76 ↑↑ | +8.50 ↑↑ | +6.94 ↑↑ |
-| 320 | +22.66 ↑↑ | +21.54 ↑↑ | +21.91 ↑↑ | +21.26 ↑↑ | +21.64 ↑↑ | +20.37 ↑↑ | +19.58 ↑↑ |
+| 5 | -4.37 ↓↓ | -4.71 ↓↓ | -5.15 ↓↓ | -6.10 ↓↓ | -7.68 ↓↓ | -10.05 ↓↓ | -13.41 ↓↓ |
+| 10 | -3.96 ↓↓ | -4.23 ↓↓ | -4.66 ↓↓ | -5.55 ↓↓ | -7.20 ↓↓ | -9.60 ↓↓ | -12.63 ↓↓ |
+| 20 | -3.05 ↓↓ | -3.43 ↓↓ | -3.77 ↓↓ | -4.72 ↓↓ | -6.45 ↓↓ | -9.10 ↓↓ | -12.52 ↓↓ |
+| 40 | -1.48 ↓· | -1.84 ↓· | -2.25 ↓· | -3.07 ↓↓ | -4.71 ↓↓ | -7.28 ↓↓ | -10.06 ↓↓ |
+| 80 | +2.04 ·↑ | +1.86 ·↑ | +1.63 ·↑ | +0.87 ·↑ | -0.37 ↓↑ | -2.89 ↓· | -5.23 ↓· |
+| 160 | +9.86 ↑↑ | +9.72 ↑↑ | +9.03 ↑↑ | +8.65 ↑↑ | +7.44 ↑↑ | +5.67 ·↑ | +3.47 ↓↑ |
+| 320 | +22.73 ↑↑ | +22.92 ↑↑ | +21.94 ↑↑ | +21.24 ↑↑ | +20.14 ↑↑ | +18.69 ↑↑ | +16.83 ↑↑ |
 
 ### ICGx1_ASAP7_75t_R SE (CLK setup_rising) rise_constraint
 
-Class clock gating setup. From −40 C to 125 C it rises at 13 of 49 grid points, falls at 31 and is flat at 5.
+Class clock gating setup. From −40 C to 125 C it rises at 14 of 49 grid points, falls at 31 and is flat at 4.
 
-It rises from −40 C to 125 C at (1,1) 5 ps, 5 ps; (1,2) 5 ps, 10 ps; (1,3) 5 ps, 20 ps; (1,4) 5 ps, 40 ps; (2,1) 10 ps, 5 ps; (2,2) 10 ps, 10 ps; (2,3) 10 ps, 20 ps; (3,1) 20 ps, 5 ps; (3,2) 20 ps, 10 ps; (3,3) 20 ps, 20 ps; (4,1) 40 ps, 5 ps; (4,2) 40 ps, 10 ps; (4,3) 40 ps, 20 ps.
+It rises from −40 C to 125 C at (1,1) 5 ps, 5 ps; (1,2) 5 ps, 10 ps; (1,3) 5 ps, 20 ps; (1,4) 5 ps, 40 ps; (2,1) 10 ps, 5 ps; (2,2) 10 ps, 10 ps; (2,3) 10 ps, 20 ps; (2,4) 10 ps, 40 ps; (3,1) 20 ps, 5 ps; (3,2) 20 ps, 10 ps; (3,3) 20 ps, 20 ps; (4,1) 40 ps, 5 ps; (4,2) 40 ps, 10 ps; (4,3) 40 ps, 20 ps.
 
-Courses over the two steps: falls 33, rises 13, flat 3.
+Courses over the two steps: falls 32, rises 15, flat 2.
 
-It rises at (1,1) 5 ps, 5 ps (↑↑); (1,2) 5 ps, 10 ps (↑↑); (1,3) 5 ps, 20 ps (↑↑); (1,4) 5 ps, 40 ps (↑·); (2,1) 10 ps, 5 ps (↑↑); (2,2) 10 ps, 10 ps (↑↑); (2,3) 10 ps, 20 ps (↑↑); (3,1) 20 ps, 5 ps (↑↑); (3,2) 20 ps, 10 ps (↑↑); (3,3) 20 ps, 20 ps (↑·); (4,1) 40 ps, 5 ps (↑·); (4,2) 40 ps, 10 ps (↑·); (4,3) 40 ps, 20 ps (↑·).
+It rises at (1,1) 5 ps, 5 ps (↑↑); (1,2) 5 ps, 10 ps (↑↑); (1,3) 5 ps, 20 ps (↑↑); (1,4) 5 ps, 40 ps (↑·); (2,1) 10 ps, 5 ps (↑↑); (2,2) 10 ps, 10 ps (↑↑); (2,3) 10 ps, 20 ps (↑↑); (2,4) 10 ps, 40 ps (↑·); (3,1) 20 ps, 5 ps (↑↑); (3,2) 20 ps, 10 ps (↑↑); (3,3) 20 ps, 20 ps (↑·); (4,1) 40 ps, 5 ps (↑↑); (4,2) 40 ps, 10 ps (↑·); (4,3) 40 ps, 20 ps (↑·); (5,1) 80 ps, 5 ps (↑·).
 
 | point | index | −40 C | 25 C | 125 C | −40 C to 25 C | 25 C to 125 C | −40 C to 125 C | steps | trend |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| (1,1) | 5 ps, 5 ps | 35.2003 | 37.6675 | 39.6687 | +2.47 | +2.00 | +4.47 | ↑↑ | rises |
-| (1,n) | 5 ps, 320 ps | 113.625 | 104.04 | 87.6021 | -9.58 | -16.44 | -26.02 | ↓↓ | falls |
-| (n,1) | 320 ps, 5 ps | 99.7721 | 94.1111 | 85.6867 | -5.66 | -8.42 | -14.09 | ↓↓ | falls |
-| (n,n) | 320 ps, 320 ps | 176.833 | 158.642 | 131.038 | -18.19 | -27.60 | -45.79 | ↓↓ | falls |
-| centre | 40 ps, 40 ps | 56.9067 | 57.2754 | 56.1772 | +0.37 | -1.10 | -0.73 | ·↓ | falls in one step |
+| (1,1) | 5 ps, 5 ps | 40.3882 | 43.1537 | 45.5491 | +2.77 | +2.40 | +5.16 | ↑↑ | rises |
+| (1,n) | 5 ps, 320 ps | 124.912 | 115.108 | 102.082 | -9.80 | -13.03 | -22.83 | ↓↓ | falls |
+| (n,1) | 320 ps, 5 ps | 105.058 | 100.076 | 91.6649 | -4.98 | -8.41 | -13.39 | ↓↓ | falls |
+| (n,n) | 320 ps, 320 ps | 188.12 | 169.71 | 145.517 | -18.41 | -24.19 | -42.60 | ↓↓ | falls |
+| centre | 40 ps, 40 ps | 62.288 | 62.9355 | 61.7816 | +0.65 | -1.15 | -0.51 | ·↓ | falls in one step |
 
 | constrained_pin_transition \ related_pin_transition | 5 | 10 | 20 | 40 | 80 | 160 | 320 |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 5 | +4.47 ↑↑ | +4.08 ↑↑ | +2.96 ↑↑ | +1.24 ↑· | -2.05 ·↓ | -9.61 ↓↓ | -26.02 ↓↓ |
-| 10 | +4.20 ↑↑ | +3.80 ↑↑ | +2.73 ↑↑ | +0.95 ·· | -2.32 ·↓ | -10.08 ↓↓ | -26.11 ↓↓ |
-| 20 | +3.66 ↑↑ | +3.36 ↑↑ | +2.33 ↑· | +0.52 ·· | -2.87 ·↓ | -10.60 ↓↓ | -26.98 ↓↓ |
-| 40 | +2.63 ↑· | +2.15 ↑· | +1.09 ↑· | -0.73 ·↓ | -3.94 ·↓ | -11.63 ↓↓ | -27.93 ↓↓ |
-| 80 | +0.08 ·· | -0.32 ·↓ | -1.50 ·↓ | -3.10 ·↓ | -6.67 ↓↓ | -14.37 ↓↓ | -30.50 ↓↓ |
-| 160 | -5.23 ↓↓ | -5.40 ↓↓ | -6.46 ↓↓ | -7.98 ↓↓ | -11.80 ↓↓ | -19.67 ↓↓ | -36.20 ↓↓ |
-| 320 | -14.09 ↓↓ | -14.90 ↓↓ | -15.87 ↓↓ | -17.19 ↓↓ | -21.13 ↓↓ | -29.06 ↓↓ | -45.79 ↓↓ |
+| 5 | +5.16 ↑↑ | +4.53 ↑↑ | +3.12 ↑↑ | +1.33 ↑· | -1.77 ·↓ | -8.72 ↓↓ | -22.83 ↓↓ |
+| 10 | +4.88 ↑↑ | +4.35 ↑↑ | +2.89 ↑↑ | +1.04 ↑· | -2.04 ·↓ | -9.18 ↓↓ | -23.64 ↓↓ |
+| 20 | +4.38 ↑↑ | +3.80 ↑↑ | +2.44 ↑· | +0.47 ·· | -2.58 ·↓ | -9.71 ↓↓ | -24.51 ↓↓ |
+| 40 | +3.37 ↑↑ | +2.76 ↑· | +1.29 ↑· | -0.51 ·↓ | -3.65 ·↓ | -10.73 ↓↓ | -24.73 ↓↓ |
+| 80 | +0.76 ↑· | +0.16 ·· | -1.25 ·↓ | -3.13 ·↓ | -6.17 ↓↓ | -13.48 ↓↓ | -27.30 ↓↓ |
+| 160 | -4.47 ·↓ | -5.00 ↓↓ | -6.43 ↓↓ | -7.99 ↓↓ | -11.52 ↓↓ | -18.78 ↓↓ | -33.00 ↓↓ |
+| 320 | -13.39 ↓↓ | -14.21 ↓↓ | -15.18 ↓↓ | -17.88 ↓↓ | -20.50 ↓↓ | -27.81 ↓↓ | -42.60 ↓↓ |
 
 ### ICGx1_ASAP7_75t_R SE (CLK setup_rising) fall_constraint
 
@@ -1727,33 +1729,33 @@ It falls at (1,1) 5 ps, 5 ps (↓↓); (1,2) 5 ps, 10 ps (↓↓); (1,3) 5 ps, 2
 
 ### ICGx1_ASAP7_75t_R SE (CLK hold_rising) fall_constraint
 
-Class clock gating hold. From −40 C to 125 C it rises at 20 of 49 grid points, falls at 28 and is flat at 1.
+Class clock gating hold. From −40 C to 125 C it rises at 18 of 49 grid points, falls at 30 and is flat at 1.
 
-It rises from −40 C to 125 C at (5,1) 80 ps, 5 ps; (5,2) 80 ps, 10 ps; (5,3) 80 ps, 20 ps; (5,4) 80 ps, 40 ps; (5,5) 80 ps, 80 ps; (5,6) 80 ps, 160 ps; (6,1) 160 ps, 5 ps; (6,2) 160 ps, 10 ps; (6,3) 160 ps, 20 ps; (6,4) 160 ps, 40 ps; (6,5) 160 ps, 80 ps; (6,6) 160 ps, 160 ps; (6,7) 160 ps, 320 ps; (7,1) 320 ps, 5 ps; (7,2) 320 ps, 10 ps; (7,3) 320 ps, 20 ps; (7,4) 320 ps, 40 ps; (7,5) 320 ps, 80 ps; (7,6) 320 ps, 160 ps; (7,7) 320 ps, 320 ps.
+It rises from −40 C to 125 C at (5,1) 80 ps, 5 ps; (5,2) 80 ps, 10 ps; (5,3) 80 ps, 20 ps; (5,4) 80 ps, 40 ps; (6,1) 160 ps, 5 ps; (6,2) 160 ps, 10 ps; (6,3) 160 ps, 20 ps; (6,4) 160 ps, 40 ps; (6,5) 160 ps, 80 ps; (6,6) 160 ps, 160 ps; (6,7) 160 ps, 320 ps; (7,1) 320 ps, 5 ps; (7,2) 320 ps, 10 ps; (7,3) 320 ps, 20 ps; (7,4) 320 ps, 40 ps; (7,5) 320 ps, 80 ps; (7,6) 320 ps, 160 ps; (7,7) 320 ps, 320 ps.
 
-Courses over the two steps: falls 28, rises 20, falls then rises 1, flat 0.
+Courses over the two steps: falls 29, rises 17, falls then rises 3, flat 0.
 
-It rises at (5,1) 80 ps, 5 ps (·↑); (5,2) 80 ps, 10 ps (·↑); (5,3) 80 ps, 20 ps (·↑); (5,4) 80 ps, 40 ps (·↑); (5,5) 80 ps, 80 ps (·↑); (5,6) 80 ps, 160 ps (·↑); (6,1) 160 ps, 5 ps (↑↑); (6,2) 160 ps, 10 ps (↑↑); (6,3) 160 ps, 20 ps (↑↑); (6,4) 160 ps, 40 ps (↑↑); (6,5) 160 ps, 80 ps (↑↑); (6,6) 160 ps, 160 ps (↑↑); (6,7) 160 ps, 320 ps (↑↑); (7,1) 320 ps, 5 ps (↑↑); (7,2) 320 ps, 10 ps (↑↑); (7,3) 320 ps, 20 ps (↑↑); (7,4) 320 ps, 40 ps (↑↑); (7,5) 320 ps, 80 ps (↑↑); (7,6) 320 ps, 160 ps (↑↑); (7,7) 320 ps, 320 ps (↑↑).
+It rises at (5,1) 80 ps, 5 ps (·↑); (5,2) 80 ps, 10 ps (·↑); (5,3) 80 ps, 20 ps (·↑); (5,4) 80 ps, 40 ps (·↑); (6,1) 160 ps, 5 ps (↑↑); (6,2) 160 ps, 10 ps (↑↑); (6,3) 160 ps, 20 ps (↑↑); (6,4) 160 ps, 40 ps (↑↑); (6,5) 160 ps, 80 ps (↑↑); (6,6) 160 ps, 160 ps (·↑); (7,1) 320 ps, 5 ps (↑↑); (7,2) 320 ps, 10 ps (↑↑); (7,3) 320 ps, 20 ps (↑↑); (7,4) 320 ps, 40 ps (↑↑); (7,5) 320 ps, 80 ps (↑↑); (7,6) 320 ps, 160 ps (↑↑); (7,7) 320 ps, 320 ps (↑↑).
 
-It falls then rises at (5,7) 80 ps, 320 ps (↓↑).
+It falls then rises at (5,5) 80 ps, 80 ps (↓↑); (5,6) 80 ps, 160 ps (↓↑); (6,7) 160 ps, 320 ps (↓↑).
 
 | point | index | −40 C | 25 C | 125 C | −40 C to 25 C | 25 C to 125 C | −40 C to 125 C | steps | trend |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| (1,1) | 5 ps, 5 ps | -37.6577 | -40.3037 | -42.3884 | -2.65 | -2.08 | -4.73 | ↓↓ | falls |
-| (1,n) | 5 ps, 320 ps | -24.8319 | -30.2527 | -34.7513 | -5.42 | -4.50 | -9.92 | ↓↓ | falls |
-| (n,1) | 320 ps, 5 ps | -105.719 | -94.1111 | -79.7086 | +11.61 | +14.40 | +26.01 | ↑↑ | rises |
-| (n,n) | 320 ps, 320 ps | -92.5551 | -81.9037 | -69.5006 | +10.65 | +12.40 | +23.05 | ↑↑ | rises |
-| centre | 40 ps, 40 ps | -43.1845 | -44.7422 | -45.2353 | -1.56 | -0.49 | -2.05 | ↓· | falls in one step |
+| (1,1) | 5 ps, 5 ps | -25.7119 | -28.0487 | -30.4069 | -2.34 | -2.36 | -4.70 | ↓↓ | falls |
+| (1,n) | 5 ps, 320 ps | -9.78225 | -18.4468 | -23.1675 | -8.66 | -4.72 | -13.39 | ↓↓ | falls |
+| (n,1) | 320 ps, 5 ps | -93.1646 | -80.856 | -66.4238 | +12.31 | +14.43 | +26.74 | ↑↑ | rises |
+| (n,n) | 320 ps, 320 ps | -77.5055 | -70.0978 | -57.1932 | +7.41 | +12.90 | +20.31 | ↑↑ | rises |
+| centre | 40 ps, 40 ps | -32.5566 | -34.5 | -35.3609 | -1.94 | -0.86 | -2.80 | ↓· | falls in one step |
 
 | constrained_pin_transition \ related_pin_transition | 5 | 10 | 20 | 40 | 80 | 160 | 320 |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 5 | -4.73 ↓↓ | -5.10 ↓↓ | -5.46 ↓↓ | -5.61 ↓↓ | -5.57 ↓↓ | -6.40 ↓↓ | -9.92 ↓↓ |
-| 10 | -4.16 ↓↓ | -4.62 ↓↓ | -4.88 ↓↓ | -5.19 ↓↓ | -5.09 ↓↓ | -5.95 ↓↓ | -8.38 ↓↓ |
-| 20 | -3.15 ↓↓ | -3.57 ↓↓ | -3.91 ↓↓ | -4.23 ↓↓ | -4.12 ↓↓ | -4.66 ↓↓ | -7.55 ↓↓ |
-| 40 | -1.13 ↓· | -1.63 ↓· | -2.01 ↓· | -2.05 ↓· | -1.96 ↓· | -2.47 ↓· | -5.15 ↓↓ |
-| 80 | +3.02 ·↑ | +2.71 ·↑ | +2.37 ·↑ | +2.18 ·↑ | +2.34 ·↑ | +1.45 ·↑ | -0.38 ↓↑ |
-| 160 | +11.53 ↑↑ | +11.07 ↑↑ | +10.79 ↑↑ | +10.52 ↑↑ | +10.60 ↑↑ | +10.34 ↑↑ | +8.24 ↑↑ |
-| 320 | +26.01 ↑↑ | +25.56 ↑↑ | +25.95 ↑↑ | +25.33 ↑↑ | +25.05 ↑↑ | +24.52 ↑↑ | +23.05 ↑↑ |
+| 5 | -4.70 ↓↓ | -5.03 ↓↓ | -5.41 ↓↓ | -6.36 ↓↓ | -7.90 ↓↓ | -10.43 ↓↓ | -13.39 ↓↓ |
+| 10 | -4.22 ↓↓ | -4.56 ↓↓ | -4.92 ↓↓ | -5.81 ↓↓ | -7.41 ↓↓ | -9.98 ↓↓ | -12.60 ↓↓ |
+| 20 | -3.22 ↓↓ | -3.52 ↓↓ | -3.86 ↓↓ | -4.85 ↓↓ | -6.44 ↓↓ | -9.09 ↓↓ | -11.77 ↓↓ |
+| 40 | -1.23 ↓· | -1.47 ↓· | -1.86 ↓· | -2.80 ↓· | -4.27 ↓↓ | -6.90 ↓↓ | -10.09 ↓↓ |
+| 80 | +3.24 ·↑ | +2.88 ·↑ | +2.46 ·↑ | +1.71 ·↑ | +0.24 ↓↑ | -2.18 ↓↑ | -4.59 ↓· |
+| 160 | +12.01 ↑↑ | +11.52 ↑↑ | +10.85 ↑↑ | +10.48 ↑↑ | +9.28 ↑↑ | +7.10 ·↑ | +4.78 ↓↑ |
+| 320 | +26.74 ↑↑ | +25.61 ↑↑ | +25.98 ↑↑ | +25.32 ↑↑ | +24.25 ↑↑ | +22.84 ↑↑ | +20.31 ↑↑ |
 
 ### INVx1_ASAP7_75t_R Y (A combinational) cell_rise
 
