@@ -19,8 +19,8 @@ P-1, P-2 and M-2 were found while that issue was built. Rows I-1 to I-3 come
 from the second simulation of the TT tables (issue 16, repairs from the review of
 steps 2 to 5: constraint accuracy). Rows B-1, W-4 and N-2 were found while the
 FF and SS kit corners were built (issue 17), and rows T-1, R-1 to R-3 and O-1 while
-the held-out TT conditions at 0.63 V were built (issue 18). A part that is not built
-yet names the pending row or the issue that holds it.
+the held-out TT conditions at 0.63 V were built (issue 18). Row G-1 comes from issue 30.
+A part that is not built yet names the pending row or the issue that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,15 @@ yet names the pending row or the issue that holds it.
        before CLK, and its clock-to-GCLK delay sets the bracket. A step
        whose edge must keep GCLK low passes only if GCLK stays below 10 % of
        vdd over the whole CLK high phase, and one whose edge must let the
-       pulse through only if GCLK rises past 90 % and stays above 50 % until
-       CLK starts to fall. ``verify.py`` writes both tests again and judges
-       the bracket ends and the verification points with them.
+       pulse through only if GCLK is within 10 % of vdd of its high rail
+       1.1 reference settle times after the CLK 50 % crossing and stays
+       above 50 % from then until CLK starts to fall (row G-1). ``verify.py``
+       writes both tests again and judges the bracket ends and the
+       verification points with them.
      - ``tests/test_latch_icg_pass.py`` (synthetic GCLK peaks of 0.069 and
        0.071 V through the deck, a pulse that falls back before CLK falls,
-       both writings of each test); the ICGx1 tables of ``make library``
+       a 90 % crossing 0.1 ps either side of the window's end, both
+       writings of each test); the ICGx1 tables of ``make library``
        and their rows in ``reports/gates/tt_0p70v_25c.csv``; the probes
        behind the finding are ``tests/cases/review2/icgx1_ena_fall.sp`` and
        ``icgx1_ena_rise.sp`` (``reports/review2_probes.md``).
@@ -591,12 +594,16 @@ yet names the pending row or the issue that holds it.
        the latches and the clock gate, through the project's bisection with
        a write cycle added, found DLLx2's keeper stack node ``n_m13_d`` at
        0.67 V against 0.16 V: D-falling setup 2.1 ps (160/20) and 2.3 ps
-       (320/320) optimistic. The ICGx1 ENA tables moved by 0.34 to 0.72 ps
-       (``n_m17_d`` on the enabling edge, the nodes after NM2 and NM4 on the
-       disabling one), and DHLx1 by at most 0.11 ps. The ICGx1 probe decks
-       with a write cycle (``tests/cases/second_sim/icgx1_ena_*.sp``) switch
-       at 38.218 and 34.168 ps at 20/20 ps, against 37.710 and 34.572 ps
-       from the operating point; the new table holds 38.279 and 34.333 ps. The latch and
+       (320/320) optimistic. With the pass test before row G-1 the ICGx1 ENA
+       tables moved by 0.34 to 0.72 ps (``n_m17_d`` on the enabling edge,
+       the nodes after NM2 and NM4 on the disabling one), and DHLx1 by at
+       most 0.11 ps. The ICGx1 probe decks with a write cycle
+       (``tests/cases/second_sim/icgx1_ena_*.sp``, the rising one with the
+       window of row G-1) switch at 42.194 and 34.168 ps at 20/20 ps,
+       against 42.223 and 34.572 ps from the operating point. The table
+       holds 42.107 and 34.333 ps, the first 0.09 ps short because the
+       constraint decks' 2 ps step limit lengthens the window by that much
+       (a listed miss in ``tests/test_latch_icg_pass.py``). The latch and
        clock-gate decks gained a write cycle (their old retry changed only
        the step limit), and every TT constraint table was made again.
      - ``tests/cases/second_sim/`` (hand-written decks with a write cycle,
@@ -786,3 +793,10 @@ yet names the pending row or the issue that holds it.
      - ``make delay-rerun`` and ``make pending`` in ``.ci/run``;
        ``tests/test_delay_rerun.py`` (the re-run list equals the
        ``tool:`` rows, swapped edges fail); ``tests/test_checks.py``.
+   * - G-1
+     - ICGx1's enabling-edge pass test left the GCLK delay unbounded, so
+       setup and hold were up to 16.2 ps optimistic.
+     - high
+     - GCLK must be near its rail 1.1 reference settle times after CLK.
+       Tables remade.
+     - Verification rows, ``tests/test_latch_icg_pass.py``

@@ -225,12 +225,15 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
 - **Clock gate setup and hold.** ENA is constrained under `!SE` and SE under
   `!ENA`, each against the rising CLK edge, and the unconditioned table is the
   greatest of its `when` table. CLK stays high for 300 ps plus the clock ramp. A
-  step whose edge must let the pulse through passes only if GCLK rises past 90 %
-  of vdd and stays above 50 % until CLK starts to fall. A step whose edge must
+  disabling edge leaves GCLK without an edge to time, so every reference run of the
+  clock gate uses the enabling edge far before the clock. Its clock-to-GCLK delay
+  sets the bracket, and its settle time (CLK 50 % to GCLK 90 %) sets the window of
+  1.1 settle times after the CLK 50 % crossing, as for a flip-flop. A step whose
+  edge must let the pulse through passes only if GCLK is within 10 % of vdd of its
+  high rail at the window's end and stays above 50 % from then until CLK starts to
+  fall, so a pulse pushed out by more than a tenth fails. A step whose edge must
   keep GCLK low passes only if GCLK stays below 10 % of vdd over the whole high
-  phase, so a runt fails both tests. A disabling edge leaves GCLK without an edge
-  to time, so every reference run of the clock gate uses the enabling edge far
-  before the clock, and its clock-to-GCLK delay sets the bracket.
+  phase, so a runt fails both tests.
 - **Constraint gates.** `adkin/verify.py`, which shares no code with the pass test,
   checks at the first, middle and last point of each table's diagonal that the cell
   stores the new value at the tabulated time and misses the window 2 ps closer to the
@@ -275,8 +278,8 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   between NM16 and NM17, DLLx2's between NM13 and NM14 and ICGx1's between NM17 and
   NM18 (on the enabling edge; with ENA falling that node is charged from either start,
   and the nodes after NM2 and NM4 differ instead). At TT that made D-falling setup 2.3 to 3.2 ps optimistic for DFFHQNx1, 2.1 to
-  2.3 ps for DLLx2, and moved the ICGx1 ENA tables by up to 0.72 ps (the decks of
-  `tests/cases/second_sim/`). Only decks
+  2.3 ps for DLLx2. From the two starts the ICGx1 ENA decks of `tests/cases/second_sim/`
+  switch 0.03 ps apart with ENA rising and 0.40 ps apart with ENA falling (20/20 ps). Only decks
   whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the
   filled deck, the included files, the OSDI model and the ngspice version).
 
@@ -286,9 +289,11 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   `make probe-env`, for example `ngspice -b tests/cases/review2/dhlx1_d_clk.sp`. The target
   writes the `.spiceinit` they need from `$PDK_ROOT` rather than committing one, because the
   kit's path differs between machines.
-- The committed TT library is made by `make library` as a whole (the header line names the
-  command). The bisection log it writes to `build/bisection/` holds every constraint point's
-  reference delay, span, last bracket, doublings and transients.
+- Each committed library is made by `make library-<condition>` as a whole. ICGx1's
+  constraint tables were then made again in place by `python -m adkin char --cells ICGx1
+  --update` (review row G-1), and the header line names both commands. The bisection log
+  each run writes to `build/bisection/` holds every constraint point's reference delay,
+  span, last bracket, doublings and transients.
 - The shipped header's `normalized_driver_waveform` is not copied, because our
   decks drive straight ramps and signoff would otherwise drive the shipped
   waveform.

@@ -47,6 +47,8 @@ bisection log (`--bisection-log`) gives every figure of the next two sections.
 Every bracket end was judged the right way at first, except 36 points of
 ICGx1, where the clock-to-GCLK bracket at 5 to 20 ps slews left the enabling
 end too close. Each of them was moved out once and passed. No point failed.
+ICGx1's tables were made again since (next section), where 34 points were
+moved out once.
 
 ## Last bracket
 
@@ -93,6 +95,34 @@ The changes come from the write-cycle start and, up to the old last bracket
 5.88 ps and was not looked into further; the own gates below judge the new
 table.
 
+## ICGx1 with the windowed pass test
+
+ICGx1's constraint tables were made again in place for review row G-1, with the
+enabling step passing only if GCLK is within 10 % of vdd of its high rail 1.1
+reference settle times after the CLK 50 % crossing.
+
+| figure | value |
+|---|---|
+| run | `python -m adkin char --cells ICGx1 --condition tt_0p70v_25c --update liberty/tt_0p70v_25c/adkin_seq_rvt_tt_0p70v_25c.lib`, 2026-12-21, 11 min 42 s on 5 workers |
+| points and transients | 392 points, 5,130 transients (13.087 a point, at most 14), none failed |
+| bracket ends moved out | 34 points, once each, all at 5 to 20 ps slews |
+| retries | one step deck (SE `hold_rising` `fall_constraint`), one point |
+| widest last bracket | 0.709 ps (ENA `setup_rising` `rise_constraint` at D 5 ps, CLK 320 ps) |
+| change of the enabling tables | +3.3 to +10.6 ps (setup `rise_constraint` and hold `fall_constraint` of ENA and SE) |
+| change of the disabling tables | none, to the printed digit |
+| setup plus hold of the rising edge | 3.95 to 11.34 ps (4.38 ps at 5/5 ps, 3.99 ps at 20/20 ps) |
+| setup plus hold of the falling edge | 7.00 to 11.17 ps (9.44 ps at 5/5 ps, 7.97 ps at 20/20 ps) |
+
+The sums are the band of ENA placements where GCLK neither stays low nor
+pulses inside the window. The hand-written deck
+`tests/cases/second_sim/icgx1_ena_rise.sp`, with the same window, switches at
+42.194 ps from its write cycle and 42.223 ps from the operating point at
+20/20 ps, against 42.107 ps in the table. The table lies 0.09 ps short of the
+probe because its reference settle time with the constraint decks' 2 ps step
+limit is 30.46 ps, against 30.377 ps at the probe's 1 ps limit. The probe's
+reference run at 2 ps gives 30.458 ps. The check of this point in
+`tests/test_latch_icg_pass.py` stays in as a listed miss.
+
 ## Second simulation at the points of issue 16
 
 Setup is positive when D must come before CLK. "Second simulation" is the
@@ -137,12 +167,14 @@ where the second simulation's own sweep steps 0.25 ps.
 ## Own gates
 
 From `make gates-lib` on the remade TT library (7 min 49 s on 8 cores, 56 min
-of CPU) and `make gates-check gates-rerun` after it.
+of CPU) and `make gates-check gates-rerun` after it. The ICGx1 rows are from
+`make gates-lib-tt_0p70v_25c` of 2026-12-21 on the tables of the section above
+(the other cells' decks from the cache), and the figures below are of that report.
 
 | gate | points | failed | largest error | bound there | its last bracket |
 |---|---|---|---|---|---|
 | constraint verification | 144 | 0 | | stores at the table value, misses the window 2 ps closer | |
-| constraint unseen points | 192 | 0 | 1.922 ps (ICGx1 SE `hold_rising` `rise_constraint` when `!ENA`, D 240 ps, CLK 240 ps: ngspice −109.627 ps, table −107.705 ps) | 5.481 ps | 0.545 ps |
+| constraint unseen points | 192 | 0 | 1.990 ps (ICGx1 SE `setup_rising` `rise_constraint` when `!ENA`, D 240 ps, CLK 240 ps: ngspice 118.899 ps, table 116.909 ps) | 5.945 ps | 0.545 ps |
 
 The median unseen-point error is 0.35 ps, and the widest last bracket at an
 unseen point is 0.687 ps (DFFHQNx3 `setup_rising` `rise_constraint` at D 7.5 ps,

@@ -12,7 +12,10 @@ with `.ci/run`, so their seconds per transient are higher than on an idle
 machine.
 
 All three are committed. At tt_0p63v_m40c signoff's benches cannot judge the
-six storage cells (see Signoff per condition below).
+six storage cells (see Signoff per condition below). ICGx1's constraint tables
+were made again at all three conditions with the windowed pass test (review
+row G-1), and its constraint figures below are of those runs and of the gate
+reports made with them.
 
 ## tt_0p63v_125c
 
@@ -21,6 +24,7 @@ six storage cells (see Signoff per condition below).
 | constraint batch (7 workers) | 2,352 constraint points, 30,628 transients | 1 h 36 min 57 s | 38,941 s |
 | probe, delay, slew and capacitance batch (5 workers) | 15 probes, 918 transients in all | 18 min 19 s | 5,134 s |
 | `make library-tt_0p63v_125c WORKERS=5` | the library from the batches' cache | 1 min 37 s | |
+| `python -m adkin char --cells ICGx1 --update` (5 workers, shared) | ICGx1's 392 constraint points again, 5,144 transients, 48 points moved out once, one deck of 3 points retried | 10 min 36 s | |
 | `make gates-lib-tt_0p63v_125c WORKERS=5` | 144 verification rows and 192 unseen points | 17 min 49 s | 4,586 s |
 | `taskset -c 0,1 make signoff-lib` (TT, FF, SS and tt_0p63v_125c) | 1,038 items, 257 of them at tt_0p63v_125c | 10 min 16 s | |
 
@@ -51,8 +55,8 @@ At the largest slew and load every cell settles faster the colder it is at
 0.63 V, so the cold library has the shortest windows of the three.
 
 **Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`). The worst
-unseen point is ICGx1 SE `hold_rising` `rise_constraint` when !ENA at 240/240
-ps, 1.965 ps against a 5.842 ps bound. Nearest its bound is SDFHx2 SI
+unseen point is ICGx1 ENA `setup_rising` `rise_constraint` when !SE at 240/240
+ps, 2.043 ps against a 6.289 ps bound. Nearest its bound is SDFHx2 SI
 `setup_rising` `fall_constraint` when (D * SE) at 7.5/240 ps, 1.483 of 2.000 ps.
 The median unseen error is 0.39 ps and the widest last bracket 0.731 ps.
 
@@ -72,6 +76,7 @@ while eight other ngspice runs shared the machine (the three corners before took
 | constraint batch, four passes (1, 3, 6 then 8 workers) | 2,352 constraint points, 30,628 transients | 2 h 32 min in all, the last pass 31 min 56 s | 36,670 s in finished decks |
 | probe, delay, slew and capacitance batch (8 workers) | 15 probes, 918 transients in all | 11 min 28 s | 4,960 s |
 | `make library-tt_0p63v_25c WORKERS=8` | the library from the batches' cache | 2 min 9 s | |
+| `python -m adkin char --cells ICGx1 --update` (5 workers, shared) | ICGx1's 392 constraint points again, 5,143 transients, 47 points moved out once, one deck of 3 points retried | 10 min 9 s | |
 | `make gates-lib-tt_0p63v_25c WORKERS=8` | 144 verification rows and 192 unseen points | 8 min 37 s | 3,909 s |
 
 Each pass but the last was stopped and started again with more workers as cores
@@ -104,6 +109,7 @@ ps. The median unseen error is 0.42 ps and the widest last bracket 0.745 ps.
 |---|---|---|---|
 | `make library-tt_0p63v_m40c WORKERS=7`, probes, delay, slew and capacitance | 15 probes, 918 transients in all | 21 min 7 s | 7,771 s |
 | the same run, constraints | 2,352 constraint points, 30,628 transients | 1 h 28 min 46 s | 36,918 s |
+| `python -m adkin char --cells ICGx1 --update` (3 workers, shared) | ICGx1's 392 constraint points again, 5,142 transients, 46 points moved out once, four decks of 3 points retried | 15 min 20 s | |
 | `taskset -c 2-7 make gates-lib-tt_0p63v_m40c WORKERS=6` | 144 verification rows and 192 unseen points | 13 min 41 s | 4,014 s |
 
 The whole library run took 1 h 49 min 53 s from probes to the written library,
@@ -113,7 +119,8 @@ bracket end 1.35, step 1.14, `delay_slew` 13.65, `comb_delay` 6.28, `pin_cap`
 5.75 and window probe 21.9. The delay figures hold the failed first start of
 each retried point. Every constraint point took ten steps, the greatest span
 was 955.66 ps, the widest last bracket 0.933 ps (DFFHQNx3 D `setup_rising`
-`rise_constraint` at 5/320 ps), and ICGx1 needed 52 doublings. No point failed.
+`rise_constraint` at 5/320 ps), and ICGx1 needed 52 doublings (46 in its
+remake). No point failed.
 
 **Retries.** The `.ic` start fails at this condition in gmin and source
 stepping, so these points took their values from the write cycle:
@@ -136,7 +143,7 @@ cycle at `abstol=1e-10`. The ICGx1 probe with ENA moved took the third start
 too: it stopped at `xdut.n_m9_g` at 9.39 ns from `.ic` and at 17.18 ns from the
 write cycle, the same times as in the probe-only run before, and its three tries
 took 127.2 s. Constraint decks start from the write cycle and retried 18 points
-of ICGx1 and 16 of SDFHx2 with the 1 ps step limit.
+of ICGx1 (12 in its remake) and 16 of SDFHx2 with the 1 ps step limit.
 
 **Gates.** All 336 rows pass (`reports/gates/tt_0p63v_m40c.csv`). The worst
 unseen point is ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240

@@ -10,7 +10,9 @@ The constraint figures below belong to the tables as first made, from the
 operating point with the old bracket. Those tables were made again for
 issue 16 from a write cycle with the narrower bracket, and the new values,
 runs and last brackets are in the report on setup and hold at TT. DLLx2's
-D-falling setup moved by up to 2.95 ps with it (D 320 ps, CLK 40 ps).
+D-falling setup moved by up to 2.95 ps with it (D 320 ps, CLK 40 ps). ICGx1's
+tables were made once more with a window in the enabling pass test (review row
+G-1), and its present figures are in the same report.
 
 ## Tables
 
@@ -58,9 +60,9 @@ of 28. The kit median of delays and slews is 3.56 % over 2,156 entries
 (DHLx1 3.37 %, DLLx2 3.17 %, ICGx1 3.61 %, read from the run's
 `reference.tt_0p70v_25c.csv`). The constraints of the new cells are 38 %
 (DHLx1), 25 % (DLLx2) and 24 % (ICGx1) from the kit's at the median. They are
-not judged, because the definitions differ: ours requires Q within 10 % of
-vdd of its rail at the closing edge and a GCLK pulse that stays above 50 %
-until CLK falls.
+not judged, because the definitions differ: ours required Q within 10 % of
+vdd of its rail at the closing edge and, for these tables, a GCLK pulse that
+stays above 50 % until CLK falls.
 
 Of the 112 gate rows of the new cells, 48 verification rows and 64 unseen
 points pass. The largest unseen-point error is DLLx2 `hold_rising`
@@ -81,9 +83,11 @@ side of the probe's switching point, and a test keeps it so.
 | DHLx1 D `hold_falling` `rise_constraint` | 2.5 ps (Q lost) | 2.6 ps | 2.72 ps |
 | DLLx2 D `hold_rising` `fall_constraint` | −6.5 ps (Q dips to 0.307 V) | −6.0 ps (0.370 V) | −6.12 ps |
 
-At every clock gate point the setup and hold of one edge sum to the final
-bracket width (37.76 and −37.56 ps for the ENA rise at 20 ps), because one
-switching point decides both tables of that edge.
+In these tables the setup and hold of one clock gate edge summed to the final
+bracket width at every point (37.76 and −37.56 ps for the ENA rise at 20 ps),
+because one switching point decided both tables of that edge. The windowed
+test of the remade tables puts them 3.95 to 11.34 ps apart on the rising
+edge and 7.00 to 11.17 ps on the falling one.
 
 ## Not run
 
@@ -91,5 +95,5 @@ switching point decides both tables of that edge.
   bisection.
 - The write-cycle retry of the latch and clock gate constraint decks, which
   only steps differently; no point needed it.
-- The clock gate with its CLK high phase changed, which moves a table value
-  by the small pushout allowed before CLK falls.
+- The clock gate with its CLK high phase changed, which under the pass test
+  of these tables moved a value by the pushout allowed before CLK fell.
