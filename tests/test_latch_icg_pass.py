@@ -391,7 +391,8 @@ PROBE_POINTS = [
     # 30.46 ps, against 30.377 ps at the probe's 1 ps limit, so the window is 0.09 ps longer and the
     # table (42.107 ps) lies 0.086 ps on the unsafe side of the probe's switching point
     pytest.param("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "rise_constraint", 42.193, 42.194,
-                 marks=pytest.mark.xfail(strict=True, reason="table 0.086 ps short of the 1 ps-step probe")),
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                         reason="table 0.086 ps short of the 1 ps-step probe")),
     ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "fall_constraint", 34.168, 34.169),
     ("DHLx1_ASAP7_75t_R", "D", "hold_falling", "rise_constraint", 2.5, 2.6),
     ("DLLx2_ASAP7_75t_R", "D", "hold_rising", "fall_constraint", -6.5, -6.0),
