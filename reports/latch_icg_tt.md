@@ -60,9 +60,9 @@ of 28. The kit median of delays and slews is 3.56 % over 2,156 entries
 (DHLx1 3.37 %, DLLx2 3.17 %, ICGx1 3.61 %, read from the run's
 `reference.tt_0p70v_25c.csv`). The constraints of the new cells are 38 %
 (DHLx1), 25 % (DLLx2) and 24 % (ICGx1) from the kit's at the median. They are
-not judged, because the definitions differ: ours required Q within 10 % of
-vdd of its rail at the closing edge and, for these tables, a GCLK pulse that
-stays above 50 % until CLK falls.
+not judged, because the definitions differ: ours requires Q within 10 % of
+vdd of its rail at the closing edge, and for these first clock gate tables it
+required a GCLK pulse that stays above 50 % until CLK falls.
 
 Of the 112 gate rows of the new cells, 48 verification rows and 64 unseen
 points pass. The largest unseen-point error is DLLx2 `hold_rising`
@@ -85,8 +85,8 @@ side of the probe's switching point, and a test keeps it so.
 
 In these tables the setup and hold of one clock gate edge summed to the final
 bracket width at every point (37.76 and −37.56 ps for the ENA rise at 20 ps),
-because one switching point decided both tables of that edge. The windowed
-test of the remade tables puts them 3.95 to 11.34 ps apart on the rising
+because one switching point decided both tables of that edge. In the remade
+tables, with the windowed test, they sum to 3.95 to 11.34 ps on the rising
 edge and 7.00 to 11.17 ps on the falling one.
 
 ## Not run
