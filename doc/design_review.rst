@@ -599,9 +599,10 @@ A part that is not built yet names the pending row or the issue that holds it.
        the nodes after NM2 and NM4 on the disabling one), and DHLx1 by at
        most 0.11 ps. The ICGx1 probe decks with a write cycle
        (``tests/cases/second_sim/icgx1_ena_*.sp``, the rising one with the
-       window of row G-1) switch at 42.194 and 34.168 ps at 20/20 ps,
-       against 42.223 and 34.572 ps from the operating point. The table
-       holds 42.107 and 34.333 ps, the first 0.09 ps short because the
+       window of row G-1, run on 2026-12-21; the falling one run for this
+       row) switch at 42.194 and 34.168 ps at 20/20 ps, against 42.223 and
+       34.572 ps from the operating point. The table (ICGx1's remake of
+       2026-12-21) holds 42.107 and 34.333 ps, the first 0.09 ps short because the
        constraint decks' 2 ps step limit lengthens the window by that much
        (a listed miss in ``tests/test_latch_icg_pass.py``). The latch and
        clock-gate decks gained a write cycle (their old retry changed only
@@ -794,8 +795,8 @@ A part that is not built yet names the pending row or the issue that holds it.
        ``tests/test_delay_rerun.py`` (the re-run list equals the
        ``tool:`` rows, swapped edges fail); ``tests/test_checks.py``.
    * - G-1
-     - ICGx1's enabling-edge pass test left the GCLK delay unbounded, so
-       setup and hold were up to 16.2 ps optimistic.
+     - ICGx1's enabling-edge pass test left GCLK delay unbounded. Tables
+       of 6b1db6f were up to 16.2 ps optimistic against their remake.
      - high
      - GCLK must be near its rail 1.1 reference settle times after CLK.
        Tables remade.

@@ -279,7 +279,8 @@ Inputs may be gzip files (`.lib.gz`). Everything the command line does is in
   NM18 (on the enabling edge; with ENA falling that node is charged from either start,
   and the nodes after NM2 and NM4 differ instead). At TT that made D-falling setup 2.3 to 3.2 ps optimistic for DFFHQNx1, 2.1 to
   2.3 ps for DLLx2. From the two starts the ICGx1 ENA decks of `tests/cases/second_sim/`
-  switch 0.03 ps apart with ENA rising and 0.40 ps apart with ENA falling (20/20 ps). Only decks
+  switch 0.03 ps apart with ENA rising and 0.40 ps apart with ENA falling (20/20 ps; the
+  rising deck run by `ngspice -b` on 2026-12-21, the falling one for issue 16). Only decks
   whose every point is ok are cached (`build/cache/`, keyed by the SHA-256 of the
   filled deck, the included files, the OSDI model and the ngspice version).
 

@@ -119,8 +119,9 @@ pulses inside the window. The hand-written deck
 42.194 ps from its write cycle and 42.223 ps from the operating point at
 20/20 ps, against 42.107 ps in the table. The table lies 0.09 ps short of the
 probe because its reference settle time with the constraint decks' 2 ps step
-limit is 30.46 ps, against 30.377 ps at the probe's 1 ps limit. The probe's
-reference run at 2 ps gives 30.458 ps. The check of this point in
+limit is 30.46 ps (its reference deck at 20/20 ps in the run above), against
+30.377 ps at the probe's 1 ps limit (`ngspice -b` of the deck, 2026-12-21). A
+copy of the probe's reference run with a 2 ps limit gives 30.458 ps (same day). The check of this point in
 `tests/test_latch_icg_pass.py` stays in as a listed miss.
 
 ## Second simulation at the points of issue 16

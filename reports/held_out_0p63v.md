@@ -54,7 +54,8 @@ gives all three conditions.
 At the largest slew and load every cell settles faster the colder it is at
 0.63 V, so the cold library has the shortest windows of the three.
 
-**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`). The worst
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_125c.csv`, its ICGx1
+rows from `make gates-lib-tt_0p63v_125c WORKERS=3` of 2026-12-21). The worst
 unseen point is ICGx1 ENA `setup_rising` `rise_constraint` when !SE at 240/240
 ps, 2.043 ps against a 6.289 ps bound. Nearest its bound is SDFHx2 SI
 `setup_rising` `fall_constraint` when (D * SE) at 7.5/240 ps, 1.483 of 2.000 ps.
@@ -94,7 +95,8 @@ from the write cycle these stop with "timestep too small" at `xdut.n_m0_g`.
 Without the third start BUFx2 would have had no window, and so no tables, at
 this condition.
 
-**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_25c.csv`). The worst
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_25c.csv`, its ICGx1
+rows from `make gates-lib-tt_0p63v_25c WORKERS=3` of 2026-12-21). The worst
 unseen point is ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240
 ps, 2.691 ps against a 6.702 ps bound. Nearest its bound is SDFHx2 SE
 `setup_rising` `rise_constraint` when (D * !SI) at 7.5/240 ps, 1.666 of 2.000
@@ -145,7 +147,8 @@ write cycle, the same times as in the probe-only run before, and its three tries
 took 127.2 s. Constraint decks start from the write cycle and retried 18 points
 of ICGx1 (12 in its remake) and 16 of SDFHx2 with the 1 ps step limit.
 
-**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_m40c.csv`). The worst
+**Gates.** All 336 rows pass (`reports/gates/tt_0p63v_m40c.csv`, its ICGx1
+rows from `make gates-lib-tt_0p63v_m40c WORKERS=3` of 2026-12-21). The worst
 unseen point is ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240
 ps, 2.529 ps against a 7.353 ps bound. Nearest its bound is DLLx2 D
 `setup_rising` `fall_constraint` at 7.5/240 ps, 1.276 of 2.000 ps. The median

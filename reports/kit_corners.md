@@ -71,7 +71,7 @@ The constraint tables did not change (`python -m adkin lib compare`).
 | SDFHx2 | 1,176 | 15,288 | 964.82 | 0.942 | none |
 | DHLx1 | 196 | 2,548 | 821.64 | 0.802 | none |
 | DLLx2 | 196 | 2,548 | 835.92 | 0.816 | none |
-| ICGx1, remade (row G-1) | 392 | 5,155 | 767.12 | 0.749 | 59 points, one each |
+| ICGx1, remade (row G-1, `python -m adkin char --cells ICGx1 --update`) | 392 | 5,155 | 767.12 | 0.749 | 59 points, one each |
 
 Every point took ten steps (no span reached 1024 ps) and 13 transients, 13.2
 for ICGx1 with its doublings, and no point failed. ICGx1's remake ran 15 min
@@ -112,7 +112,7 @@ constraint reference and bracket decks ran at 1.39 and 1.42 s a transient.
 
 | figure | TT | SS |
 |---|---|---|
-| gate rows (`reports/gates/`) | 336, all pass | 336, all pass |
+| gate rows (`reports/gates/`; ICGx1 rows from `make gates-lib-<condition> WORKERS=2` of 2026-12-21) | 336, all pass | 336, all pass |
 | worst unseen row by error | ICGx1 SE `setup_rising` `rise_constraint` when !ENA at 240/240 ps: 1.990 ps of 5.945 ps | ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240 ps: 2.913 ps of 6.827 ps |
 | worst unseen row against its bound | SDFHx2 D `hold_rising` `fall_constraint` when (!SE * SI) at 7.5/240 ps: 1.335 of 2.012 ps | DHLx1 D `setup_falling` `rise_constraint` at 7.5/240 ps: 1.448 of 2.129 ps |
 | median unseen error | 0.35 ps | 0.44 ps |
@@ -154,7 +154,7 @@ Kit median per cell, from signoff's per-entry file of the same run:
 | seconds per transient | constraint reference 1.39, bracket end 1.42; `delay_slew` 5.09, `comb_delay` 3.05, `pin_cap` 2.35, probe 22.9 |
 | retries | NAND2x1 28 points (A to Y from `.ic`: the operating point failed gmin and source stepping, singular at the node between its NMOS, at 4 of the 7 loads of each row, and the power-up retry ran clean), SDFHx2 10, ICGx1 3 (its remake: 3 again, one bracket deck), DHLx1 3, DFFHQNx3 1; no point failed |
 | mapping | BUFx2 1, DFFHQNx1 2, INVx1 1, NAND2x1 1, 0.53 s of Yosys |
-| `make gates-lib-ff_0p77v_0c WORKERS=6` | 336 rows, all pass, 15 min 13 s, 4,753 core-s; worst unseen ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240 ps, 1.436 of 3.892 ps; nearest its bound SDFHx2 SE `hold_rising` `fall_constraint` when (!D * SI) at 240/240 ps, 1.023 of 2.000 ps; median unseen error 0.29 ps, widest unseen bracket 0.619 ps; the ICGx1 rows were made again with its remade tables on 2026-12-21, and these figures stayed the same |
+| `make gates-lib-ff_0p77v_0c WORKERS=6` | 336 rows, all pass, 15 min 13 s, 4,753 core-s; worst unseen ICGx1 ENA `hold_rising` `rise_constraint` when !SE at 240/240 ps, 1.436 of 3.892 ps; nearest its bound SDFHx2 SE `hold_rising` `fall_constraint` when (!D * SI) at 240/240 ps, 1.023 of 2.000 ps; median unseen error 0.29 ps, widest unseen bracket 0.619 ps; the ICGx1 rows were made again with its remade tables by `make gates-lib-ff_0p77v_0c WORKERS=2` on 2026-12-21, and these figures stayed the same |
 | signoff `arcs` | 213 items, all pass |
 | signoff `reference`, kit median of delay and slew | 2.18 % of 2,940 entries (per cell: DFFHQNx1 2.28 %, DFFHQNx3 2.57 %, SDFHx2 2.47 %, DHLx1 2.10 %, DLLx2 2.03 %, ICGx1 2.19 %, INVx1 2.27 %, BUFx2 1.72 %, NAND2x1 2.18 %, NOR2x1 1.85 %) |
 

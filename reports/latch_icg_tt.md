@@ -87,7 +87,8 @@ In these tables the setup and hold of one clock gate edge summed to the final
 bracket width at every point (37.76 and −37.56 ps for the ENA rise at 20 ps),
 because one switching point decided both tables of that edge. In the remade
 tables, with the windowed test, they sum to 3.95 to 11.34 ps on the rising
-edge and 7.00 to 11.17 ps on the falling one.
+edge and 7.00 to 11.17 ps on the falling one (`python -m adkin char --cells
+ICGx1 --update` at tt_0p70v_25c, 2026-12-21).
 
 ## Not run
 
